@@ -1,0 +1,39 @@
+* hammer-pole small-signal response at mid-code
+.include $ROOT/cells/integrator_2.spice
+.include $ROOT/cells/integrator_3.spice
+.include $ROOT/cells/hammer_pole.spice
+.include $ROOT/benches/frontend.spice
+
+vdd avdd 0 {vdd}
+vadc avdd_adc 0 {vdd}
+xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
+xsensor iin 0 photodiode
+isignal iin 0 dc 0 ac 1u
+vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+
+.control
+save i(vout) v(agnd) v(xdut.xint1.x) v(xdut.xint2.x) v(xdut.xint3.x) v(xdut.xlowpass) v(xdut.xtap1) v(xdut.xtap2) v(xdut.xtape)
+
+* DC CHECK: EVERY X PORT AT AGND WITH NO INPUT
+op
+let dx = vector(7)
+let dx[0] = abs(v(xdut.xint1.x) - v(agnd))
+let dx[1] = abs(v(xdut.xint2.x) - v(agnd))
+let dx[2] = abs(v(xdut.xint3.x) - v(agnd))
+let dx[3] = abs(v(xdut.xlowpass) - v(agnd))
+let dx[4] = abs(v(xdut.xtap1) - v(agnd))
+let dx[5] = abs(v(xdut.xtap2) - v(agnd))
+let dx[6] = abs(v(xdut.xtape) - v(agnd))
+let x_dc_max_mv = vecmax(dx) * 1000
+echo "x_dc_max_mv = $&x_dc_max_mv"
+
+* RESPONSE
+ac dec 50 100 1meg
+let gain_db = db(i(vout) / 1u)
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain_db
+.endc
+.end

@@ -1,0 +1,24 @@
+* hammer-pole supply power with a full-scale 10 kHz tone
+.include $ROOT/cells/integrator_2.spice
+.include $ROOT/cells/integrator_3.spice
+.include $ROOT/cells/hammer_pole.spice
+.include $ROOT/benches/frontend.spice
+
+vdd avdd 0 {vdd}
+vadc avdd_adc 0 {vdd}
+xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
+xsensor iin 0 photodiode
+isignal iin 0 sin(0 2u 10k)
+vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+
+.control
+save i(vdd) v(avdd)
+tran 0.2u 400u 0 0.2u
+let supply_w = -i(vdd) * v(avdd)
+meas tran supply_avg avg supply_w from=100u to=400u
+let total_mw = supply_avg * 1000
+echo "total_mw = $&total_mw"
+.endc
+.end

@@ -1,0 +1,23 @@
+* hammer-pole distortion, 10 kHz tone of 2 uA peak
+.include $ROOT/cells/integrator_2.spice
+.include $ROOT/cells/integrator_3.spice
+.include $ROOT/cells/hammer_pole.spice
+.include $ROOT/benches/frontend.spice
+
+vdd avdd 0 {vdd}
+vadc avdd_adc 0 {vdd}
+xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
+xsensor iin 0 photodiode
+isignal iin 0 sin(0 2u 10k)
+vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+
+.control
+save i(vout)
+tran 0.1u 500u 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt i(vout)
+.endc
+.end

@@ -1,0 +1,37 @@
+.subckt hammer_pole avdd avss iin iout agnd trim4 trim3 trim2 trim1 trim0
+
+* REFERENCE AND ANALOG GROUND
+xbias avdd avss ib_input ib_int1 ib_int2 ib_int3 ib_lowpass ib_tap2 ib_tap1 ib_tape ib_agnd bias
+xagnd avdd avss ib_agnd agnd agnd
+
+* INPUT CONVEYOR
+* Its Z+ into node 1 closes the loop negative; the second Z+ feeds the E tap.
+xinput agnd iin node1 nodee agnd ib_input avdd avss moccii
+xre nodee agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+
+* INTEGRATORS (time constants 0.5 : 1 : 2)
+xint1 node1 node2 iin agnd trim4 trim3 trim2 trim1 trim0 ib_int1 avdd avss integrator_1
+xint2 node2 node3 iin agnd trim4 trim3 trim2 trim1 trim0 ib_int2 avdd avss integrator_2
+xint3 node3 agnd iin agnd trim4 trim3 trim2 trim1 trim0 ib_int3 avdd avss integrator_3
+
+* LOW-PASS TAP
+xlowpass node3 xlowpass iout agnd agnd ib_lowpass avdd avss moccii
+xrlowpass xlowpass agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+
+* TAPS FOR THE LATER BAND-PASS AND BAND-REJECT OUTPUTS
+xtap2 node2 xtap2 agnd agnd agnd ib_tap2 avdd avss moccii
+xrtap2 xtap2 agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+xtap1 node1 xtap1 agnd agnd agnd ib_tap1 avdd avss moccii
+xrtap1 xtap1 agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+xtape nodee xtape agnd agnd agnd ib_tape avdd avss moccii
+xrtape xtape agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+
+* ESTIMATED WIRE LOADS
+* Feedback and node wiring runs the length of the three banks.
+cwire_iin iin avss 0.3p
+cwire_node1 node1 avss 0.1p
+cwire_node2 node2 avss 0.1p
+cwire_node3 node3 avss 0.1p
+cwire_iout iout avss 0.2p
+cwire_agnd agnd avss 0.5p
+.ends hammer_pole

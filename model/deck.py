@@ -1,0 +1,66 @@
+"""Whole-filter decks for the command benches, built on the sign-off header and netlist."""
+import os
+from pathlib import Path
+
+from model import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+# The sign-off netlist holds integrator_1 and its conveyor only, so the rest comes from the sources.
+OTHER_CELLS = ["cells/bias.spice", "cells/agnd.spice", "cells/integrator_2.spice", "cells/integrator_3.spice",
+               "cells/hammer_pole.spice", "benches/frontend.spice"]
+
+AC_DECK = """* hammer-pole ac response at code {code}, {temp} C
+.include {header}
+.include {netlist}
+{levels}
+.temp {temp}
+
+vdd avdd 0 {{vdd}}
+vadc avdd_adc 0 {{vdd}}
+xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
+xsensor iin 0 photodiode
+isignal iin 0 dc 0 ac 1u
+vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+
+.control
+save i(vout)
+ac dec 50 100 1meg
+let gain_db = db(i(vout) / 1u)
+set wr_singlescale
+set wr_vecnames
+wrdata {table} gain_db
+.endc
+.end
+"""
+
+
+def environment():
+    """Header, netlist, run folder and temperature that the sign-off command hands over."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through the sign-off command") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise SystemExit(f"{path} does not exist")
+    return header, netlist, folder, temp
+
+
+def response(code, temp, header, netlist, folder):
+    """Frequency and gain (dB) of the whole filter at one code and temperature."""
+    name = f"ac_code{code}_{temp:g}C"
+    levels = "\n".join(f".include {ROOT / level}" for level in OTHER_CELLS)
+    deck = AC_DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist,
+                          levels=levels, table=f"{name}.txt")
+    spice.run(deck, folder, name=name)
+    table = spice.read_table(Path(folder) / f"{name}.txt")
+    return table["frequency"], table["gain_db"]
+
+
+def cutoff(code, temp, header, netlist, folder):
+    return measure.cutoff_hz(*response(code, temp, header, netlist, folder))

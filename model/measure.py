@@ -1,0 +1,181 @@
+import math
+
+import numpy as np
+
+HALF_POWER_DB = 10 * math.log10(2)
+
+
+def _curve(freq, gain_db):
+    freq = np.asarray(freq, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if freq.ndim != 1 or freq.shape != gain_db.shape:
+        raise ValueError("frequency and gain must be 1-D arrays of equal length")
+    if freq.size < 2:
+        raise ValueError("the curve needs at least two points")
+    if np.isnan(freq).any() or np.isnan(gain_db).any():
+        raise ValueError("the curve holds NaN")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and strictly increasing")
+    return freq, gain_db
+
+
+def _gain_at(freq, gain_db, at_hz):
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise ValueError(f"{at_hz:g} Hz lies outside the data ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return float(np.interp(math.log(at_hz), np.log(freq), gain_db))
+
+
+def _falls_to(freq, gain_db, level):
+    below = np.nonzero(gain_db <= level)[0]
+    if below.size == 0:
+        raise ValueError(f"the gain never falls to {level:.3f} dB")
+    i = below[0]
+    fraction = (gain_db[i - 1] - level) / (gain_db[i - 1] - gain_db[i])
+    log_f = math.log(freq[i - 1]) + fraction * math.log(freq[i] / freq[i - 1])
+    return math.exp(log_f)
+
+
+# AC FIGURES
+
+def dc_gain_db(freq, gain_db):
+    """Gain at the lowest frequency, which must lie 100 times below the cutoff."""
+    freq, gain_db = _curve(freq, gain_db)
+    cutoff = _falls_to(freq, gain_db, gain_db[0] - HALF_POWER_DB)
+    if freq[0] > cutoff / 100:
+        raise ValueError(f"lowest frequency {freq[0]:g} Hz is not 100 times below the cutoff {cutoff:g} Hz")
+    return float(gain_db[0])
+
+
+def cutoff_hz(freq, gain_db):
+    """First -3.01 dB point, interpolated on log frequency."""
+    freq, gain_db = _curve(freq, gain_db)
+    return _falls_to(freq, gain_db, dc_gain_db(freq, gain_db) - HALF_POWER_DB)
+
+
+def butterworth_db(freq, cutoff, order=3):
+    return -10 * np.log10(1 + (np.asarray(freq, dtype=float) / cutoff) ** (2 * order))
+
+
+def shape_error_db(freq, gain_db):
+    """Largest departure from the third-order Butterworth over 0.1 to 3 times the cutoff."""
+    freq, gain_db = _curve(freq, gain_db)
+    cutoff = cutoff_hz(freq, gain_db)
+    inside = (freq >= 0.1 * cutoff) & (freq <= 3 * cutoff)
+    if inside.sum() < 10:
+        raise ValueError(f"only {inside.sum()} points between 0.1 and 3 times the cutoff")
+    relative = gain_db[inside] - dc_gain_db(freq, gain_db)
+    return float(np.max(np.abs(relative - butterworth_db(freq[inside], cutoff))))
+
+
+def attenuation_db(freq, gain_db, at_hz=150e3):
+    freq, gain_db = _curve(freq, gain_db)
+    return dc_gain_db(freq, gain_db) - _gain_at(freq, gain_db, at_hz)
+
+
+# TRANSIENT FIGURES
+
+def _record(time, signal):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape:
+        raise ValueError("time and signal must be 1-D arrays of equal length")
+    if time.size == 0:
+        raise ValueError("empty record")
+    if np.isnan(time).any() or np.isnan(signal).any():
+        raise ValueError("the record holds NaN")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must be strictly increasing")
+    return time, signal
+
+
+def thd_db(time, signal, f0, periods):
+    """Harmonics 2 to 10 against the fundamental over the last whole periods, in dB."""
+    time, signal = _record(time, signal)
+    if f0 <= 0 or periods < 1 or int(periods) != periods:
+        raise ValueError("f0 must be positive and periods a whole number")
+    periods = int(periods)
+    period = 1 / f0
+    start = time[-1] - periods * period
+    if start < time[0] - 1e-9 * period:
+        raise ValueError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods of {f0:g} Hz")
+
+    # original density
+    samples = np.count_nonzero(time >= start)
+    if samples < 20 * periods:
+        raise ValueError(f"{samples / periods:.1f} samples a period, at least 20 needed")
+
+    # uniform resampling
+    per_period = max(64, math.ceil(samples / periods))
+    uniform = start + np.arange(per_period * periods) * (period / per_period)
+    resampled = np.interp(uniform, time, signal)
+    spectrum = np.abs(np.fft.rfft(resampled - resampled.mean())) ** 2
+
+    fundamental = spectrum[periods]
+    if fundamental == 0:
+        raise ValueError("no fundamental in the record")
+    harmonics = spectrum[periods * np.arange(2, 11)].sum()
+    return float(10 * math.log10(harmonics / fundamental))
+
+
+def tone_amplitude(time, signal, f0, periods):
+    """Peak amplitude of the f0 component over the last whole periods."""
+    time, signal = _record(time, signal)
+    if f0 <= 0 or periods < 1 or int(periods) != periods:
+        raise ValueError("f0 must be positive and periods a whole number")
+    periods = int(periods)
+    period = 1 / f0
+    start = time[-1] - periods * period
+    if start < time[0] - 1e-9 * period:
+        raise ValueError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods of {f0:g} Hz")
+    samples = np.count_nonzero(time >= start)
+    if samples < 20 * periods:
+        raise ValueError(f"{samples / periods:.1f} samples a period, at least 20 needed")
+    per_period = max(64, math.ceil(samples / periods))
+    uniform = start + np.arange(per_period * periods) * (period / per_period)
+    resampled = np.interp(uniform, time, signal)
+    return float(2 * np.abs(np.fft.rfft(resampled)[periods]) / resampled.size)
+
+
+def peak_swing(time, signal, f0, periods):
+    """Half the peak-to-peak excursion over the last whole periods."""
+    time, signal = _record(time, signal)
+    if f0 <= 0 or periods < 1:
+        raise ValueError("f0 and periods must be positive")
+    start = time[-1] - periods / f0
+    if start < time[0]:
+        raise ValueError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods of {f0:g} Hz")
+    window = signal[time >= start]
+    return float((window.max() - window.min()) / 2)
+
+
+def settle_time(time, signal, target, tolerance):
+    """First time from which |signal - target| <= tolerance * |target| to the end, or None."""
+    time, signal = _record(time, signal)
+    if target == 0:
+        raise ValueError("target 0 has no relative band")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    band = tolerance * abs(target)
+    error = signal - target
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    i = outside[-1]
+    if i == time.size - 1:
+        return None
+
+    # crossing of the band edge
+    edge = math.copysign(band, error[i])
+    fraction = (error[i] - edge) / (error[i] - error[i + 1])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
+# WORST OF SEVERAL RUNS
+
+def worst_abs(values):
+    values = [float(value) for value in values]
+    if not values:
+        raise ValueError("no values")
+    if any(math.isnan(value) for value in values):
+        raise ValueError("NaN among the values")
+    return max(values, key=abs)

@@ -1,0 +1,230 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import measure
+
+FC = 50e3
+
+
+def gain_db(response):
+    return 20 * np.log10(np.abs(response))
+
+
+def butterworth_3(freq, cutoff=FC):
+    s = 1j * freq / cutoff
+    return 1 / (s**3 + 2 * s**2 + 2 * s + 1)
+
+
+FREQ = np.logspace(1, 6, 501)
+
+
+# CUTOFF AND SHAPE
+
+def test_first_order_cutoff():
+    rc = 1 / (1 + 1j * FREQ / FC)
+    assert measure.cutoff_hz(FREQ, gain_db(rc)) == pytest.approx(FC, rel=1e-3)
+
+
+def test_butterworth_cutoff_and_shape():
+    gain = gain_db(butterworth_3(FREQ))
+    assert measure.cutoff_hz(FREQ, gain) == pytest.approx(FC, rel=1e-3)
+    assert measure.shape_error_db(FREQ, gain) < 0.01
+    assert measure.dc_gain_db(FREQ, gain) == pytest.approx(0, abs=1e-9)
+
+
+def test_lower_dc_gain_keeps_cutoff():
+    gain = gain_db(butterworth_3(FREQ)) - 6
+    assert measure.dc_gain_db(FREQ, gain) == pytest.approx(-6, abs=1e-9)
+    assert measure.cutoff_hz(FREQ, gain) == pytest.approx(FC, rel=1e-3)
+    assert measure.shape_error_db(FREQ, gain) < 0.01
+
+
+def test_wrong_shapes_are_large():
+    s = 1j * FREQ / FC
+    second_order = 1 / (s**2 + math.sqrt(2) * s + 1)
+    three_real_poles = 1 / (1 + s / 0.51) ** 3
+    assert measure.shape_error_db(FREQ, gain_db(second_order)) > 5
+    assert measure.shape_error_db(FREQ, gain_db(three_real_poles)) > 1
+
+
+def test_attenuation_at_three_cutoffs():
+    gain = gain_db(butterworth_3(FREQ))
+    expected = 10 * math.log10(1 + 3**6)
+    assert expected == pytest.approx(28.63, abs=0.005)
+    assert measure.attenuation_db(FREQ, gain, 3 * FC) == pytest.approx(expected, abs=0.01)
+    assert measure.attenuation_db(FREQ, gain - 6, 3 * FC) == pytest.approx(expected, abs=0.01)
+
+
+def test_butterworth_formula():
+    assert measure.butterworth_db(FC, FC) == pytest.approx(-10 * math.log10(2))
+    assert measure.butterworth_db(2 * FC, FC, order=2) == pytest.approx(-10 * math.log10(17))
+
+
+# BAD CURVES
+
+def test_bad_curves_raise():
+    gain = gain_db(butterworth_3(FREQ))
+    with pytest.raises(ValueError):
+        measure.cutoff_hz([], [])
+    with pytest.raises(ValueError):
+        measure.cutoff_hz(FREQ, gain[:-1])
+    with pytest.raises(ValueError):
+        measure.cutoff_hz(FREQ[::-1], gain[::-1])
+    with pytest.raises(ValueError):
+        measure.cutoff_hz(FREQ, np.where(FREQ > 1e3, np.nan, gain))
+    with pytest.raises(ValueError, match="never falls"):
+        measure.cutoff_hz(FREQ[:200], gain[:200])
+
+
+def test_sweep_must_start_low():
+    freq = np.logspace(math.log10(FC / 20), 6, 200)
+    with pytest.raises(ValueError, match="100 times"):
+        measure.dc_gain_db(freq, gain_db(butterworth_3(freq)))
+
+
+def test_shape_needs_points_in_band():
+    freq = np.logspace(1, 6, 26)
+    with pytest.raises(ValueError, match="points"):
+        measure.shape_error_db(freq, gain_db(butterworth_3(freq)))
+
+
+def test_attenuation_outside_data_raises():
+    freq = FREQ[FREQ <= 1e5]
+    with pytest.raises(ValueError, match="outside"):
+        measure.attenuation_db(freq, gain_db(butterworth_3(freq)))
+
+
+# THD
+
+F0 = 10e3
+PERIODS = 5
+
+
+def tone(second=0.0, third=0.0, f0=F0, fundamental=1.0):
+    # Uneven steps stand in for the simulator's own time points.
+    rng = np.random.default_rng(1)
+    steps = rng.uniform(0.5, 1.5, 8 * 200) / (200 * f0)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    phase = 2 * np.pi * f0 * time
+    signal = 0.3 + fundamental * np.sin(phase) + second * np.sin(2 * phase + 0.4) + third * np.sin(3 * phase + 1.1)
+    return time, signal
+
+
+def test_thd_second_harmonic():
+    assert measure.thd_db(*tone(second=0.01), F0, PERIODS) == pytest.approx(-40.0, abs=0.1)
+
+
+def test_thd_third_harmonic():
+    expected = 20 * math.log10(0.003)
+    assert expected == pytest.approx(-50.46, abs=0.005)
+    assert measure.thd_db(*tone(third=0.003), F0, PERIODS) == pytest.approx(expected, abs=0.1)
+
+
+def test_thd_swapped_amplitudes_positive():
+    assert measure.thd_db(*tone(second=1.0, fundamental=0.01), F0, PERIODS) > 30
+
+
+def test_thd_wrong_f0():
+    time, signal = tone(second=0.01)
+    for f0 in (F0 / 2, 2 * F0):
+        try:
+            result = measure.thd_db(time, signal, f0, 2)
+        except ValueError:
+            continue
+        assert abs(result + 40) > 10
+
+
+def test_thd_short_or_coarse_record_raises():
+    time, signal = tone()
+    with pytest.raises(ValueError, match="shorter"):
+        measure.thd_db(time, signal, F0, 9)
+    with pytest.raises(ValueError, match="samples a period"):
+        measure.thd_db(time[::12], signal[::12], F0, PERIODS)
+
+
+# SETTLING
+
+TAU = 1e-6
+TIME = np.linspace(0, 10 * TAU, 20001)
+
+
+def test_settle_rising_step():
+    signal = 1 - np.exp(-TIME / TAU)
+    assert measure.settle_time(TIME, signal, 1.0, 0.02) == pytest.approx(TAU * math.log(50), rel=0.01)
+
+
+def test_settle_falling_step():
+    signal = 1 + 2 * np.exp(-TIME / TAU)
+    assert measure.settle_time(TIME, signal, 1.0, 0.02) == pytest.approx(TAU * math.log(100), rel=0.01)
+
+
+def test_settle_negative_target():
+    signal = -3 * (1 - np.exp(-TIME / TAU))
+    assert measure.settle_time(TIME, signal, -3.0, 0.02) == pytest.approx(TAU * math.log(50), rel=0.01)
+
+
+def test_settle_never():
+    signal = 0.9 * (1 - np.exp(-TIME / TAU))
+    assert measure.settle_time(TIME, signal, 1.0, 0.02) is None
+
+
+def test_settle_leaves_band_again():
+    # in the band from 2 to 4 us, out by 6 us, back for good at 8 us
+    time = np.array([0, 2, 4, 6, 8, 10]) * 1e-6
+    signal = np.array([0, 1, 1, 1.1, 1, 1])
+    assert measure.settle_time(time, signal, 1.0, 0.02) == pytest.approx(7.6e-6, rel=1e-9)
+
+
+def test_settle_bad_input_raises():
+    with pytest.raises(ValueError):
+        measure.settle_time(TIME, TIME, 0.0, 0.02)
+    with pytest.raises(ValueError):
+        measure.settle_time([], [], 1.0, 0.02)
+
+
+# WORST OF RUNS
+
+def test_worst_abs_both_orders():
+    assert measure.worst_abs([0.4, 1.2]) == 1.2
+    assert measure.worst_abs([1.2, 0.4]) == 1.2
+    assert measure.worst_abs([0.5, -2.0, 1.5]) == -2.0
+    assert measure.worst_abs([1.5, -2.0, 0.5]) == -2.0
+
+
+def test_worst_abs_bad_input_raises():
+    with pytest.raises(ValueError):
+        measure.worst_abs([])
+    with pytest.raises(ValueError):
+        measure.worst_abs([1.0, float("nan")])
+
+
+# TONE AMPLITUDE
+
+def test_tone_amplitude_known_and_harmonic_ignored():
+    time = np.linspace(0, 5e-4, 5001)
+    signal = 1.5e-6 * np.sin(2 * np.pi * 10e3 * time) + 0.3e-6 * np.sin(2 * np.pi * 20e3 * time) + 0.2e-6
+    assert measure.tone_amplitude(time, signal, 10e3, 3) == pytest.approx(1.5e-6, rel=1e-3)
+    assert measure.tone_amplitude(time, signal, 20e3, 6) == pytest.approx(0.3e-6, rel=1e-3)
+
+
+def test_tone_amplitude_short_record_raises():
+    time = np.linspace(0, 1e-4, 1001)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(time, np.sin(2 * np.pi * 10e3 * time), 10e3, 3)
+
+
+# PEAK SWING
+
+def test_peak_swing_known_and_offset_ignored():
+    time = np.linspace(0, 2e-4, 8001)
+    signal = 1.4 + 0.15 * np.sin(2 * np.pi * 45e3 * time)
+    assert measure.peak_swing(time, signal, 45e3, 3) == pytest.approx(0.15, rel=1e-3)
+    assert measure.peak_swing(time, 2 * signal, 45e3, 3) == pytest.approx(0.30, rel=1e-3)
+
+
+def test_peak_swing_short_record_raises():
+    time = np.linspace(0, 2e-5, 101)
+    with pytest.raises(ValueError):
+        measure.peak_swing(time, np.sin(2 * np.pi * 45e3 * time), 45e3, 3)
