@@ -14,18 +14,18 @@ vout iout adc 0
 xadc adc agnd avdd_adc 0 adc_input
 
 .control
-save i(vout) v(agnd) v(xdut.xint1.x) v(xdut.xint2.x) v(xdut.xint3.x) v(xdut.xlowpass) v(xdut.xtap1) v(xdut.xtap2) v(xdut.xtape)
+save i(vout) v(agnd) v(xdut.xint1.x) v(xdut.xint2.x) v(xdut.xint3.x) v(xdut.xlowpass) v(xdut.xtap1) v(xdut.xtap2)
 
-* DC CHECK: EVERY X PORT AT AGND WITH NO INPUT
+* DC CHECK: X PORTS OF THE CAPACITOR NODES AT AGND WITH NO INPUT
+* The E tap senses a resistor node at agnd, so its X sits one conveyor offset higher.
 op
-let dx = vector(7)
+let dx = vector(6)
 let dx[0] = abs(v(xdut.xint1.x) - v(agnd))
 let dx[1] = abs(v(xdut.xint2.x) - v(agnd))
 let dx[2] = abs(v(xdut.xint3.x) - v(agnd))
 let dx[3] = abs(v(xdut.xlowpass) - v(agnd))
 let dx[4] = abs(v(xdut.xtap1) - v(agnd))
 let dx[5] = abs(v(xdut.xtap2) - v(agnd))
-let dx[6] = abs(v(xdut.xtape) - v(agnd))
 let x_dc_max_mv = vecmax(dx) * 1000
 echo "x_dc_max_mv = $&x_dc_max_mv"
 

@@ -15,8 +15,13 @@ xadc adc agnd avdd_adc 0 adc_input
 .control
 op
 let iout_ua = i(vout) * 1e6
-let agnd_v = v(agnd)
 echo "iout_ua = $&iout_ua"
-echo "agnd_v = $&agnd_v"
+
+* REFERENCE AND ANALOG GROUND OF THIS SAMPLE
+* A sample whose reference is dead or still starting shows here, not as a small offset.
+let iref_ua = @r.xdut.xbias.xr.rbody[i] * 1e6
+let agnd_fraction = v(agnd) / v(avdd)
+echo "iref_ua = $&iref_ua"
+echo "agnd_fraction = $&agnd_fraction"
 .endc
 .end

@@ -1,0 +1,37 @@
+* hammer-pole analog-ground loop in the whole filter, photodiode connected
+.include $ROOT/cells/integrator_2.spice
+.include $ROOT/cells/integrator_3.spice
+.include $ROOT/cells/hammer_pole.spice
+.include $ROOT/benches/frontend.spice
+
+vdd avdd 0 {vdd}
+vadc avdd_adc 0 {vdd}
+xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
+xsensor iin 0 photodiode
+vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+
+* PROBE
+* A current into the divider tap moves the buffer's reference without opening the loop.
+iprobe 0 xdut.xagnd.reference dc 0 ac 1u
+
+.control
+save v(agnd) v(xdut.xagnd.reference)
+op
+
+* LOOP GAIN
+* For a unity-gain follower H = v(agnd)/v(reference) = T/(1+T), so T = H/(1-H).
+ac dec 50 10 100meg
+let follow = v(agnd) / v(xdut.xagnd.reference)
+let loop = follow / (1 - follow)
+let loop_db = db(loop)
+let loop_deg = cph(loop) * 180 / pi
+meas ac crossover when loop_db=0 fall=1
+meas ac crossover_deg find loop_deg at=crossover
+let phase_margin_deg = 180 + crossover_deg
+let crossover_mhz = crossover / 1e6
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "crossover_mhz = $&crossover_mhz"
+.endc
+.end

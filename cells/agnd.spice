@@ -1,0 +1,68 @@
+.subckt agnd avdd avss ibias agnd
+
+* DIVIDER
+* Twenty equal segments, node dK at K/20 of avdd. The buffer senses the tap named
+* reference, here the eleventh, so agnd sits at 0.55*avdd, the centre of the conveyor's
+* windows at slow_cold (0.5125 to 0.575 of avdd pass). Another ratio is set by renaming
+* another tap.
+xd20 avdd d19 avss sky130_fd_pr__res_high_po w=2 l=80
+xd19 d19 d18 avss sky130_fd_pr__res_high_po w=2 l=80
+xd18 d18 d17 avss sky130_fd_pr__res_high_po w=2 l=80
+xd17 d17 d16 avss sky130_fd_pr__res_high_po w=2 l=80
+xd16 d16 d15 avss sky130_fd_pr__res_high_po w=2 l=80
+xd15 d15 d14 avss sky130_fd_pr__res_high_po w=2 l=80
+xd14 d14 d13 avss sky130_fd_pr__res_high_po w=2 l=80
+xd13 d13 d12 avss sky130_fd_pr__res_high_po w=2 l=80
+xd12 d12 reference avss sky130_fd_pr__res_high_po w=2 l=80
+xd11 reference d10 avss sky130_fd_pr__res_high_po w=2 l=80
+xd10 d10 d9 avss sky130_fd_pr__res_high_po w=2 l=80
+xd9 d9 d8 avss sky130_fd_pr__res_high_po w=2 l=80
+xd8 d8 d7 avss sky130_fd_pr__res_high_po w=2 l=80
+xd7 d7 d6 avss sky130_fd_pr__res_high_po w=2 l=80
+xd6 d6 d5 avss sky130_fd_pr__res_high_po w=2 l=80
+xd5 d5 d4 avss sky130_fd_pr__res_high_po w=2 l=80
+xd4 d4 d3 avss sky130_fd_pr__res_high_po w=2 l=80
+xd3 d3 d2 avss sky130_fd_pr__res_high_po w=2 l=80
+xd2 d2 d1 avss sky130_fd_pr__res_high_po w=2 l=80
+xd1 d1 avss avss sky130_fd_pr__res_high_po w=2 l=80
+
+* BIAS
+xmb ibias ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xmt tail ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+
+* INPUT PAIR
+* Large pMOS with their wells on the tail, to keep flicker noise low at 1 kHz.
+xm1 nd agnd tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=201 ps=201
+xm2 o1 reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=201 ps=201
+xm3 nd nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+xm4 o1 nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+
+* OUTPUT STAGE
+xmno agnd o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 m=10 ad=5 as=5 pd=21 ps=21
+xmpo agnd gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=15 ad=5 as=5 pd=21 ps=21
+
+* CLASS-AB CONTROL
+* xmnr copies about a fifth of the nMOS output current and takes it from the 5 uA that xmi0
+* draws out of the pMOS diode xmdp, so the pMOS output turns down as the nMOS turns up.
+* The pMOS side can still source 15 times what is left in xmdp.
+xmnr rep o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=4 ad=11 as=11 pd=45 ps=45
+xmpr1 rep rep avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
+xmpr2 gp rep avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
+xmdp gp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
+xmi0 gp nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+
+* COMPENSATION
+xrz agnd cz avss sky130_fd_pr__res_high_po w=1 l=10
+xcc cz o1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* DECOUPLING
+* About 28 pF direct, so that with the node parasitics agnd stays capacitive against the
+* -30 pF that the photodiode reflects through the conveyors above the cutoff. A further
+* 39 pF behind 1 kohm damps the -0.3 mS that the same effect becomes near 3.5 MHz.
+xcd1 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd2 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd3 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcd4 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xrs agnd snub avss sky130_fd_pr__res_high_po w=4 l=12
+xcs snub avss sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+.ends agnd

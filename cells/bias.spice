@@ -1,0 +1,57 @@
+.subckt bias avdd avss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 iba
+
+* CORE
+* The core runs in weak inversion, so the resistor carries n*UT*ln(8) and the current
+* follows res_high_po and temperature like the conveyors' X resistance. xm2 sits in an
+* isolated p-well with its body on its source, as the conveyors' loop nMOS do.
+xm1 vbn vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps=201
+xm2 vbp vbn nr nr sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 m=8 ad=50 as=50 pd=201 ps=201
+xr nr avss avss sky130_fd_pr__res_high_po w=2 l=145
+xm3 vbn vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xm4 vbp vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+
+* Hold vbp on avdd and vbn on avss while the supply ramps. Without them the gate
+* overlap of xm2 lifts vbn by about 0.3 V on a 10 us ramp and the core starts by itself.
+xcp vbp avdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcn vbn avss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* START-UP
+* sense stays low while the core is dead, so xmu holds kick high and xms pulls vbp down.
+* Once the core runs, xmp lifts sense to avdd and xmg pulls kick to avss. Every device
+* then sits at zero drain current or zero gate drive, and only leakage flows.
+xms vbp kick avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xmu kick sense avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=1 as=1 pd=5 ps=5
+xmg kick vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=2 as=2 pd=9 ps=9
+xmp sense vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
+xml sense avss avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41 ; off, leaks sense low
+xcs sense avss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* CASCODE BIAS
+xm6 vcn vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xm6d vcn vcn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5
+
+* MIRROR REFERENCE
+xm5 vbo vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+xm5c vbo vcn nref avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xm5r nref vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+
+* OUTPUTS
+xc0 ib0 vcn n0 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo0 n0 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc1 ib1 vcn n1 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo1 n1 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc2 ib2 vcn n2 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo2 n2 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc3 ib3 vcn n3 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo3 n3 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc4 ib4 vcn n4 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo4 n4 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc5 ib5 vcn n5 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo5 n5 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc6 ib6 vcn n6 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo6 n6 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc7 ib7 vcn n7 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo7 n7 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xca iba vcn na avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xoa na vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+.ends bias

@@ -1,0 +1,95 @@
+.subckt moccii y x zp1 zp2 zn ibias avdd avss
+
+* BIAS
+
+* the bias block sinks 5 uA from this diode
+xmpb ibias ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+* half current for the pMOS follower
+xmpf follow_p ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+* quarter current for the nMOS cascode bias
+xmpcn casc_n ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=2.5 as=2.5 pd=11 ps=11
+
+* Long diode puts casc_n about 0.3 V above the gate drop of an nMOS cascode, so the
+* nMOS mirror devices sit near 0.3 V of drain voltage at every corner.
+xmncn casc_n casc_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=6 ad=0.5 as=0.5 pd=3 ps=3
+
+* pMOS follower current returns through this diode, so bias_n costs no extra branch
+xmnb bias_n bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+* wide sinks keep follow_n usable down to 0.1 V
+xmns follow_n bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xmnl mirror_p bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+
+* Half-size replica of the level-shifted pMOS input, loaded by a diode-connected
+* cascode. The output mirror devices then sit at the drain voltage of the input
+* device at every corner. A plain diode bias missed it by 0.2 V at fs, which gave
+* 40 nA of systematic offset. The nMOS follower current runs this branch.
+xmpr replica_d replica_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=6 ad=11.25 as=11.25 pd=46 ps=46
+xmlr avdd replica_d replica_g replica_g sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=12.5 as=12.5 pd=51 ps=51
+xmnlr replica_g bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
+xmpcr casc_p casc_p replica_d avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
+
+* TRANSLINEAR INPUT
+
+* Followers run at 2.5 uA and the X pair is twice as wide, so the loop sets 5 uA in
+* the X pair. Every loop device is in weak inversion. The nMOS pair sits in isolated
+* p-wells with body tied to source, and the pMOS pair has wells tied to source.
+xmn1 casc_p y follow_n follow_n sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=25 as=25 pd=101 ps=101
+xmp1 bias_n y follow_p follow_p sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201
+
+* X output pair
+xmn2 drain_p follow_p x x sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201
+xmp2 mirror_n follow_n x x sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=100 as=100 pd=401 ps=401
+
+* PMOS MIRROR INPUT
+
+* A plain diode would hold drain_p a full Vsg below avdd and clip the top of the X
+* window at slow_cold. The nMOS follower shifts the gate down instead, so drain_p
+* sits 0.3 to 0.45 V below avdd.
+xmpm drain_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+xmls avdd drain_p mirror_p mirror_p sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=25 as=25 pd=101 ps=101
+
+* Compensation of the level-shift loop. The zero of the 50 kohm resistor and the MIM
+* unit cancels the follower pole on mirror_p, and the resistor tracks the bias current.
+xrz drain_p comp avss sky130_fd_pr__res_high_po w=1 l=153
+xcc comp avdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* NMOS MIRROR INPUT
+
+* low-voltage cascode input
+xmnci mirror_n casc_n source_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xmnm source_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+
+* Z+ OUTPUTS
+
+* Mirror devices are 270 um2 (p) and 120 um2 (n) at gm/I near 10, sized for the
+* offset of each output. Long channels also keep flicker noise down.
+xmp_zp1 zp1_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+xmpc_zp1 zp1 casc_p zp1_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
+xmnc_zp1 zp1 casc_n zp1_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xmn_zp1 zp1_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+
+xmp_zp2 zp2_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+xmpc_zp2 zp2 casc_p zp2_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
+xmnc_zp2 zp2 casc_n zp2_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xmn_zp2 zp2_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+
+* Z- OUTPUT
+
+* The two turn-around mirrors run at half current (half width) to stay inside the
+* supply budget. Z- serves only outside the loop.
+xmp_turn_n turn_n_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=6 ad=11.25 as=11.25 pd=46 ps=46
+xmpc_turn_n mirror_n2 casc_p turn_n_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
+xmnc_turn_n mirror_n2 casc_n turn_n_n avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xmn_turn_n turn_n_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 ad=5 as=5 pd=21 ps=21
+
+xmn_turn_p turn_p_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 ad=5 as=5 pd=21 ps=21
+xmnc_turn_p mirror_p2 casc_n turn_p_n avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+xmpc_turn_p mirror_p2 casc_p turn_p_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
+xmp_turn_p turn_p_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=6 ad=11.25 as=11.25 pd=46 ps=46
+
+xmp_zn zn_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+xmpc_zn zn casc_p zn_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
+xmnc_zn zn casc_n zn_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xmn_zn zn_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+
+.ends moccii
