@@ -46,19 +46,11 @@ if v(avdd)[0] ne 0
 end
 
 * SETTLING
-* A run that ends outside the band reports the whole simulated time.
-let settle_us = -1
-let current = i(vsense)
-let low = 0.98 * $expected
-let high = 1.02 * $expected
-let outside = (current lt low) or (current gt high)
-let settle_us = vecmax(outside * time) * 1e6
-let iref_ua = current[length(current) - 1] * 1e6
-if settle_us lt 0
-  echo "error: no settling time"
-  quit 1
-end
-echo "settle_us = $&settle_us"
-echo "iref_ua = $&iref_ua"
+* Measured by benches/startup_post.py against the expected current.
+let expected_ua = $expected * 1e6
+echo "expected_ua = $&expected_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt i(vsense)
 .endc
 .end

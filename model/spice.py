@@ -14,6 +14,7 @@ SPICEINIT = (
     "set numdgt=10\n"
     "set ngbehavior=hsa\n"
     "optran 1 1 1 0 0 0\n"
+    "option klu\n"
 )
 
 # Log lines that mean the run cannot be trusted

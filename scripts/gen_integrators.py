@@ -4,7 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-UNIT_W = 18.0            # MIM unit side (um), about 0.62 pF at typical
+UNIT_W = 18.3            # MIM unit side (um), 0.64 pF at typical: codes near 5 (slow) and 28 (fast)
 FIXED_UNITS = 28
 BITS = 5
 RES_W = 1.0
