@@ -5,8 +5,9 @@ xbias avdd avss ib_input ib_int1 ib_int2 ib_int3 ib_lowpass ib_tap2 ib_tap1 ib_t
 xagnd avdd avss ib_agnd agnd agnd
 
 * INPUT CONVEYOR
-* Its Z+ into node 1 closes the loop negative; the second Z+ feeds the E tap.
-xinput agnd iin node1 nodee agnd ib_input avdd avss moccii
+* Its Z+ into node 1 closes the loop negative, at a gain of 3/4 so that no capacitor node
+* swings past 150 mV; the feedback copies and the output copy restore it with 4/3.
+xinput agnd iin node1 nodee agnd ib_input avdd avss moccii_input
 xre nodee agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
 
 * INTEGRATORS (time constants 0.5 : 1 : 2)
@@ -15,13 +16,14 @@ xint2 node2 node3 iin agnd trim4 trim3 trim2 trim1 trim0 ib_int2 avdd avss integ
 xint3 node3 agnd iin agnd trim4 trim3 trim2 trim1 trim0 ib_int3 avdd avss integrator_3
 
 * LOW-PASS TAP
-xlowpass node3 xlowpass iout agnd agnd ib_lowpass avdd avss moccii
+xlowpass node3 xlowpass agnd iout agnd ib_lowpass avdd avss moccii_feedback
 xrlowpass xlowpass agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
 
 * TAPS FOR THE LATER BAND-PASS AND BAND-REJECT OUTPUTS
-xtap2 node2 xtap2 agnd agnd agnd ib_tap2 avdd avss moccii
+* The node taps carry the scaled inner currents, so their 4/3 copies give the unscaled terms.
+xtap2 node2 xtap2 agnd agnd agnd ib_tap2 avdd avss moccii_feedback
 xrtap2 xtap2 agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
-xtap1 node1 xtap1 agnd agnd agnd ib_tap1 avdd avss moccii
+xtap1 node1 xtap1 agnd agnd agnd ib_tap1 avdd avss moccii_feedback
 xrtap1 xtap1 agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
 xtape nodee xtape agnd agnd agnd ib_tape avdd avss moccii
 xrtape xtape agnd avss sky130_fd_pr__res_high_po w=1 l=152.8

@@ -29,7 +29,7 @@ def integrator(index, scale):
         f".subckt integrator_{index} in outp fb agnd trim4 trim3 trim2 trim1 trim0 ibias avdd avss",
         "",
         "* CONVEYOR AND RESISTOR",
-        "xconveyor in x outp fb agnd ibias avdd avss moccii",
+        "xconveyor in x outp fb agnd ibias avdd avss moccii_feedback",
         f"xr x agnd avss sky130_fd_pr__res_high_po w={RES_W:g} l={RES_L:g}",
         "",
         f"* FIXED UNITS ({FIXED_UNITS * scale} of {UNIT_W:g} um)",
