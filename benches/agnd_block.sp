@@ -17,19 +17,22 @@ xl6 ib6 ib6 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xl7 ib7 ib7 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 
 * FILTER LOAD
-* The eight 50 kohm resistors end on X ports that follow agnd with a 5 MHz lag.
-cbank agnd 0 4p
-efollow follow 0 agnd 0 1
-rfollow follow xport 1k
-cfollow xport 0 32p
-rintegrators agnd xport 6.25k
-
-* PHOTODIODE STAND-IN
-* The 10 pF on iin reaches agnd through the conveyors as about -30 pF above the cutoff,
-* turning into about -0.3 mS near 3.5 MHz. A negative capacitor in series with a negative
-* resistor stands for it here only, and holds -1 mS above 5 MHz, which is pessimistic.
-cphotodiode agnd photodiode -30p
-rphotodiode photodiode 0 -970
+* Fitted to the admittance that the whole filter presents to agnd at typical, 0.2 to 12 MHz.
+* The photodiode on iin returns through the conveyors as -28.8 pF times a second-order lag
+* (their poles near 6.6 MHz, Q of 1.3) and a further pole at 2.35 MHz. That is -29 pF at
+* low frequency and up to -0.47 mS near 4 MHz. Bank and wire parasitics give the 3.4 pF.
+cbank agnd 0 3.4p
+elag lag1 0 agnd 0 1
+rlag lag1 lag2 1837
+llag lag2 lag3 58.8u
+clag lag3 0 10p
+epole pole1 0 lag3 0 1
+rpole pole1 pole2 1k
+cpole pole2 0 67.7p
+edrive drive 0 pole2 0 1
+vsense drive couple 0
+ccouple couple 0 28.8p
+fphotodiode 0 agnd vsense 1
 
 * PROBES
 iprobe 0 xagnd.reference dc 0 ac 0
@@ -37,7 +40,7 @@ iload agnd 0 dc 0 ac 0
 
 * WORKING POINT GUESS
 .nodeset v(agnd)={vdd/2} v(xagnd.reference)={vdd/2} v(xagnd.o1)=0.88 v(xagnd.nd)=0.9 v(xagnd.gp)={vdd-1.1}
-+ v(xagnd.tail)={vdd-0.65} v(xagnd.rep)={vdd-1.2} v(iba)={vdd-1.1} v(follow)={vdd/2} v(xport)={vdd/2}
++ v(xagnd.tail)={vdd-0.65} v(xagnd.rep)={vdd-1.2} v(iba)={vdd-1.1}
 + v(xbias.vbn)=0.77 v(xbias.vbp)={vdd-1.2} v(xbias.nr)=0.115 v(xbias.vbo)=0.86 v(xbias.vcn)=1.26
 + v(xbias.nref)=0.32 v(xbias.kick)=0 v(xbias.sense)={vdd} v(ib0)={vdd-1.3} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3}
 + v(ib3)={vdd-1.3} v(ib4)={vdd-1.3} v(ib5)={vdd-1.3} v(ib6)={vdd-1.3} v(ib7)={vdd-1.3}
@@ -89,8 +92,8 @@ let crossover_mhz = crossover / 1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_mhz = $&crossover_mhz"
 
-* PURE -30 PF
-alter rphotodiode = 1e-3
+* PHOTODIODE 15 PF
+alter ccouple = 43.2p
 ac dec 50 10 100meg
 let loop = (v(agnd) / v(xagnd.reference)) / (1 - v(agnd) / v(xagnd.reference))
 let loop_db = db(loop)
@@ -98,20 +101,20 @@ let loop_deg = cph(loop) * 180 / pi
 let crossover = -1
 meas ac crossover when loop_db=0 fall=1
 if crossover lt 0
-  echo "error: loop gain never falls through 0 dB with the -30 pF load"
+  echo "error: loop gain never falls through 0 dB with the 15 pF photodiode load"
   quit 1
 end
 let crossover_deg = 999
 meas ac crossover_deg find loop_deg at=crossover
-let phase_margin_pure_deg = 180 + crossover_deg
-if (phase_margin_pure_deg lt 0) or (phase_margin_pure_deg gt 180)
-  echo "error: phase_margin_pure_deg out of range, the loop is not a stable follower"
+let phase_margin_pd15_deg = 180 + crossover_deg
+if (phase_margin_pd15_deg lt 0) or (phase_margin_pd15_deg gt 180)
+  echo "error: phase_margin_pd15_deg out of range, the loop is not a stable follower"
   quit 1
 end
-echo "phase_margin_pure_deg = $&phase_margin_pure_deg"
+echo "phase_margin_pd15_deg = $&phase_margin_pd15_deg"
 
 * NO PHOTODIODE
-alter cphotodiode = 1e-18
+alter ccouple = 1e-18
 ac dec 50 10 100meg
 let loop = (v(agnd) / v(xagnd.reference)) / (1 - v(agnd) / v(xagnd.reference))
 let loop_db = db(loop)
@@ -132,8 +135,7 @@ end
 echo "phase_margin_nopd_deg = $&phase_margin_nopd_deg"
 
 * OUTPUT IMPEDANCE
-alter cphotodiode = -30p
-alter rphotodiode = -970
+alter ccouple = 28.8p
 alter iprobe acmag = 0
 alter iload acmag = 1
 ac dec 50 10 1meg

@@ -34,8 +34,10 @@ xmt tail ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81
 * Large pMOS with their wells on the tail, to keep flicker noise low at 1 kHz.
 xm1 nd agnd tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=201 ps=201
 xm2 o1 reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=201 ps=201
-xm3 nd nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
-xm4 o1 nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=5 as=5 pd=21 ps=21
+* The mirror load has the W/L of the output nMOS that it biases at 25 times the area,
+* because its flicker noise dominated agnd at 1 kHz.
+xm3 nd nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=10 ad=12.5 as=12.5 pd=51 ps=51
+xm4 o1 nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=10 ad=12.5 as=12.5 pd=51 ps=51
 
 * OUTPUT STAGE
 xmno agnd o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 m=10 ad=5 as=5 pd=21 ps=21
@@ -52,17 +54,15 @@ xmdp gp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
 xmi0 gp nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
 * COMPENSATION
-xrz agnd cz avss sky130_fd_pr__res_high_po w=1 l=10
+xrz agnd cz avss sky130_fd_pr__res_high_po w=1 l=14
 xcc cz o1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * DECOUPLING
-* About 28 pF direct, so that with the node parasitics agnd stays capacitive against the
-* -30 pF that the photodiode reflects through the conveyors above the cutoff. A further
-* 39 pF behind 1 kohm damps the -0.3 mS that the same effect becomes near 3.5 MHz.
-xcd1 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xcd2 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xcd3 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
-xcd4 agnd avss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* Every unit sits behind about 1 kohm and none directly on agnd. The filter loads agnd with
+* -20 to -37 pF up to 1 MHz and with up to -0.5 mS of conductance between 1 and 6 MHz
+* (the photodiode seen through the conveyors). Below 1.5 MHz the branch is 100 pF, above it
+* about 1 mS, twice that peak. Direct capacitance would only lower the output pole.
 xrs agnd snub avss sky130_fd_pr__res_high_po w=4 l=12
-xcs snub avss sky130_fd_pr__cap_mim_m3_1 w=140 l=140
+xcs1 snub avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcs2 snub avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 .ends agnd

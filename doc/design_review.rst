@@ -86,10 +86,65 @@ Second reading
    * - R2
      - 2 uA near 56 kHz at typical: node 1 swings 2.91 uA × (50 + 4.5) kohm = 158 mV, over the specification's 150 mV, and no row measures it
      - serious
-     - Not fixed yet. Scaling the inner currents (0.8 into node 1, 1.25 in the feedback and output copies) would bring it to 144 mV at slow_cold, but that changes the conveyor's outputs and needs its own review first
-     - project row node_swing, missed and listed in signoff/pending
+     - The inner currents are scaled: the input conveyor's copy into node 1 has a gain of 3/4, and the three feedback copies and the output copy 4/3 (C1 to C8 below reviewed that change)
+     - project row node_swing (2 uA at 45 kHz, every corner)
    * - R3
      - ff, 85 C, 3.0 V is never simulated, where the reference runs about 1.36 times its typical current with low resistors and the mirrors need their largest saturation voltages at the lowest supply
      - moderate
      - Added to the crossings that every block's shortest bench runs before the corners close (fast_hot_low)
      - the block benches run at fast_hot_low outside CI (doc/crossings.md)
+
+Review of the scaled inner currents
+-----------------------------------
+
+The change for R2 was reviewed before it was designed, by a reviewer who had only the specification and the changed plan (with 4:5 and 5:4 ratios). The ratios were then set to 3:4 and 4:3, as the reviewer's fix for C1 proposed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - slow_cold with 4:5 ratios: R = 56.1 kohm and R_x = 6.4 kohm put node 1 at 147 mV, and a gain product 2 % low takes it to 152 mV
+     - moderate
+     - Ratios of 3:4 and 4:3, so the nodes carry 0.75 of the unscaled current (about 138 mV at slow_cold)
+     - project row node_swing at every corner
+   * - C2
+     - The offset budget was not redone: 4/3 copies carry more offset and weigh more at iout, about 0.26 uA against the 0.22 uA aim
+     - moderate
+     - Kept as a watched risk. The mirrors stay at their first-cut size until a conveyor bench prints each output's offset sigma
+     - offset row (30 samples); the per-output bench stands in signoff/pending
+   * - C3
+     - A planted fault written against cells/moccii.spice reaches the generated variants only if they are rebuilt
+     - moderate
+     - Planted faults in conveyors patch the generator or the hand-written source and rebuild the cells (``make cells``) in their build step
+     - the fault entries, when built (signoff/pending)
+   * - C4
+     - iin and iout sit at agnd plus the conveyor offset (up to 396 mV at sf), up to 2.05 V at 3.0 V, above an output window top of avdd − 1.0 V
+     - moderate
+     - Pin levels are stated as agnd plus the offset in the README. The sf and fs crossings run the whole filter
+     - ac and trim benches at the sf and fs crossings (doc/crossings.md)
+   * - C5
+     - Band-pass and band-reject terms from unit copies of the scaled node taps come out 2.5 dB low
+     - minor
+     - The X1 and X2 taps are moccii_feedback, whose 4/3 copy gives the unscaled term; the E tap stays at unity
+     - cells/hammer_pole.spice; rows come with those outputs
+   * - C6
+     - Output noise rises about 1.19 times, so the dynamic range falls about 1.5 dB
+     - minor (stretch)
+     - The model's noise budget carries the copy gains
+     - dynamic_range stretch row, with the model (signoff/pending)
+   * - C7
+     - A moccii_feedback draws about 1.3 uA more than the 40 uA per conveyor
+     - minor
+     - Accepted; the power row holds the total
+     - power row
+   * - C8
+     - The changed plan listed the first-cut cutoffs out of corner order, and the low end of the R·C span is 0.744, not 0.751, which moves the fast_hot code toward 29.4
+     - minor
+     - The bank unit was set from the simulated mid-code cutoffs (codes near 5 at slow_cold and 28 at fast_hot)
+     - trim_range row at every corner
