@@ -12,7 +12,7 @@ header, netlist, folder, temp = deck.environment()
 
 # PICK AT 27 C
 f_mid = deck.cutoff(MID_CODE, TRIM_TEMP, header, netlist, folder)
-code = trim.pick_code(f_mid, TARGET_HZ, mid_code=MID_CODE).code
+code = trim.pick_code(f_mid, TARGET_HZ, mid_code=MID_CODE, parasitic_units=trim.FILTER_PARASITIC_UNITS).code
 
 # HOLD THE CODE AT THE RUN'S TEMPERATURE
 freq, gain = deck.response(code, temp, header, netlist, folder)

@@ -12,7 +12,7 @@ header, netlist, folder, _ = deck.environment()
 
 # PICK AT 27 C FROM ONE MID-CODE CUTOFF
 f_mid = deck.cutoff(MID_CODE, TRIM_TEMP, header, netlist, folder)
-pick = trim.pick_code(f_mid, TARGET_HZ, mid_code=MID_CODE)
+pick = trim.pick_code(f_mid, TARGET_HZ, mid_code=MID_CODE, parasitic_units=trim.FILTER_PARASITIC_UNITS)
 if not pick.in_range:
     print(f"trim: the code needed ({pick.ideal_code:.2f}) lies outside 0 to 31", file=sys.stderr)
 

@@ -1,13 +1,17 @@
 """Whole-filter decks for the command benches, built on the sign-off header and netlist."""
 import os
+import re
 from pathlib import Path
 
 from model import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-# The sign-off netlist holds integrator_1 and its conveyor only, so the rest comes from the sources.
-OTHER_CELLS = ["cells/bias.spice", "cells/agnd.spice", "cells/integrator_2.spice", "cells/integrator_3.spice",
+# The sign-off netlist holds integrator_1 and the cells below it only, so every other cell comes
+# from the sources, unless the netlist already defines it.
+OTHER_CELLS = ["cells/bias.spice", "cells/agnd.spice", "cells/moccii.spice", "cells/moccii_input.spice",
+               "cells/moccii_feedback.spice", "cells/integrator_2.spice", "cells/integrator_3.spice",
                "cells/hammer_pole.spice", "benches/frontend.spice"]
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 AC_DECK = """* hammer-pole ac response at code {code}, {temp} C
 .include {header}
@@ -51,10 +55,23 @@ def environment():
     return header, netlist, folder, temp
 
 
+def missing_cells(netlist):
+    """Cell files whose subcircuits the sign-off netlist does not define."""
+    defined = set(name.lower() for name in SUBCKT.findall(Path(netlist).read_text()))
+    missing = []
+    for path in OTHER_CELLS:
+        names = set(name.lower() for name in SUBCKT.findall((ROOT / path).read_text()))
+        if not names:
+            raise SystemExit(f"{path} defines no subcircuit")
+        if not names <= defined:
+            missing.append(path)
+    return missing
+
+
 def response(code, temp, header, netlist, folder):
     """Frequency and gain (dB) of the whole filter at one code and temperature."""
     name = f"ac_code{code}_{temp:g}C"
-    levels = "\n".join(f".include {ROOT / level}" for level in OTHER_CELLS)
+    levels = "\n".join(f".include {ROOT / path}" for path in missing_cells(netlist))
     deck = AC_DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist,
                           levels=levels, table=f"{name}.txt")
     spice.run(deck, folder, name=name)

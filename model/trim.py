@@ -2,6 +2,13 @@ import math
 from dataclasses import dataclass
 
 
+# Parasitic capacitance of the filter's nodes in bank units, as the tester's picker uses it. It is
+# negative because the conveyors' fixed poles raise a higher cutoff by more, which reads as about one
+# unit less capacitance; fitted to the mid-code and trimmed cutoffs of the schematic at typical,
+# slow_cold and fast_hot (from -0.7 to -1.6).
+FILTER_PARASITIC_UNITS = -1.0
+
+
 @dataclass(frozen=True)
 class Pick:
     code: int
