@@ -81,8 +81,8 @@ Second reading
    * - R1
      - The photodiode's 10 pF reaches agnd through the input conveyor and the loop, about -30 pF above the cutoff. A stability bench without it can show 60 degrees while the real buffer rings
      - serious
-     - The agnd phase margin is measured in the whole transistor filter with its photodiode, at every corner
-     - agnd_stability row (benches/agnd.sp)
+     - The agnd phase margin is measured in the whole transistor filter with its photodiode, at every corner. It read 28 to 40 degrees with the first buffer, whose decoupling sat directly on agnd. The decoupling now sits behind 1 kohm (doc/notes/agnd-whole-filter-load.md), and up to 20 pF on iin keeps 60 degrees at fast_hot
+     - agnd_stability row (benches/agnd.sp), and the crossings (doc/crossings.md)
    * - R2
      - 2 uA near 56 kHz at typical: node 1 swings 2.91 uA × (50 + 4.5) kohm = 158 mV, over the specification's 150 mV, and no row measures it
      - serious

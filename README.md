@@ -27,6 +27,8 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 
 The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
+The source on iin may have up to 20 pF. Its capacitance reaches agnd through the input conveyor and the loop as a negative load, and the agnd buffer keeps 60 degrees of phase margin at fast_hot with 20 pF (68.8 degrees with 15 pF, 77.2 degrees with the 10 pF photodiode model). These figures come from benches/agnd.sp on the schematic with capacitance added to the photodiode model, run once outside CI.
+
 ## Blocks
 
 | Block | File | Job |
@@ -41,7 +43,27 @@ The benches are plain ngspice decks in benches/, with Python post-processing in 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of the whole sign-off (`make signoff`, that is `signoff run signoff/hammer_pole.toml`) on the schematic: transistors, kit resistors and capacitors, junction areas and estimated wire loads, with no layout extracted. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| cutoff after trim, distance from 50 kHz | at most 3 % | 0.76 % | slow_cold |
+| spare codes beyond the picked one | at least 2 | 3 | fast_hot |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.98 % | fast_hot, 85 C |
+| attenuation at 150 kHz, code held | at least 26 dB | 28.2 dB | slow_cold |
+| DC current gain | within 1 dB | -0.001 dB | every corner |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.20 dB | fast_hot |
+| THD, 10 kHz, 2 uA peak | at most -40 dB | -70.3 dB | slow_cold |
+| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.165 uA | typical |
+| power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical |
+| gain at 10 kHz from a supply ramp | within 1 dB | 0.004 dB | typical |
+| reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 77.2 deg | fast_hot |
+| capacitor-node swing, 2 uA at 45 kHz | at most 150 mV | 137.7 mV | slow_cold |
+| model against transistors | at most 2 % | not measured | the model is not built yet |
+| dynamic range (stretch, model) | at least 60 dB | not measured | the model is not built yet |
+
+The mid-code cutoff is 37.3 kHz at slow_cold, 47.9 kHz at typical and 63.5 kHz at fast_hot, and the picked codes are 5, 14 and 28. The crossings of the ranges (doc/crossings.md) were run once outside CI. What is not built yet (the model, the layout of integrator_1, three planted faults, the datasheet) is listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
