@@ -3,7 +3,11 @@ import os
 import re
 from pathlib import Path
 
-from model import measure, spice
+from model import measure, spice, trim
+
+TARGET_HZ = 50e3
+MID_CODE = 16
+TRIM_TEMP = 27
 
 ROOT = Path(__file__).resolve().parent.parent
 # The sign-off netlist holds integrator_1 and the cells below it only, so every other cell comes
@@ -81,3 +85,10 @@ def response(code, temp, header, netlist, folder):
 
 def cutoff(code, temp, header, netlist, folder):
     return measure.cutoff_hz(*response(code, temp, header, netlist, folder))
+
+
+def pick_at_trim_temperature(header, netlist, folder):
+    """Mid-code cutoff at 27 C and the code a production tester picks from it."""
+    f_mid = cutoff(MID_CODE, TRIM_TEMP, header, netlist, folder)
+    pick = trim.pick_code(f_mid, TARGET_HZ, mid_code=MID_CODE, parasitic_units=trim.FILTER_PARASITIC_UNITS)
+    return f_mid, pick

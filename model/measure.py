@@ -88,8 +88,8 @@ def _record(time, signal):
     return time, signal
 
 
-def thd_db(time, signal, f0, periods):
-    """Harmonics 2 to 10 against the fundamental over the last whole periods, in dB."""
+def _last_periods(time, signal, f0, periods):
+    """The last whole periods of f0, resampled uniformly, and the number of periods."""
     time, signal = _record(time, signal)
     if f0 <= 0 or periods < 1 or int(periods) != periods:
         raise ValueError("f0 must be positive and periods a whole number")
@@ -104,10 +104,14 @@ def thd_db(time, signal, f0, periods):
     if samples < 20 * periods:
         raise ValueError(f"{samples / periods:.1f} samples a period, at least 20 needed")
 
-    # uniform resampling
     per_period = max(64, math.ceil(samples / periods))
     uniform = start + np.arange(per_period * periods) * (period / per_period)
-    resampled = np.interp(uniform, time, signal)
+    return np.interp(uniform, time, signal), periods
+
+
+def thd_db(time, signal, f0, periods):
+    """Harmonics 2 to 10 against the fundamental over the last whole periods, in dB."""
+    resampled, periods = _last_periods(time, signal, f0, periods)
     spectrum = np.abs(np.fft.rfft(resampled - resampled.mean())) ** 2
 
     fundamental = spectrum[periods]
@@ -119,20 +123,7 @@ def thd_db(time, signal, f0, periods):
 
 def tone_amplitude(time, signal, f0, periods):
     """Peak amplitude of the f0 component over the last whole periods."""
-    time, signal = _record(time, signal)
-    if f0 <= 0 or periods < 1 or int(periods) != periods:
-        raise ValueError("f0 must be positive and periods a whole number")
-    periods = int(periods)
-    period = 1 / f0
-    start = time[-1] - periods * period
-    if start < time[0] - 1e-9 * period:
-        raise ValueError(f"record of {time[-1] - time[0]:g} s is shorter than {periods} periods of {f0:g} Hz")
-    samples = np.count_nonzero(time >= start)
-    if samples < 20 * periods:
-        raise ValueError(f"{samples / periods:.1f} samples a period, at least 20 needed")
-    per_period = max(64, math.ceil(samples / periods))
-    uniform = start + np.arange(per_period * periods) * (period / per_period)
-    resampled = np.interp(uniform, time, signal)
+    resampled, periods = _last_periods(time, signal, f0, periods)
     return float(2 * np.abs(np.fft.rfft(resampled)[periods]) / resampled.size)
 
 

@@ -6,22 +6,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_generator():
-    spec = importlib.util.spec_from_file_location("gen_integrators", ROOT / "scripts" / "gen_integrators.py")
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
 def test_committed_integrators_match_generator():
-    generator = load_generator()
+    generator = load_script("gen_integrators")
     for index, scale in ((1, 1), (2, 2), (3, 4)):
         committed = (ROOT / "cells" / f"integrator_{index}.spice").read_text()
         assert committed == generator.integrator(index, scale)
 
 
 def test_bank_unit_counts():
-    generator = load_generator()
+    generator = load_script("gen_integrators")
     for index, scale in ((1, 1), (2, 2), (3, 4)):
         text = generator.integrator(index, scale)
         fixed = sum(line.startswith("xcf") for line in text.splitlines())
@@ -31,15 +31,8 @@ def test_bank_unit_counts():
             assert switched == (1 << bit) * scale
 
 
-def load_conveyor_generator():
-    spec = importlib.util.spec_from_file_location("gen_conveyors", ROOT / "scripts" / "gen_conveyors.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def test_committed_conveyors_match_generator():
-    generator = load_conveyor_generator()
+    generator = load_script("gen_conveyors")
     source = (ROOT / "cells" / "moccii.spice").read_text()
     for name, (output, gain) in generator.VARIANTS.items():
         committed = (ROOT / "cells" / f"{name}.spice").read_text()
@@ -47,7 +40,7 @@ def test_committed_conveyors_match_generator():
 
 
 def test_conveyor_ratios():
-    generator = load_conveyor_generator()
+    generator = load_script("gen_conveyors")
     source = (ROOT / "cells" / "moccii.spice").read_text()
     base = {line.split()[0]: line for line in source.splitlines() if line.startswith("xm")}
     width = lambda line: float(line.split("w=")[1].split()[0])
