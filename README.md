@@ -63,6 +63,8 @@ Every figure below comes from one run of the whole sign-off (`make signoff`, tha
 | model against transistors | at most 2 % | not measured | the model is not built yet |
 | dynamic range (stretch, model) | at least 60 dB | not measured | the model is not built yet |
 
+Above a notch near 0.5 MHz the response rises again, to about -45 dB at 1 MHz at all three corners (ac bench, mid-code). No row bounds the stopband beyond 150 kHz yet, and the path has not been traced.
+
 The mid-code cutoff is 37.3 kHz at slow_cold, 47.9 kHz at typical and 63.5 kHz at fast_hot, and the picked codes are 5, 14 and 28. The crossings of the ranges (doc/crossings.md) were run once outside CI. What is not built yet (the model, the layout of integrator_1, three planted faults, the datasheet) is listed in signoff/pending, which CI prints.
 
 ## Sign-off
