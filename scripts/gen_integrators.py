@@ -12,6 +12,9 @@ RES_L = 152.8            # 50 kohm of res_high_po at typical
 SWITCH_W_PER_UNIT = 0.15 # R_on*C below 50 ns at ss, 85 C, 3.0 V
 SWITCH_W_MIN = 0.5
 SWITCH_L = 0.5
+DRIVER_N_W = 1.0          # inverters of the static code, sized for nothing but leakage
+DRIVER_P_W = 2.0
+DRIVER_L = 0.5
 WIRE_NODE_F = 0.2e-12    # estimated bank wiring on the capacitor node
 WIRE_X_F = 0.05e-12      # estimated wiring from X to the resistor
 
@@ -34,9 +37,16 @@ def integrator(index, scale):
         "",
         f"* FIXED UNITS ({FIXED_UNITS * scale} of {UNIT_W:g} um)",
     ]
+    header = [
+        "",
+        "* SWITCHED BRANCHES",
+        "* An on branch ties its bottom plates to agnd, an off branch to its own node, so no plate",
+        "* floats. Each switch widens with its branch to keep R_on*C under 50 ns at ss, 85 C, 3.0 V.",
+    ]
     for unit in range(FIXED_UNITS * scale):
         lines.append(f"xcf{unit} in agnd sky130_fd_pr__cap_mim_m3_1 w={UNIT_W:g} l={UNIT_W:g}")
 
+    lines += header
     for bit in range(BITS):
         units = (1 << bit) * scale
         switch_w = round(max(SWITCH_W_MIN, SWITCH_W_PER_UNIT * units), 2)
@@ -46,10 +56,10 @@ def integrator(index, scale):
             lines.append(f"xcb{bit}_{unit} in {plate} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W:g} l={UNIT_W:g}")
         lines.append(mos(f"on{bit}", plate, f"on{bit}", "agnd", "avss", "nfet", switch_w, SWITCH_L))
         lines.append(mos(f"off{bit}", plate, f"off{bit}", "in", "avss", "nfet", switch_w, SWITCH_L))
-        lines.append(mos(f"invn{bit}a", f"off{bit}", f"trim{bit}", "avss", "avss", "nfet", 1, 0.5))
-        lines.append(mos(f"invp{bit}a", f"off{bit}", f"trim{bit}", "avdd", "avdd", "pfet", 2, 0.5))
-        lines.append(mos(f"invn{bit}b", f"on{bit}", f"off{bit}", "avss", "avss", "nfet", 1, 0.5))
-        lines.append(mos(f"invp{bit}b", f"on{bit}", f"off{bit}", "avdd", "avdd", "pfet", 2, 0.5))
+        lines.append(mos(f"invn{bit}a", f"off{bit}", f"trim{bit}", "avss", "avss", "nfet", DRIVER_N_W, DRIVER_L))
+        lines.append(mos(f"invp{bit}a", f"off{bit}", f"trim{bit}", "avdd", "avdd", "pfet", DRIVER_P_W, DRIVER_L))
+        lines.append(mos(f"invn{bit}b", f"on{bit}", f"off{bit}", "avss", "avss", "nfet", DRIVER_N_W, DRIVER_L))
+        lines.append(mos(f"invp{bit}b", f"on{bit}", f"off{bit}", "avdd", "avdd", "pfet", DRIVER_P_W, DRIVER_L))
 
     lines += [
         "",
