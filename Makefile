@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: all cells test pytest signoff sim crossings clean
+.PHONY: all cells layout plots test pytest signoff sim crossings offset-300 clean
 
 all: test
 
@@ -18,11 +19,22 @@ cells/integrator_%.spice: scripts/gen_integrators.py
 cells/moccii_input.spice cells/moccii_feedback.spice: scripts/gen_conveyors.py cells/moccii.spice
 	$(PYTHON) scripts/gen_conveyors.py
 
+# LAYOUT (klayout.db, so the Python that carries the klayout module)
+layout: build/gds/integrator_1.gds
+
+build/gds/integrator_1.gds: layout/integrator_1.py layout/bank.py layout/conveyor.py layout/devices.py \
+                            cells/integrator_1.spice cells/moccii_feedback.spice cells/res_50k.spice
+	$(PYTHON_EXE) layout/integrator_1.py
+
+# COMMITTED PLOTS (generated; rerun after a change that moves them)
+plots: layout
+	klayout -zz -r layout/plot.py
+
 # TESTS AND SIGN-OFF
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells
+signoff: cells layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -43,6 +55,12 @@ crossings: cells
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/hammer_pole_crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
 	done; done | tee build/crossings.log
+
+# OFFSET OVER 300 MISMATCH SAMPLES, OUTSIDE CI
+offset-300: cells
+	@mkdir -p build
+	signoff sim signoff/hammer_pole.toml offset --corner typical --samples 300 2>&1 | tee build/offset-300.log
+	signoff sim signoff/hammer_pole.toml moccii_offset --corner typical --samples 300 2>&1 | tee -a build/offset-300.log
 
 clean:
 	rm -rf build

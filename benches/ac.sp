@@ -30,7 +30,7 @@ let x_dc_max_mv = vecmax(dx) * 1000
 echo "x_dc_max_mv = $&x_dc_max_mv"
 
 * RESPONSE
-ac dec 50 100 1meg
+ac dec 50 100 100meg
 let gain_db = db(i(vout) / 1u)
 set wr_singlescale
 set wr_vecnames

@@ -11,3 +11,4 @@ freq, gain = table["frequency"], table["gain_db"]
 print(f"dc_gain_db = {measure.dc_gain_db(freq, gain):.4f}")
 print(f"shape_error_db = {measure.shape_error_db(freq, gain):.4f}")
 print(f"cutoff_khz = {measure.cutoff_hz(freq, gain) / 1e3:.4f}")
+print(f"stopband_db = {measure.least_attenuation_db(freq, gain, 300e3, 100e6):.4f}")

@@ -8,13 +8,16 @@ vdd avdd 0 {vdd}
 vadc avdd_adc 0 {vdd}
 xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
-xsensor iin 0 photodiode
+xsensor iin 0 photodiode cpd={cpd}
 vout iout adc 0
 xadc adc agnd avdd_adc 0 adc_input
+
+.param cpd=10p
 
 * PROBE
 * A current into the divider tap moves the buffer's reference without opening the loop.
 iprobe 0 xdut.xagnd.reference dc 0 ac 1u
+izprobe 0 agnd dc 0 ac 0
 
 .control
 save v(agnd) v(xdut.xagnd.reference)
@@ -33,5 +36,13 @@ let phase_margin_deg = 180 + crossover_deg
 let crossover_mhz = crossover / 1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_mhz = $&crossover_mhz"
+
+* IMPEDANCE WHERE THE INPUT CURRENT RETURNS
+alter iprobe acmag = 0
+alter izprobe acmag = 1
+ac dec 50 300k 100meg
+let zagnd = mag(v(agnd))
+let agnd_zmax_ohm = vecmax(zagnd)
+echo "agnd_zmax_ohm = $&agnd_zmax_ohm"
 .endc
 .end

@@ -150,6 +150,8 @@ echo "zout_ohm_150k = $&zout_ohm_150k"
 
 * NOISE
 alter iload acmag = 0
+* KLU has no .noise, so this block bench goes back to Sparse for it.
+option sparse
 noise v(agnd) iprobe dec 20 1k 100k
 setplot previous
 let noise_nv_max = -1

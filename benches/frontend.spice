@@ -1,9 +1,10 @@
 * PHOTODIODE
-* About 10 pF at 1.5 V reverse bias: half junction, half MIM, 100 Mohm shunt.
-.subckt photodiode cathode anode
-xjunction anode cathode sky130_fd_pr__diode_pw2nd_05v5 area=6000 perim=310
-xplate cathode anode sky130_fd_pr__cap_mim_m3_1 w=49.6 l=49.6
-rshunt cathode anode 100meg
+* Half junction and half MIM at 1.5 V of reverse bias, 10 pF unless the bench gives cpd.
+.subckt photodiode cathode anode cpd=10p rshunt=100meg
+.param scale = {cpd / 10p}
+xjunction anode cathode sky130_fd_pr__diode_pw2nd_05v5 area={6000 * scale} perim={310 * sqrt(scale)}
+xplate cathode anode sky130_fd_pr__cap_mim_m3_1 w={49.6 * sqrt(scale)} l={49.6 * sqrt(scale)}
+rshunt cathode anode {rshunt}
 .ends photodiode
 
 * ADC INPUT
@@ -41,3 +42,29 @@ rdrive2 drive2 trim2 1k
 rdrive1 drive1 trim1 1k
 rdrive0 drive0 trim0 1k
 .ends code_pins
+
+* CODE WRITE
+* The drive of code_pins, moving from code before to code after with 10 ns edges at time at.
+.subckt code_write trim4 trim3 trim2 trim1 trim0 high low before=16 after=12 at=400u
+.param before4 = {floor(before/16)}
+.param before3 = {floor(before/8) - 2*floor(before/16)}
+.param before2 = {floor(before/4) - 2*floor(before/8)}
+.param before1 = {floor(before/2) - 2*floor(before/4)}
+.param before0 = {before - 2*floor(before/2)}
+.param after4 = {floor(after/16)}
+.param after3 = {floor(after/8) - 2*floor(after/16)}
+.param after2 = {floor(after/4) - 2*floor(after/8)}
+.param after1 = {floor(after/2) - 2*floor(after/4)}
+.param after0 = {after - 2*floor(after/2)}
+vwrite write low pwl(0 0 {at} 0 {at + 10n} 1)
+bdrive4 drive4 low v = v(high, low) * ({before4} + ({after4} - {before4}) * v(write, low))
+bdrive3 drive3 low v = v(high, low) * ({before3} + ({after3} - {before3}) * v(write, low))
+bdrive2 drive2 low v = v(high, low) * ({before2} + ({after2} - {before2}) * v(write, low))
+bdrive1 drive1 low v = v(high, low) * ({before1} + ({after1} - {before1}) * v(write, low))
+bdrive0 drive0 low v = v(high, low) * ({before0} + ({after0} - {before0}) * v(write, low))
+rdrive4 drive4 trim4 1k
+rdrive3 drive3 trim3 1k
+rdrive2 drive2 trim2 1k
+rdrive1 drive1 trim1 1k
+rdrive0 drive0 trim0 1k
+.ends code_write

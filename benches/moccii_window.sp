@@ -12,7 +12,7 @@ vagnd agnd 0 {vdd*k}
 
 * X into its 50 kohm integrator resistor, current sensed by vix
 vix x xload dc 0
-xrx xload agnd avss sky130_fd_pr__res_high_po w=1 l=153
+xrx xload agnd avss res_50k
 iinj 0 x dc 0
 
 * Y and the Z outputs at their levels in the filter, reset at the centre below

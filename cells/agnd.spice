@@ -54,15 +54,19 @@ xmdp gp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
 xmi0 gp nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
 
 * COMPENSATION
+* The Miller capacitor is large because 256 pF sits directly on agnd. It keeps the crossover
+* near 0.5 to 1 MHz, well under the output pole that the decoupling makes.
 xrz agnd cz avss sky130_fd_pr__res_high_po w=1 l=14
-xcc cz o1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xcc cz o1 sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * DECOUPLING
-* Every unit sits behind about 1 kohm and none directly on agnd. The filter loads agnd with
-* -20 to -37 pF up to 1 MHz and with up to -0.5 mS of conductance between 1 and 6 MHz
-* (the photodiode seen through the conveyors). Below 1.5 MHz the branch is 100 pF, above it
-* about 1 mS, twice that peak. Direct capacitance would only lower the output pole.
-xrs agnd snub avss sky130_fd_pr__res_high_po w=4 l=12
-xcs1 snub avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
-xcs2 snub avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+* The whole input current returns into agnd at a few MHz, and agnd's voltage reaches iout
+* through the pin's capacitance and the conveyors' Y-to-X lag. Direct capacitance keeps agnd
+* under about 300 ohm from 0.3 to 100 MHz. It also outweighs the negative capacitance, about
+* three times the source's own, that a photodiode of up to 50 pF reflects onto agnd.
+xcd0 agnd avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcd1 agnd avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcd2 agnd avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcd3 agnd avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+xcd4 agnd avss sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 .ends agnd

@@ -8,7 +8,7 @@ xagnd avdd avss ib_agnd agnd agnd
 * Its Z+ into node 1 closes the loop negative, at a gain of 3/4 so that no capacitor node
 * swings past 150 mV; the feedback copies and the output copy restore it with 4/3.
 xinput agnd iin node1 nodee agnd ib_input avdd avss moccii_input
-xre nodee agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+xre nodee agnd avss res_50k
 
 * INTEGRATORS (time constants 0.5 : 1 : 2)
 xint1 node1 node2 iin agnd trim4 trim3 trim2 trim1 trim0 ib_int1 avdd avss integrator_1
@@ -17,16 +17,16 @@ xint3 node3 agnd iin agnd trim4 trim3 trim2 trim1 trim0 ib_int3 avdd avss integr
 
 * LOW-PASS TAP
 xlowpass node3 xlowpass agnd iout agnd ib_lowpass avdd avss moccii_feedback
-xrlowpass xlowpass agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+xrlowpass xlowpass agnd avss res_50k
 
 * TAPS FOR THE LATER BAND-PASS AND BAND-REJECT OUTPUTS
 * The node taps carry the scaled inner currents, so their 4/3 copies give the unscaled terms.
 xtap2 node2 xtap2 agnd agnd agnd ib_tap2 avdd avss moccii_feedback
-xrtap2 xtap2 agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+xrtap2 xtap2 agnd avss res_50k
 xtap1 node1 xtap1 agnd agnd agnd ib_tap1 avdd avss moccii_feedback
-xrtap1 xtap1 agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+xrtap1 xtap1 agnd avss res_50k
 xtape nodee xtape agnd agnd agnd ib_tape avdd avss moccii
-xrtape xtape agnd avss sky130_fd_pr__res_high_po w=1 l=152.8
+xrtape xtape agnd avss res_50k
 
 * ESTIMATED WIRE LOADS
 * Feedback and node wiring runs the length of the three banks.

@@ -23,7 +23,7 @@ xmnl mirror_p bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10
 * cascode. The output mirror devices then sit at the drain voltage of the input
 * device at every corner. A plain diode bias missed it by 0.2 V at fs, which gave
 * 40 nA of systematic offset. The nMOS follower current runs this branch.
-xmpr replica_d replica_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=6 ad=11.25 as=11.25 pd=46 ps=46
+xmpr replica_d replica_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=11.25 as=11.25 pd=46 ps=46
 xmlr avdd replica_d replica_g replica_g sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=12.5 as=12.5 pd=51 ps=51
 xmnlr replica_g bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
 xmpcr casc_p casc_p replica_d avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
@@ -45,51 +45,53 @@ xmp2 mirror_n follow_n x x sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=100 as=100 
 * A plain diode would hold drain_p a full Vsg below avdd and clip the top of the X
 * window at slow_cold. The nMOS follower shifts the gate down instead, so drain_p
 * sits 0.3 to 0.45 V below avdd.
-xmpm drain_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+xmpm drain_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=22.5 as=22.5 pd=91 ps=91
 xmls avdd drain_p mirror_p mirror_p sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=25 as=25 pd=101 ps=101
 
 * Compensation of the level-shift loop. The zero of the 50 kohm resistor and the MIM
 * unit cancels the follower pole on mirror_p, and the resistor tracks the bias current.
-xrz drain_p comp avss sky130_fd_pr__res_high_po w=1 l=153
+xrz drain_p comp avss res_50k
 xcc comp avdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * NMOS MIRROR INPUT
 
 * low-voltage cascode input
 xmnci mirror_n casc_n source_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmnm source_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+xmnm source_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
 
 * Z+ OUTPUTS
 
-* Mirror devices are 270 um2 (p) and 120 um2 (n) at gm/I near 10, sized for the
-* offset of each output. Long channels also keep flicker noise down.
-xmp_zp1 zp1_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+* Mirror devices are 405 um2 (p) and 240 um2 (n), sized for the offset of each output.
+* At 270 and 120 um2 each Z+ term carried about 90 nA and the filter's sigma read 0.22 uA.
+* The n side is the longer because its gate node sets no loop pole, while the p gate
+* node is the level-shift follower's load. Long channels also keep flicker noise down.
+xmp_zp1 zp1_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=22.5 as=22.5 pd=91 ps=91
 xmpc_zp1 zp1 casc_p zp1_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
 xmnc_zp1 zp1 casc_n zp1_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmn_zp1 zp1_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+xmn_zp1 zp1_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
 
-xmp_zp2 zp2_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+xmp_zp2 zp2_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=22.5 as=22.5 pd=91 ps=91
 xmpc_zp2 zp2 casc_p zp2_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
 xmnc_zp2 zp2 casc_n zp2_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmn_zp2 zp2_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+xmn_zp2 zp2_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
 
 * Z- OUTPUT
 
 * The two turn-around mirrors run at half current (half width) to stay inside the
 * supply budget. Z- serves only outside the loop.
-xmp_turn_n turn_n_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=6 ad=11.25 as=11.25 pd=46 ps=46
+xmp_turn_n turn_n_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=11.25 as=11.25 pd=46 ps=46
 xmpc_turn_n mirror_n2 casc_p turn_n_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
 xmnc_turn_n mirror_n2 casc_n turn_n_n avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
-xmn_turn_n turn_n_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 ad=5 as=5 pd=21 ps=21
+xmn_turn_n turn_n_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=5 as=5 pd=21 ps=21
 
-xmn_turn_p turn_p_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=6 ad=5 as=5 pd=21 ps=21
+xmn_turn_p turn_p_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=5 as=5 pd=21 ps=21
 xmnc_turn_p mirror_p2 casc_n turn_p_n avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xmpc_turn_p mirror_p2 casc_p turn_p_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
-xmp_turn_p turn_p_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=6 ad=11.25 as=11.25 pd=46 ps=46
+xmp_turn_p turn_p_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=11.25 as=11.25 pd=46 ps=46
 
-xmp_zn zn_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=6 ad=22.5 as=22.5 pd=91 ps=91
+xmp_zn zn_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=22.5 as=22.5 pd=91 ps=91
 xmpc_zn zn casc_p zn_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
 xmnc_zn zn casc_n zn_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmn_zn zn_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=6 ad=10 as=10 pd=41 ps=41
+xmn_zn zn_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
 
 .ends moccii

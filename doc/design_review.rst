@@ -148,3 +148,50 @@ The change for R2 was reviewed before it was designed, by a reviewer who had onl
      - minor
      - The bank unit was set from the simulated mid-code cutoffs (codes near 5 at slow_cold and 28 at fast_hot)
      - trim_range row at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut met every locked row at the three corners on the schematic. A review of it, run as a new user would (the ac sweep taken to 100 MHz, other mismatch draws, a larger photodiode, a code write and a burst after power-up, slow and fast supply ramps), found the cases below. Each names the run or row that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At mid-code, swept to 100 MHz, the response rose from about -60 dB near 0.5 MHz to -25.5 dB near 4.5 MHz at fast_hot, less than the 26 dB required at 150 kHz. The input current returns into agnd, whose 2.27 kohm resonance at 4.8 MHz put its voltage onto iout through the pin's capacitance and the conveyors' Y-to-X lag
+     - serious
+     - 256 pF directly on agnd and a 20 pF Miller capacitor in the buffer; the decoupling behind 1 kohm is gone (doc/notes/agnd-stopband-return.md). The stopband reads 43.3 dB at worst, at fast_hot, where the filter's own slope at 300 kHz sets it
+     - project rows stopband (ac bench, 300 kHz to 100 MHz, at least 40 dB) and stopband_held (held bench, 150 kHz to 100 MHz at 0 and 85 C, at least 26 dB); agnd_zmax_ohm printed by the agnd bench
+   * - K2
+     - Other mismatch draws read the offset sigma as 0.225 to 0.249 uA against the README's 0.165 uA
+     - moderate
+     - The bench moccii_offset prints each conveyor output's offset; every Z+ term carried 84 to 91 nA, from both mirror sides. The mirrors went from 45/6 and 20/6 to 45/9 (p) and 20/12 (n) (doc/notes/moccii-offset.md). Power is unchanged at 1.27 mW
+     - project rows conveyor_offset_zp1, conveyor_offset_feedback and conveyor_offset_input; `make offset-300`, recorded in the README
+   * - K3
+     - A 30 pF photodiode with a 1 Gohm shunt left agnd 52.7 degrees of margin at fast_hot
+     - moderate
+     - The photodiode model takes its capacitance as a parameter (cpd). The direct decoupling of K1 outweighs the negative capacitance that the source reflects onto agnd
+     - project row agnd_stability_source (agnd bench at 2 pF and 60 pF): 74.4 degrees at worst
+   * - K4
+     - Mismatch was checked on the offset alone
+     - moderate
+     - Rows on 30 mismatch samples at typical; each sample picks its own code from its own mid-code cutoff
+     - project rows cutoff_trimmed_mismatch, butterworth_shape_mismatch and dc_gain_mismatch
+   * - K5
+     - A code write after power-up had no row (DR8)
+     - moderate
+     - The bench codewrite writes code 16 to 12 at 400 us through the 1 kohm pin drivers with 10 ns edges, under a 10 kHz 2 uA tone, against a second run held at code 12. The write moves the nodes' DC charge as well as the signal's (doc/notes/filter-code-write.md)
+     - project row code_write_settling (at most 50 us): 39.7 us at slow_cold
+   * - K6
+     - During the 20 us supply ramp iout swings to about four times full scale before settling
+     - minor
+     - Stated in the README's pin notes (8.9 uA at 16 us, under 0.05 uA by 60 us at typical)
+     - powerup bench (no row)
+
+With the planted fault bank_branch (integrator_2's largest branch typed as 23 units), cutoff_trimmed reads 4.13 % at typical and the fault is caught.

@@ -12,7 +12,7 @@ TRIM_TEMP = 27
 ROOT = Path(__file__).resolve().parent.parent
 # The sign-off netlist holds integrator_1 and the cells below it only, so every other cell comes
 # from the sources, unless the netlist already defines it.
-OTHER_CELLS = ["cells/bias.spice", "cells/agnd.spice", "cells/moccii.spice", "cells/moccii_input.spice",
+OTHER_CELLS = ["cells/res_50k.spice", "cells/bias.spice", "cells/agnd.spice", "cells/moccii.spice", "cells/moccii_input.spice",
                "cells/moccii_feedback.spice", "cells/integrator_2.spice", "cells/integrator_3.spice",
                "cells/hammer_pole.spice", "benches/frontend.spice"]
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -34,7 +34,7 @@ xadc adc agnd avdd_adc 0 adc_input
 
 .control
 save i(vout)
-ac dec 50 100 1meg
+ac dec 50 100 100meg
 let gain_db = db(i(vout) / 1u)
 set wr_singlescale
 set wr_vecnames

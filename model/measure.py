@@ -72,6 +72,16 @@ def attenuation_db(freq, gain_db, at_hz=150e3):
     return dc_gain_db(freq, gain_db) - _gain_at(freq, gain_db, at_hz)
 
 
+def least_attenuation_db(freq, gain_db, low_hz, high_hz):
+    """Smallest of dc gain minus gain over low_hz to high_hz, both ends inside the data."""
+    freq, gain_db = _curve(freq, gain_db)
+    if not low_hz < high_hz:
+        raise ValueError("the band must run upwards")
+    inside = (freq > low_hz) & (freq < high_hz)
+    peak = max([_gain_at(freq, gain_db, low_hz), _gain_at(freq, gain_db, high_hz)] + list(gain_db[inside]))
+    return dc_gain_db(freq, gain_db) - float(peak)
+
+
 # TRANSIENT FIGURES
 
 def _record(time, signal):
@@ -161,6 +171,47 @@ def settle_time(time, signal, target, tolerance):
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
+def settle_time_to_reference(time, signal, reference_time, reference, event, band, hold):
+    """Time after event from which |signal - reference| <= band to the end of the record.
+
+    The reference is interpolated onto the signal's time points. A signal that is outside the
+    band at the end, or inside it for less than hold at the end, never settled: ValueError.
+    """
+    time, signal = _record(time, signal)
+    reference_time, reference = _record(reference_time, reference)
+    if not band > 0:
+        raise ValueError("band must be positive")
+    if not hold >= 0:
+        raise ValueError("hold must not be negative")
+    if not time[0] <= event < time[-1]:
+        raise ValueError(f"event at {event:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    if reference_time[0] > event or reference_time[-1] < time[-1]:
+        raise ValueError(f"the reference ({reference_time[0]:g} to {reference_time[-1]:g} s) does not cover "
+                         f"the record from the event at {event:g} s to its end at {time[-1]:g} s")
+
+    # error from the event on
+    after = time >= event
+    time = time[after]
+    error = signal[after] - np.interp(time, reference_time, reference)
+
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if outside.size == 0:
+        settled = event
+    elif outside[-1] == time.size - 1:
+        raise ValueError(f"the signal is still {abs(error[-1]):g} from the reference at the end of the record")
+    else:
+        # crossing of the band edge
+        i = outside[-1]
+        edge = math.copysign(band, error[i])
+        fraction = (error[i] - edge) / (error[i] - error[i + 1])
+        settled = time[i] + fraction * (time[i + 1] - time[i])
+
+    if time[-1] - settled < hold:
+        raise ValueError(f"inside the band for only {time[-1] - settled:g} s at the end of the record, "
+                         f"less than the {hold:g} s needed to call it settled")
+    return float(settled - event)
+
+
 # WORST OF SEVERAL RUNS
 
 def worst_abs(values):
@@ -170,3 +221,37 @@ def worst_abs(values):
     if any(math.isnan(value) for value in values):
         raise ValueError("NaN among the values")
     return max(values, key=abs)
+
+
+# TRIM BANK
+
+BANK_CODES = 32
+
+
+def _bank(capacitance):
+    if np.iscomplexobj(capacitance):
+        raise ValueError("capacitance must be real")
+    capacitance = np.asarray(capacitance, dtype=float)
+    if capacitance.shape != (BANK_CODES,):
+        raise ValueError(f"the bank needs one capacitance for each of codes 0 to {BANK_CODES - 1}, "
+                         f"got shape {capacitance.shape}")
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise ValueError("every capacitance must be finite and positive")
+    if capacitance[-1] <= capacitance[0]:
+        raise ValueError(f"capacitance does not grow from code 0 to code {BANK_CODES - 1}")
+    return capacitance
+
+
+def bank_step_error_units(capacitance):
+    """max |C(k) - (C(0) + k*step)| / step over the codes, with step = (C(31) - C(0)) / 31."""
+    capacitance = _bank(capacitance)
+    code = np.arange(BANK_CODES)
+    step = (capacitance[-1] - capacitance[0]) / (BANK_CODES - 1)
+    line = capacitance[0] + code * step
+    return float(np.max(np.abs(capacitance - line)) / step)
+
+
+def bank_span(capacitance):
+    """C(31) / C(0)."""
+    capacitance = _bank(capacitance)
+    return float(capacitance[-1] / capacitance[0])

@@ -22,10 +22,10 @@ def test_committed_integrators_match_generator():
 
 def test_bank_unit_counts():
     generator = load_script("gen_integrators")
-    for index, scale in ((1, 1), (2, 2), (3, 4)):
+    for index, scale, expected in ((1, 1, 28), (2, 2, 56), (3, 4, 116)):
         text = generator.integrator(index, scale)
         fixed = sum(line.startswith("xcf") for line in text.splitlines())
-        assert fixed == 28 * scale
+        assert fixed == expected
         for bit in range(5):
             switched = sum(line.startswith(f"xcb{bit}_") for line in text.splitlines())
             assert switched == (1 << bit) * scale

@@ -90,6 +90,42 @@ def test_shape_needs_points_in_band():
         measure.shape_error_db(freq, gain_db(butterworth_3(freq)))
 
 
+WIDE = np.logspace(1, 8, 701)
+
+
+def test_least_attenuation_of_plain_butterworth_is_at_band_start():
+    gain = gain_db(butterworth_3(WIDE))
+    expected = 10 * math.log10(1 + 6**6)
+    assert measure.least_attenuation_db(WIDE, gain, 6 * FC, 1e8) == pytest.approx(expected, abs=0.01)
+
+
+def test_least_attenuation_finds_a_stopband_rise():
+    # a feedthrough term that rises with frequency and is cut off above 5 MHz
+    s = 1j * WIDE
+    feedthrough = 10 ** (-30 / 20) * (s / 5e6) / (1 + s / 5e6) ** 2 * 2
+    gain = gain_db(butterworth_3(WIDE) + feedthrough)
+    assert measure.least_attenuation_db(WIDE, gain, 3e5, 1e8) == pytest.approx(30, abs=0.2)
+    assert measure.least_attenuation_db(WIDE, gain, 3e5, 1e6) > 36
+
+
+def test_least_attenuation_picks_the_worse_of_two_peaks_in_either_order():
+    s = 1j * WIDE
+    low = 10 ** (-35 / 20) * 2 * (s / 1e6) / (1 + s / 1e6) ** 2
+    high = 10 ** (-45 / 20) * 2 * (s / 2e7) / (1 + s / 2e7) ** 2
+    first = gain_db(butterworth_3(WIDE) + low + high)
+    second = gain_db(butterworth_3(WIDE) + 10 ** (-10 / 20) * low + 10 ** (10 / 20) * high)
+    assert measure.least_attenuation_db(WIDE, first, 3e5, 1e8) == pytest.approx(35, abs=0.3)
+    assert measure.least_attenuation_db(WIDE, second, 3e5, 1e8) == pytest.approx(35, abs=0.3)
+
+
+def test_least_attenuation_needs_the_whole_band():
+    freq = WIDE[WIDE <= 1e7]
+    with pytest.raises(ValueError, match="outside"):
+        measure.least_attenuation_db(freq, gain_db(butterworth_3(freq)), 3e5, 1e8)
+    with pytest.raises(ValueError, match="upwards"):
+        measure.least_attenuation_db(WIDE, gain_db(butterworth_3(WIDE)), 1e8, 3e5)
+
+
 def test_attenuation_outside_data_raises():
     freq = FREQ[FREQ <= 1e5]
     with pytest.raises(ValueError, match="outside"):

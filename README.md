@@ -27,56 +27,76 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 
 The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
-The source on iin may have up to 20 pF. Its capacitance reaches agnd through the input conveyor and the loop as a negative load, and the agnd buffer keeps 60 degrees of phase margin at fast_hot with 20 pF (68.8 degrees with 15 pF, 77.2 degrees with the 10 pF photodiode model). These figures come from benches/agnd.sp on the schematic with capacitance added to the photodiode model, run once outside CI.
+The source on iin may have 2 to 50 pF. Its capacitance reaches agnd through the input conveyor and the loop as a negative load, which the 256 pF directly on agnd outweighs. The agnd buffer keeps 74 to 96 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (agnd bench, project row agnd_stability_source). 60 pF is the model's nominal value, which is at least 50 pF at the low-capacitance corner.
+
+Power-up and code writes, for the ADC's designer:
+- During the 20 us supply ramp iout swings to 8.9 uA, four times full scale, at about 16 us. It is back under 0.35 uA by 40 us and under 0.05 uA by 60 us (powerup bench at typical, integrator_1 extracted).
+- A code write moves charge onto the capacitor nodes, because they sit 0.23 V below agnd and a switched branch changes over between node and agnd. Writing code 16 to 12 with a full-scale tone running, the output error peaks near 2.5 uA and the output settles within 1 % of full scale of its new response in at most 39.7 us (project row code_write_settling). Discard 50 us of output after a write.
 
 ## Blocks
 
 | Block | File | Job |
 |---|---|---|
 | bias | cells/bias.spice | weak-inversion beta multiplier with start-up, nine 5 uA outputs |
-| agnd | cells/agnd.spice | divider and class-AB unity-gain buffer, with its decoupling |
+| agnd | cells/agnd.spice | divider and class-AB unity-gain buffer, with 256 pF of direct decoupling |
 | moccii | cells/moccii.spice | class-AB conveyor, translinear input, cascoded Z+, Z+ and Z- outputs |
+| res_50k | cells/res_50k.spice | every 50 kohm resistor: eight straight res_high_po segments in series, as drawn |
 | integrator_1 to integrator_3 | cells/integrator_N.spice | conveyor, 50 kohm resistor, capacitor bank and changeover switches; typed out by scripts/gen_integrators.py |
 | hammer_pole | cells/hammer_pole.spice | the whole filter |
 
-The benches are plain ngspice decks in benches/, with Python post-processing in benches/ and model/. The photodiode model (junction diode and MIM making 10 pF, 100 Mohm shunt) and the ADC input (a conveyor X port on its own supply) are in benches/frontend.spice.
+The benches are plain ngspice decks in benches/, with Python post-processing in benches/ and model/. The photodiode model (junction diode and MIM making 10 pF unless the bench sets cpd, 100 Mohm shunt) and the ADC input (a conveyor X port on its own supply) are in benches/frontend.spice.
+
+## Layout
+
+integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 101,326 um2 (the sign-off's area figure). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
+
+signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS and the bank's linearity on the extracted block alone. In signoff/hammer_pole.toml integrator_1 has its layout key, so every bench that holds the whole filter simulates integrator_1 as extracted from this layout (capacitance only), with the other blocks as schematics.
 
 ## Results
 
-Every figure below comes from one run of the whole sign-off (`make signoff`, that is `signoff run signoff/hammer_pole.toml`) on the schematic: transistors, kit resistors and capacitors, junction areas and estimated wire loads, with no layout extracted. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+The figures below come from one run of the whole sign-off (`make signoff`) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks the rows of benches that name integrator_1 (trim, held) as met and the others as met on the schematic, but both kinds run the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| cutoff after trim, distance from 50 kHz | at most 3 % | 0.76 % | slow_cold |
-| spare codes beyond the picked one | at least 2 | 3 | fast_hot |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.98 % | fast_hot, 85 C |
-| attenuation at 150 kHz, code held | at least 26 dB | 28.2 dB | slow_cold |
-| DC current gain | within 1 dB | -0.001 dB | every corner |
-| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.20 dB | fast_hot |
-| THD, 10 kHz, 2 uA peak | at most -40 dB | -70.3 dB | slow_cold |
-| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.165 uA | typical |
+| cutoff after trim, distance from 50 kHz | at most 3 % | 1.05 % | slow_cold |
+| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.31 % | typical |
+| spare codes beyond the picked one | at least 2 | 4 | slow_cold |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.61 % | typical, 85 C |
+| attenuation at 150 kHz, code held | at least 26 dB | 28.1 dB | slow_cold |
+| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.1 dB | fast_hot, 0 C |
+| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.3 dB | fast_hot |
+| DC current gain | within 1 dB | -0.002 dB | slow_cold |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.24 dB | slow_cold |
+| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.31 dB | typical |
+| THD, 10 kHz, 2 uA peak | at most -40 dB | -71.3 dB | slow_cold |
+| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.146 uA | typical |
 | power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical |
-| gain at 10 kHz from a supply ramp | within 1 dB | 0.004 dB | typical |
+| gain at 10 kHz from a supply ramp | within 1 dB | -0.010 dB | typical |
 | reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold |
-| agnd buffer phase margin in the whole filter | at least 60 deg | 77.2 deg | fast_hot |
-| capacitor-node swing, 2 uA at 45 kHz | at most 150 mV | 137.7 mV | slow_cold |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 94.0 deg | fast_hot |
+| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 74.4 deg | fast_hot, 60 pF |
+| settling after a code write (project row) | at most 50 us | 39.7 us | slow_cold |
+| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 140.1 mV | slow_cold |
+| bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.24 steps | fast_hot |
 | model against transistors | at most 2 % | not measured | the model is not built yet |
 | dynamic range (stretch, model) | at least 60 dB | not measured | the model is not built yet |
 
-Above a notch near 0.5 MHz the response rises again, to about -45 dB at 1 MHz at all three corners (ac bench, mid-code). No row bounds the stopband beyond 150 kHz yet, and the path has not been traced.
+The offset sigma over 300 mismatch samples is 0.130 uA at typical (`make offset-300`, integrator_1 extracted), against 0.146 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
 
-The mid-code cutoff is 37.3 kHz at slow_cold, 47.9 kHz at typical and 63.5 kHz at fast_hot, and the picked codes are 5, 14 and 28. The crossings of the ranges (doc/crossings.md) were run once outside CI. What is not built yet (the model, the layout of integrator_1, three planted faults, the datasheet) is listed in signoff/pending, which CI prints.
+The mid-code cutoff is 36.5 kHz at slow_cold, 46.8 kHz at typical and 62.1 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. What is not built yet (the model, its noise and dynamic range, one planted fault, the datasheet) and the plan budgets still missed are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason. The configuration is signoff/hammer_pole.toml (kind models, every row simulated from transistors), which includes the specification's locked limits in signoff/hammer_pole.limits.toml.
+The project needs `signoff`, the sign-off command installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason. The configurations are signoff/hammer_pole.toml (kind models, every row simulated from transistors) and signoff/integrator_1.toml (kind analog, the drawn integrator). Each includes the specification's locked limits, copied unchanged as signoff/hammer_pole.limits.toml and signoff/integrator_1.limits.toml.
 
 | Command | What it does |
 |---|---|
 | `make signoff` | the whole sign-off: every bench at every corner, the mismatch run and the planted faults |
 | `make test` | the tests: pytest on the measurement code, the trim picker and the generated netlists, then the whole sign-off |
 | `make sim BENCH=ac CORNER=typical` | one bench at one corner, while designing |
+| `make layout` | draws integrator_1 into build/gds/integrator_1.gds (the sign-off runs it first) |
 | `make crossings` | the shortest benches at the crossings of the ranges (outside CI), logged in build/crossings.log |
+| `make offset-300` | the offset and the conveyor output offsets over 300 mismatch samples (outside CI), logged in build/offset-300.log |
 
 CI runs `.ci/run`, which installs what the project uses and then runs `make test`.
 

@@ -1,0 +1,39 @@
+# moccii_feedback layout
+
+The conveyor is drawn by `layout/conveyor.py` as a stack of device rows with a metal 3 trunk
+on the left. Every size is read from `cells/moccii_feedback.spice` when the script runs. Each
+row's sources and drains leave on metal 1 to metal 2 tracks above it, and its gates to tracks
+below it. Nets that leave their channel, and all eight ports, go through the trunk. The script
+stops if a device is missing, if a device is not placed, or if a group cannot be split into
+whole fingers within 0.5 %.
+
+## Failures met while drawing
+
+- KLayout rpm.2 between resistor segments: each segment drew its own precision marker 0.2 um
+  round its poly, which left 0.6 um gaps where 0.84 um is needed. One marker now covers the
+  whole resistor with its dummies.
+- KLayout capm.2b_a and Magic capm.11 at the MIM: the metal 3 pad that takes the top plate
+  down sat 0.66 um from the bottom plate. Magic asks 1.34 um from the capm edge and KLayout
+  1.2 um from the bottom plate, so the pad now sits 1.7 um from the capm edge.
+- KLayout m1.2 and Magic met1.2 in every channel (about 500 markers): the metal 1 columns ended
+  at the track edge, while the via1 landing is centred on the track, which left 0.04 um slits.
+  The columns now run across the whole track.
+- Weak matching in the mirror_n2 pair: with 10 um fingers xmn_turn_n had one finger and xmn_zn
+  two. A matched group now needs at least two fingers of each device, which gives 5 um fingers
+  and a pattern with both devices centred.
+- A 10 % change of one mirror device (xmp_zp1 at 49.5 um) left 1.5 um as the only common
+  finger, so 118 fingers made a 790 um row. Rows longer than 140 um are now folded.
+- The first fold cut the finger sequence into pieces, and one row got all of xmn_turn_p. Each
+  device's fingers are now shared out evenly over the folded rows.
+- A fold into three rows repeated the first row's order in the third, so the devices' centroids
+  moved off the centre. Folds now come in mirrored pairs of rows.
+- The fold count was first estimated from the unfolded row, but the diffusion breaks that an
+  even share adds made the folded rows up to 20 % longer. Every folded row is now measured.
+
+## Checks run
+
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction pass on
+moccii_feedback alone. They also pass for each of these copies of the netlist: one p mirror
+device 10 % wider, the whole p mirror 10 % wider, one n mirror device 10 % wider, and the
+mirror_n2 reference 10 % narrower. The netlist from before the mirror lengths grew to 9 um (p)
+and 12 um (n) passes too. Antenna rules were not run, because signoff does not check them.
