@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, spice
+from simulation import measure, spice
 
 WRITE = 400e-6
 TONE_PERIOD = 100e-6

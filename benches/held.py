@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import deck, measure
+from simulation import deck, measure
 
 header, netlist, folder, temp = deck.environment()
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, spice
+from simulation import measure, spice
 
 table = spice.read_table(Path(os.environ["SIGNOFF_DIR"]) / "thd.txt")
 

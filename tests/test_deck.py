@@ -1,4 +1,4 @@
-from model import deck
+from simulation import deck
 
 
 def test_missing_cells_skips_what_the_netlist_defines(tmp_path):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from model import spice
+from simulation import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import measure
+from simulation import measure
 
 FC = 50e3
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import spice
+from simulation import spice
 
 CASES = Path(__file__).parent / "cases"
 

@@ -3,7 +3,8 @@ import os
 import re
 from pathlib import Path
 
-from model import measure, spice, trim
+from model import trim
+from simulation import measure, spice
 
 TARGET_HZ = 50e3
 MID_CODE = 16

@@ -44,7 +44,7 @@ Power-up and code writes, for the ADC's designer:
 | integrator_1 to integrator_3 | cells/integrator_N.spice | conveyor, 50 kohm resistor, capacitor bank and changeover switches; typed out by scripts/gen_integrators.py |
 | hammer_pole | cells/hammer_pole.spice | the whole filter |
 
-The benches are plain ngspice decks in benches/, with Python post-processing in benches/ and model/. The photodiode model (junction diode and MIM making 10 pF unless the bench sets cpd, 100 Mohm shunt) and the ADC input (a conveyor X port on its own supply) are in benches/frontend.spice.
+The benches are plain ngspice decks in benches/, with Python post-processing in benches/ and simulation/ (the ngspice runner, the whole-filter deck and the measurements). model/ holds the filter model. The photodiode model (junction diode and MIM making 10 pF unless the bench sets cpd, 100 Mohm shunt) and the ADC input (a conveyor X port on its own supply) are in benches/frontend.spice.
 
 ## Layout
 

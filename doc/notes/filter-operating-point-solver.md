@@ -4,4 +4,4 @@ With ngspice's default Sparse 1.3 solver the whole filter's operating point fail
 
 More gmin steps, source steps, iteration limits, looser tolerances, rshunt and the other compatibility mode did not help. A larger gmin (1e-10) did, but it puts 100 pS across every junction. The KLU solver converged at every code and corner and gave the same response as Sparse where both converged (38.5409 kHz against 38.5409 kHz at code 16).
 
-We use KLU for every simulation (`options = "klu"` in the sign-off configuration, `option klu` in model/spice.py). KLU breaks ngspice's .noise, so a noise bench must select Sparse in its own deck.
+We use KLU for every simulation (`options = "klu"` in the sign-off configuration, `option klu` in simulation/spice.py). KLU breaks ngspice's .noise, so a noise bench must select Sparse in its own deck.
