@@ -9,13 +9,9 @@ from simulation import measure, spice
 
 path = Path(os.environ["SIGNOFF_DIR"]) / "bank.txt"
 try:
-    table = spice.read_table(path)
+    table = spice.read_table(path, ("code", "capacitance"))
 except spice.SpiceError as error:
     sys.exit(f"bank: {error}")
-
-for name in ("code", "capacitance"):
-    if name not in table:
-        sys.exit(f"bank: {path} has no column {name!r}")
 
 codes = np.arange(measure.BANK_CODES)
 if table["code"].shape != codes.shape or np.any(table["code"] != codes):

@@ -20,12 +20,9 @@ records = {}
 for name in ("codewrite", "codewrite_reference"):
     path = folder / f"{name}.txt"
     try:
-        table = spice.read_table(path)
+        table = spice.read_table(path, ("time", "i(vout)"))
     except spice.SpiceError as error:
         sys.exit(f"codewrite: {error}")
-    for column in ("time", "i(vout)"):
-        if column not in table:
-            sys.exit(f"codewrite: {path} has no column {column!r}")
     records[name] = table["time"], table["i(vout)"]
 
 time, output = records["codewrite"]

@@ -47,8 +47,8 @@ def _number(field, where):
     return value
 
 
-def read_table(path):
-    """Read a wrdata table (wr_singlescale, wr_vecnames) into name -> array."""
+def read_table(path, columns=()):
+    """Read a wrdata table (wr_singlescale, wr_vecnames) into name -> array, holding every named column."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -86,6 +86,9 @@ def read_table(path):
         else:
             table[name] = data[:, column]
             column += 1
+    for name in columns:
+        if name not in table:
+            raise SpiceError(f"{path} has no column {name!r}")
     return table
 
 

@@ -50,6 +50,12 @@ def test_written_table_pairs_columns():
     assert not np.iscomplexobj(table["vdb(out)"])
 
 
+def test_named_columns_must_be_there():
+    assert set(spice.read_table(CASES / "table_ac.txt", ("frequency", "v(out)"))) >= {"frequency", "v(out)"}
+    with pytest.raises(spice.SpiceError, match="no column 'i.vout.'"):
+        spice.read_table(CASES / "table_ac.txt", ("frequency", "i(vout)"))
+
+
 @pytest.mark.parametrize("name, message", [
     ("table_short_row.txt", "1 fields"),
     ("table_text_field.txt", "not a number"),
