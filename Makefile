@@ -5,7 +5,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= typical
 
-.PHONY: all cells layout plots test pytest signoff sim crossings offset-300 clean
+.PHONY: all cells layout plots test pytest signoff sim crossings offset-300 model-records datasheet clean
 
 all: test
 
@@ -61,6 +61,26 @@ offset-300: cells
 	@mkdir -p build
 	signoff sim signoff/hammer_pole.toml offset --corner typical --samples 300 2>&1 | tee build/offset-300.log
 	signoff sim signoff/hammer_pole.toml moccii_offset --corner typical --samples 300 2>&1 | tee -a build/offset-300.log
+
+# FILTER MODEL AGAINST THE TRANSISTORS, OUTSIDE CI
+# Every code at 27 C and the held code at 0 and 85 C, at each corner's process and supply.
+MODEL_CORNERS := typical slow_cold fast_hot
+
+model-records: cells layout
+	@rm -rf build/model-records
+	@mkdir -p build/model-records
+	@for corner in $(MODEL_CORNERS); do \
+	  signoff sim benches/model_records.toml model_records --corner $$corner --at temp=0,27,85 -j 2 \
+	    --out build/model-records/$$corner >> build/model-records/run.log 2>&1 \
+	    || { cat build/model-records/run.log; exit 1; }; \
+	done
+	$(PYTHON) benches/model_records_table.py build/model-records > build/model-records/table.md
+	@cat build/model-records/run.log build/model-records/table.md
+
+# DATASHEET, AFTER THE SIGN-OFF AND offset-300 (OUTSIDE CI)
+datasheet:
+	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build

@@ -2,7 +2,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from simulation import deck
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks
+from simulation import deck, measure, spice
 
 header, netlist, folder, _ = deck.environment()
 
@@ -12,10 +14,25 @@ if not pick.in_range:
     print(f"trim: the code needed ({pick.ideal_code:.2f}) lies outside 0 to 31", file=sys.stderr)
 
 # TRIMMED CUTOFF
-f_trimmed = deck.cutoff(pick.code, deck.TRIM_TEMP, header, netlist, folder)
+freq, gain = deck.response(pick.code, deck.TRIM_TEMP, header, netlist, folder)
+f_trimmed = measure.cutoff_hz(freq, gain)
 
 print(f"f_mid_khz = {f_mid / 1e3:.4f}")
 print(f"code = {pick.code}")
 print(f"f_trimmed_khz = {f_trimmed / 1e3:.4f}")
 print(f"error_pct = {abs(f_trimmed / deck.TARGET_HZ - 1) * 100:.4f}")
 print(f"spare_codes = {pick.spare_codes}")
+
+# MODEL FROM THE BLOCK RUNS, SAME CODE
+# The model is read on the transistors' frequency points by the same measurement, so the
+# interpolation between points does not count as model error.
+try:
+    model = blocks.BlockRuns(header, netlist, folder, deck.TRIM_TEMP).filter([pick.code])
+    f_model = measure.cutoff_hz(freq, model.gain_db(pick.code, freq))
+    shape_db = model.shape_error_db(deck.MID_CODE)
+except (spice.SpiceError, ValueError) as error:
+    sys.exit(f"trim: model: {error}")
+
+print(f"model_trimmed_khz = {f_model / 1e3:.4f}")
+print(f"model_error_pct = {abs(f_model / f_trimmed - 1) * 100:.4f}")
+print(f"model_shape_error_db = {shape_db:.4f}")

@@ -19,12 +19,12 @@ Findings on the plan
      - Offset at typical over 30 seeds: nine terms of 0.09 uA and a Z- copy in the loop reach 0.30 uA, so about half the seed sets fail
      - serious
      - Every output inside the loop is a Z+ copy. The total is aimed at 0.22 uA (0.075 uA a Z+ output, mirror pairs near 120 um² n and 270 um² p)
-     - offset row (30 samples). A conveyor bench printing each output's offset sigma is not built yet and stands in signoff/pending
+     - offset row (30 samples) and the moccii_offset bench with a row for each conveyor output (K2)
    * - DR2
      - Model agreement at any corner: the diode-node poles (5 to 10 MHz) and the iin pole raise the cutoff by 2.2 to 2.6 %, which a scalar alpha misses
      - serious
      - The model carries alpha(s) with a fitted pole for each output, and the iin pole
-     - model_agreement row and a pytest case with a known shift from an added pole. The model is not built yet, so both stand in signoff/pending
+     - model_agreement row (0.13 % at worst) and a pytest case with a known shift from an added pole
    * - DR3
      - Power-up with node 1 fed by the input Z+ and feedback through Z-: D(s) = s³ - 2s² - 2s - 1 has a root at +2.83 ωc and the filter latches
      - serious
@@ -54,7 +54,7 @@ Findings on the plan
      - Code write after power-up (16 then 12): floating bottom plates ride to 1.35 V and kick every node by -0.37 V
      - moderate
      - Changeover switches: an off plate is tied to its own node, an on plate to agnd
-     - the bank netlist; a settling row for a code write is not built yet and stands in signoff/pending
+     - the bank netlist and the code_write_settling row (K5)
    * - DR9
      - A dead reference reads settle_us near 0 against its own final value; an offset sample whose operating point falls back to a transient reads a settling state
      - serious
@@ -64,7 +64,7 @@ Findings on the plan
      - The planned faults named rows that they do not fail
      - moderate
      - The feedback mirror fault names butterworth_shape and the bank fault names cutoff_trimmed
-     - the fault entries, when built (listed in signoff/pending until then)
+     - the fault entries no_startup, bank_branch, feedback_mirror, feedback_mirror_model and layout_unit
 
 Second reading
 --------------
@@ -117,12 +117,12 @@ The change for R2 was reviewed before it was designed, by a reviewer who had onl
      - The offset budget was not redone: 4/3 copies carry more offset and weigh more at iout, about 0.26 uA against the 0.22 uA aim
      - moderate
      - Kept as a watched risk. The mirrors stay at their first-cut size until a conveyor bench prints each output's offset sigma
-     - offset row (30 samples); the per-output bench stands in signoff/pending
+     - offset row (30 samples) and the per-output rows of the moccii_offset bench (K2)
    * - C3
      - A planted fault written against cells/moccii.spice reaches the generated variants only if they are rebuilt
      - moderate
      - Planted faults in conveyors patch the generator or the hand-written source and rebuild the cells (``make cells``) in their build step
-     - the fault entries, when built (signoff/pending)
+     - the fault entries bank_branch, feedback_mirror and feedback_mirror_model, whose build step runs make cells
    * - C4
      - iin and iout sit at agnd plus the conveyor offset (up to 396 mV at sf), up to 2.05 V at 3.0 V, above an output window top of avdd − 1.0 V
      - moderate
@@ -137,7 +137,7 @@ The change for R2 was reviewed before it was designed, by a reviewer who had onl
      - Output noise rises about 1.19 times, so the dynamic range falls about 1.5 dB
      - minor (stretch)
      - The model's noise budget carries the copy gains
-     - dynamic_range stretch row, with the model (signoff/pending)
+     - dynamic_range stretch row, from the model (unmet at typical and fast_hot, listed in signoff/pending)
    * - C7
      - A moccii_feedback draws about 1.3 uA more than the 40 uA per conveyor
      - minor

@@ -1,16 +1,11 @@
-"""Small-signal conveyor: V_x = β·V_y − R_x·I_x, and each Z output gives α_k(s)·I_x − Y_out,k·V_z.
-
-I_x is the current out of X into its load and I_z the current out of Z into its node, so a Z+
-output has α_k near +1. Each output's current gain carries one pole fitted near the filter's
-band, α_k(s) = α_k0 / (1 + s/ω_k), which stands for the mirror's diode nodes.
-"""
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
 # Band of the pole fit: around and above the cutoff, where the pole moves the response, and far
-# enough below the mirror poles (5 to 10 MHz) that one pole describes their phase.
+# enough below the mirror poles that one pole describes their phase. Above 1 MHz the mirrors'
+# peaking bends 1/α away from a line.
 FIT_LOW_HZ = 10e3
 FIT_HIGH_HZ = 1e6
 LOW_HZ = 2e3  # DC figures are read below this
@@ -33,6 +28,12 @@ class Output:
 
 @dataclass(frozen=True)
 class Conveyor:
+    """V_x = β·V_y − R_x·I_x, and each Z output drives I_z = α_k(s)·I_x − Y_out,k·V_z.
+
+    I_x is the current out of X into its load and I_z the current out of Z into its node, so a
+    Z+ output has α_k near +1. α_k(s) = α_k0 / (1 + s/ω_k) carries one pole fitted near the
+    filter's band, which stands for the mirror's diode nodes.
+    """
     beta: float
     rx: float                    # ohm
     outputs: dict = field(default_factory=dict)  # "zp1", "zp2" -> Output
@@ -83,14 +84,14 @@ def _complex(table, name, where, length):
 
 
 def fit_pole(freq, gain):
-    """DC gain and pole of gain(f) ≈ g0 / (1 + jf/p), from 1/gain = a + jf·b over the fit band."""
+    """g0 and p of gain(f) ≈ g0 / (1 + jf/p): 1/g0 at the lowest frequency, Im(1/gain) ≈ f/(g0·p) over the fit band."""
     inside = (freq >= FIT_LOW_HZ) & (freq <= FIT_HIGH_HZ)
     if inside.sum() < MIN_FIT_POINTS:
         raise ValueError(f"only {inside.sum()} points between {FIT_LOW_HZ:g} and {FIT_HIGH_HZ:g} Hz")
-    inverse = 1 / gain[inside]
+    inverse = 1 / gain
+    a = float(inverse[0].real)
     f = freq[inside]
-    a = float(np.mean(inverse.real))
-    b = float(np.sum(f * inverse.imag) / np.sum(f * f))
+    b = float(np.sum(f * inverse[inside].imag) / np.sum(f * f))
     if a <= 0:
         raise ValueError(f"current gain {1 / a if a else math.inf:.4g} is not positive")
     if b <= 0:
@@ -130,7 +131,7 @@ def fit(drive, inject, outputs):
         raise ValueError(f"drive run: β = {beta:.4g} is out of range")
     band = freq <= FIT_HIGH_HZ
     omega = 2 * math.pi * freq[band]
-    y_conductance = float(np.mean(-iy[band].real))
+    y_conductance = float(-iy[0].real)
     y_capacitance = float(np.sum(omega * -iy[band].imag) / np.sum(omega * omega))
 
     # CURRENT GAINS AND OUTPUT ADMITTANCES
@@ -142,7 +143,7 @@ def fit(drive, inject, outputs):
         into_z = -_complex(run, "iz", where, out_freq.size)
         inside = out_freq <= FIT_HIGH_HZ
         omega = 2 * math.pi * out_freq[inside]
-        conductance = float(np.mean(into_z[inside].real))
+        conductance = float(into_z[0].real)
         capacitance = float(np.sum(omega * into_z[inside].imag) / np.sum(omega * omega))
         if conductance < 0 or capacitance < 0:
             raise ValueError(f"{where}: output admittance {conductance:.3g} S, {capacitance:.3g} F is not passive")

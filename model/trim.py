@@ -55,3 +55,16 @@ def pick_code(f_mid_hz, target_hz=50e3, mid_code=16, fixed_units=28, parasitic_u
         in_range=in_range,
         spare_codes=spare_codes,
     )
+
+
+def model_trimmed_hz(filter, f_mid_hz, target_hz=50e3, mid_code=16, parasitic_units=FILTER_PARASITIC_UNITS):
+    """Pick from a measured mid-code cutoff, as the tester does, and the model's cutoff at that code."""
+    pick = pick_code(f_mid_hz, target_hz, mid_code=mid_code, parasitic_units=parasitic_units)
+    return pick, filter.cutoff_hz(pick.code)
+
+
+def model_pick(filter, target_hz=50e3, mid_code=16, parasitic_units=FILTER_PARASITIC_UNITS):
+    """The model's own untrimmed cutoff, the code picked from it and the model's trimmed cutoff."""
+    f_mid = filter.cutoff_hz(mid_code)
+    pick, f_trimmed = model_trimmed_hz(filter, f_mid, target_hz, mid_code, parasitic_units)
+    return f_mid, pick, f_trimmed

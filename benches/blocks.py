@@ -1,0 +1,303 @@
+import re
+from pathlib import Path
+
+from model import conveyor, filter as filter_model
+from simulation import deck, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = ROOT / "cells" / "hammer_pole.spice"
+ADMITTANCE_HZ = deck.TARGET_HZ  # bank capacitance is read where the cutoff lies
+SWEEP = "ac dec 20 100 100meg"
+LEVEL_PASSES = 4
+
+PREAMBLE = """* hammer-pole model block run: {title}, {temp} C
+.include {header}
+.include {netlist}
+{levels}
+.temp {temp}
+{params}
+vdd avdd 0 {{vdd}}
+
+* REFERENCE AND ANALOG GROUND
+xbias avdd 0 ib_dut ib1 ib2 ib3 ib4 ib5 ib6 ib7 iba bias
+xagnd avdd 0 iba agnd agnd
+rspare1 ib1 avdd 1
+rspare2 ib2 avdd 1
+rspare3 ib3 avdd 1
+rspare4 ib4 avdd 1
+rspare5 ib5 avdd 1
+rspare6 ib6 avdd 1
+rspare7 ib7 avdd 1
+"""
+
+TABLE = """set wr_singlescale
+set wr_vecnames
+wrdata {table} {vectors}"""
+
+# CONVEYOR
+# Y, the X return and the Z nodes are sources against agnd. A capacitor node's conveyor has Y set
+# so that X sits at agnd; a pin's conveyor has Y at agnd and X returned to its own level, so that
+# X carries no DC current either way.
+CONVEYOR = """
+vy y agnd dc 0 ac 0
+vix x xload dc 0
+xr xload xreturn 0 res_50k
+vreturn xreturn agnd dc 0
+iinj agnd x dc 0 ac 0
+vzp1 zp1 agnd dc 0 ac 0
+vzp2 zp2 agnd dc 0 ac 0
+vzn zn agnd dc 0
+xdut y x zp1 zp2 zn ib_dut avdd 0 {variant}
+
+.control
+save all
+op
+{levels}
+let x_offset = v(x) - v(agnd)
+let y_level = v(y) - v(agnd)
+let agnd_v = v(agnd)
+echo "x_offset = $&x_offset"
+echo "y_level = $&y_level"
+echo "agnd_v = $&agnd_v"
+
+alter vy acmag = 1
+{sweep}
+let vx = v(x) - v(agnd)
+let ix = i(vix)
+let iy = i(vy)
+let i_zp1 = i(vzp1)
+let i_zp2 = i(vzp2)
+{drive_table}
+alter vy acmag = 0
+
+alter iinj acmag = 1
+{sweep}
+let vx = v(x) - v(agnd)
+let ix = i(vix)
+{inject_table}
+alter iinj acmag = 0
+
+alter vzp1 acmag = 1
+{sweep}
+let iz = i(vzp1)
+{zp1_table}
+alter vzp1 acmag = 0
+
+alter vzp2 acmag = 1
+{sweep}
+let iz = i(vzp2)
+{zp2_table}
+.endc
+.end
+"""
+
+NODE_LEVELS = """repeat {passes}
+  let y_next = v(y) - v(agnd) - (v(x) - v(agnd)) / 0.99
+  set y_next = "$&y_next"
+  alter vy dc = $y_next
+  op
+end
+let z1 = v(y) - v(agnd)
+let z2 = v(agnd) - v(y)
+set z1 = "$&z1"
+set z2 = "$&z2"
+alter vzp1 dc = $z1
+alter vzp2 dc = $z2
+op"""
+
+PIN_LEVELS = """repeat {passes}
+  let x_next = v(x) - v(agnd)
+  set x_next = "$&x_next"
+  alter vreturn dc = $x_next
+  op
+end"""
+
+# The input conveyor's zp1 feeds node 1, which sits as far below agnd as iin sits above it.
+NODE_OUTPUT = """
+let z1 = v(agnd) - v(x)
+set z1 = "$&z1"
+alter vzp1 dc = $z1
+op"""
+
+# RESISTOR, PHOTODIODE
+TWO_TERMINAL = """
+va a agnd dc {level} ac 1
+{device}
+
+.control
+{sweep}
+let y = -i(va)
+{table}
+.endc
+.end
+"""
+
+# INTEGRATOR
+# The node is driven against agnd at its level, the two outputs held at node 2 and iin levels.
+INTEGRATOR = """
+.param code = {first_code}
+vin in agnd dc {node_level} ac 1
+voutp outp agnd dc {node_level}
+vfb fb agnd dc {pin_level}
+xdut in outp fb agnd trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_{index}
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={{code}}
+
+.control
+{codes}
+alterparam code = {sweep_code}
+reset
+{sweep}
+let y = -i(vin)
+let vx = v(xdut.x) - v(agnd)
+let i_zp1 = i(voutp)
+let i_zp2 = i(vfb)
+{table}
+.endc
+.end
+"""
+
+ONE_CODE = """alterparam code = {code}
+reset
+ac lin 1 {hz} {hz}
+let bank_g = -real(i(vin))
+let bank_b = -imag(i(vin))
+echo "bank_g_{code} = $&bank_g"
+echo "bank_b_{code} = $&bank_b"
+"""
+
+
+class BlockRuns:
+    """Runs each block once in folder, with the sign-off's header and netlist."""
+
+    def __init__(self, header, netlist, folder, temp):
+        self.header = header
+        self.netlist = netlist
+        self.folder = Path(folder) / "model_blocks"
+        self.temp = temp
+        self.levels = "\n".join(f".include {ROOT / path}" for path in deck.missing_cells(netlist))
+
+    def _run(self, name, title, body, params=""):
+        text = PREAMBLE.format(title=title, temp=f"{self.temp:g}", header=self.header,
+                               netlist=self.netlist, levels=self.levels, params=params) + body
+        return spice.run(text, self.folder, name=f"{name}_{self.temp:g}C")
+
+    def _table(self, name, suffix):
+        return spice.read_table(self.folder / f"{name}_{self.temp:g}C_{suffix}.txt")
+
+    def _write(self, name, suffix, vectors):
+        return TABLE.format(table=f"{name}_{self.temp:g}C_{suffix}.txt", vectors=vectors)
+
+    # CONVEYORS
+
+    def conveyor(self, variant, pin, zp1_at_node=False):
+        if pin:
+            levels = PIN_LEVELS.format(passes=LEVEL_PASSES) + (NODE_OUTPUT if zp1_at_node else "")
+        else:
+            levels = NODE_LEVELS.format(passes=LEVEL_PASSES)
+        body = CONVEYOR.format(
+            variant=variant, levels=levels, sweep=SWEEP,
+            drive_table=self._write(variant, "drive", "vx ix iy i_zp1 i_zp2"),
+            inject_table=self._write(variant, "inject", "vx ix"),
+            zp1_table=self._write(variant, "zp1", "iz"),
+            zp2_table=self._write(variant, "zp2", "iz"))
+        figures = spice.figures(self._run(variant, f"conveyor {variant}", body))
+        for name in ("x_offset", "y_level", "agnd_v"):
+            if name not in figures:
+                raise spice.SpiceError(f"{variant}: the block run printed no {name}")
+        fitted = conveyor.fit(self._table(variant, "drive"), self._table(variant, "inject"),
+                              {"zp1": self._table(variant, "zp1"), "zp2": self._table(variant, "zp2")})
+        return fitted, figures
+
+    # RESISTOR AND PHOTODIODE
+
+    def _two_terminal(self, name, title, device, level):
+        body = TWO_TERMINAL.format(level=f"{level:.6g}", device=device, sweep=SWEEP,
+                                   table=self._write(name, "y", "y"))
+        self._run(name, title, body)
+        return filter_model.fit_admittance(self._table(name, "y"), name)
+
+    def resistor(self):
+        conductance, _ = self._two_terminal("res_50k", "res_50k", "xr a agnd 0 res_50k", 0.0)
+        if not conductance > 0:
+            raise ValueError(f"res_50k: conductance {conductance:.4g} S is not positive")
+        return 1 / conductance
+
+    def photodiode(self, pin_level):
+        return self._two_terminal("photodiode", "photodiode at the iin level", "xsensor a 0 photodiode", pin_level)
+
+    # INTEGRATORS
+
+    def integrator(self, index, codes, node_level, pin_level, sweep_code=deck.MID_CODE):
+        name = f"integrator_{index}"
+        codes = sorted(set(codes))
+        body = INTEGRATOR.format(
+            first_code=codes[0], node_level=f"{node_level:.6g}", pin_level=f"{pin_level:.6g}",
+            index=index, sweep_code=sweep_code, sweep=SWEEP,
+            codes="".join(ONE_CODE.format(code=code, hz=f"{ADMITTANCE_HZ:g}") for code in codes),
+            table=self._write(name, "sweep", "y vx i_zp1 i_zp2"))
+        figures = spice.figures(self._run(name, f"{name} bank", body))
+        bank = {}
+        for code in codes:
+            for figure in (f"bank_g_{code}", f"bank_b_{code}"):
+                if figure not in figures:
+                    raise spice.SpiceError(f"{name}: the block run printed no {figure}")
+            bank[code] = complex(figures[f"bank_g_{code}"], figures[f"bank_b_{code}"])
+        return bank, self._table(name, "sweep")
+
+    # WHOLE MODEL
+
+    def filter(self, codes):
+        """Filter model from every block, with the banks at the given codes."""
+        codes = sorted(set(codes) | {deck.MID_CODE})
+        feedback, levels = self.conveyor("moccii_feedback", pin=False)
+        node_level = levels["y_level"]
+        pin_level = -node_level
+        input_conveyor, input_levels = self.conveyor("moccii_input", pin=True, zp1_at_node=True)
+        plain, _ = self.conveyor("moccii", pin=True)
+        resistance = self.resistor()
+        pd_conductance, pd_capacitance = self.photodiode(input_levels["x_offset"])
+
+        integrators = []
+        for index in (1, 2, 3):
+            bank, sweep = self.integrator(index, codes, node_level, pin_level)
+            integrators.append(filter_model.fit_integrator(feedback, sweep, bank, ADMITTANCE_HZ,
+                                                           f"integrator_{index}"))
+
+        return filter_model.Filter(
+            input=input_conveyor, integrators=tuple(integrators), lowpass=feedback, tap=feedback,
+            tape=plain, load=plain, resistance=resistance,
+            iin_conductance=pd_conductance, iin_capacitance=pd_capacitance,
+            wiring=wiring(CELL.read_text()))
+
+
+# WIRE LOADS OF THE TOP CELL
+
+WIRE = re.compile(r"^c(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
+
+
+def spice_value(text):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnu]?)", text.lower())
+    if not match:
+        raise ValueError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def wiring(cell_text):
+    """Capacitance to avss of each filter node from the top cell's wire-load capacitors."""
+    loads = {}
+    for line in cell_text.splitlines():
+        match = WIRE.match(line.strip())
+        if not match:
+            continue
+        _, node, other, value = match.groups()
+        if other != "avss":
+            raise ValueError(f"wire load not to avss: {line.strip()}")
+        if node == "agnd":
+            continue
+        if node not in filter_model.NODES:
+            raise ValueError(f"wire load on a node that the model does not hold: {line.strip()}")
+        loads[node] = loads.get(node, 0.0) + spice_value(value)
+    if not loads:
+        raise ValueError("the top cell holds no wire loads")
+    return loads

@@ -1,0 +1,723 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import fnmatch
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from simulation import spice
+
+CONFIGS = ["signoff/hammer_pole.toml", "signoff/integrator_1.toml"]
+PENDING = "signoff/pending"
+OUTPUT = "doc/datasheet.md"
+PLOTS = "doc/plots"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+TARGET_KHZ = 50.0
+MID_CODE = 16
+FIXED_UNITS = 28
+# The filter model computes every figure of the noise bench and those named model_* elsewhere.
+MODEL_BENCHES = {"noise"}
+
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+STATISTIC = re.compile(r"^(\S+), (\S+) of (\d+) samples$")
+CONDITIONS = re.compile(r"^([^\s,=]+)((?: [A-Za-z_]\w*=\S+)*)$")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    about: str
+    unit: str
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+    locked: bool
+    corners: list
+    at: dict
+    samples: int
+    statistic: str | None
+
+
+@dataclass
+class Config:
+    name: str
+    path: Path
+    corners: list
+    rows: dict
+    benches: dict
+    drawn: list
+    root: Path
+
+    def typical_corner(self):
+        typical = [corner["name"] for corner in self.corners if corner.get("process") == "tt"]
+        if len(typical) != 1:
+            raise DatasheetError(f"{self.path}: needs exactly one corner of process tt, found {len(typical)}")
+        return typical[0]
+
+
+@dataclass
+class Value:
+    row: str
+    where: str
+    value: float
+    unit: str
+    netlist: str
+    line: int
+
+
+@dataclass
+class Summary:
+    row: Row
+    config: str
+    source: str
+    values: list = field(default_factory=list)
+    pending: str | None = None
+    least: float | None = None
+    typical: float | None = None
+    greatest: float | None = None
+    worst: Value | None = None
+    met: bool | None = None
+
+
+# CONFIGURATIONS
+
+def _toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def load_config(path, root=ROOT):
+    path = Path(root) / path
+    top = _toml(path)
+    includes = top.get("include", [])
+    parts = [(_toml(Path(root) / include), True) for include in ([includes] if isinstance(includes, str) else includes)]
+    parts.append((top, False))
+
+    corners, rows, benches = [], {}, {}
+    try:
+        for data, locked in parts:
+            corners += data.get("corner", [])
+            for bench in data.get("bench", []):
+                benches[bench["name"]] = bench
+            for spec in data.get("spec", []):
+                if spec["name"] in rows:
+                    raise DatasheetError(f"{path}: row {spec['name']} is written twice")
+                rows[spec["name"]] = Row(
+                    name=spec["name"],
+                    figure=spec["figure"],
+                    about=spec.get("about", spec["name"]),
+                    unit=spec.get("unit", ""),
+                    minimum=spec.get("min"),
+                    maximum=spec.get("max"),
+                    stretch=spec.get("stretch", False),
+                    locked=locked,
+                    corners=spec.get("corners", []),
+                    at=spec.get("at", {}),
+                    samples=spec.get("samples", 0),
+                    statistic=spec.get("statistic"),
+                )
+    except KeyError as missing:
+        raise DatasheetError(f"{path}: a corner, bench or row lacks its {missing} key") from None
+    if not corners:
+        raise DatasheetError(f"{path}: no corners")
+
+    # drawn cells, simulated as extracted
+    library = top.get("library", {})
+    drawn = [cell["name"] for cell in top.get("cell", []) if "layout" in cell]
+    if "layout" in library:
+        drawn += [name for name in library.get("cells", []) if name not in drawn]
+
+    return Config(top.get("name", path.stem), path, corners, rows, benches, drawn, Path(root))
+
+
+def _instances(deck_text):
+    """Subcircuit names that the deck instantiates."""
+    text = re.sub(r"\n\+", " ", deck_text)
+    names = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            plain = [name for name in fields[1:] if "=" not in name]
+            if plain:
+                names.add(plain[-1].lower())
+    return names
+
+
+def source(config, row):
+    bench_name, _, figure = row.figure.partition(".")
+    if bench_name in MODEL_BENCHES or figure.startswith("model_"):
+        return "model"
+    if bench_name in config.drawn:
+        return f"{bench_name} layout"
+    bench = config.benches.get(bench_name)
+    if bench is None:
+        raise DatasheetError(f"{config.path}: row {row.name} reads {row.figure}, but no bench is named {bench_name}")
+
+    # Command benches build the whole filter around the cell that the sign-off hands them.
+    if "command" in bench:
+        cells = bench.get("cell", [])
+        extracted = [name for name in ([cells] if isinstance(cells, str) else cells) if name in config.drawn]
+        return f"filter, {', '.join(extracted)} extracted" if extracted else "filter, schematic"
+
+    deck = config.root / bench["deck"]
+    try:
+        instances = _instances(deck.read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read the deck of bench {bench_name}: {error}") from None
+    if "hammer_pole" in instances:
+        return f"filter, {', '.join(config.drawn)} extracted" if config.drawn else "filter, schematic"
+    extracted = [name for name in config.drawn if name.lower() in instances]
+    if extracted:
+        return f"{', '.join(extracted)} extracted"
+    return "schematic"
+
+
+# PENDING ITEMS
+
+def read_pending(path):
+    items = []
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split(None, 1)
+        if len(fields) < 2:
+            raise DatasheetError(f"{path} line {number}: item {fields[0]} has no reason")
+        items.append((fields[0], fields[1].strip()))
+    return items
+
+
+def pending_reason(pending, config_name, row_name):
+    """Reason of the pending item that holds the row: NAME:spec:ROW, or the row's name as a project key."""
+    for key, reason in pending:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            if fnmatch.fnmatchcase(config_name, parts[0]) and fnmatch.fnmatchcase(row_name, parts[2]):
+                return reason
+        elif key == row_name:
+            return reason
+    return None
+
+
+# VALUES
+
+def read_values(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read the values file {path}: {error}; run the sign-off first") from None
+
+    reader = csv.reader(text.splitlines())
+    header = next(reader, None)
+    if header != HEADER:
+        raise DatasheetError(f"{path}: header {header} is not {','.join(HEADER)}")
+
+    values = []
+    seen = set()
+    for number, fields in enumerate(reader, 2):
+        if not fields:
+            continue
+        if len(fields) != len(HEADER):
+            raise DatasheetError(f"{path} line {number}: {len(fields)} fields, not {len(HEADER)}")
+        row, where, text_value, unit, netlist = fields
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise DatasheetError(f"{path} line {number}: value {text_value!r} of row {row} is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path} line {number}: value {text_value!r} of row {row} is not finite")
+        if (row, where) in seen:
+            raise DatasheetError(f"{path} line {number}: row {row} at {where} appears twice")
+        seen.add((row, where))
+        values.append(Value(row, where, value, unit, netlist, number))
+    return values
+
+
+def _corner_of(value, config):
+    for pattern in (SAMPLE, STATISTIC, CONDITIONS):
+        match = pattern.match(value.where)
+        if match:
+            break
+    else:
+        raise DatasheetError(f"line {value.line}: cannot read where {value.where!r} of row {value.row}")
+    corner = match.group(1)
+    if corner not in [entry["name"] for entry in config.corners]:
+        raise DatasheetError(f"line {value.line}: row {value.row} names corner {corner}, which {config.path} lacks")
+    return corner, pattern, match
+
+
+def _same(text, wanted):
+    try:
+        return float(text) == float(wanted)
+    except ValueError:
+        return text == str(wanted)
+
+
+def _check_coverage(row, values, config):
+    """Every corner, condition and sample that the row asks for must have its value."""
+    corners = row.corners or [entry["name"] for entry in config.corners]
+    found = {}
+    for value in values:
+        corner, pattern, match = _corner_of(value, config)
+        if corner not in corners:
+            raise DatasheetError(f"line {value.line}: row {row.name} has a value at {corner}, where it does not apply")
+        found.setdefault(corner, []).append((pattern, match))
+
+    if row.samples and row.statistic:
+        for corner, entries in found.items():
+            for pattern, match in entries:
+                if pattern is not STATISTIC or match.group(2) != row.statistic or int(match.group(3)) != row.samples:
+                    raise DatasheetError(f"row {row.name} at {corner}: expected the {row.statistic} of "
+                                         f"{row.samples} samples, got {match.group(0)!r}")
+            if len(entries) != 1:
+                raise DatasheetError(f"row {row.name} at {corner}: {len(entries)} values of one statistic")
+        needed = [config.typical_corner()]
+    elif row.samples:
+        for corner, entries in found.items():
+            if any(pattern is not SAMPLE for pattern, _ in entries):
+                raise DatasheetError(f"row {row.name} at {corner}: a value that is not a sample")
+            numbers = sorted(int(match.group(2)) for _, match in entries)
+            if numbers != list(range(1, row.samples + 1)):
+                raise DatasheetError(f"row {row.name} at {corner}: samples {numbers[:5]}... "
+                                     f"are not exactly 1 to {row.samples}")
+        needed = [config.typical_corner()]
+    else:
+        needed = corners
+        combinations = [{}]
+        for key, options in row.at.items():
+            options = options if isinstance(options, list) else [options]
+            combinations = [dict(base, **{key: option}) for base in combinations for option in options]
+        for corner, entries in found.items():
+            held = []
+            for pattern, match in entries:
+                if pattern is not CONDITIONS:
+                    raise DatasheetError(f"row {row.name} at {corner}: unexpected {match.group(0)!r}")
+                held.append(dict(token.split("=", 1) for token in match.group(2).split()))
+            for wanted in combinations:
+                if not any(set(conditions) == set(wanted) and all(_same(conditions[key], option)
+                                                                  for key, option in wanted.items())
+                           for conditions in held):
+                    raise DatasheetError(f"row {row.name} has no value at {corner} {wanted or ''}".rstrip())
+
+    for corner in needed:
+        if corner not in found:
+            raise DatasheetError(f"row {row.name} has no value at corner {corner}")
+
+
+def margin(row, value):
+    """Distance from the nearer limit, negative when the limit is missed."""
+    margins = []
+    if row.minimum is not None:
+        margins.append(value - row.minimum)
+    if row.maximum is not None:
+        margins.append(row.maximum - value)
+    return min(margins) if margins else math.inf
+
+
+def summarize(config, values, pending):
+    """Least, typical, greatest and worst of every row of the configuration."""
+    by_row = {}
+    for value in values:
+        if value.row not in config.rows:
+            raise DatasheetError(f"line {value.line}: row {value.row} is not a row of {config.path}")
+        by_row.setdefault(value.row, []).append(value)
+    typical_corner = config.typical_corner()
+
+    summaries = []
+    for row in config.rows.values():
+        summary = Summary(row, config.name, source(config, row), by_row.get(row.name, []))
+        summary.pending = pending_reason(pending, config.name, row.name)
+        if not summary.values:
+            if summary.pending is None:
+                raise DatasheetError(f"row {row.name} of {config.path} has no value and is not pending")
+            summaries.append(summary)
+            continue
+
+        for value in summary.values:
+            if value.unit != row.unit:
+                raise DatasheetError(f"line {value.line}: row {row.name} is in {value.unit!r}, "
+                                     f"the configuration says {row.unit!r}")
+        _check_coverage(row, summary.values, config)
+
+        numbers = [value.value for value in summary.values]
+        summary.least = min(numbers)
+        summary.greatest = max(numbers)
+        summary.worst = min(summary.values, key=lambda value: margin(row, value.value))
+        summary.met = all(margin(row, number) >= 0 for number in numbers)
+
+        # typical: the mean over samples, else the worst of the typical corner's conditions
+        at_typical = [value for value in summary.values if _corner_of(value, config)[0] == typical_corner]
+        if row.samples and not row.statistic:
+            summary.typical = math.fsum(value.value for value in at_typical) / len(at_typical)
+        elif at_typical:
+            summary.typical = min(at_typical, key=lambda value: margin(row, value.value)).value
+        summaries.append(summary)
+    return summaries
+
+
+# TRIM RUNS
+
+def _figures(path):
+    try:
+        return spice.figures(Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    except spice.SpiceError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
+def trim_picks(spec_folder, corners):
+    """Mid-code cutoff, picked code and trimmed cutoff of each corner's trim run."""
+    from model import trim
+
+    picks = []
+    for corner in corners:
+        log = Path(spec_folder) / "trim" / corner["name"] / "command.log"
+        figures = _figures(log)
+        missing = [name for name in ("f_mid_khz", "code", "f_trimmed_khz", "error_pct", "spare_codes")
+                   if name not in figures]
+        if missing:
+            raise DatasheetError(f"{log} lacks {', '.join(missing)}")
+
+        # The procedure below must give the code that the trim bench used.
+        pick = trim.pick_code(figures["f_mid_khz"] * 1e3, TARGET_KHZ * 1e3, mid_code=MID_CODE,
+                              fixed_units=FIXED_UNITS, parasitic_units=trim.FILTER_PARASITIC_UNITS)
+        if pick.code != int(figures["code"]):
+            raise DatasheetError(f"{log}: the bench picked code {figures['code']:g}, the tester's law gives "
+                                 f"{pick.code}; run the sign-off again")
+        picks.append((corner["name"], figures))
+    return picks, trim.FILTER_PARASITIC_UNITS
+
+
+# TEXT
+
+def number(value):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    text = f"{value:.3g}"
+    if "e" in text:
+        text = f"{value:.3e}"
+    return text.replace("-", "−")
+
+
+def limit(row):
+    if row.minimum is not None and row.maximum is not None:
+        text = f"{number(row.minimum)} to {number(row.maximum)}"
+    elif row.minimum is not None:
+        text = f"at least {number(row.minimum)}"
+    elif row.maximum is not None:
+        text = f"at most {number(row.maximum)}"
+    else:
+        text = ""
+    if row.samples and row.statistic:
+        text = f"{row.statistic} {text}"
+    return text + (" (stretch)" if row.stretch else "")
+
+
+def status(summary):
+    if summary.met is None:
+        return "not yet met (pending)"
+    word = "met" if summary.met else "not met"
+    if summary.row.stretch:
+        word += " (stretch)"
+    if summary.pending:
+        word += ", pending"
+    return word
+
+
+def table(summaries):
+    lines = ["| Row | Figure | Limit | Min | Typ | Max | Unit | Worst at | Source | Status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for summary in summaries:
+        row = summary.row
+        lines.append("| " + " | ".join([
+            f"`{row.name}`",
+            row.about,
+            limit(row),
+            number(summary.least),
+            number(summary.typical),
+            number(summary.greatest),
+            row.unit,
+            summary.worst.where if summary.worst else "",
+            summary.source,
+            status(summary),
+        ]) + " |")
+    return "\n".join(lines)
+
+
+def worst(summaries, name):
+    for summary in summaries:
+        if summary.row.name == name:
+            if summary.worst is None:
+                raise DatasheetError(f"row {name} has no value for the text")
+            return summary.worst
+    raise DatasheetError(f"no row {name} for the text")
+
+
+PREAMBLE = """\
+# hammer-pole datasheet
+
+This file is generated by scripts/datasheet.py (`make datasheet`) from the sign-off's results and the sign-off configurations. Do not edit it by hand. Change the design or the generator, run the sign-off, and generate it again.
+
+hammer-pole is a current-in, current-out third-order Butterworth low-pass for SKY130, placed between a photodiode (or another current-output sensor) and the ADC of a sensor chip. It cuts off at 50 kHz, takes 2 uA peak at full scale and runs from one 3.0 to 3.6 V analog supply. A 5-bit code on pins trims the cutoff to within 3 % at 27 C.
+
+The filter is the follow-the-leader structure of the multiple-output second-generation current conveyor (MOCCII) universal filter: eight conveyors, grounded 50 kohm res_high_po resistors and grounded MIM capacitors, with integrator time constants in the ratio 0.5 : 1 : 2. Every capacitor is a binary-weighted MIM bank of 28 fixed units and 31 switched ones, and one shared code drives all three banks, so the cutoff moves while Q stays a ratio. Every resistor, fixed unit and switch returns to agnd, an analog ground at 0.55·avdd made by a buffered res_high_po divider.
+
+## Application circuit
+
+```
+                                 avdd (3.0 to 3.6 V)
+                                         |
+                   +---------------------+---------------------+
+                   |                                           |
+        +----------+ iin              hammer-pole         iout +---------> ADC current input
+        |          |                                           |           (conveyor X port)
+        |          |                                      agnd +---------> ADC reference (Y)
+       _|_         |                                           |
+  PD   /_\\  2 to   |   trim4 .. trim0                    avss  |
+        |   50 pF  +--------+------------------------------+---+
+        |                   |                              |
+       avss           5-bit code (static)                 avss
+```
+
+The photodiode's cathode goes to iin and its anode to avss, so the sensor draws its current from iin. The ADC takes iout into a low-impedance input (a current conveyor's X port) whose own reference follows agnd. The input and output pins sit about 0.24 V above agnd (0.07 to 0.40 V over process), because the conveyor's input stage puts X that far above Y.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| avdd | supply | 3.0 to 3.6 V | analog supply |
+| avss | supply | 0 V | supply return |
+| iin | current input | about agnd + 0.24 V | filter input, from which the sensor draws its current |
+| iout | current output | about agnd + 0.24 V | filtered current into the ADC |
+| agnd | output | 0.55·avdd | analog ground, for monitoring and for the ADC input's reference |
+| trim4 to trim0 | digital input | avdd CMOS | cutoff code, static in use. A higher code gives more capacitance and a lower cutoff |
+"""
+
+
+def conditions_section(config):
+    lines = [
+        "## Operating conditions",
+        "",
+        "| Condition | Range |",
+        "|---|---|",
+        "| supply (avdd) | 3.0 to 3.6 V |",
+        "| temperature | 0 to 85 C |",
+        "| trim temperature | 27 C, the code then held over the whole range |",
+        "| input current | 2 uA peak at full scale |",
+        "| source capacitance on iin | 2 to 50 pF |",
+        "| iout pin voltage, held by the ADC | 1.0 V to avdd − 1.0 V |",
+        "",
+        "Every row below was simulated at the sign-off corners, which tie the resistors and capacitors to the process and the supply to the temperature.",
+        "",
+        "| Corner | Process | avdd (V) | Temperature (C) | Resistors and capacitors |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in config.corners:
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            passives = f"resistors {corner.get('res', 'typical')}, capacitors {corner.get('cap', 'typical')}"
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.1f} | {corner['temp']:g} | {passives} |")
+    lines += ["", "The shortest bench of every block was also run once, outside CI, at the crossings of these ranges (fast process at 3.0 V and 85 C, passives against transistors, and others). The document Crossings of the ranges gives the results."]
+    return "\n".join(lines)
+
+
+def results_section(specification, project, config):
+    typical_corner = config.typical_corner()
+    return "\n".join([
+        "## Results",
+        "",
+        f"Every figure comes from the last whole run of the sign-off of each configuration. Min and max are taken over the corners and the conditions that the row names (temperatures, source capacitances). Typ is the value at the {typical_corner} corner, the worst of its conditions where the row names several, and the mean where the row is taken over mismatch samples. Worst at names the corner, condition or sample nearest the limit.",
+        "",
+        "The source says what was simulated:",
+        "- filter, integrator_1 extracted: the whole transistor filter with its photodiode and ADC input, integrator_1 as extracted from its layout (capacitance only) and the other blocks as schematics, with junction areas and wire loads estimated from the drawn integrator_1.",
+        "- integrator_1 extracted: the drawn integrator alone, with schematic loads.",
+        "- schematic: a block bench (the conveyor or the reference) on its schematic.",
+        "- model: the filter model, from block runs at the same corner.",
+        "",
+        "The sign-off's own table marks the rows of the deck benches as met on the schematic, because only the command benches name integrator_1, but every run of the whole filter holds integrator_1 as extracted.",
+        "",
+        "### Rows of the specification",
+        "",
+        table(specification),
+        "",
+        "### Project rows",
+        "",
+        "These rows hold what the specification's rows do not reach: the stopband to 100 MHz, the source capacitance, the swing of the capacitor nodes, code writes, mismatch of the main function and the conveyor block.",
+        "",
+        table(project),
+    ])
+
+
+def trim_section(picks, parasitic_units):
+    base = FIXED_UNITS + parasitic_units
+    lines = [
+        "## Trimming",
+        "",
+        f"The cutoff scales as 1/(C_fixed + C_par + code·U), where U is the bank's unit, C_fixed is {FIXED_UNITS} units and C_par, the effective parasitics, is {number(parasitic_units)} unit{'s' if abs(parasitic_units) != 1 else ''}. C_par is negative because the conveyors' fixed poles raise a higher cutoff by more, which reads as less capacitance. A production tester trims each part from one measurement:",
+        "",
+        f"1. Power the part and write code {MID_CODE}. Wait at least 60 us after power-up and 50 us after the write.",
+        f"2. Measure the cutoff f{MID_CODE} (the frequency at which the current gain has fallen 3.01 dB below its DC value) at 27 C.",
+        f"3. Predict the cutoff of every code as f(code) = f{MID_CODE}·({base:g} + {MID_CODE})/({base:g} + code), and pick the code 0 to 31 whose f(code) lies nearest 50 kHz.",
+        "4. Write that code to trim4 to trim0 and hold it. The output settles within 50 us of the write.",
+        "",
+        "The trim bench picks the code in the same way at each corner:",
+        "",
+        f"| Corner | f{MID_CODE} (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, figures in picks:
+        lines.append(f"| {corner} | {figures['f_mid_khz']:.1f} | {figures['code']:g} | {figures['f_trimmed_khz']:.2f} "
+                     f"| {figures['error_pct']:.2f} | {figures['spare_codes']:g} |")
+    return "\n".join(lines)
+
+
+def behaviour_section(summaries):
+    settling = worst(summaries, "code_write_settling")
+    source_margin = worst(summaries, "agnd_stability_source")
+    return "\n".join([
+        "## Power-up and code writes",
+        "",
+        "These figures are for the designer of the ADC and the tester.",
+        "",
+        "- During the 20 us supply ramp iout swings to 8.9 uA, four times full scale, at about 16 us. It is back under 0.35 uA by 40 us and under 0.05 uA by 60 us (powerup bench at typical, filter with integrator_1 extracted). The ADC should discard the output of the first 60 us.",
+        f"- A code write moves charge onto the capacitor nodes, because they sit about 0.23 V below agnd and a switched branch changes over between its node and agnd. Writing code 16 to 12 with a full-scale tone running, the output error peaks near 2.5 uA, and the output settles within 20 nA of its response at the new code in at most {number(settling.value)} us ({settling.where}). Discard 50 us of output after every write.",
+        "- The code pins are not latched inside the filter. Each pin drives its bit's switches in all three banks through two inverters in each integrator, so a pin must be held at avdd or avss and never left floating.",
+        "",
+        "## Source capacitance",
+        "",
+        f"The source's capacitance reaches agnd through the input conveyor and the loop as a negative load, which the 256 pF placed directly on agnd outweighs. The agnd buffer keeps at least {number(source_margin.value)} degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (the least at {source_margin.where}). 60 pF is the model's nominal value, which holds at least 50 pF at the low-capacitance corner.",
+    ])
+
+
+MODEL_CAPTIONS = {
+    "cutoff_against_code.png": ("Cutoff against code",
+                                "The cutoff against code at the three corners at 27 C, model lines and transistor points."),
+    "output_noise.png": ("Output noise density",
+                         "The output noise current density of the model at the three corners, at the picked code."),
+}
+
+
+def plots_section(summaries, model_plots):
+    absent = [name for name in MODEL_CAPTIONS if name not in model_plots]
+    thd = worst(summaries, "thd")
+    lines = [
+        "## Plots",
+        "",
+        "![Trimmed responses](plots/trimmed_response.png)",
+        "",
+        "The trimmed responses at the three corners to 100 MHz, each at the code that the trim bench picked, against an ideal third-order Butterworth at 50 kHz.",
+        "",
+        "![THD spectrum at slow_cold](plots/thd_spectrum.png)",
+        "",
+        f"The output spectrum for a 10 kHz, 2 uA-peak input at slow_cold, over the last three periods of the record that the THD row reads. The row's worst, {number(thd.value)} dB, is at {thd.where}.",
+        "",
+        "![Offset histogram](plots/offset_histogram.png)",
+        "",
+        "The output offset current over 300 mismatch samples at typical (`make offset-300`, filter with integrator_1 extracted).",
+        "",
+    ]
+    for name in model_plots:
+        title, caption = MODEL_CAPTIONS[name]
+        lines += [f"![{title}](plots/{name})", "", caption, ""]
+    if absent:
+        titles = " and the ".join(MODEL_CAPTIONS[name][0].lower() for name in absent)
+        lines += [f"The filter model's records for the {titles} do not exist yet, so "
+                  f"{'these plots are' if len(absent) > 1 else 'this plot is'} left out.", ""]
+    lines += [
+        "![Layout of integrator_1](plots/integrator_1_layout.png)",
+        "",
+        "The layout of integrator_1, the drawn integrator: its 59 bank units and 5 dummies in an 8 × 8 array inside a ring of dummy units, the conveyor and the 50 kohm resistor.",
+    ]
+    return "\n".join(lines)
+
+
+def pending_section(pending):
+    lines = [
+        "## Not yet met",
+        "",
+        "The sign-off lists these items as open. Rows among them are printed above as not yet met.",
+        "",
+        "| Item | Reason |",
+        "|---|---|",
+    ]
+    lines += [f"| `{key}` | {reason} |" for key, reason in pending]
+    return "\n".join(lines)
+
+
+def render(configs, summaries, pending, picks, parasitic_units, model_plots):
+    main = configs[0]
+    ordered = sorted(summaries, key=lambda summary: (summary.config != main.name,))
+    specification = [summary for summary in ordered if summary.row.locked]
+    project = [summary for summary in ordered if not summary.row.locked]
+    return "\n\n".join([
+        PREAMBLE.rstrip(),
+        conditions_section(main),
+        results_section(specification, project, main),
+        trim_section(picks, parasitic_units),
+        behaviour_section(summaries),
+        plots_section(summaries, model_plots),
+        pending_section(pending),
+    ]) + "\n"
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the sign-off's results.")
+    parser.add_argument("--output", default=OUTPUT)
+    arguments = parser.parse_args(argv)
+
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    import plots
+
+    try:
+        pending = read_pending(ROOT / PENDING)
+        configs, summaries = [], []
+        for path in CONFIGS:
+            config = load_config(path, ROOT)
+            values = read_values(ROOT / "build" / "signoff" / config.name / "spec" / "values.csv")
+            configs.append(config)
+            summaries += summarize(config, values, pending)
+
+        spec_folder = ROOT / "build" / "signoff" / configs[0].name / "spec"
+        picks, parasitic_units = trim_picks(spec_folder, configs[0].corners)
+
+        model_plots = [name for name, _ in plots.model_plots()]
+        needed = plots.TRANSISTOR_PLOTS + model_plots + [plots.LAYOUT_PLOT]
+        missing = [name for name in needed if not (ROOT / PLOTS / name).is_file()]
+        if missing:
+            raise DatasheetError(f"missing plots {', '.join(missing)}; run scripts/plots.py first")
+
+        text = render(configs, summaries, pending, picks, parasitic_units, model_plots)
+    except DatasheetError as error:
+        sys.exit(f"datasheet: {error}")
+
+    (ROOT / arguments.output).write_text(text)
+    print(f"datasheet: wrote {arguments.output} ({len(summaries)} rows)")
+
+
+if __name__ == "__main__":
+    main()

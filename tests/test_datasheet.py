@@ -1,0 +1,233 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path("tests") / "cases"
+
+
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+datasheet = load_script("datasheet")
+
+
+def summaries(values="datasheet_values.csv", pending="datasheet_pending"):
+    config = datasheet.load_config(CASES / "datasheet_config.toml", root=ROOT)
+    rows = datasheet.read_values(ROOT / CASES / values)
+    items = datasheet.read_pending(ROOT / CASES / pending)
+    return {summary.row.name: summary for summary in datasheet.summarize(config, rows, items)}
+
+
+# MIN, TYPICAL, MAX AND WORST
+
+def test_least_typical_greatest():
+    rows = summaries()
+    cutoff = rows["cutoff_error"]
+    assert (cutoff.least, cutoff.typical, cutoff.greatest) == (0.6, 0.6, 1.1)
+    assert cutoff.worst.where == "slow_cold" and cutoff.met
+
+
+def test_worst_of_each_kind_of_limit():
+    rows = summaries()
+    assert rows["attenuation"].worst.value == 28.1                   # lone min: the least
+    assert rows["cutoff_error"].worst.value == 1.1                   # lone max: the greatest
+    assert rows["dc_gain"].worst.value == -0.5                       # both: nearest a limit, not the greatest
+    assert rows["held"].worst.where == "typical temp=85"
+
+
+def test_worst_is_the_same_in_both_orders():
+    forward = summaries()
+    backward = summaries("datasheet_values_reversed.csv")
+    for name, summary in forward.items():
+        other = backward[name]
+        assert (summary.least, summary.typical, summary.greatest) == (other.least, other.typical, other.greatest)
+        assert (summary.worst and summary.worst.where) == (other.worst and other.worst.where)
+
+
+def test_conditions_samples_and_statistics():
+    rows = summaries()
+    assert rows["held"].typical == 2.6                               # worst of the typical corner's temperatures
+    spread = rows["shape_spread"]
+    assert spread.typical == pytest.approx(0.2) and spread.worst.where == "typical sample 2"
+    assert rows["offset"].typical == 0.15 and rows["offset"].worst.where == "typical, sigma of 3 samples"
+
+
+def test_missed_limit_is_not_met():
+    config = datasheet.load_config(CASES / "datasheet_config.toml", root=ROOT)
+    row = config.rows["attenuation"]
+    assert datasheet.margin(row, 25.9) < 0 < datasheet.margin(row, 26.1)
+
+
+def test_source_of_each_row():
+    rows = summaries()
+    assert rows["cutoff_error"].source == "filter, integrator_1 extracted"
+    assert rows["attenuation"].source == "filter, integrator_1 extracted"
+    assert rows["window_error"].source == "schematic"
+    assert rows["agreement"].source == "model"
+
+
+# PENDING ROWS
+
+def test_pending_row_without_value_is_listed_as_not_met():
+    agreement = summaries()["agreement"]
+    assert agreement.values == [] and agreement.met is None
+    assert agreement.pending == "the model is not built yet"
+    assert datasheet.status(agreement).startswith("not yet met")
+
+
+def test_row_without_value_fails_unless_pending():
+    with pytest.raises(datasheet.DatasheetError, match="agreement"):
+        summaries(pending="datasheet_pending_without_row")
+
+
+# MISSING AND GARBLED INPUT
+
+@pytest.mark.parametrize("case, message", [
+    ("datasheet_missing_row.csv", "cutoff_error"),
+    ("datasheet_missing_corner.csv", "fast_hot"),
+    ("datasheet_missing_condition.csv", "slow_cold"),
+    ("datasheet_missing_sample.csv", "samples"),
+    ("datasheet_garbled.csv", "not a number"),
+    ("datasheet_nan.csv", "not finite"),
+    ("datasheet_unit.csv", "'V'"),
+    ("datasheet_short_line.csv", "4 fields"),
+    ("datasheet_stray_row.csv", "stray_row"),
+])
+def test_bad_values_fail(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        summaries(case)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="run the sign-off first"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_script_exits_non_zero_on_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(SystemExit) as exit_:
+        datasheet.main(["--output", "datasheet.md"])
+    assert exit_.value.code != 0 and "cannot read" in str(exit_.value.code)
+
+
+# PLOT INPUTS
+
+plots = load_script("plots")
+
+
+def write_table(path, names, columns):
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_thd_spectrum_levels(tmp_path):
+    (tmp_path / "thd" / "slow_cold").mkdir(parents=True)
+    time = np.arange(0, 500e-6, 0.1e-6)
+    signal = 2e-6 * np.sin(2 * np.pi * 10e3 * time) + 2e-8 * np.sin(2 * np.pi * 30e3 * time)
+    write_table(tmp_path / "thd" / "slow_cold" / "thd.txt", ["time", "i(vout)"], [time, signal])
+
+    harmonics, level_db, thd_db = plots.thd_spectrum(tmp_path)
+    assert level_db[0] == pytest.approx(0)
+    assert level_db[2] == pytest.approx(-40, abs=0.01)              # third harmonic at 1 %
+    assert level_db[1] < -100
+    assert thd_db == pytest.approx(-40, abs=0.01)
+
+
+def test_thd_spectrum_without_record_fails(tmp_path):
+    with pytest.raises(plots.PlotError, match="thd.txt"):
+        plots.thd_spectrum(tmp_path)
+
+
+def test_offsets_need_every_sample(tmp_path):
+    for number, value in enumerate([0.1, -0.2, 0.3], 1):
+        folder = tmp_path / f"typical_sample_{number}"
+        folder.mkdir()
+        (folder / "run.log").write_text(f"iout_ua = {value}\niref_ua = 4.8\n")
+    assert list(plots.offsets(tmp_path, samples=3)) == [0.1, -0.2, 0.3]
+
+    (tmp_path / "typical_sample_2" / "run.log").write_text("iref_ua = 4.8\n")
+    with pytest.raises(plots.PlotError, match="iout_ua"):
+        plots.offsets(tmp_path, samples=3)
+    with pytest.raises(plots.PlotError, match="not 1 to 4"):
+        plots.offsets(tmp_path, samples=4)
+
+
+def test_trimmed_responses_need_the_picked_code(tmp_path):
+    for corner in plots.CORNERS:
+        folder = tmp_path / "trim" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("f_mid_khz = 46.8\ncode = 13\n")
+        write_table(folder / "ac_code16_27C.txt", ["frequency", "gain_db"], [[1e2, 1e3], [0.0, 0.0]])
+    with pytest.raises(plots.PlotError, match="ac_code13_27C.txt"):
+        plots.trimmed_responses(tmp_path)
+
+
+def test_model_cutoffs_from_the_records():
+    cutoffs = plots.model_cutoffs(ROOT / CASES / "datasheet_model_records.md")
+    code, transistors, model = cutoffs["slow_cold"][4]
+    assert code == 4
+    assert transistors == pytest.approx(36.5 * 43 / 31, abs=1e-3)
+    assert model == pytest.approx(transistors * 1.01, abs=2e-3)
+    assert cutoffs["fast_hot"][0, 1] > cutoffs["typical"][0, 1] > cutoffs["slow_cold"][0, 1]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("datasheet_model_records_missing_code.md", "not 0 to 31"),
+    ("datasheet_model_records_garbled.md", "not numbers"),
+    ("datasheet_values.csv", "0 tables"),
+])
+def test_bad_model_records_fail(case, message):
+    with pytest.raises(plots.PlotError, match=message):
+        plots.model_cutoffs(ROOT / CASES / case)
+
+
+def test_output_noise_needs_every_corner(tmp_path):
+    frequency = np.logspace(0, 5, 11)
+    for corner in plots.CORNERS[:2]:
+        (tmp_path / "noise" / corner).mkdir(parents=True)
+        write_table(tmp_path / "noise" / corner / "output_noise.txt", ["frequency", "total"],
+                    [frequency, np.full(11, 2e-13)])
+    with pytest.raises(plots.PlotError, match="fast_hot"):
+        plots.output_noise(tmp_path)
+
+    (tmp_path / "noise" / "fast_hot").mkdir()
+    write_table(tmp_path / "noise" / "fast_hot" / "output_noise.txt", ["frequency", "total"],
+                [frequency, np.zeros(11)])
+    with pytest.raises(plots.PlotError, match="positive"):
+        plots.output_noise(tmp_path)
+
+
+# TRIM PICKS
+
+def write_trim_logs(folder, picks):
+    for corner, (f_mid_khz, code) in picks.items():
+        (folder / "trim" / corner).mkdir(parents=True)
+        (folder / "trim" / corner / "command.log").write_text(
+            f"f_mid_khz = {f_mid_khz}\ncode = {code}\nf_trimmed_khz = 50.3\nerror_pct = 0.6\nspare_codes = 4\n")
+
+
+def test_trim_picks_follow_the_testers_law(tmp_path):
+    corners = [{"name": "typical"}, {"name": "slow_cold"}, {"name": "fast_hot"}]
+    write_trim_logs(tmp_path, {"typical": (46.8329, 13), "slow_cold": (36.5, 4), "fast_hot": (62.1, 26)})
+    picks, parasitic_units = datasheet.trim_picks(tmp_path, corners)
+    assert [figures["code"] for _, figures in picks] == [13, 4, 26]
+
+
+def test_trim_pick_off_the_law_fails(tmp_path):
+    write_trim_logs(tmp_path, {"typical": (46.8329, 14)})
+    with pytest.raises(datasheet.DatasheetError, match="tester's law gives 13"):
+        datasheet.trim_picks(tmp_path, [{"name": "typical"}])
+
+
+def test_trim_log_without_code_fails(tmp_path):
+    (tmp_path / "trim" / "typical").mkdir(parents=True)
+    (tmp_path / "trim" / "typical" / "command.log").write_text("f_mid_khz = 46.8\n")
+    with pytest.raises(datasheet.DatasheetError, match="lacks code"):
+        datasheet.trim_picks(tmp_path, [{"name": "typical"}])

@@ -1,0 +1,257 @@
+import dataclasses
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import blocks
+from model import conveyor, filter as filter_model, trim
+from simulation import spice
+
+CASES = Path(__file__).parent / "cases"
+TARGET = 50e3
+R = 50e3
+FREQ = np.logspace(2, 8, 121)
+
+
+def butterworth_cutoff(denominator):
+    """-3 dB point of 1/D(s), found on D alone."""
+    def above(log_f):
+        return 1 / abs(denominator(2j * math.pi * math.exp(log_f))) - 1 / math.sqrt(2)
+    return math.exp(brentq(above, math.log(1e3), math.log(1e6), xtol=1e-14))
+
+
+# IDEAL FILTER
+
+def test_ideal_filter_is_the_third_order_butterworth():
+    model = filter_model.ideal(TARGET)
+    tau = 1 / (2 * math.pi * TARGET * 2 * R) * R
+    s = 2j * math.pi * np.array([1e3, 20e3, 50e3, 150e3, 1e6])
+    p = 2 * tau * s
+    expected = 1 / (p ** 3 + 2 * p ** 2 + 2 * p + 1)
+    assert np.allclose(np.abs(model.response(16, s.imag / (2 * math.pi))), np.abs(expected), rtol=1e-9)
+    assert model.dc_gain(16) == pytest.approx(1, rel=1e-9)
+
+
+def test_ideal_filter_cutoff_and_attenuation_at_three_times():
+    model = filter_model.ideal(TARGET)
+    assert model.cutoff_hz(16) == pytest.approx(TARGET, rel=1e-9)
+    assert -model.gain_db(16, [3 * TARGET])[0] == pytest.approx(28.63, abs=0.005)
+    assert model.shape_error_db(16) < 0.002
+
+
+def test_ideal_filter_follows_its_capacitance():
+    # half the capacitance, twice the cutoff: a factor of 2 must show
+    assert filter_model.ideal(2 * TARGET).cutoff_hz(16) == pytest.approx(2 * TARGET, rel=1e-9)
+
+
+# INJECTION
+
+def test_injection_at_iin_is_the_response_and_at_iout_passes_straight():
+    model = filter_model.ideal(TARGET)
+    freq = np.array([1e3, 50e3, 200e3])
+    assert np.allclose(filter_model.injection_gain(model, "iin", freq), model.response(16, freq))
+    assert np.allclose(filter_model.injection_gain(model, "x_input", freq), model.response(16, freq))
+    assert np.allclose(filter_model.injection_gain(model, "iout", freq), 1)
+
+
+def test_injection_into_a_node_tap_does_not_reach_iout():
+    model = filter_model.ideal(TARGET)
+    for node in ("x_tap1", "x_tap2", "x_tape"):
+        assert np.all(np.abs(filter_model.injection_gain(model, node, [1e3, 50e3])) < 1e-12)
+
+
+def test_injection_at_node3_at_dc():
+    # At DC node 3 carries the whole input, so a current into it leaves through the 4/3 copy
+    # onto iout and back through the feedback copy into iin: gain 4/3 against the input's 1.
+    model = filter_model.ideal(TARGET)
+    assert abs(filter_model.injection_gain(model, "node3", 1.0)) == pytest.approx(4 / 3, rel=1e-4)
+
+
+def test_injection_at_unknown_node_raises():
+    with pytest.raises(ValueError):
+        filter_model.injection_gain(filter_model.ideal(TARGET), "node4", [1e3])
+
+
+# ONE ADDED POLE
+
+def test_one_output_pole_raises_the_cutoff_as_the_polynomial_says():
+    # A pole p on integrator 1's copy into node 2 multiplies the two highest terms of
+    # D(s) = sτ3·sτ2·sτ1 + sτ3·sτ2 + sτ3 + 1 by (1 + s/p).
+    pole_hz = 1e6
+    model = filter_model.ideal(TARGET)
+    first = model.integrators[0]
+    slow = dataclasses.replace(first.conveyor, outputs={**first.conveyor.outputs, "zp1": conveyor.Output(1.0, pole_hz)})
+    model = dataclasses.replace(model, integrators=(dataclasses.replace(first, conveyor=slow),) + model.integrators[1:])
+
+    tau = 1 / (2 * math.pi * TARGET * 2 * R) * R
+    t1, t2, t3 = tau, 2 * tau, 4 * tau
+
+    def denominator(s):
+        return (1 + s / (2 * math.pi * pole_hz)) * (s ** 3 * t1 * t2 * t3 + s ** 2 * t2 * t3) + s * t3 + 1
+
+    expected = butterworth_cutoff(denominator)
+    assert expected / TARGET - 1 == pytest.approx(0.0512, abs=0.0005)
+    assert model.cutoff_hz(16) == pytest.approx(expected, rel=1e-8)
+
+
+# TRIM
+
+def bank_filter(f_mid, parasitic_units=trim.FILTER_PARASITIC_UNITS):
+    """Ideal conveyors over banks of C = U·(28 + parasitic + code), U set for f_mid at code 16."""
+    base = 28 + parasitic_units
+    c1_mid = 1 / (2 * math.pi * f_mid * 2 * R)
+    unit = c1_mid / (base + 16)
+    model = filter_model.ideal(f_mid)
+    integrators = tuple(
+        dataclasses.replace(integrator,
+                            node_capacitance={code: scale * unit * (base + code) for code in range(32)},
+                            node_resistance={code: 0.0 for code in range(32)})
+        for scale, integrator in zip((1, 2, 4), model.integrators))
+    return dataclasses.replace(model, integrators=integrators)
+
+
+@pytest.mark.parametrize("f_mid, code", [(55e3, 20), (45e3, 12)])
+def test_code_from_mid_code_cutoff_both_ways(f_mid, code):
+    # base 27 units: ideal code (27 + 16)·f_mid/50k − 27 is 20.3 above target and 11.7 below
+    model = bank_filter(f_mid)
+    f_model_mid, pick, f_trimmed = trim.model_pick(model)
+    assert f_model_mid == pytest.approx(f_mid, rel=1e-9)
+    assert pick.code == code
+    assert f_trimmed == pytest.approx(trim.predict_hz(f_mid, code, parasitic_units=trim.FILTER_PARASITIC_UNITS), rel=1e-9)
+    assert f_trimmed == pytest.approx(f_mid * 43 / (27 + code), rel=1e-9)
+
+    pick_measured, f_at_code = trim.model_trimmed_hz(model, f_mid)
+    assert (pick_measured.code, f_at_code) == (pick.code, pytest.approx(f_trimmed, rel=1e-12))
+
+
+def test_missing_bank_code_raises():
+    model = filter_model.ideal(TARGET, code=16)
+    with pytest.raises(ValueError):
+        model.cutoff_hz(13)
+
+
+# CONVEYOR FIT
+
+BETA, RX, GAINS, POLES = 0.99, 5.5e3, {"zp1": 1.0, "zp2": 4 / 3}, {"zp1": 3e6, "zp2": 4e6}
+C_Y, G_OUT, C_OUT = 40e-15, 2e-9, 50e-15
+
+
+def synthetic_runs(freq=FREQ):
+    """Tables of a conveyor with known figures, as the block run writes them."""
+    s = 2j * math.pi * freq
+    load = 1 / R
+    vx = BETA * load ** -1 / (RX + load ** -1) * np.ones_like(s)
+    ix = vx * load
+    drive = {"frequency": freq, "vx": vx, "ix": ix, "iy": -s * C_Y}
+    for name, gain in GAINS.items():
+        drive[f"i_{name}"] = gain / (1 + s / (2 * math.pi * POLES[name])) * ix
+    # 1 A into X splits between R_x and R
+    vx_inject = (RX * R / (RX + R)) * np.ones_like(s)
+    inject = {"frequency": freq, "vx": vx_inject, "ix": vx_inject / R}
+    output = {"frequency": freq, "iz": -(G_OUT + s * C_OUT)}
+    return drive, inject, {"zp1": output, "zp2": output}
+
+
+def test_fit_recovers_a_known_conveyor():
+    fitted = conveyor.fit(*synthetic_runs())
+    assert fitted.rx == pytest.approx(RX, rel=1e-9)
+    assert fitted.beta == pytest.approx(BETA, rel=1e-9)
+    assert fitted.y_capacitance == pytest.approx(C_Y, rel=1e-9)
+    for name in GAINS:
+        assert fitted.outputs[name].gain == pytest.approx(GAINS[name], rel=1e-6)
+        assert fitted.outputs[name].pole_hz == pytest.approx(POLES[name], rel=1e-6)
+        assert fitted.outputs[name].conductance == pytest.approx(G_OUT, rel=1e-9)
+        assert fitted.outputs[name].capacitance == pytest.approx(C_OUT, rel=1e-9)
+
+
+def test_fit_tells_the_outputs_apart():
+    fitted = conveyor.fit(*synthetic_runs())
+    assert fitted.outputs["zp2"].gain / fitted.outputs["zp1"].gain == pytest.approx(4 / 3, rel=1e-6)
+    assert fitted.outputs["zp2"].pole_hz > fitted.outputs["zp1"].pole_hz
+
+
+def broken(change):
+    drive, inject, outputs = synthetic_runs()
+    change(drive, inject, outputs)
+    return drive, inject, outputs
+
+
+@pytest.mark.parametrize("change", [
+    lambda drive, inject, outputs: drive.pop("i_zp2"),
+    lambda drive, inject, outputs: inject.pop("vx"),
+    lambda drive, inject, outputs: drive["vx"].__setitem__(3, np.nan),
+    lambda drive, inject, outputs: drive.__setitem__("ix", drive["ix"][:-1]),
+    lambda drive, inject, outputs: drive.__setitem__("frequency", drive["frequency"][::-1]),
+    lambda drive, inject, outputs: inject.__setitem__("frequency", inject["frequency"] * 100),
+    lambda drive, inject, outputs: drive.__setitem__("i_zp1", drive["i_zp1"].real),
+    lambda drive, inject, outputs: drive.__setitem__("i_zp1", -drive["i_zp1"]),
+    lambda drive, inject, outputs: drive.__setitem__("i_zp1", np.conj(drive["i_zp1"])),
+    lambda drive, inject, outputs: outputs.__setitem__("zp1", {"frequency": FREQ, "iz": -outputs["zp1"]["iz"]}),
+], ids=["missing output", "missing vx", "nan", "short column", "frequency downwards", "no low frequency",
+        "real column", "inverted gain", "leading gain", "active output"])
+def test_fit_of_garbled_data_raises(change):
+    with pytest.raises(ValueError):
+        conveyor.fit(*broken(change))
+
+
+def test_fit_of_a_table_file_without_its_columns_raises():
+    table = spice.read_table(CASES / "model_drive_no_currents.txt")
+    _, inject, outputs = synthetic_runs()
+    with pytest.raises(ValueError, match="no column"):
+        conveyor.fit(table, inject, outputs)
+
+
+def test_garbled_table_file_raises():
+    with pytest.raises(spice.SpiceError):
+        spice.read_table(CASES / "model_drive_garbled.txt")
+
+
+# INTEGRATOR FIT
+
+def test_integrator_fit_recovers_resistor_x_capacitance_and_bank():
+    unit = conveyor.fit(*synthetic_runs())
+    s = 2j * math.pi * FREQ
+    resistance, x_capacitance = 51e3, 0.16e-12
+    vx = 0.9 * np.ones_like(s)
+    sweep = {"frequency": FREQ, "vx": vx, "i_zp1": unit.alpha("zp1", s) * vx * (1 / resistance + s * x_capacitance)}
+    capacitance, series = 31e-12, 500.0
+    omega = 2 * math.pi * 50e3
+    bank = {16: 1j * omega * capacitance / (1 + 1j * omega * series * capacitance)}
+    integrator = filter_model.fit_integrator(unit, sweep, bank, 50e3, "synthetic")
+    assert integrator.resistance == pytest.approx(resistance, rel=1e-9)
+    assert integrator.x_capacitance == pytest.approx(x_capacitance, rel=1e-6)
+    assert integrator.node_capacitance[16] == pytest.approx(capacitance, rel=1e-9)
+    assert integrator.node_resistance[16] == pytest.approx(series, rel=1e-9)
+
+
+@pytest.mark.parametrize("bank", [{}, {16: complex(np.nan, 1e-5)}, {16: complex(1e-6, -1e-5)}],
+                         ids=["empty", "nan", "inductive"])
+def test_integrator_fit_of_a_bad_bank_raises(bank):
+    unit = conveyor.fit(*synthetic_runs())
+    sweep = {"frequency": FREQ, "vx": 0.9 * np.ones(FREQ.size, complex),
+             "i_zp1": 0.9 / R * np.ones(FREQ.size, complex)}
+    with pytest.raises(ValueError):
+        filter_model.fit_integrator(unit, sweep, bank, 50e3, "synthetic")
+
+
+# WIRE LOADS
+
+def test_wire_loads_of_the_top_cell():
+    loads = blocks.wiring((ROOT / "cells" / "hammer_pole.spice").read_text())
+    assert loads["iin"] == pytest.approx(0.3e-12)
+    assert loads["node2"] == pytest.approx(0.1e-12)
+    assert "agnd" not in loads
+
+
+@pytest.mark.parametrize("text", ["cwire_node9 node9 avss 0.1p\n", "cwire_iin iin agnd 0.1p\n",
+                                  "cwire_iin iin avss 0.1q\n", "* no loads\n"],
+                         ids=["unknown node", "not to avss", "bad unit", "none"])
+def test_garbled_wire_loads_raise(text):
+    with pytest.raises(ValueError):
+        blocks.wiring(text)

@@ -52,9 +52,15 @@ integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads 
 
 signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS and the bank's linearity on the extracted block alone. In signoff/hammer_pole.toml integrator_1 has its layout key, so every bench that holds the whole filter simulates integrator_1 as extracted from this layout (capacitance only), with the other blocks as schematics.
 
+## Model
+
+model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the three conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. Nothing is typed in from an earlier run. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
+
+Against the transistors it reads the cutoff within 0.17 % at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). The noise is an estimate from .noise: each block's noise is carried to iout through the model. At typical the whole transistor filter's .noise gave 1.414 nA rms to 100 kHz against the model's 1.416 nA (doc/notes/noise-estimate.md).
+
 ## Results
 
-The figures below come from one run of the whole sign-off (`make signoff`) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks the rows of benches that name integrator_1 (trim, held) as met and the others as met on the schematic, but both kinds run the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+The figures below come from one run of the whole sign-off (`make signoff`) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that have no layout, but every one of them runs the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -78,12 +84,13 @@ The figures below come from one run of the whole sign-off (`make signoff`) after
 | settling after a code write (project row) | at most 50 us | 39.7 us | slow_cold |
 | capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 140.1 mV | slow_cold |
 | bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.24 steps | fast_hot |
-| model against transistors | at most 2 % | not measured | the model is not built yet |
-| dynamic range (stretch, model) | at least 60 dB | not measured | the model is not built yet |
+| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.13 % | slow_cold |
+| the model's own shape error at mid-code (project row) | at most 1 dB | 0.27 dB | slow_cold |
+| dynamic range, model from .noise (stretch) | at least 60 dB | 58.8 dB, unmet | fast_hot (59.99 dB at typical) |
 
 The offset sigma over 300 mismatch samples is 0.130 uA at typical (`make offset-300`, integrator_1 extracted), against 0.146 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
 
-The mid-code cutoff is 36.5 kHz at slow_cold, 46.8 kHz at typical and 62.1 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. What is not built yet (the model, its noise and dynamic range, one planted fault, the datasheet) and the plan budgets still missed are listed in signoff/pending, which CI prints.
+The mid-code cutoff is 36.5 kHz at slow_cold, 46.8 kHz at typical and 62.1 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. The dynamic-range stretch row and the plan budgets still missed are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
@@ -97,11 +104,15 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make layout` | draws integrator_1 into build/gds/integrator_1.gds (the sign-off runs it first) |
 | `make crossings` | the shortest benches at the crossings of the ranges (outside CI), logged in build/crossings.log |
 | `make offset-300` | the offset and the conveyor output offsets over 300 mismatch samples (outside CI), logged in build/offset-300.log |
+| `make model-records` | the model against the transistors over all 32 codes at three corners and three temperatures (outside CI) |
+| `make datasheet` | doc/datasheet.md and its plots, from the last sign-off run |
 
 CI runs `.ci/run`, which installs what the project uses and then runs `make test`.
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, generated by scripts/datasheet.py from the sign-off's results (`make datasheet`), with its plots in doc/plots/ from scripts/plots.py.
 - doc/design_review.rst: the review of the plan, each finding with the test or run that covers it.
+- doc/model_records.md: the model against the transistors over all codes, corners and temperatures.
 - doc/crossings.md: the crossings of the ranges and what they gave.
 - doc/notes/: design failures met on the way, each with its cause and fix.
