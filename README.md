@@ -62,31 +62,31 @@ Against the transistors it reads the cutoff within 0.17 % at every code and corn
 
 The figures below come from one run of the whole sign-off (`make signoff`) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that have no layout, but every one of them runs the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| cutoff after trim, distance from 50 kHz | at most 3 % | 1.05 % | slow_cold |
-| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.31 % | typical |
-| spare codes beyond the picked one | at least 2 | 4 | slow_cold |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.61 % | typical, 85 C |
-| attenuation at 150 kHz, code held | at least 26 dB | 28.1 dB | slow_cold |
-| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.1 dB | fast_hot, 0 C |
-| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.3 dB | fast_hot |
-| DC current gain | within 1 dB | -0.002 dB | slow_cold |
-| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.24 dB | slow_cold |
-| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.31 dB | typical |
-| THD, 10 kHz, 2 uA peak | at most -40 dB | -71.3 dB | slow_cold |
-| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.146 uA | typical |
-| power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical |
-| gain at 10 kHz from a supply ramp | within 1 dB | -0.010 dB | typical |
-| reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold |
-| agnd buffer phase margin in the whole filter | at least 60 deg | 94.0 deg | fast_hot |
-| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 74.4 deg | fast_hot, 60 pF |
-| settling after a code write (project row) | at most 50 us | 39.7 us | slow_cold |
-| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 140.1 mV | slow_cold |
-| bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.24 steps | fast_hot |
-| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.13 % | slow_cold |
-| the model's own shape error at mid-code (project row) | at most 1 dB | 0.27 dB | slow_cold |
-| dynamic range, model from .noise (stretch) | at least 60 dB | 58.8 dB, unmet | fast_hot (59.99 dB at typical) |
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| cutoff after trim, distance from 50 kHz | at most 3 % | 1.05 % | slow_cold | filter, integrator_1 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.31 % | typical | filter, integrator_1 extracted |
+| spare codes beyond the picked one | at least 2 | 4 | slow_cold | filter, integrator_1 extracted |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.61 % | typical, 85 C | filter, integrator_1 extracted |
+| attenuation at 150 kHz, code held | at least 26 dB | 28.1 dB | slow_cold | filter, integrator_1 extracted |
+| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.1 dB | fast_hot, 0 C | filter, integrator_1 extracted |
+| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.3 dB | fast_hot | filter, integrator_1 extracted |
+| DC current gain | within 1 dB | -0.002 dB | slow_cold | filter, integrator_1 extracted |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.24 dB | slow_cold | filter, integrator_1 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.31 dB | typical | filter, integrator_1 extracted |
+| THD, 10 kHz, 2 uA peak | at most -40 dB | -71.3 dB | slow_cold | filter, integrator_1 extracted |
+| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.146 uA | typical | filter, integrator_1 extracted |
+| power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical | filter, integrator_1 extracted |
+| gain at 10 kHz from a supply ramp | within 1 dB | -0.010 dB | typical | filter, integrator_1 extracted |
+| reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold | filter, integrator_1 extracted |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 94.0 deg | fast_hot | filter, integrator_1 extracted |
+| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 74.4 deg | fast_hot, 60 pF | filter, integrator_1 extracted |
+| settling after a code write (project row) | at most 50 us | 39.7 us | slow_cold | filter, integrator_1 extracted |
+| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 140.1 mV | slow_cold | filter, integrator_1 extracted |
+| bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.24 steps | fast_hot | integrator_1 extracted, alone |
+| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.13 % | slow_cold | model from block runs, against the filter with integrator_1 extracted |
+| the model's own shape error at mid-code (project row) | at most 1 dB | 0.27 dB | slow_cold | model, from block runs |
+| dynamic range, model from .noise (stretch) | at least 60 dB | 58.8 dB, unmet | fast_hot (59.99 dB at typical) | model, from block .noise runs |
 
 The offset sigma over 300 mismatch samples is 0.130 uA at typical (`make offset-300`, integrator_1 extracted), against 0.146 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
 
