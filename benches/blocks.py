@@ -10,6 +10,20 @@ ADMITTANCE_HZ = deck.TARGET_HZ  # bank capacitance is read where the cutoff lies
 SWEEP = "ac dec 20 100 100meg"
 LEVEL_PASSES = 4
 
+BIAS_OUTPUTS = 8
+
+
+def reference(used, agnd="agnd"):
+    """Bias block and agnd buffer for a block run; bias outputs past the used ones return to avdd."""
+    if not 0 < len(used) <= BIAS_OUTPUTS:
+        raise ValueError(f"the bias block has {BIAS_OUTPUTS} outputs, not {len(used)}")
+    spare = range(len(used), BIAS_OUTPUTS)
+    outputs = " ".join(list(used) + [f"ib{index}" for index in spare])
+    lines = [f"xbias avdd 0 {outputs} iba bias", f"xagnd avdd 0 iba {agnd} agnd"]
+    lines += [f"rspare{index} ib{index} avdd 1" for index in spare]
+    return "\n".join(lines)
+
+
 PREAMBLE = """* hammer-pole model block run: {title}, {temp} C
 .include {header}
 .include {netlist}
@@ -19,16 +33,7 @@ PREAMBLE = """* hammer-pole model block run: {title}, {temp} C
 vdd avdd 0 {{vdd}}
 
 * REFERENCE AND ANALOG GROUND
-xbias avdd 0 ib_dut ib1 ib2 ib3 ib4 ib5 ib6 ib7 iba bias
-xagnd avdd 0 iba agnd agnd
-rspare1 ib1 avdd 1
-rspare2 ib2 avdd 1
-rspare3 ib3 avdd 1
-rspare4 ib4 avdd 1
-rspare5 ib5 avdd 1
-rspare6 ib6 avdd 1
-rspare7 ib7 avdd 1
-"""
+""" + reference(["ib_dut"]) + "\n"
 
 TABLE = """set wr_singlescale
 set wr_vecnames

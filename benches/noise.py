@@ -27,14 +27,7 @@ vdd avdd 0 {{vdd}}
 * REFERENCE AND ANALOG GROUND
 * The agnd block sets the level and gives its own noise on agnd_block. The blocks below sit on
 * a noiseless copy of that level (vagnd), so agnd's noise is counted once.
-xbias avdd 0 ib_feedback ib_input ib2 ib3 ib4 ib5 ib6 ib7 iba bias
-xagnd avdd 0 iba agnd_block agnd
-rspare2 ib2 avdd 1
-rspare3 ib3 avdd 1
-rspare4 ib4 avdd 1
-rspare5 ib5 avdd 1
-rspare6 ib6 avdd 1
-rspare7 ib7 avdd 1
+""" + blocks.reference(["ib_feedback", "ib_input"], agnd="agnd_block") + """
 vagnd agnd 0 dc {{vdd/2}}
 
 * FEEDBACK CONVEYOR
