@@ -56,12 +56,16 @@ rdrive0 drive0 trim0 1k
 .param after2 = {floor(after/4) - 2*floor(after/8)}
 .param after1 = {floor(after/2) - 2*floor(after/4)}
 .param after0 = {after - 2*floor(after/2)}
-vwrite write low pwl(0 0 {at} 0 {at + 10n} 1)
-bdrive4 drive4 low v = v(high, low) * ({before4} + ({after4} - {before4}) * v(write, low))
-bdrive3 drive3 low v = v(high, low) * ({before3} + ({after3} - {before3}) * v(write, low))
-bdrive2 drive2 low v = v(high, low) * ({before2} + ({after2} - {before2}) * v(write, low))
-bdrive1 drive1 low v = v(high, low) * ({before1} + ({after1} - {before1}) * v(write, low))
-bdrive0 drive0 low v = v(high, low) * ({before0} + ({after0} - {before0}) * v(write, low))
+* The write level ramps from 0 to vdd in 10 ns, and each driver moves linearly from its bit
+* before to its bit after (with high at vdd, as in every bench). Drivers linear in their
+* controls, as in code_pins: with B-source drivers KLU found no operating point at any
+* corner once the mirrors changed (doc/notes/filter-operating-point-solver.md).
+vwrite write low pwl(0 0 {at} 0 {at + 10n} {vdd})
+edrive4 drive4 low poly(2) high low write low 0 {before4} {after4 - before4}
+edrive3 drive3 low poly(2) high low write low 0 {before3} {after3 - before3}
+edrive2 drive2 low poly(2) high low write low 0 {before2} {after2 - before2}
+edrive1 drive1 low poly(2) high low write low 0 {before1} {after1 - before1}
+edrive0 drive0 low poly(2) high low write low 0 {before0} {after0 - before0}
 rdrive4 drive4 trim4 1k
 rdrive3 drive3 trim3 1k
 rdrive2 drive2 trim2 1k

@@ -19,26 +19,29 @@ xmnb bias_n bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 p
 xmns follow_n bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xmnl mirror_p bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 
-* Half-size replica of the level-shifted pMOS input, loaded by a diode-connected
-* cascode. The output mirror devices then sit at the drain voltage of the input
-* device at every corner. A plain diode bias missed it by 0.2 V at fs, which gave
-* 40 nA of systematic offset. The nMOS follower current runs this branch.
-xmpr replica_d replica_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=11.25 as=11.25 pd=46 ps=46
+* Replica of the level-shifted pMOS input at its current density (2.5 uA in 26.5 um
+* against 4.25 uA in 45 um), loaded by a diode-connected cascode. The output mirror
+* devices then sit at the drain voltage of the input device at every corner. A plain
+* diode bias missed it by 0.2 V at fs, which gave 40 nA of systematic offset. The
+* nMOS follower current runs this branch.
+xmpr replica_d replica_g avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=26.5 l=9 ad=13.25 as=13.25 pd=54 ps=54
 xmlr avdd replica_d replica_g replica_g sky130_fd_pr__nfet_g5v0d10v5 w=25 l=1 ad=12.5 as=12.5 pd=51 ps=51
 xmnlr replica_g bias_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xmpcr casc_p casc_p replica_d avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
+xmpcr casc_p casc_p replica_d avdd sky130_fd_pr__pfet_g5v0d10v5 w=26.5 l=1 ad=13.25 as=13.25 pd=54 ps=54
 
 * TRANSLINEAR INPUT
 
-* Followers run at 2.5 uA and the X pair is twice as wide, so the loop sets 5 uA in
-* the X pair. Every loop device is in weak inversion. The nMOS pair sits in isolated
-* p-wells with body tied to source, and the pMOS pair has wells tied to source.
+* Followers run at 2.5 uA and the X pair is 1.7 times as wide, so the loop sets 4.25 uA
+* in the X pair and in every mirror. Less quiescent current means less mirror noise
+* (the dynamic range), and more R_x (6.1 to 7.6 kohm), which the trim takes up.
+* Every loop device is in weak inversion. The nMOS pair sits in isolated p-wells with
+* body tied to source, and the pMOS pair has wells tied to source.
 xmn1 casc_p y follow_n follow_n sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 ad=25 as=25 pd=101 ps=101
 xmp1 bias_n y follow_p follow_p sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201
 
 * X output pair
-xmn2 drain_p follow_p x x sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=50 as=50 pd=201 ps=201
-xmp2 mirror_n follow_n x x sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=100 as=100 pd=401 ps=401
+xmn2 drain_p follow_p x x sky130_fd_pr__nfet_g5v0d10v5 w=85 l=1 ad=42.5 as=42.5 pd=171 ps=171
+xmp2 mirror_n follow_n x x sky130_fd_pr__pfet_g5v0d10v5 w=170 l=1 ad=85 as=85 pd=341 ps=341
 
 * PMOS MIRROR INPUT
 
@@ -57,23 +60,26 @@ xcc comp avdd sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
 * low-voltage cascode input
 xmnci mirror_n casc_n source_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmnm source_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
+xmnm source_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=17 ad=7 as=7 pd=29 ps=29
 
 * Z+ OUTPUTS
 
-* Mirror devices are 405 um2 (p) and 240 um2 (n), sized for the offset of each output.
+* Mirror devices are 405 um2 (p) and 238 um2 (n), sized for the offset of each output.
 * At 270 and 120 um2 each Z+ term carried about 90 nA and the filter's sigma read 0.22 uA.
 * The n side is the longer because its gate node sets no loop pole, while the p gate
-* node is the level-shift follower's load. Long channels also keep flicker noise down.
+* node is the level-shift follower's load. The n mirrors are 14/17, not 20/12: at the
+* same area a lower gm/I carries less channel noise into the outputs. Its higher Vgs
+* lifts mirror_n toward the X window's low end: at 5 uA the window's beta fell to
+* 0.984 at slow_cold, and at 4.25 uA it holds 0.987.
 xmp_zp1 zp1_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=22.5 as=22.5 pd=91 ps=91
 xmpc_zp1 zp1 casc_p zp1_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
 xmnc_zp1 zp1 casc_n zp1_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmn_zp1 zp1_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
+xmn_zp1 zp1_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=17 ad=7 as=7 pd=29 ps=29
 
 xmp_zp2 zp2_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=22.5 as=22.5 pd=91 ps=91
 xmpc_zp2 zp2 casc_p zp2_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
 xmnc_zp2 zp2 casc_n zp2_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmn_zp2 zp2_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
+xmn_zp2 zp2_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=17 ad=7 as=7 pd=29 ps=29
 
 * Z- OUTPUT
 
@@ -82,9 +88,9 @@ xmn_zp2 zp2_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as
 xmp_turn_n turn_n_p mirror_p avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=11.25 as=11.25 pd=46 ps=46
 xmpc_turn_n mirror_n2 casc_p turn_n_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
 xmnc_turn_n mirror_n2 casc_n turn_n_n avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
-xmn_turn_n turn_n_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=5 as=5 pd=21 ps=21
+xmn_turn_n turn_n_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=17 ad=3.5 as=3.5 pd=15 ps=15
 
-xmn_turn_p turn_p_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=12 ad=5 as=5 pd=21 ps=21
+xmn_turn_p turn_p_n mirror_n avss avss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=17 ad=3.5 as=3.5 pd=15 ps=15
 xmnc_turn_p mirror_p2 casc_n turn_p_n avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 xmpc_turn_p mirror_p2 casc_p turn_p_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=1 ad=11.25 as=11.25 pd=46 ps=46
 xmp_turn_p turn_p_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 ad=11.25 as=11.25 pd=46 ps=46
@@ -92,6 +98,6 @@ xmp_turn_p turn_p_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=22.5 l=9 
 xmp_zn zn_p mirror_p2 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=9 ad=22.5 as=22.5 pd=91 ps=91
 xmpc_zn zn casc_p zn_p avdd sky130_fd_pr__pfet_g5v0d10v5 w=45 l=1 ad=22.5 as=22.5 pd=91 ps=91
 xmnc_zn zn casc_n zn_n avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
-xmn_zn zn_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=12 ad=10 as=10 pd=41 ps=41
+xmn_zn zn_n mirror_n2 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=14 l=17 ad=7 as=7 pd=29 ps=29
 
 .ends moccii

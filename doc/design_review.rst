@@ -137,7 +137,7 @@ The change for R2 was reviewed before it was designed, by a reviewer who had onl
      - Output noise rises about 1.19 times, so the dynamic range falls about 1.5 dB
      - minor (stretch)
      - The model's noise budget carries the copy gains
-     - dynamic_range stretch row, from the model (unmet at typical and fast_hot, listed in signoff/pending)
+     - dynamic_range stretch row, from the model. Unmet with the first conveyor (58.8 dB at fast_hot); met at every corner since the conveyor runs 4.25 uA with 14/17 n mirrors (60.4 dB at fast_hot, doc/notes/noise-dynamic-range.md)
    * - C7
      - A moccii_feedback draws about 1.3 uA more than the 40 uA per conveyor
      - minor
@@ -171,7 +171,7 @@ The first cut met every locked row at the three corners on the schematic. A revi
    * - K2
      - Other mismatch draws read the offset sigma as 0.225 to 0.249 uA against the README's 0.165 uA
      - moderate
-     - The bench moccii_offset prints each conveyor output's offset; every Z+ term carried 84 to 91 nA, from both mirror sides. The mirrors went from 45/6 and 20/6 to 45/9 (p) and 20/12 (n) (doc/notes/moccii-offset.md). Power is unchanged at 1.27 mW
+     - The bench moccii_offset prints each conveyor output's offset; every Z+ term carried 84 to 91 nA, from both mirror sides. The mirrors went from 45/6 and 20/6 to 45/9 (p) and 20/12 (n) (doc/notes/moccii-offset.md). Power is unchanged at 1.27 mW. The n mirrors later became 14/17 at the same area, for the dynamic range
      - project rows conveyor_offset_zp1, conveyor_offset_feedback and conveyor_offset_input; `make offset-300`, recorded in the README
    * - K3
      - A 30 pF photodiode with a 1 Gohm shunt left agnd 52.7 degrees of margin at fast_hot

@@ -27,11 +27,11 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 
 The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
-The source on iin may have 2 to 50 pF. Its capacitance reaches agnd through the input conveyor and the loop as a negative load, which the 256 pF directly on agnd outweighs. The agnd buffer keeps 74 to 96 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (agnd bench, project row agnd_stability_source). 60 pF is the model's nominal value, which is at least 50 pF at the low-capacitance corner.
+The source on iin may have 2 to 50 pF. Its capacitance reaches agnd through the input conveyor and the loop as a negative load, which the 256 pF directly on agnd outweighs. The agnd buffer keeps 77 to 95 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (agnd bench, project row agnd_stability_source). 60 pF is the model's nominal value, which is at least 50 pF at the low-capacitance corner.
 
 Power-up and code writes, for the ADC's designer:
-- During the 20 us supply ramp iout swings to 8.9 uA, four times full scale, at about 16 us. It is back under 0.35 uA by 40 us and under 0.05 uA by 60 us (powerup bench at typical, integrator_1 extracted).
-- A code write moves charge onto the capacitor nodes, because they sit 0.23 V below agnd and a switched branch changes over between node and agnd. Writing code 16 to 12 with a full-scale tone running, the output error peaks near 2.5 uA and the output settles within 1 % of full scale of its new response in at most 39.7 us (project row code_write_settling). Discard 50 us of output after a write.
+- During the 20 us supply ramp iout swings to 9.4 uA, between four and five times full scale, at about 17 us. It is back under 0.5 uA by 40 us and under 0.05 uA by 52 us (powerup bench at typical, integrator_1 extracted). Discard the first 60 us.
+- A code write moves charge onto the capacitor nodes, because they sit 0.23 V below agnd and a switched branch changes over between node and agnd. Writing code 16 to 12 with a full-scale tone running, the output error peaks near 2.4 uA and the output settles within 1 % of full scale of its new response in at most 40.2 us (project row code_write_settling). Discard 50 us of output after a write.
 
 ## Blocks
 
@@ -48,7 +48,7 @@ The benches are plain ngspice decks in benches/, with Python post-processing in 
 
 ## Layout
 
-integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 101,326 um2 (the sign-off's area figure). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
+integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 122,240 um2 (the sign-off's area figure). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
 
 signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS and the bank's linearity on the extracted block alone. In signoff/hammer_pole.toml integrator_1 has its layout key, so every bench that holds the whole filter simulates integrator_1 as extracted from this layout (capacitance only), with the other blocks as schematics.
 
@@ -56,7 +56,7 @@ signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS a
 
 model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the three conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. Nothing is typed in from an earlier run. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
 
-Against the transistors it reads the cutoff within 0.17 % at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). The noise is an estimate from .noise: each block's noise is carried to iout through the model. At typical the whole transistor filter's .noise gave 1.414 nA rms to 100 kHz against the model's 1.416 nA (doc/notes/noise-estimate.md).
+Against the transistors it reads the cutoff within 0.17 % at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). The noise is an estimate from .noise: each block's noise is carried to iout through the model. At typical the whole transistor filter's .noise gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md).
 
 ## Results
 
@@ -64,33 +64,33 @@ The figures below come from one run of the whole sign-off (`make signoff`) after
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| cutoff after trim, distance from 50 kHz | at most 3 % | 1.05 % | slow_cold | filter, integrator_1 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.31 % | typical | filter, integrator_1 extracted |
+| cutoff after trim, distance from 50 kHz | at most 3 % | 0.82 % | slow_cold | filter, integrator_1 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.26 % | typical | filter, integrator_1 extracted |
 | spare codes beyond the picked one | at least 2 | 4 | slow_cold | filter, integrator_1 extracted |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.61 % | typical, 85 C | filter, integrator_1 extracted |
-| attenuation at 150 kHz, code held | at least 26 dB | 28.1 dB | slow_cold | filter, integrator_1 extracted |
-| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.1 dB | fast_hot, 0 C | filter, integrator_1 extracted |
-| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.3 dB | fast_hot | filter, integrator_1 extracted |
-| DC current gain | within 1 dB | -0.002 dB | slow_cold | filter, integrator_1 extracted |
-| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.24 dB | slow_cold | filter, integrator_1 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.31 dB | typical | filter, integrator_1 extracted |
-| THD, 10 kHz, 2 uA peak | at most -40 dB | -71.3 dB | slow_cold | filter, integrator_1 extracted |
-| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.146 uA | typical | filter, integrator_1 extracted |
-| power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical | filter, integrator_1 extracted |
-| gain at 10 kHz from a supply ramp | within 1 dB | -0.010 dB | typical | filter, integrator_1 extracted |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.90 % | typical, 85 C | filter, integrator_1 extracted |
+| attenuation at 150 kHz, code held | at least 26 dB | 28.4 dB | slow_cold | filter, integrator_1 extracted |
+| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.4 dB | slow_cold, 0 C | filter, integrator_1 extracted |
+| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 44.0 dB | fast_hot | filter, integrator_1 extracted |
+| DC current gain | within 1 dB | -0.002 dB | typical | filter, integrator_1 extracted |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.39 dB | fast_hot | filter, integrator_1 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.50 dB | typical | filter, integrator_1 extracted |
+| THD, 10 kHz, 2 uA peak | at most -40 dB | -68.0 dB | slow_cold | filter, integrator_1 extracted |
+| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.103 uA | typical | filter, integrator_1 extracted |
+| power from avdd, full-scale tone | at most 2 mW | 1.17 mW | typical | filter, integrator_1 extracted |
+| gain at 10 kHz from a supply ramp | within 1 dB | -0.004 dB | typical | filter, integrator_1 extracted |
 | reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold | filter, integrator_1 extracted |
-| agnd buffer phase margin in the whole filter | at least 60 deg | 94.0 deg | fast_hot | filter, integrator_1 extracted |
-| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 74.4 deg | fast_hot, 60 pF | filter, integrator_1 extracted |
-| settling after a code write (project row) | at most 50 us | 39.7 us | slow_cold | filter, integrator_1 extracted |
-| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 140.1 mV | slow_cold | filter, integrator_1 extracted |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 93.7 deg | fast_hot | filter, integrator_1 extracted |
+| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 77.0 deg | fast_hot, 60 pF | filter, integrator_1 extracted |
+| settling after a code write (project row) | at most 50 us | 40.2 us | slow_cold | filter, integrator_1 extracted |
+| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 145.5 mV | slow_cold | filter, integrator_1 extracted |
 | bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.24 steps | fast_hot | integrator_1 extracted, alone |
-| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.13 % | slow_cold | model from block runs, against the filter with integrator_1 extracted |
-| the model's own shape error at mid-code (project row) | at most 1 dB | 0.27 dB | slow_cold | model, from block runs |
-| dynamic range, model from .noise (stretch) | at least 60 dB | 58.8 dB, unmet | fast_hot (59.99 dB at typical) | model, from block .noise runs |
+| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.24 % | slow_cold | model from block runs, against the filter with integrator_1 extracted |
+| the model's own shape error at mid-code (project row) | at most 1 dB | 0.20 dB | slow_cold | model, from block runs |
+| dynamic range, model from .noise (stretch) | at least 60 dB | 60.4 dB | fast_hot (61.5 dB at typical) | model, from block .noise runs |
 
 The offset sigma over 300 mismatch samples is 0.130 uA at typical (`make offset-300`, integrator_1 extracted), against 0.146 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
 
-The mid-code cutoff is 36.5 kHz at slow_cold, 46.8 kHz at typical and 62.1 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. The dynamic-range stretch row and the plan budgets still missed are listed in signoff/pending, which CI prints.
+The mid-code cutoff is 36.2 kHz at slow_cold, 46.6 kHz at typical and 62.0 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. Both stretch rows are met. The plan budgets still missed are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 

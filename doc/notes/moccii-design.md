@@ -94,3 +94,24 @@ We propose these limits for a project row on the window bench at every corner: w
 ### Simulation notes
 
 Every operating point, and every point of the DC sweep, converged through ngspice's dynamic gmin stepping in the compatibility mode that the header uses. None fell back to the transient operating point. A reduced deck (the conveyor core alone) needed gmin stepping at every sweep point with ngbehavior set to hsa and only at the first with ps, so the compatibility mode is involved. We have not found the cause.
+
+## Later changes
+
+The sizes above are the first cut's. Two later changes moved them:
+
+- For the offset, the mirrors went to 45/9 (p) and 20/12 (n) (note on the output offset).
+- For the dynamic range, the X pair went to 85/1 (n) and 170/1 (p), 0.85 times as wide, so the loop sets 4.25 uA in the X pair and every mirror, and the n mirrors went to 14/17 at the same area with a lower gm/I. The replica of the level-shifted input went to 26.5 um to keep its current density (note on the dynamic range).
+
+The characterisation bench on moccii after both (`signoff sim signoff/hammer_pole.toml moccii_char --corner CORNER`, schematic, fixed 5 uA stand-in):
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| idd_ua | 35.3 | 34.6 | 35.9 |
+| iq_ua | 4.02 | 3.94 | 4.12 |
+| rx_ohm | 6521 | 6102 | 7563 |
+| alpha_zp1, alpha_zp2 | 0.9982 | 0.9980 | 0.9985 |
+| alpha_pole_mhz | 5.90 | 5.80 | 5.56 |
+| rout_zp1_mohm | 286 | 280 | 292 |
+| beta | 0.9901 | 0.9892 | 0.9899 |
+
+moccii_feedback, with its 4/3 output, draws 37.2 uA at fast_hot (the same bench's deck with the cell swapped, run once by hand). The window rows are in the sign-off (smallest beta 0.987 at slow_cold).

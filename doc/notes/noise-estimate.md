@@ -31,21 +31,19 @@ The sensor's own noise (its shunt is opened in the block run) and the ADC's nois
 
 | Corner | Code | Output noise (nA rms) | Dynamic range (dB) | Conveyors | Resistors | Switches | agnd |
 |---|---|---|---|---|---|---|---|
-| typical | 13 | 1.4164 | 59.986 | 1.384 | 0.301 | 0.016 | 0.024 |
-| slow_cold | 4 | 1.2846 | 60.835 | 1.255 | 0.272 | 0.016 | 0.028 |
-| fast_hot | 26 | 1.6169 | 58.837 | 1.579 | 0.347 | 0.019 | 0.020 |
+| typical | 13 | 1.1886 | 61.510 | 1.151 | 0.296 | 0.016 | 0.024 |
+| slow_cold | 4 | 1.0794 | 62.346 | 1.045 | 0.267 | 0.016 | 0.028 |
+| fast_hot | 26 | 1.3552 | 60.370 | 1.311 | 0.341 | 0.018 | 0.020 |
 
-The largest terms are the same at every corner:
+The largest terms are the same at every corner (the bench prints the three largest):
 
 | Term | typical (nA) | slow_cold (nA) | fast_hot (nA) |
 |---|---|---|---|
-| low-pass tap's 4/3 output into iout | 0.775 | 0.701 | 0.890 |
-| integrator_3's 4/3 feedback into iin | 0.629 | 0.567 | 0.721 |
-| own part of integrator_1's and integrator_2's feedback, each | 0.472 | 0.429 | 0.537 |
-| input conveyor's 3/4 output into node1 | 0.464 | 0.423 | 0.527 |
-| low-pass tap's resistor | 0.218 | 0.197 | 0.253 |
+| low-pass tap's 4/3 output into iout | 0.664 | 0.600 | 0.763 |
+| integrator_3's 4/3 feedback into iin | 0.537 | 0.485 | 0.616 |
+| own part of integrator_1's feedback into iin | 0.380 | 0.347 | 0.429 |
 
-The low-pass tap's output reaches iout at every frequency, and the feedback outputs pass the whole passband, so white noise dominates. Integrated from 10 Hz instead of 1 Hz, the output noise is 1.387 nA (60.17 dB) at typical, 1.259 nA (61.01 dB) at slow_cold and 1.581 nA (59.03 dB) at fast_hot.
+The low-pass tap's output reaches iout at every frequency, and the feedback outputs pass the whole passband, so white noise dominates. These figures are for the conveyor with 4.25 uA of quiescent current and 14/17 n mirrors; the first figures, with 5 uA and 20/12, are in the note on the dynamic range.
 
 ## Whole filter against the model
 
@@ -53,10 +51,10 @@ At typical and code 13, ngspice runs .noise on the whole transistor filter (inte
 
 | | Output noise (nA rms) | Dynamic range (dB) |
 |---|---|---|
-| whole filter, .noise | 1.4138 | 60.003 |
-| model | 1.4164 | 59.986 |
+| whole filter, .noise | 1.1860 | 61.528 |
+| model | 1.1886 | 61.510 |
 
-The two densities agree within 0.4 % from 1 Hz to 100 kHz (177 pA/rtHz at 1 Hz, 5.2 pA/rtHz at 10 kHz, 2.34 pA/rtHz at 100 kHz). The comparison was run once, at typical only:
+The two densities agree within 0.4 % from 1 Hz to 100 kHz (139 pA/rtHz at 1 Hz, 4.38 pA/rtHz at 10 kHz, 2.04 pA/rtHz at 100 kHz, whole filter). The comparison was run once, at typical only, after the last change of the conveyor:
 
 ```
 signoff sim signoff/hammer_pole.toml noise --corner typical
