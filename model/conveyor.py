@@ -10,17 +10,23 @@ FIT_LOW_HZ = 10e3
 FIT_HIGH_HZ = 1e6
 LOW_HZ = 2e3  # DC figures are read below this
 MIN_FIT_POINTS = 5
+MIRROR_LAG_DEG = 45  # the mirror poles (a few MHz) pass it below the block runs' 100 MHz
 
 
 @dataclass(frozen=True)
 class Output:
-    gain: float                  # α_k0, DC current gain
+    """α(s) = α_0 / (1 + s/ω_p) for a lag in the band (pole_hz > 0), α(s) = α_0 (1 − s/ω_p) for a
+    lead (pole_hz < 0: a zero at |pole_hz|). Both are 1/α ≈ (1 + s/ω_p)/α_0 to first order."""
+    gain: float                  # α_0, DC current gain
     pole_hz: float = math.inf
     conductance: float = 0.0     # looking into Z
     capacitance: float = 0.0
 
     def alpha(self, s):
-        return self.gain / (1 + s / (2 * math.pi * self.pole_hz))
+        omega = 2 * math.pi * self.pole_hz
+        if omega > 0:
+            return self.gain / (1 + s / omega)
+        return self.gain * (1 - s / omega)
 
     def admittance(self, s):
         return self.conductance + s * self.capacitance
@@ -32,7 +38,8 @@ class Conveyor:
 
     I_x is the current out of X into its load and I_z the current out of Z into its node, so a
     Z+ output has α_k near +1. α_k(s) = α_k0 / (1 + s/ω_k) carries one pole fitted near the
-    filter's band, which stands for the mirror's diode nodes.
+    filter's band, which stands for the mirror's diode nodes; where the band shows a lead
+    instead, Output keeps it as a zero.
     """
     beta: float
     rx: float                    # ohm
@@ -84,7 +91,13 @@ def _complex(table, name, where, length):
 
 
 def fit_pole(freq, gain):
-    """g0 and p of gain(f) ≈ g0 / (1 + jf/p): 1/g0 at the lowest frequency, Im(1/gain) ≈ f/(g0·p) over the fit band."""
+    """g0 and p of 1/gain(f) ≈ (1 + jf/p)/g0: 1/g0 at the lowest frequency, Im(1/gain) ≈ f/(g0·p) over the fit band.
+
+    p < 0 is a small lead in the band, which the input conveyor shows at some mismatch draws
+    (its in-band lag is a few degrees at 1 MHz and mismatch spreads it by about as much). Above
+    the band the mirror poles must still turn the gain's phase past MIRROR_LAG_DEG, which a
+    column with its phase's sign swapped can't show.
+    """
     inside = (freq >= FIT_LOW_HZ) & (freq <= FIT_HIGH_HZ)
     if inside.sum() < MIN_FIT_POINTS:
         raise ValueError(f"only {inside.sum()} points between {FIT_LOW_HZ:g} and {FIT_HIGH_HZ:g} Hz")
@@ -94,9 +107,10 @@ def fit_pole(freq, gain):
     b = float(np.sum(f * inverse[inside].imag) / np.sum(f * f))
     if a <= 0:
         raise ValueError(f"current gain {1 / a if a else math.inf:.4g} is not positive")
-    if b <= 0:
-        raise ValueError(f"current gain leads in phase (fitted pole {a / b if b else math.inf:.4g} Hz)")
-    return 1 / a, a / b
+    above = freq > FIT_HIGH_HZ
+    if not np.any(np.angle(gain[above], deg=True) < -MIRROR_LAG_DEG):
+        raise ValueError(f"current gain never lags by {MIRROR_LAG_DEG:g} degrees above {FIT_HIGH_HZ:g} Hz")
+    return 1 / a, (a / b if b else math.inf)
 
 
 def _low(freq, values):
@@ -137,7 +151,10 @@ def fit(drive, inject, outputs):
     # CURRENT GAINS AND OUTPUT ADMITTANCES
     fitted = {}
     for name, run in outputs.items():
-        gain, pole = fit_pole(freq, _complex(drive, f"i_{name}", "drive run", freq.size) / ix)
+        try:
+            gain, pole = fit_pole(freq, _complex(drive, f"i_{name}", "drive run", freq.size) / ix)
+        except ValueError as error:
+            raise ValueError(f"drive run, output {name}: {error}") from None
         where = f"{name} output run"
         out_freq = _frequency(run, where)
         into_z = -_complex(run, "iz", where, out_freq.size)

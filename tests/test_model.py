@@ -176,6 +176,30 @@ def test_fit_tells_the_outputs_apart():
     assert fitted.outputs["zp2"].pole_hz > fitted.outputs["zp1"].pole_hz
 
 
+def test_fit_keeps_a_lead_in_the_band_as_a_zero():
+    """A zero at 2 MHz under a pole pair at 8 MHz leads in the band by 1/(4 MHz) to first order,
+    and still lags by about 82 degrees at 100 MHz."""
+    drive, inject, outputs = synthetic_runs()
+    s = 2j * math.pi * FREQ
+    zero, pair = 2 * math.pi * 2e6, 2 * math.pi * 8e6
+    gain = (1 + s / zero) / (1 + s / pair) ** 2
+    drive["i_zp1"] = gain * drive["ix"]
+    fitted = conveyor.fit(drive, inject, outputs)
+    assert fitted.outputs["zp1"].pole_hz == pytest.approx(-4e6, rel=0.2)  # the band's top bends it a little
+    at = np.argmin(abs(FREQ - 1e5))
+    model = fitted.alpha("zp1", s[at])
+    assert np.angle(model) > 0
+    assert np.angle(model) == pytest.approx(np.angle(gain[at]), rel=0.2)
+    assert abs(model) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_a_lead_keeps_its_sign_in_alpha():
+    lag, lead = conveyor.Output(1.0, 1e6), conveyor.Output(1.0, -1e6)
+    s = 2j * math.pi * 1e5
+    assert np.angle(lag.alpha(s)) == pytest.approx(-math.atan(0.1), rel=1e-9)
+    assert np.angle(lead.alpha(s)) == pytest.approx(math.atan(0.1), rel=1e-9)
+
+
 def broken(change):
     drive, inject, outputs = synthetic_runs()
     change(drive, inject, outputs)

@@ -56,7 +56,7 @@ signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS a
 
 model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the three conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. Nothing is typed in from an earlier run. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
 
-Against the transistors it reads the cutoff within 0.17 % at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). The noise is an estimate from .noise: each block's noise is carried to iout through the model. At typical the whole transistor filter's .noise gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md).
+Against the transistors it reads the cutoff within 0.29 % at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). The noise is an estimate from .noise: each block's noise is carried to iout through the model. At typical the whole transistor filter's .noise gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md).
 
 ## Results
 
@@ -88,7 +88,7 @@ The figures below come from one run of the whole sign-off (`make signoff`) after
 | the model's own shape error at mid-code (project row) | at most 1 dB | 0.20 dB | slow_cold | model, from block runs |
 | dynamic range, model from .noise (stretch) | at least 60 dB | 60.4 dB | fast_hot (61.5 dB at typical) | model, from block .noise runs |
 
-The offset sigma over 300 mismatch samples is 0.130 uA at typical (`make offset-300`, integrator_1 extracted), against 0.146 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
+The offset sigma over 300 mismatch samples is 0.105 uA at typical (`make offset-300`, integrator_1 extracted), against 0.103 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
 
 The mid-code cutoff is 36.2 kHz at slow_cold, 46.6 kHz at typical and 62.0 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. Both stretch rows are met. The plan budgets still missed are listed in signoff/pending, which CI prints.
 

@@ -73,21 +73,21 @@ The sign-off's own table marks the rows of the deck benches as met on the schema
 
 | Row | Figure | Limit | Min | Typ | Max | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `cutoff_trimmed` | cutoff after trim at 27 C, distance from 50 kHz (first integrator extracted) | at most 3 | 0.632 | 0.632 | 1.05 | % | slow_cold | filter, integrator_1 extracted | met |
+| `cutoff_trimmed` | cutoff after trim at 27 C, distance from 50 kHz (first integrator extracted) | at most 3 | 0.303 | 0.303 | 0.823 | % | slow_cold | filter, integrator_1 extracted | met |
 | `trim_range` | codes left beyond the chosen one, toward the nearer end of the 5-bit range | at least 2 | 4 | 13 | 13 |  | slow_cold | filter, integrator_1 extracted | met |
-| `model_agreement` | trimmed cutoff of the model against the transistors, same code | at most 2 | 0.0649 | 0.1 | 0.13 | % | slow_cold | model | met |
-| `cutoff_held` | cutoff with the 27 C code held at 0 C and 85 C, distance from 50 kHz | at most 8 | 1.84 | 2.61 | 2.61 | % | typical temp=85 | filter, integrator_1 extracted | met |
-| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.84 | 2.61 | 2.61 | % | typical temp=85 | filter, integrator_1 extracted | met (stretch) |
-| `attenuation_150k` | attenuation at 150 kHz against DC, with the 27 C code held | at least 26 | 28.1 | 28.6 | 29.3 | dB | slow_cold | filter, integrator_1 extracted | met |
-| `dc_gain` | DC current gain | −1 to 1 | −0.0016 | −0.0015 | −0.0014 | dB | slow_cold | filter, integrator_1 extracted | met |
-| `butterworth_shape` | largest distance from a third-order Butterworth at the measured cutoff, 0.1 to 3 times the cutoff | at most 1 | 0.0824 | 0.0824 | 0.242 | dB | slow_cold | filter, integrator_1 extracted | met |
-| `thd` | THD of the output current, 10 kHz input of 2 uA peak, transient | at most −40 | −76.3 | −73.2 | −71.3 | dB | slow_cold | filter, integrator_1 extracted | met |
-| `offset` | output DC offset current before any correction, sigma under mismatch | sigma at most 0.3 | 0.146 | 0.146 | 0.146 | uA | typical, sigma of 30 samples | filter, integrator_1 extracted | met |
-| `power` | power from avdd with a full-scale 10 kHz input | at most 2 | 1.27 | 1.27 | 1.27 | mW | typical | filter, integrator_1 extracted | met |
-| `function_typical` | gain at 10 kHz, whole circuit from a supply ramp, photodiode input | −1 to 1 | −0.0098 | −0.0098 | −0.0098 | dB | typical | filter, integrator_1 extracted | met |
+| `model_agreement` | trimmed cutoff of the model against the transistors, same code | at most 2 | 0.122 | 0.2 | 0.237 | % | slow_cold | model | met |
+| `cutoff_held` | cutoff with the 27 C code held at 0 C and 85 C, distance from 50 kHz | at most 8 | 1.47 | 2.9 | 2.9 | % | typical temp=85 | filter, integrator_1 extracted | met |
+| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.47 | 2.9 | 2.9 | % | typical temp=85 | filter, integrator_1 extracted | met (stretch) |
+| `attenuation_150k` | attenuation at 150 kHz against DC, with the 27 C code held | at least 26 | 28.4 | 28.8 | 29.5 | dB | slow_cold | filter, integrator_1 extracted | met |
+| `dc_gain` | DC current gain | −1 to 1 | −0.002 | −0.002 | −0.002 | dB | typical | filter, integrator_1 extracted | met |
+| `butterworth_shape` | largest distance from a third-order Butterworth at the measured cutoff, 0.1 to 3 times the cutoff | at most 1 | 0.163 | 0.209 | 0.394 | dB | fast_hot | filter, integrator_1 extracted | met |
+| `thd` | THD of the output current, 10 kHz input of 2 uA peak, transient | at most −40 | −75.5 | −71 | −68 | dB | slow_cold | filter, integrator_1 extracted | met |
+| `offset` | output DC offset current before any correction, sigma under mismatch | sigma at most 0.3 | 0.103 | 0.103 | 0.103 | uA | typical, sigma of 30 samples | filter, integrator_1 extracted | met |
+| `power` | power from avdd with a full-scale 10 kHz input | at most 2 | 1.17 | 1.17 | 1.17 | mW | typical | filter, integrator_1 extracted | met |
+| `function_typical` | gain at 10 kHz, whole circuit from a supply ramp, photodiode input | −1 to 1 | −0.004 | −0.004 | −0.004 | dB | typical | filter, integrator_1 extracted | met |
 | `reference_startup` | beta-multiplier reference settled within 2 % after the supply ramp | at most 100 | 10.1 | 10.1 | 10.2 | us | slow_cold | schematic | met |
-| `agnd_stability` | phase margin of the analog-ground buffer loop with its filter load | at least 60 | 94 | 95.6 | 95.6 | deg | fast_hot | filter, integrator_1 extracted | met |
-| `dynamic_range` | 2 uA peak against output noise integrated to 100 kHz, model (stretch) | at least 60 (stretch) | 58.8 | 60 | 60.8 | dB | fast_hot | model | not met (stretch), pending |
+| `agnd_stability` | phase margin of the analog-ground buffer loop with its filter load | at least 60 | 93.7 | 95.4 | 95.5 | deg | fast_hot | filter, integrator_1 extracted | met |
+| `dynamic_range` | 2 uA peak against output noise integrated to 100 kHz, model (stretch) | at least 60 (stretch) | 60.4 | 61.5 | 62.3 | dB | fast_hot | model | met (stretch) |
 | `bank_linearity` | largest distance of any code's capacitance on the integrator's input node from the line through codes 0 and 31, in steps of that line | at most 0.5 | 0.185 | 0.209 | 0.238 | steps | fast_hot | integrator_1 extracted | met |
 
 ### Project rows
@@ -96,25 +96,25 @@ These rows hold what the specification's rows do not reach: the stopband to 100 
 
 | Row | Figure | Limit | Min | Typ | Max | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `model_shape` | the model's own distance from a third-order Butterworth at mid-code, built from this corner's block runs | at most 1 | 0.0384 | 0.112 | 0.273 | dB | slow_cold | model | met |
-| `code_write_settling` | time after code 16 is written to 12 (10 kHz tone, 2 uA peak) until the output stays within 20 nA of its response at code 12 | at most 50 | 24.6 | 31.6 | 39.7 | us | slow_cold | filter, integrator_1 extracted | met |
-| `x_ports_at_agnd` | every conveyor X port sits at agnd with no input, so the loop is negative and no node is latched | at most 20 | 8.37 | 9.2 | 9.94 | mV | slow_cold | filter, integrator_1 extracted | met |
-| `stopband` | least attenuation from 300 kHz to 100 MHz at mid-code, where the returning input current could bring the response back up | at least 40 | 43.3 | 44.5 | 45.5 | dB | fast_hot | filter, integrator_1 extracted | met |
-| `stopband_held` | least attenuation from 150 kHz to 100 MHz with the 27 C code held at 0 C and 85 C | at least 26 | 28.1 | 28.3 | 29.4 | dB | fast_hot temp=0 | filter, integrator_1 extracted | met |
-| `agnd_stability_source` | agnd phase margin with 2 pF and 60 pF on iin (60 pF nominal holds at least 50 pF at the low-capacitance corner) | at least 60 | 74.4 | 79.2 | 94 | deg | fast_hot cpd=60p | filter, integrator_1 extracted | met |
-| `node_swing` | largest capacitor-node swing for a 2 uA-peak tone at 45 kHz, near the peaking of the inner nodes | at most 150 | 107 | 124 | 140 | mV | slow_cold | filter, integrator_1 extracted | met |
-| `full_scale_45k` | distortion of the output for a 2 uA-peak tone at 45 kHz, where the inner nodes swing most (no clipping inside) | at most −40 | −79.7 | −70 | −69.5 | dB | fast_hot | filter, integrator_1 extracted | met |
+| `model_shape` | the model's own distance from a third-order Butterworth at mid-code, built from this corner's block runs | at most 1 | 0.0392 | 0.0392 | 0.202 | dB | slow_cold | model | met |
+| `code_write_settling` | time after code 16 is written to 12 (10 kHz tone, 2 uA peak) until the output stays within 20 nA of its response at code 12 | at most 50 | 24.9 | 32 | 40.2 | us | slow_cold | filter, integrator_1 extracted | met |
+| `x_ports_at_agnd` | every conveyor X port sits at agnd with no input, so the loop is negative and no node is latched | at most 20 | 3.29 | 5.44 | 7.05 | mV | slow_cold | filter, integrator_1 extracted | met |
+| `stopband` | least attenuation from 300 kHz to 100 MHz at mid-code, where the returning input current could bring the response back up | at least 40 | 44 | 46.3 | 47.1 | dB | fast_hot | filter, integrator_1 extracted | met |
+| `stopband_held` | least attenuation from 150 kHz to 100 MHz with the 27 C code held at 0 C and 85 C | at least 26 | 28.4 | 28.5 | 29.7 | dB | slow_cold temp=0 | filter, integrator_1 extracted | met |
+| `agnd_stability_source` | agnd phase margin with 2 pF and 60 pF on iin (60 pF nominal holds at least 50 pF at the low-capacitance corner) | at least 60 | 77 | 81.1 | 94 | deg | fast_hot cpd=60p | filter, integrator_1 extracted | met |
+| `node_swing` | largest capacitor-node swing for a 2 uA-peak tone at 45 kHz, near the peaking of the inner nodes | at most 150 | 111 | 129 | 145 | mV | slow_cold | filter, integrator_1 extracted | met |
+| `full_scale_45k` | distortion of the output for a 2 uA-peak tone at 45 kHz, where the inner nodes swing most (no clipping inside) | at most −40 | −69.5 | −63.1 | −62.8 | dB | fast_hot | filter, integrator_1 extracted | met |
 | `offset_reference` | core current of the reference in every offset sample, so that no sample is read from a dead or starting reference | 3 to 9 | 4.72 | 4.86 | 4.96 | uA | typical sample 23 | filter, integrator_1 extracted | met |
-| `cutoff_trimmed_mismatch` | cutoff after trim at 27 C in every mismatch sample, distance from 50 kHz | at most 3 | 0.18 | 0.708 | 1.31 | % | typical sample 28 | filter, integrator_1 extracted | met |
-| `butterworth_shape_mismatch` | departure from the third-order Butterworth at mid-code in every mismatch sample | at most 1 | 0.0672 | 0.159 | 0.31 | dB | typical sample 30 | filter, integrator_1 extracted | met |
-| `dc_gain_mismatch` | current gain at DC in every mismatch sample | −1 to 1 | −0.114 | −0.00243 | 0.14 | dB | typical sample 19 | filter, integrator_1 extracted | met |
-| `conveyor_offset_zp1` | offset of a unit Z+ output of the feedback conveyor, sigma under mismatch | sigma at most 75 | 38 | 38 | 38 | nA | typical, sigma of 30 samples | schematic | met |
-| `conveyor_offset_feedback` | offset of the 4/3 feedback Z+ output, sigma under mismatch | sigma at most 100 | 66.8 | 66.8 | 66.8 | nA | typical, sigma of 30 samples | schematic | met |
-| `conveyor_offset_input` | offset of the input conveyor's 3/4 Z+ output into node 1, sigma under mismatch | sigma at most 56 | 30.3 | 30.3 | 30.3 | nA | typical, sigma of 30 samples | schematic | met |
-| `conveyor_window_error` | largest X tracking error over the Y window, so a clipped window shows | at most 3 | 1.55 | 1.64 | 2.1 | mV | slow_cold | schematic | met |
-| `conveyor_window_beta_low` | smallest voltage gain from Y to X over the window | at least 0.985 | 0.989 | 0.99 | 0.99 |  | slow_cold | schematic | met |
-| `conveyor_window_beta_high` | largest voltage gain from Y to X over the window | at most 1.01 | 0.993 | 0.995 | 0.999 |  | fast_hot | schematic | met |
-| `conveyor_window_alpha` | largest current-gain error of a Z+ output over the window | at most 2 | 0.284 | 0.308 | 0.391 | % | fast_hot | schematic | met |
+| `cutoff_trimmed_mismatch` | cutoff after trim at 27 C in every mismatch sample, distance from 50 kHz | at most 3 | 0.053 | 0.704 | 1.26 | % | typical sample 30 | filter, integrator_1 extracted | met |
+| `butterworth_shape_mismatch` | departure from the third-order Butterworth at mid-code in every mismatch sample | at most 1 | 0.117 | 0.295 | 0.498 | dB | typical sample 26 | filter, integrator_1 extracted | met |
+| `dc_gain_mismatch` | current gain at DC in every mismatch sample | −1 to 1 | −0.132 | −0.0291 | 0.0668 | dB | typical sample 17 | filter, integrator_1 extracted | met |
+| `conveyor_offset_zp1` | offset of a unit Z+ output of the feedback conveyor, sigma under mismatch | sigma at most 75 | 31.3 | 31.3 | 31.3 | nA | typical, sigma of 30 samples | schematic | met |
+| `conveyor_offset_feedback` | offset of the 4/3 feedback Z+ output, sigma under mismatch | sigma at most 100 | 55.4 | 55.4 | 55.4 | nA | typical, sigma of 30 samples | schematic | met |
+| `conveyor_offset_input` | offset of the input conveyor's 3/4 Z+ output into node 1, sigma under mismatch | sigma at most 56 | 23.4 | 23.4 | 23.4 | nA | typical, sigma of 30 samples | schematic | met |
+| `conveyor_window_error` | largest X tracking error over the Y window, so a clipped window shows | at most 3 | 1.29 | 1.62 | 2.27 | mV | slow_cold | schematic | met |
+| `conveyor_window_beta_low` | smallest voltage gain from Y to X over the window | at least 0.985 | 0.987 | 0.99 | 0.99 |  | slow_cold | schematic | met |
+| `conveyor_window_beta_high` | largest voltage gain from Y to X over the window | at most 1.01 | 0.996 | 0.999 | 1 |  | fast_hot | schematic | met |
+| `conveyor_window_alpha` | largest current-gain error of a Z+ output over the window | at most 2 | 0.294 | 0.323 | 0.459 | % | fast_hot | schematic | met |
 | `conveyor_window_input_current` | largest current into Y over the window | at most 1 | 0 | 0 | 0 | nA | typical | schematic | met |
 
 ## Trimming
@@ -130,21 +130,21 @@ The trim bench picks the code in the same way at each corner:
 
 | Corner | f16 (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |
 |---|---|---|---|---|---|
-| typical | 46.8 | 13 | 50.32 | 0.63 | 13 |
-| slow_cold | 36.5 | 4 | 50.53 | 1.05 | 4 |
-| fast_hot | 62.1 | 26 | 50.43 | 0.87 | 5 |
+| typical | 46.6 | 13 | 50.15 | 0.30 | 13 |
+| slow_cold | 36.2 | 4 | 50.41 | 0.82 | 4 |
+| fast_hot | 62.0 | 26 | 50.21 | 0.43 | 5 |
 
 ## Power-up and code writes
 
 These figures are for the designer of the ADC and the tester.
 
-- During the 20 us supply ramp iout swings to 8.9 uA, four times full scale, at about 16 us. It is back under 0.35 uA by 40 us and under 0.05 uA by 60 us (powerup bench at typical, filter with integrator_1 extracted). The ADC should discard the output of the first 60 us.
-- A code write moves charge onto the capacitor nodes, because they sit about 0.23 V below agnd and a switched branch changes over between its node and agnd. Writing code 16 to 12 with a full-scale tone running, the output error peaks near 2.5 uA, and the output settles within 20 nA of its response at the new code in at most 39.7 us (slow_cold). Discard 50 us of output after every write.
+- During the 20 us supply ramp iout swings to 9.4 uA, between four and five times full scale, at about 17 us. It is back under 0.5 uA by 40 us and under 0.05 uA by 52 us (powerup bench at typical, filter with integrator_1 extracted). The ADC should discard the output of the first 60 us.
+- A code write moves charge onto the capacitor nodes, because they sit about 0.23 V below agnd and a switched branch changes over between its node and agnd. Writing code 16 to 12 with a full-scale tone running, the output error peaks near 2.4 uA, and the output settles within 20 nA of its response at the new code in at most 40.2 us (slow_cold). Discard 50 us of output after every write.
 - The code pins are not latched inside the filter. Each pin drives its bit's switches in all three banks through two inverters in each integrator, so a pin must be held at avdd or avss and never left floating.
 
 ## Source capacitance
 
-The source's capacitance reaches agnd through the input conveyor and the loop as a negative load, which the 256 pF placed directly on agnd outweighs. The agnd buffer keeps at least 74.4 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (the least at fast_hot cpd=60p). 60 pF is the model's nominal value, which holds at least 50 pF at the low-capacitance corner.
+The source's capacitance reaches agnd through the input conveyor and the loop as a negative load, which the 256 pF placed directly on agnd outweighs. The agnd buffer keeps at least 77 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (the least at fast_hot cpd=60p). 60 pF is the model's nominal value, which holds at least 50 pF at the low-capacitance corner.
 
 ## Plots
 
@@ -154,7 +154,7 @@ The trimmed responses at the three corners to 100 MHz, each at the code that the
 
 ![THD spectrum at slow_cold](plots/thd_spectrum.png)
 
-The output spectrum for a 10 kHz, 2 uA-peak input at slow_cold, over the last three periods of the record that the THD row reads. The row's worst, −71.3 dB, is at slow_cold.
+The output spectrum for a 10 kHz, 2 uA-peak input at slow_cold, over the last three periods of the record that the THD row reads. The row's worst, −68 dB, is at slow_cold.
 
 ![Offset histogram](plots/offset_histogram.png)
 
@@ -178,6 +178,5 @@ The sign-off lists these items as open. Rows among them are printed above as not
 
 | Item | Reason |
 |---|---|
-| `dynamic_range` | stretch row, unmet at two corners: 59.99 dB at typical and 58.84 dB at fast_hot (60.84 dB at slow_cold), 2 uA peak against model output noise from 1 Hz to 100 kHz; the Z+ mirrors' white noise dominates |
 | `agnd_budgets` | agnd misses three plan budgets: noise 73 to 74 nV/rtHz at 1 kHz (50), impedance up to 0.63 to 1.13 kohm between 0.3 and 100 MHz (about 300; the stopband rows it stands for are met), supply 65 uA at fast_hot (50) |
-| `conveyor_budgets` | moccii misses three plan budgets: R_x 5.1 to 6.4 kohm (4 to 5), beta 0.989 to 0.990 (within 1 %), about 40 uA in moccii_feedback at fast_hot (40) |
+| `conveyor_budgets` | moccii misses two plan budgets: R_x 6.1 to 7.6 kohm (4 to 5) and moving 24 % between corners (20 %), since the quiescent current went to 4.25 uA for the dynamic range; smallest beta over the window 0.987 to 0.990 (within 1 %). Supply is 35 to 36 uA (moccii) and 37.2 uA (moccii_feedback, fast_hot), within 40 |

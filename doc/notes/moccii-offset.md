@@ -15,4 +15,17 @@ The mirrors are now 45/9 (p) and 20/12 (n), 405 and 240 um2. The n side took the
 | input conveyor's 3/4 output | 63 nA | 36 nA |
 | filter offset (offset bench) | about 0.22 uA | 0.130 uA |
 
-The "after" column comes from `make offset-300` (conveyor outputs on the schematic conveyor, the filter with integrator_1 extracted), whose log is build/offset-300.log. The "before" filter figure is from other 30- and 120-sample draws of the first cut. CI's 30-sample draw reads 0.146 uA.
+The "after" column comes from `make offset-300` (conveyor outputs on the schematic conveyor, the filter with integrator_1 extracted), whose log is build/offset-300.log. The "before" filter figure is from other 30- and 120-sample draws of the first cut. CI's 30-sample draw read 0.146 uA then.
+
+## After the dynamic-range change
+
+The conveyor later ran its class-AB pair at 4.25 uA with 14/17 n mirrors (doc/notes/noise-dynamic-range.md). The n mirrors went from 20/12 to 14/17, about the same area at a lower gm/I, so a threshold mismatch moves their current less (the terms were not separated again), and a new `make offset-300` on that design read:
+
+| Figure (300 samples, typical) | before the change | after it |
+|---|---|---|
+| unit Z+ output, moccii_feedback | 44 nA | 36.3 nA |
+| 4/3 feedback output | 54 nA | 45.1 nA |
+| input conveyor's 3/4 output | 36 nA | 29.2 nA |
+| filter offset (offset bench) | 0.130 uA | 0.105 uA |
+
+CI's 30-sample draw on the same design reads 0.103 uA.
