@@ -17,7 +17,7 @@ xadc adc agnd avdd_adc 0 adc_input
 save i(vout) v(agnd) v(xdut.xint1.x) v(xdut.xint2.x) v(xdut.xint3.x) v(xdut.xlowpass) v(xdut.xtap1) v(xdut.xtap2)
 
 * DC CHECK: X PORTS OF THE CAPACITOR NODES AT AGND WITH NO INPUT
-* The E tap senses a resistor node at agnd, so its X sits one conveyor offset higher.
+* The input buffer and input conveyor sense agnd itself, so their X ports sit one shift higher.
 op
 let dx = vector(6)
 let dx[0] = abs(v(xdut.xint1.x) - v(agnd))

@@ -3,7 +3,7 @@
 vdd avdd 0 {vdd}
 vsupply avdd avdda 0
 
-xbias avdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 iba bias
+xbias avdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 iba bias
 xagnd avdda 0 iba agnd agnd
 
 * CONVEYOR IBIAS LOADS
@@ -15,6 +15,7 @@ xl4 ib4 ib4 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xl5 ib5 ib5 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xl6 ib6 ib6 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xl7 ib7 ib7 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+xl8 ib8 ib8 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 
 * FILTER LOAD
 * Fitted to the admittance that the whole filter presents to agnd at typical, 0.2 to 12 MHz.

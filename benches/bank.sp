@@ -10,18 +10,21 @@
 vdd avdd 0 {vdd}
 
 * REFERENCE AND ANALOG GROUND
-xbias avdd 0 ib_dut ib_outp ib_fb spare3 spare4 spare5 spare6 spare7 iba bias
+xbias avdd 0 ib_dut ib_outp ib_fb spare3 spare4 spare5 spare6 spare7 spare8 iba bias
 xagnd avdd 0 iba agnd agnd
 rspare3 spare3 avdd 1
 rspare4 spare4 avdd 1
 rspare5 spare5 avdd 1
 rspare6 spare6 avdd 1
 rspare7 spare7 avdd 1
+rspare8 spare8 avdd 1
 
 * INTEGRATOR WITH ITS INPUT HELD AT AGND
-xdut in outp fb agnd trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_1
+xdut in outp fb agnd hold trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_1
+* off branches held at the node's level, as the filter's replica holds them
+vlevel hold agnd dc 0
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
-vhold in agnd dc 0 ac 1
+vnode in agnd dc 0 ac 1
 
 * NEXT-STAGE LOADS
 xloadp agnd outp zoutp zoutp zoutp ib_outp avdd 0 moccii
@@ -44,7 +47,7 @@ foreach value 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 2
   alterparam code = $value
   reset
   ac lin 1 1k 1k
-  let bank_cap = -imag(i(vhold)) / (2 * pi * real(frequency))
+  let bank_cap = -imag(i(vnode)) / (2 * pi * real(frequency))
   set acplot = $curplot
   setplot $bankplot
   let capacitance[$value] = {$acplot}.bank_cap

@@ -10,7 +10,7 @@ ADMITTANCE_HZ = deck.TARGET_HZ  # bank capacitance is read where the cutoff lies
 SWEEP = "ac dec 20 100 100meg"
 LEVEL_PASSES = 4
 
-BIAS_OUTPUTS = 8
+BIAS_OUTPUTS = 9
 
 
 def reference(used, agnd="agnd"):
@@ -138,13 +138,15 @@ let y = -i(va)
 """
 
 # INTEGRATOR
-# The node is driven against agnd at its level, the two outputs held at node 2 and iin levels.
+# The node is driven against agnd at its level, the two outputs held at node 2 and iin levels,
+# and the off branches at the node's level.
 INTEGRATOR = """
 .param code = {first_code}
 vin in agnd dc {node_level} ac 1
 voutp outp agnd dc {node_level}
+vlevel hold agnd dc {node_level}
 vfb fb agnd dc {pin_level}
-xdut in outp fb agnd trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_{index}
+xdut in outp fb agnd hold trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_{index}
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={{code}}
 
 .control
@@ -270,7 +272,7 @@ class BlockRuns:
 
         return filter_model.Filter(
             input=input_conveyor, integrators=tuple(integrators), lowpass=feedback, tap=feedback,
-            tape=plain, load=plain, resistance=resistance,
+            buffer=plain, load=plain, resistance=resistance,
             iin_conductance=pd_conductance, iin_capacitance=pd_capacitance,
             wiring=wiring(CELL.read_text()))
 

@@ -1,17 +1,23 @@
-* hammer-pole trim code written from 16 to 12 at 400 us, 10 kHz tone through the photodiode
+* hammer-pole trim code written at 400 us, 10 kHz tone through the photodiode
 .include $ROOT/cells/integrator_2.spice
 .include $ROOT/cells/integrator_3.spice
 .include $ROOT/cells/hammer_pole.spice
 .include $ROOT/benches/frontend.spice
 
-.param before = 16
+* WRITE
+* change = 100*before + after: 1612 for 16 to 12, 31 for 0 to 31 (every branch switched on),
+* 1516 for 15 to 16 (the most significant branch on, the others off).
+.param change = 1612
+.param reference = 0
+.param after = {change - 100*floor(change/100)}
+.param before = {reference*after + (1 - reference)*floor(change/100)}
 
 * The supply is already up at t = 0, so the run starts from the operating point and the
 * tone's start has died away long before the write.
 vdd avdd 0 {vdd}
 vadc avdd_adc 0 {vdd}
 xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
-xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_write before={before} after=12 at=400u
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_write before={before} after={after} at=400u
 xsensor iin 0 photodiode
 isignal iin 0 sin(0 2u 10k)
 vout iout adc 0
@@ -21,17 +27,17 @@ xadc adc agnd avdd_adc 0 adc_input
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vout)
+save i(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * WRITE
 tran 0.1u 500u 0 0.1u
-wrdata codewrite.txt i(vout)
+wrdata codewrite.txt i(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * REFERENCE
-* Code 12 from the start, with the same tone and step, so the write above has nothing to change.
-alterparam before = 12
+* The new code from the start, with the same tone and step, so the write above has nothing to change.
+alterparam reference = 1
 reset
 tran 0.1u 500u 0 0.1u
-wrdata codewrite_reference.txt i(vout)
+wrdata codewrite_reference.txt i(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

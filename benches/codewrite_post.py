@@ -15,34 +15,59 @@ BAND = 0.01 * 2e-6
 # ringing, so that a ring still decaying cannot pass on one of its zero crossings.
 HOLD = 20e-6
 
+PINS = [f"v(trim{bit})" for bit in range(4, -1, -1)]
+
 folder = Path(os.environ["SIGNOFF_DIR"])
+try:
+    high = float(os.environ["SIGNOFF_VDD"])
+except (KeyError, ValueError):
+    sys.exit("codewrite: SIGNOFF_VDD is not set to a number")
+
 records = {}
 for name in ("codewrite", "codewrite_reference"):
     path = folder / f"{name}.txt"
     try:
-        table = spice.read_table(path, ("time", "i(vout)"))
+        records[name] = spice.read_table(path, ["time", "i(vout)"] + PINS)
     except spice.SpiceError as error:
         sys.exit(f"codewrite: {error}")
-    records[name] = table["time"], table["i(vout)"]
 
-time, output = records["codewrite"]
-reference_time, reference = records["codewrite_reference"]
 
-# OLD CODE AGAINST NEW
-# A reference left at the old code would read every write as settled at once, so the two
-# records must differ by more than the band over the tone period before the write.
-window = (time >= WRITE - TONE_PERIOD) & (time < WRITE)
-if np.count_nonzero(window) < 20 or reference_time[0] > WRITE - TONE_PERIOD or reference_time[-1] < WRITE:
+def code_at(table, at):
+    index = int(np.searchsorted(table["time"], at))
+    if index >= len(table["time"]):
+        sys.exit(f"codewrite: the record ends before {at * 1e6:g} us")
+    try:
+        return measure.pin_code([table[pin][index] for pin in PINS], high)
+    except ValueError as error:
+        sys.exit(f"codewrite: at {at * 1e6:g} us, {error}")
+
+
+written, reference = records["codewrite"], records["codewrite_reference"]
+time, output = written["time"], written["i(vout)"]
+reference_time, reference_output = reference["time"], reference["i(vout)"]
+if reference_time[0] > WRITE - TONE_PERIOD or reference_time[-1] < WRITE:
     sys.exit("codewrite: the records do not cover the tone period before the write")
-before = np.max(np.abs(output[window] - np.interp(time[window], reference_time, reference)))
-if before <= BAND:
-    sys.exit(f"codewrite: the two records differ by only {before * 1e9:.1f} nA before the write, "
-             f"so the reference is not at the new code")
+if time[0] > WRITE - TONE_PERIOD or time[-1] <= WRITE + HOLD:
+    sys.exit("codewrite: the write lies outside the written record, or too close to its end")
+
+# CODES ON THE PINS
+# The write must change the code, and the reference must hold the new code from the start,
+# or every write would read as settled at once.
+end = min(time[-1], reference_time[-1])
+old, new = code_at(written, WRITE - TONE_PERIOD), code_at(written, end)
+if old == new:
+    sys.exit(f"codewrite: the pins hold code {old} on both sides of the write")
+for at in reference_time:
+    held = code_at(reference, at)
+    if held != new:
+        sys.exit(f"codewrite: the reference holds code {held}, so it is not at the new code {new}")
 
 # SETTLING
 try:
-    settle = measure.settle_time_to_reference(time, output, reference_time, reference, WRITE, BAND, HOLD)
+    settle = measure.settle_time_to_reference(time, output, reference_time, reference_output, WRITE, BAND, HOLD)
 except ValueError as error:
     sys.exit(f"codewrite: {error}")
 
+print(f"code_before = {old}")
+print(f"code_after = {new}")
 print(f"settle_us = {settle * 1e6:.3f}")

@@ -10,7 +10,7 @@ rshunt cathode anode {rshunt}
 * ADC INPUT
 * A conveyor X port on its own supply and reference, Y at the filter's agnd.
 .subckt adc_input in agnd avdd_adc avss
-xbias avdd_adc avss ibias spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 bias
+xbias avdd_adc avss ibias spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 bias
 rspare1 spare1 avdd_adc 1
 rspare2 spare2 avdd_adc 1
 rspare3 spare3 avdd_adc 1
@@ -19,6 +19,7 @@ rspare5 spare5 avdd_adc 1
 rspare6 spare6 avdd_adc 1
 rspare7 spare7 avdd_adc 1
 rspare8 spare8 avdd_adc 1
+rspare9 spare9 avdd_adc 1
 xconveyor agnd in zout zout zout ibias avdd_adc avss moccii
 vzout zout avss {vdd/2}
 .ends adc_input

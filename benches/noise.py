@@ -27,12 +27,12 @@ vdd avdd 0 {{vdd}}
 * REFERENCE AND ANALOG GROUND
 * The agnd block sets the level and gives its own noise on agnd_block. The blocks below sit on
 * a noiseless copy of that level (vagnd), so agnd's noise is counted once.
-""" + blocks.reference(["ib_feedback", "ib_input"], agnd="agnd_block") + """
+""" + blocks.reference(["ib_feedback", "ib_input", "ib_buffer"], agnd="agnd_block") + """
 vagnd agnd 0 dc {{vdd/2}}
 
 * FEEDBACK CONVEYOR
 * X into a noiseless resistor of res_50k's value, Y where X sits at agnd, zp1 at the next
-* capacitor node's level and zp2 at the iin level.
+* capacitor node's level and zp2 at the sum level.
 vy_fb y_fb agnd dc 0 ac 1
 vix_fb x_fb xload_fb dc 0
 rload_fb xload_fb agnd 50k noisy=0
@@ -44,11 +44,20 @@ hzp1_fb sense_zp1_fb 0 vzp1_fb 1
 hzp2_fb sense_zp2_fb 0 vzp2_fb 1
 hboth_fb sense_both_fb sense_zp1_fb vzp2_fb 1
 
+* INPUT BUFFER
+* Y at agnd, X on the photodiode alone, zp1 at the sum level. The shunt is opened so that
+* the sensor's own noise stays out.
+vy_bu y_bu agnd dc 0 ac 1
+xsensor x_bu 0 photodiode rshunt=1e15
+vzp1_bu zp1_bu agnd dc 0
+xbuffer y_bu x_bu zp1_bu agnd agnd ib_buffer avdd 0 moccii
+hzp1_bu sense_zp1_bu 0 vzp1_bu 1
+
 * INPUT CONVEYOR
-* Y at agnd, X on the photodiode alone, since the currents into iin come from high-impedance
-* outputs. The shunt is opened so that the sensor's own noise stays out.
+* Y at agnd, X on sum's wiring alone, since every current into sum comes from a
+* high-impedance output.
 vy_in y_in agnd dc 0 ac 1
-xsensor x_in 0 photodiode rshunt=1e15
+cx_in x_in 0 0.3p
 vzp1_in zp1_in agnd dc 0
 vzp2_in zp2_in agnd dc 0
 vzn_in zn_in agnd dc 0
@@ -63,6 +72,7 @@ vvalue value agnd dc 0.1
 xvalue value agnd 0 res_50k
 
 * BANK SWITCHES AND UNIT
+* Each on switch joins its plates to a capacitor node, so its R_on is read at the node's level.
 {switches}
 vunit unit agnd dc 0 ac 1
 xunit unit agnd sky130_fd_pr__cap_mim_m3_1 {unit}
@@ -92,6 +102,7 @@ set pin_level = "$&pin_level"
 alter vzp1_fb dc = $y_level
 alter vzp2_fb dc = $pin_level
 alter vzp1_in dc = $y_level
+alter vzp1_bu dc = $pin_level
 op
 let x_fb_mv = (v(x_fb) - v(agnd)) * 1e3
 echo "agnd_v = $agnd_v"
@@ -126,13 +137,14 @@ SPECTRA = {  # table -> (output, input source)
     "noise_feedback_zp2": ("sense_zp2_fb", "vy_fb"),
     "noise_feedback_both": ("sense_both_fb", "vy_fb"),
     "noise_input_zp1": ("sense_zp1_in", "vy_in"),
+    "noise_buffer_zp1": ("sense_zp1_bu", "vy_bu"),
     "noise_res_50k": ("sense_res", "vres"),
     "noise_agnd": ("agnd_block", "vres"),
 }
 
-# Switches that tie a bit's plates to agnd, and the bank's units
-SWITCH = re.compile(r"^xon(\d+)\s+plate\d+\s+on\d+\s+agnd\s+avss\s+(sky130_fd_pr__nfet_g5v0d10v5)\s+(.*)$")
-UNIT = re.compile(r"^xcb(\d+)_\d+\s+in\s+plate\d+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$")
+# Switches that join a bit's plates to its node, and the bank's units
+SWITCH = re.compile(r"^xon(\d+)\s+plate\d+\s+on\d+\s+in\s+avss\s+(sky130_fd_pr__nfet_g5v0d10v5)\s+(.*)$")
+UNIT = re.compile(r"^xcb(\d+)_\d+\s+agnd\s+plate\d+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$")
 
 
 def bank(index):
@@ -158,8 +170,8 @@ def block_deck(header, netlist, temp, cells, switch_sizes, unit):
     switches, measures = [], []
     for k, parameters in enumerate(sorted(switch_sizes)):
         name = on_resistance_name(parameters)
-        switches.append(f"vsw{k} sw{k} agnd dc 1m\n"
-                        f"xsw{k} sw{k} avdd agnd 0 sky130_fd_pr__nfet_g5v0d10v5 {parameters}")
+        switches.append(f"vsw{k} sw{k} y_fb dc 1m\n"
+                        f"xsw{k} sw{k} avdd y_fb 0 sky130_fd_pr__nfet_g5v0d10v5 {parameters}")
         measures.append(f"let {name} = 1m / -i(vsw{k})\necho \"{name} = $&{name}\"")
     spectra = "".join(SPECTRUM.format(output=output, source=source, sweep=SWEEP, table=f"{table}.txt")
                       for table, (output, source) in SPECTRA.items())
@@ -207,12 +219,13 @@ def main():
     freq = spectra["noise_res_50k"][0]
     density = {table: noise.on_grid(freq, spectrum, table) for table, spectrum in spectra.items()}
     terms = []
+    terms += noise.conveyor_terms("buffer", ["sum"], [density["noise_buffer_zp1"]])
     terms += noise.conveyor_terms("input", ["node1"], [density["noise_input_zp1"]])
     for index, next_node in ((1, "node2"), (2, "node3")):
-        terms += noise.conveyor_terms(f"integrator_{index}", [next_node, "iin"],
+        terms += noise.conveyor_terms(f"integrator_{index}", [next_node, "sum"],
                                       [density["noise_feedback_zp1"], density["noise_feedback_zp2"]],
                                       both=density["noise_feedback_both"])
-    terms += noise.conveyor_terms("integrator_3", ["iin"], [density["noise_feedback_zp2"]])
+    terms += noise.conveyor_terms("integrator_3", ["sum"], [density["noise_feedback_zp2"]])
     terms += noise.conveyor_terms("lowpass", ["iout"], [density["noise_feedback_zp2"]])
     for x_node in ("x_int1", "x_int2", "x_int3", "x_lowpass"):
         terms.append(noise.resistor_term(f"resistor {x_node}", x_node, density["noise_res_50k"]))

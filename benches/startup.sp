@@ -2,7 +2,7 @@
 
 vdd avdd 0 dc {vdd} pwl(0 0 10u {vdd})
 
-xbias avdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 iba bias
+xbias avdd 0 ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 iba bias
 
 * CONVEYOR IBIAS LOADS
 vsense load0 ib0 0
@@ -14,6 +14,7 @@ xl4 ib4 ib4 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xl5 ib5 ib5 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xl6 ib6 ib6 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xl7 ib7 ib7 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
+xl8 ib8 ib8 avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 xla iba iba avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 
 * WORKING POINT GUESS
@@ -21,9 +22,9 @@ xla iba iba avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17
 * so a dead reference cannot read as settled.
 .nodeset v(xbias.vbn)=0.77 v(xbias.vbp)={vdd-1.2} v(xbias.nr)=0.115 v(xbias.vbo)=0.86 v(xbias.vcn)=1.26
 + v(xbias.nref)=0.32 v(xbias.kick)=0 v(xbias.sense)={vdd} v(xbias.n0)=0.32 v(xbias.n1)=0.32 v(xbias.n2)=0.32
-+ v(xbias.n3)=0.32 v(xbias.n4)=0.32 v(xbias.n5)=0.32 v(xbias.n6)=0.32 v(xbias.n7)=0.32 v(xbias.na)=0.32
++ v(xbias.n3)=0.32 v(xbias.n4)=0.32 v(xbias.n5)=0.32 v(xbias.n6)=0.32 v(xbias.n7)=0.32 v(xbias.n8)=0.32 v(xbias.na)=0.32
 + v(load0)={vdd-1.3} v(ib0)={vdd-1.3} v(ib1)={vdd-1.3} v(ib2)={vdd-1.3} v(ib3)={vdd-1.3}
-+ v(ib4)={vdd-1.3} v(ib5)={vdd-1.3} v(ib6)={vdd-1.3} v(ib7)={vdd-1.3} v(iba)={vdd-1.3}
++ v(ib4)={vdd-1.3} v(ib5)={vdd-1.3} v(ib6)={vdd-1.3} v(ib7)={vdd-1.3} v(ib8)={vdd-1.3} v(iba)={vdd-1.3}
 
 .control
 

@@ -1,4 +1,4 @@
-.subckt bias avdd avss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 iba
+.subckt bias avdd avss ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 iba
 
 * CORE
 * The core runs in weak inversion, so the resistor carries n*UT*ln(8) and the current
@@ -39,7 +39,7 @@ xm5c vbo vcn nref avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 p
 xm5r nref vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 
 * OUTPUTS
-* 20/2 mirrors and 20/1 cascodes, the same as the reference branch, give 5 uA each and
+* Nine conveyors and agnd. 20/2 mirrors and 20/1 cascodes, the same as the reference branch, give 5 uA each and
 * hold it within 0.03 % for pin voltages from 1.0 V to avdd - 0.9 V.
 xc0 ib0 vcn n0 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xo0 n0 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
@@ -57,6 +57,8 @@ xc6 ib6 vcn n6 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=4
 xo6 n6 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xc7 ib7 vcn n7 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xo7 n7 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
+xc8 ib8 vcn n8 avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+xo8 n8 vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 xca iba vcn na avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
 xoa na vbo avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=10 as=10 pd=41 ps=41
 .ends bias

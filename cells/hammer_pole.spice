@@ -1,36 +1,47 @@
 .subckt hammer_pole avdd avss iin iout agnd trim4 trim3 trim2 trim1 trim0
 
 * REFERENCE AND ANALOG GROUND
-xbias avdd avss ib_input ib_int1 ib_int2 ib_int3 ib_lowpass ib_tap2 ib_tap1 ib_tape ib_agnd bias
+xbias avdd avss ib_input ib_int1 ib_int2 ib_int3 ib_lowpass ib_tap2 ib_tap1 ib_buffer ib_hold ib_agnd bias
 xagnd avdd avss ib_agnd agnd agnd
+
+* INPUT BUFFER
+* The source sits on this conveyor's X, so its capacitance meets R_x outside the loop
+* (a pole near 0.45 MHz at 50 pF) instead of splitting the feedback currents in sum.
+xbuffer agnd iin sum agnd agnd ib_buffer avdd avss moccii
 
 * INPUT CONVEYOR
 * Its Z+ into node 1 closes the loop negative, at a gain of 3/4 so that no capacitor node
 * swings past 150 mV; the feedback copies and the output copy restore it with 4/3.
-xinput agnd iin node1 nodee agnd ib_input avdd avss moccii_input
-xre nodee agnd avss res_50k
+xinput agnd sum node1 agnd agnd ib_input avdd avss moccii_input
 
 * INTEGRATORS (time constants 0.5 : 1 : 2)
-xint1 node1 node2 iin agnd trim4 trim3 trim2 trim1 trim0 ib_int1 avdd avss integrator_1
-xint2 node2 node3 iin agnd trim4 trim3 trim2 trim1 trim0 ib_int2 avdd avss integrator_2
-xint3 node3 agnd iin agnd trim4 trim3 trim2 trim1 trim0 ib_int3 avdd avss integrator_3
+xint1 node1 node2 sum agnd hold trim4 trim3 trim2 trim1 trim0 ib_int1 avdd avss integrator_1
+xint2 node2 node3 sum agnd hold trim4 trim3 trim2 trim1 trim0 ib_int2 avdd avss integrator_2
+xint3 node3 agnd sum agnd hold trim4 trim3 trim2 trim1 trim0 ib_int3 avdd avss integrator_3
+
+* HOLD LEVEL FOR THE OFF BRANCHES
+* A replica conveyor whose Z- pulls its own Y until its X sits at agnd, so hold rests at
+* agnd minus the X shift, as the capacitor nodes do. The 2.6 pF MIM sets the loop's single
+* pole near 1 MHz, well below the mirror poles, and the off branches only slow it.
+xhold hold xhold agnd agnd hold ib_hold avdd avss moccii
+xrhold xhold agnd avss res_50k
+xchold hold agnd sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
 
 * LOW-PASS TAP
 xlowpass node3 xlowpass agnd iout agnd ib_lowpass avdd avss moccii_feedback
 xrlowpass xlowpass agnd avss res_50k
 
-* TAPS FOR THE LATER BAND-PASS AND BAND-REJECT OUTPUTS
+* NODE TAPS FOR THE LATER BAND-PASS AND BAND-REJECT OUTPUTS
 * The node taps carry the scaled inner currents, so their 4/3 copies give the unscaled terms.
 xtap2 node2 xtap2 agnd agnd agnd ib_tap2 avdd avss moccii_feedback
 xrtap2 xtap2 agnd avss res_50k
 xtap1 node1 xtap1 agnd agnd agnd ib_tap1 avdd avss moccii_feedback
 xrtap1 xtap1 agnd avss res_50k
-xtape nodee xtape agnd agnd agnd ib_tape avdd avss moccii
-xrtape xtape agnd avss res_50k
 
 * ESTIMATED WIRE LOADS
 * Feedback and node wiring runs the length of the three banks.
-cwire_iin iin avss 0.3p
+cwire_iin iin avss 0.1p
+cwire_sum sum avss 0.3p
 cwire_node1 node1 avss 0.1p
 cwire_node2 node2 avss 0.1p
 cwire_node3 node3 avss 0.1p

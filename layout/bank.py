@@ -12,9 +12,10 @@ SITES = 10
 BITS = 5
 
 # BOTTOM PLATE TRACKS AND BUSES
-PLATE_NETS = ["agnd"] + [f"plate{bit}" for bit in range(BITS)]
+# Top plates all sit on agnd, so the bank's own nets run on the bottom plates.
+PLATE_NETS = ["agnd", "in"] + [f"plate{bit}" for bit in range(BITS)]
 TRACK_WIDTH = 0.8
-BUS_NETS = ["in"] + PLATE_NETS
+BUS_NETS = ["in", "agnd"] + [f"plate{bit}" for bit in range(BITS)] + ["hold"]
 BUS_WIDTH = 0.8
 BUS_PITCH = 1.6
 BUS_TOP = -3.0        # centre of the first bus
@@ -26,7 +27,7 @@ SWITCH_TOP = -15.0
 
 # LINE OFFSETS IN A BIT'S COLUMN
 LOCAL_LINES = {"on": 4.5, "off": 5.7, "trim": 6.9, "avss": 8.1, "avdd": 9.3}
-BUS_LINES = {"plate": 13.2, "agnd": 14.8, "in": 16.4}
+BUS_LINES = {"plate": 13.2, "hold": 14.8, "in": 16.4}
 LINE_WIDTH = 0.5
 
 
@@ -58,7 +59,7 @@ def sizes(devices, sites):
     bits = {}
     for bit in range(BITS):
         pairs = {}
-        for role, names in (("switch", (f"xon{bit}", f"xoff{bit}")),
+        for role, names in (("switch", (f"xon{bit}", f"xhold{bit}")),
                             ("inverter_n", (f"xinvn{bit}a", f"xinvn{bit}b")),
                             ("inverter_p", (f"xinvp{bit}a", f"xinvp{bit}b"))):
             found = {(devices[name][1]["w"], devices[name][1]["l"]) for name in names}
@@ -70,7 +71,7 @@ def sizes(devices, sites):
 
 
 def track_x(net):
-    return 1.5 + 2.0 * PLATE_NETS.index(net)
+    return 1.5 + 1.6 * PLATE_NETS.index(net)
 
 
 def bus_y(net):
@@ -113,7 +114,9 @@ def unit_map():
 
 
 def bottom_net(kind):
-    return f"plate{kind[3:]}" if kind.startswith("bit") else "agnd"
+    if kind.startswith("bit"):
+        return f"plate{kind[3:]}"
+    return "in" if kind == "fixed" else "agnd"
 
 
 def unit_cell(layout, side):
@@ -151,7 +154,7 @@ def draw_array(cell, sites, unit, side):
         via_stack(cell, Rect(tx - TRACK_WIDTH / 2, low - BUS_WIDTH / 2, tx + TRACK_WIDTH / 2, low + BUS_WIDTH / 2),
                   "m1", "m2")
 
-    # top plate rows, split where a dummy sits, each piece on a spine
+    # top plate rows on agnd, split where a dummy sits, each piece on a spine
     spine_x = [j * PITCH + SPINE_OFFSET for j in SPINE_COLUMNS]
     for i, row in top_rows.items():
         row = sorted(row)
@@ -170,8 +173,8 @@ def draw_array(cell, sites, unit, side):
                 via(cell, sx, y + 1.4, "m4", "m5")
     top = max(top_rows) * PITCH + 2.4
     for sx in spine_x:
-        rect(cell, "m5", sx - 0.8, bus_y("in") - 0.8, sx + 0.8, top)
-        via(cell, sx, bus_y("in"), "m1", "m5")
+        rect(cell, "m5", sx - 0.8, bus_y("agnd") - 0.8, sx + 0.8, top)
+        via(cell, sx, bus_y("agnd"), "m1", "m5")
     return spine_x
 
 
@@ -202,7 +205,7 @@ def draw_bit(cell, bit, size, bx, avss_y, avdd_y):
 
     # each row's top rail sits at a fixed height, so the rows never meet
     w, l = size["switch"]
-    switch = mos(cell, "n", dx, SWITCH_TOP - 2.1 - w, w, l, ["agnd", plate, "in"], [on, off], hvi=False)
+    switch = mos(cell, "n", dx, SWITCH_TOP - 2.1 - w, w, l, ["in", plate, "hold"], [on, off], hvi=False)
     w, l = size["inverter_n"]
     inv_n = mos(cell, "n", dx, SWITCH_TOP - 10.1 - w, w, l, [off, "avss", on], [trim, off], hvi=False)
     w, l = size["inverter_p"]
@@ -230,7 +233,7 @@ def draw_bit(cell, bit, size, bx, avss_y, avdd_y):
     trim_pin = rect(cell, "m3", lines["trim"].x1, bottom - 0.5, lines["trim"].x2, bottom + 0.5)
 
     # switch terminals up to the buses
-    for net, name in ((plate, "plate"), ("agnd", "agnd"), ("in", "in")):
+    for net, name in ((plate, "plate"), ("hold", "hold"), ("in", "in")):
         x = bx + BUS_LINES[name]
         y = drop(cell, switch.rails[net][0], x)
         target = bus_y(net)
@@ -270,6 +273,7 @@ def draw_bank(layout, ends=None):
     pins = {
         "in": ("m1", buses["in"]),
         "agnd": ("m1", buses["agnd"]),
+        "hold": ("m1", buses["hold"]),
         "avss": ("m1", avss_strip),
         "avdd": ("m1", avdd_strip),
     }

@@ -96,6 +96,7 @@ def build():
     ports = {
         "in": ("m1", pins["in"]),
         "agnd": ("m1", pins["agnd"]),
+        "hold": ("m1", pins["hold"]),
         "outp": ("m3", conveyor_pin["zp1"]),
         "fb": ("m3", conveyor_pin["zp2"]),
         "ibias": ("m3", conveyor_pin["ibias"]),

@@ -8,12 +8,12 @@ from model import conveyor as conveyor_model
 from simulation import measure
 
 # Nodes of the small-signal circuit, agnd being ground. Each conveyor's X node is named x_<name>,
-# except the input conveyor's (iin) and the ADC's (iout).
-NODES = ("iin", "node1", "node2", "node3", "nodee", "iout",
-         "x_int1", "x_int2", "x_int3", "x_lowpass", "x_tap1", "x_tap2", "x_tape")
-X_NODES = {"input": "iin", "int1": "x_int1", "int2": "x_int2", "int3": "x_int3",
-           "lowpass": "x_lowpass", "tap1": "x_tap1", "tap2": "x_tap2", "tape": "x_tape"}
-INJECTION_NODES = ("iin", "node1", "node2", "node3", "iout") + tuple(f"x_{name}" for name in X_NODES)
+# except the input buffer's (iin), the input conveyor's (sum) and the ADC's (iout).
+NODES = ("iin", "sum", "node1", "node2", "node3", "iout",
+         "x_int1", "x_int2", "x_int3", "x_lowpass", "x_tap1", "x_tap2")
+X_NODES = {"buffer": "iin", "input": "sum", "int1": "x_int1", "int2": "x_int2", "int3": "x_int3",
+           "lowpass": "x_lowpass", "tap1": "x_tap1", "tap2": "x_tap2"}
+INJECTION_NODES = ("iin", "sum", "node1", "node2", "node3", "iout") + tuple(f"x_{name}" for name in X_NODES)
 
 DC_HZ = 1.0
 SHAPE_POINTS_PER_DECADE = 200
@@ -44,10 +44,11 @@ class Integrator:
 class Filter:
     """H(s) = i_out/i_in of the follow-the-leader filter, solved node by node.
 
-    input: Y at agnd, X at iin, zp1 (3/4) into node1, zp2 into nodee.
-    int1 to int3: Y at node k, zp1 into node k+1 (int3 into agnd), zp2 (4/3) back into iin.
+    buffer: Y at agnd, X at iin (the source), zp1 into sum.
+    input: Y at agnd, X at sum, zp1 (3/4) into node1, zp2 to agnd.
+    int1 to int3: Y at node k, zp1 into node k+1 (int3 into agnd), zp2 (4/3) back into sum.
     lowpass: Y at node3, zp2 (4/3) into iout. tap1, tap2: Y at node1, node2, outputs to agnd.
-    tape: Y at nodee, outputs to agnd. load: the ADC, an X port at iout with Y at agnd.
+    load: the ADC, an X port at iout with Y at agnd.
     With β = 1, R_x = 0, exact gains and C1 : C2 : C3 = 1 : 2 : 4 this reduces to
     D(s) = (sτ3)(sτ2)(sτ1) + (sτ3)(sτ2) + sτ3 + 1 with τ_k = R·C_k.
     """
@@ -55,7 +56,7 @@ class Filter:
     integrators: tuple
     lowpass: conveyor_model.Conveyor
     tap: conveyor_model.Conveyor
-    tape: conveyor_model.Conveyor
+    buffer: conveyor_model.Conveyor
     load: conveyor_model.Conveyor
     resistance: float                                  # every res_50k outside the integrators
     iin_conductance: float = 0.0                       # photodiode
@@ -68,14 +69,14 @@ class Filter:
         """(name, conveyor, Y node or None, X node, {output: node}, stamp Y admittance)."""
         int1, int2, int3 = self.integrators
         return [
-            ("input", self.input, None, "iin", {"zp1": "node1", "zp2": "nodee"}, True),
-            ("int1", int1.conveyor, "node1", "x_int1", {"zp1": "node2", "zp2": "iin"}, False),
-            ("int2", int2.conveyor, "node2", "x_int2", {"zp1": "node3", "zp2": "iin"}, False),
-            ("int3", int3.conveyor, "node3", "x_int3", {"zp2": "iin"}, False),
+            ("buffer", self.buffer, None, "iin", {"zp1": "sum"}, True),
+            ("input", self.input, None, "sum", {"zp1": "node1"}, True),
+            ("int1", int1.conveyor, "node1", "x_int1", {"zp1": "node2", "zp2": "sum"}, False),
+            ("int2", int2.conveyor, "node2", "x_int2", {"zp1": "node3", "zp2": "sum"}, False),
+            ("int3", int3.conveyor, "node3", "x_int3", {"zp2": "sum"}, False),
             ("lowpass", self.lowpass, "node3", "x_lowpass", {"zp2": "iout"}, True),
             ("tap1", self.tap, "node1", "x_tap1", {}, True),
             ("tap2", self.tap, "node2", "x_tap2", {}, True),
-            ("tape", self.tape, "nodee", "x_tape", {}, True),
             ("load", self.load, None, "iout", {}, True),
         ]
 
@@ -97,7 +98,7 @@ class Filter:
         for k, integrator in enumerate(self.integrators, 1):
             admittance(f"node{k}", integrator.node_admittance(code, s))
             admittance(f"x_int{k}", 1 / integrator.resistance + s * integrator.x_capacitance)
-        for node in ("nodee", "x_lowpass", "x_tap1", "x_tap2", "x_tape"):
+        for node in ("x_lowpass", "x_tap1", "x_tap2"):
             admittance(node, 1 / self.resistance)
 
         # conveyors: V_x − β·V_y + R_x·I_x = 0, I_x leaves X, α_k·I_x leaves Z_k
@@ -162,8 +163,8 @@ class Filter:
 def injection_gain(filter, node, freq, code=16):
     """Complex gain from a small-signal current injected into node to the current out of iout.
 
-    node: iin, node1, node2, node3, iout, or a conveyor's X node: x_input (which is iin),
-    x_int1, x_int2, x_int3, x_lowpass, x_tap1, x_tap2, x_tape. A current injected into an X
+    node: iin, sum, node1, node2, node3, iout, or a conveyor's X node: x_buffer (which is iin),
+    x_input (sum), x_int1, x_int2, x_int3, x_lowpass, x_tap1, x_tap2. A current injected into an X
     node flows into that node from agnd, as a noise source across the X resistor would.
     freq: scalar or array (Hz). code: the trim code of the banks. Returns an array like freq.
     """
@@ -242,10 +243,10 @@ def ideal(cutoff_hz=50e3, resistance=50e3, code=16):
         for scale in (1, 2, 4))
     return Filter(
         input=conveyor_model.ideal({"zp1": 3 / 4, "zp2": 1.0}),
+        buffer=conveyor_model.ideal({"zp1": 1.0}),
         integrators=integrators,
         lowpass=feedback,
         tap=feedback,
-        tape=conveyor_model.ideal({}),
         load=conveyor_model.ideal({}),
         resistance=resistance,
     )

@@ -52,6 +52,14 @@ def cutoff_hz(freq, gain_db):
     return _falls_to(freq, gain_db, dc_gain_db(freq, gain_db) - HALF_POWER_DB)
 
 
+def shift_pct(reference_hz, other_hz):
+    """Distance of other_hz from reference_hz, in percent of the reference."""
+    for value in (reference_hz, other_hz):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"frequency {value!r} is not a positive number")
+    return 100 * abs(other_hz / reference_hz - 1)
+
+
 def butterworth_db(freq, cutoff, order=3):
     return -10 * np.log10(1 + (np.asarray(freq, dtype=float) / cutoff) ** (2 * order))
 
@@ -213,6 +221,20 @@ def settle_time_to_reference(time, signal, reference_time, reference, event, ban
 
 
 # WORST OF SEVERAL RUNS
+
+def pin_code(levels, high):
+    """Code on the trim pins, most significant first, each pin within 30 % of a rail."""
+    if not (math.isfinite(high) and high > 0):
+        raise ValueError(f"pin supply {high!r} is not a positive number")
+    code = 0
+    for level in levels:
+        if not math.isfinite(level):
+            raise ValueError(f"pin level {level!r} is not finite")
+        if 0.3 * high < level < 0.7 * high:
+            raise ValueError(f"pin level {level:.3f} V lies between the logic levels of a {high:g} V supply")
+        code = 2 * code + (level >= 0.7 * high)
+    return code
+
 
 def worst_abs(values):
     values = [float(value) for value in values]

@@ -149,19 +149,32 @@ def test_short_reference_raises():
 
 # POST SCRIPT ON WRITTEN RECORDS
 
-def write_record(path, time, current):
-    rows = "".join(f" {t:.10e}  {i:.10e}\n" for t, i in zip(time, current))
-    path.write_text(" time              i(vout)\n" + rows)
+VDD = 3.3
+PINS = [f"v(trim{bit})" for bit in range(4, -1, -1)]
 
 
-def write_records(folder, signal=None):
+def pin_levels(code):
+    return [VDD * ((code >> bit) & 1) for bit in range(4, -1, -1)]
+
+
+def write_record(path, time, current, before=16, after=12):
+    rows = "".join(
+        f" {t:.10e}  {i:.10e}" + "".join(f"  {level:.4f}" for level in pin_levels(after if t >= WRITE else before)) + "\n"
+        for t, i in zip(time, current))
+    path.write_text(" time              i(vout)  " + "  ".join(PINS) + "\n" + rows)
+
+
+def write_records(folder, signal=None, before=16, after=12, reference_code=12):
     time = uneven_time()
-    write_record(folder / "codewrite.txt", time, written(time) if signal is None else signal(time))
-    write_record(folder / "codewrite_reference.txt", REFERENCE_TIME, REFERENCE)
+    write_record(folder / "codewrite.txt", time, written(time) if signal is None else signal(time), before, after)
+    write_record(folder / "codewrite_reference.txt", REFERENCE_TIME, REFERENCE, reference_code, reference_code)
 
 
-def run_post(folder):
+def run_post(folder, vdd=VDD):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    environment.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        environment["SIGNOFF_VDD"] = str(vdd)
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 
@@ -170,9 +183,18 @@ def test_post_prints_the_settling_time(tmp_path):
     write_records(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    name, value = result.stdout.split("=")
-    assert name.strip() == "settle_us"
-    assert float(value) == pytest.approx(SETTLE * 1e6, rel=2e-3)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert figures["code_before"] == "16" and figures["code_after"] == "12"
+    assert float(figures["settle_us"]) == pytest.approx(SETTLE * 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("before, after", [(0, 31), (15, 16), (31, 0)])
+def test_post_reads_every_write_from_the_pins(tmp_path, before, after):
+    write_records(tmp_path, before=before, after=after, reference_code=after)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert f"code_before = {before}\n" in result.stdout
+    assert f"code_after = {after}\n" in result.stdout
 
 
 @pytest.mark.parametrize("case, message", [
@@ -182,6 +204,11 @@ def test_post_prints_the_settling_time(tmp_path):
     ("nan", "not finite"),
     ("wrong column", "no column"),
     ("reference at the old code", "not at the new code"),
+    ("reference at a third code", "not at the new code"),
+    ("no change of code", "on both sides"),
+    ("pin between levels", "between the logic levels"),
+    ("no pin column", "no column"),
+    ("no supply", "SIGNOFF_VDD"),
     ("never settles", "end of the record"),
     ("ends at the write", "outside"),
 ])
@@ -199,14 +226,27 @@ def test_post_fails_without_a_settling_time(tmp_path, case, message):
         text = (tmp_path / "codewrite.txt").read_text()
         (tmp_path / "codewrite.txt").write_text(text.replace("i(vout)", "i(vadc)", 1))
     elif case == "reference at the old code":
-        write_records(tmp_path, signal=lambda time: tone(time) + np.where(time >= WRITE, 5e-9, 0))
+        write_records(tmp_path, reference_code=16)
+    elif case == "reference at a third code":
+        write_records(tmp_path, reference_code=13)
+    elif case == "no change of code":
+        write_records(tmp_path, before=12, after=12)
+    elif case == "pin between levels":
+        text = (tmp_path / "codewrite_reference.txt").read_text().splitlines()
+        fields = text[5].split()
+        fields[-1] = "1.6500"
+        text[5] = "  ".join(fields)
+        (tmp_path / "codewrite_reference.txt").write_text("\n".join(text) + "\n")
+    elif case == "no pin column":
+        text = (tmp_path / "codewrite.txt").read_text()
+        (tmp_path / "codewrite.txt").write_text(text.replace("v(trim0)", "v(trimx)", 1))
     elif case == "never settles":
         write_records(tmp_path, signal=lambda time: written(time, offset=1.5 * BAND))
     elif case == "ends at the write":
         time = uneven_time()
         inside = time <= WRITE
         write_record(tmp_path / "codewrite.txt", time[inside], written(time[inside]))
-    result = run_post(tmp_path)
+    result = run_post(tmp_path, vdd=None if case == "no supply" else VDD)
     assert result.returncode != 0
     assert message in result.stderr
     assert "settle_us" not in result.stdout

@@ -264,3 +264,29 @@ def test_peak_swing_short_record_raises():
     time = np.linspace(0, 2e-5, 101)
     with pytest.raises(ValueError):
         measure.peak_swing(time, np.sin(2 * np.pi * 45e3 * time), 45e3, 3)
+
+
+# SOURCE SHIFT AND PIN CODE
+
+def test_shift_is_a_percentage_of_the_reference_either_way():
+    assert measure.shift_pct(50e3, 51e3) == pytest.approx(2.0)
+    assert measure.shift_pct(50e3, 49e3) == pytest.approx(2.0)
+    assert measure.shift_pct(51e3, 50e3) == pytest.approx(100 / 51)
+
+
+@pytest.mark.parametrize("reference, other", [(0, 50e3), (50e3, -1), (math.nan, 50e3), (50e3, math.inf)])
+def test_shift_of_a_bad_frequency_raises(reference, other):
+    with pytest.raises(ValueError):
+        measure.shift_pct(reference, other)
+
+
+@pytest.mark.parametrize("levels, code", [
+    ([3.3, 0, 0, 0, 0], 16), ([0, 0, 0, 0, 3.3], 1), ([0, 0.9, 3.3, 3.3, 0.9], 6), ([3.2] * 5, 31)])
+def test_pin_code_reads_the_most_significant_pin_first(levels, code):
+    assert measure.pin_code(levels, 3.3) == code
+
+
+@pytest.mark.parametrize("levels, high", [([1.65, 0, 0, 0, 0], 3.3), ([0, 0, math.nan, 0, 0], 3.3), ([0] * 5, 0)])
+def test_pin_code_of_an_undecided_level_raises(levels, high):
+    with pytest.raises(ValueError):
+        measure.pin_code(levels, high)

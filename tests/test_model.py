@@ -56,13 +56,16 @@ def test_injection_at_iin_is_the_response_and_at_iout_passes_straight():
     model = filter_model.ideal(TARGET)
     freq = np.array([1e3, 50e3, 200e3])
     assert np.allclose(filter_model.injection_gain(model, "iin", freq), model.response(16, freq))
-    assert np.allclose(filter_model.injection_gain(model, "x_input", freq), model.response(16, freq))
+    assert np.allclose(filter_model.injection_gain(model, "x_buffer", freq), model.response(16, freq))
+    # the buffer turns the source's current round: it draws from iin and sources into sum
+    assert np.allclose(filter_model.injection_gain(model, "sum", freq), -model.response(16, freq))
+    assert np.allclose(filter_model.injection_gain(model, "x_input", freq), -model.response(16, freq))
     assert np.allclose(filter_model.injection_gain(model, "iout", freq), 1)
 
 
 def test_injection_into_a_node_tap_does_not_reach_iout():
     model = filter_model.ideal(TARGET)
-    for node in ("x_tap1", "x_tap2", "x_tape"):
+    for node in ("x_tap1", "x_tap2"):
         assert np.all(np.abs(filter_model.injection_gain(model, node, [1e3, 50e3])) < 1e-12)
 
 

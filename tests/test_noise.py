@@ -104,7 +104,7 @@ def test_conveyor_pair_needs_its_sum():
 def test_one_term_sums_in_amplitude_two_terms_in_power():
     freq = np.array([1.0, 10.0])
     model = filter_model.ideal()
-    opposed = noise.Term("opposed", "test", {"iin": white(freq, 1.0), "x_input": white(freq, -1.0)})
+    opposed = noise.Term("opposed", "test", {"iin": white(freq, 1.0), "x_buffer": white(freq, -1.0)})
     assert noise.output_density(model, opposed, freq, code=16) == pytest.approx([0.0, 0.0], abs=1e-20)
 
     apart = [noise.Term("a", "test", {"iin": white(freq, 1.0)}),
