@@ -39,7 +39,9 @@ try:
         print(f"transistors_shape_code{code}_db = {shape_transistors:.4f}")
         print(f"model_shape_code{code}_db = {shape_model:.4f}")
 
-    print(f"model_shape_error_db = {model.shape_error_db(deck.MID_CODE):.4f}")
+    grid = measure.shape_grid(model.cutoff_hz(deck.MID_CODE))
+    shape_db = measure.shape_error_db(grid, model.gain_db(deck.MID_CODE, grid))
+    print(f"model_shape_error_db = {shape_db:.4f}")
     print(f"worst_error_pct = {max(errors, key=abs):.4f}")
 except (spice.SpiceError, ValueError) as error:
     sys.exit(f"model_records: {error}")

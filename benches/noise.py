@@ -189,7 +189,8 @@ def main():
             raise SystemExit(f"the noise block run printed no {name}")
     if abs(figures["x_fb_mv"]) > X_LEVEL_MV:
         raise SystemExit(f"the feedback conveyor's X sits {figures['x_fb_mv']:.3g} mV from agnd")
-    spectra = {table: noise.read_spectrum(blocks_folder / f"{table}.txt") for table in SPECTRA}
+    spectra = {table: spice.read_spectrum(blocks_folder / f"{table}.txt", noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)
+               for table in SPECTRA}
 
     # A poly resistor that the kit gives no noise (res_xhigh_po) would read far below 4kT/R.
     thermal = math.sqrt(4 * noise.BOLTZMANN * (temp + 273.15) / figures["r_50k_ohm"])

@@ -55,7 +55,7 @@ def main():
     name = f"noise_filter_code{code}_{temp:g}C"
     spice.run(DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist, cells=cells,
                           sweep="dec 20 1 100k", table=f"{name}.txt"), folder, name=name)
-    freq, density = noise.read_spectrum(Path(folder) / f"{name}.txt")
+    freq, density = spice.read_spectrum(Path(folder) / f"{name}.txt", noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)
     rms = noise.integrated_rms(freq, density ** 2)
     print(f"output_noise_na = {rms * 1e9:.4f}")
     print(f"dynamic_range_db = {noise.dynamic_range_db(rms):.3f}")

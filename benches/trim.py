@@ -29,7 +29,8 @@ print(f"spare_codes = {pick.spare_codes}")
 try:
     model = blocks.BlockRuns(header, netlist, folder, deck.TRIM_TEMP).filter([pick.code])
     f_model = measure.cutoff_hz(freq, model.gain_db(pick.code, freq))
-    shape_db = model.shape_error_db(deck.MID_CODE)
+    grid = measure.shape_grid(model.cutoff_hz(deck.MID_CODE))
+    shape_db = measure.shape_error_db(grid, model.gain_db(deck.MID_CODE, grid))
 except (spice.SpiceError, ValueError) as error:
     sys.exit(f"trim: model: {error}")
 

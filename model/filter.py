@@ -5,7 +5,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import conveyor as conveyor_model
-from simulation import measure
 
 # Nodes of the small-signal circuit, agnd being ground. Each conveyor's X node is named x_<name>,
 # except the input conveyor's (iin) and the ADC's (iout).
@@ -16,7 +15,6 @@ X_NODES = {"input": "iin", "int1": "x_int1", "int2": "x_int2", "int3": "x_int3",
 INJECTION_NODES = ("iin", "node1", "node2", "node3", "iout") + tuple(f"x_{name}" for name in X_NODES)
 
 DC_HZ = 1.0
-SHAPE_POINTS_PER_DECADE = 200
 
 
 @dataclass(frozen=True)
@@ -147,13 +145,6 @@ class Filter:
             raise ValueError(f"the response does not cross -3 dB between {low_hz:g} and {high_hz:g} Hz")
         log_f = brentq(lambda log_f: above(math.exp(log_f)), math.log(low_hz), math.log(high_hz), xtol=1e-12)
         return math.exp(log_f)
-
-    def shape_error_db(self, code):
-        """Largest distance from a third-order Butterworth, 0.1 to 3 times the cutoff."""
-        cutoff = self.cutoff_hz(code)
-        freq = np.logspace(math.log10(cutoff / 200), math.log10(cutoff * 10),
-                          int(round(math.log10(2000) * SHAPE_POINTS_PER_DECADE)) + 1)
-        return measure.shape_error_db(freq, 20 * np.log10(np.abs(self.response(code, freq))))
 
     def gain_db(self, code, freq):
         return 20 * np.log10(np.abs(self.response(code, freq)))

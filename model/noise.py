@@ -4,7 +4,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import filter as filter_model
-from simulation import spice
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE_PEAK_A = 2e-6
@@ -27,26 +26,6 @@ class Term:
 
 
 # SPECTRA FROM BLOCK RUNS
-
-def read_spectrum(path, low_hz=BAND_LOW_HZ, high_hz=BAND_HIGH_HZ, column="onoise_spectrum"):
-    """Frequency and noise density of a wrdata table, which must span low_hz to high_hz."""
-    table = spice.read_table(path)
-    for name in ("frequency", column):
-        if name not in table:
-            raise spice.SpiceError(f"{path}: no column {name!r}")
-    freq = np.asarray(table["frequency"], dtype=float)
-    density = table[column]
-    if np.iscomplexobj(density) or freq.size < 2:
-        raise spice.SpiceError(f"{path}: {column} is not a real spectrum of two or more points")
-    if np.any(np.diff(freq) <= 0):
-        raise spice.SpiceError(f"{path}: frequencies do not rise")
-    if freq[0] > low_hz * (1 + 1e-6) or freq[-1] < high_hz * (1 - 1e-6):
-        raise spice.SpiceError(f"{path}: spectrum spans {freq[0]:g} to {freq[-1]:g} Hz, "
-                               f"not {low_hz:g} to {high_hz:g} Hz")
-    if not np.all(density > 0):
-        raise spice.SpiceError(f"{path}: {column} holds a value that is not positive")
-    return freq, np.asarray(density, dtype=float)
-
 
 def on_grid(freq, spectrum, where):
     """A block spectrum (frequency, density) that must lie on the model's grid freq."""

@@ -67,6 +67,12 @@ def shape_error_db(freq, gain_db):
     return float(np.max(np.abs(relative - butterworth_db(freq[inside], cutoff))))
 
 
+def shape_grid(cutoff, points_per_decade=200):
+    """Frequencies from cutoff/200 to 10·cutoff, on which a model's curve is read for shape_error_db."""
+    return np.logspace(math.log10(cutoff / 200), math.log10(cutoff * 10),
+                       int(round(math.log10(2000) * points_per_decade)) + 1)
+
+
 def attenuation_db(freq, gain_db, at_hz=150e3):
     freq, gain_db = _curve(freq, gain_db)
     return dc_gain_db(freq, gain_db) - _gain_at(freq, gain_db, at_hz)

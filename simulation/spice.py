@@ -92,6 +92,26 @@ def read_table(path, columns=()):
     return table
 
 
+
+def read_spectrum(path, low_hz, high_hz, column="onoise_spectrum"):
+    """Frequency and noise density of a wrdata table, which must span low_hz to high_hz."""
+    table = read_table(path)
+    for name in ("frequency", column):
+        if name not in table:
+            raise SpiceError(f"{path}: no column {name!r}")
+    freq = np.asarray(table["frequency"], dtype=float)
+    density = table[column]
+    if np.iscomplexobj(density) or freq.size < 2:
+        raise SpiceError(f"{path}: {column} is not a real spectrum of two or more points")
+    if np.any(np.diff(freq) <= 0):
+        raise SpiceError(f"{path}: frequencies do not rise")
+    if freq[0] > low_hz * (1 + 1e-6) or freq[-1] < high_hz * (1 - 1e-6):
+        raise SpiceError(f"{path}: spectrum spans {freq[0]:g} to {freq[-1]:g} Hz, "
+                         f"not {low_hz:g} to {high_hz:g} Hz")
+    if not np.all(density > 0):
+        raise SpiceError(f"{path}: {column} holds a value that is not positive")
+    return freq, np.asarray(density, dtype=float)
+
 def _is_number(text):
     try:
         float(text)

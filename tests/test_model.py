@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks
 from model import conveyor, filter as filter_model, trim
-from simulation import spice
+from simulation import measure, spice
 
 CASES = Path(__file__).parent / "cases"
 TARGET = 50e3
@@ -42,7 +42,8 @@ def test_ideal_filter_cutoff_and_attenuation_at_three_times():
     model = filter_model.ideal(TARGET)
     assert model.cutoff_hz(16) == pytest.approx(TARGET, rel=1e-9)
     assert -model.gain_db(16, [3 * TARGET])[0] == pytest.approx(28.63, abs=0.005)
-    assert model.shape_error_db(16) < 0.002
+    grid = measure.shape_grid(model.cutoff_hz(16))
+    assert measure.shape_error_db(grid, model.gain_db(16, grid)) < 0.002
 
 
 def test_ideal_filter_follows_its_capacitance():

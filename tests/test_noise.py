@@ -148,23 +148,8 @@ def test_term_names_must_differ():
 
 # SPECTRA
 
-def test_spectrum_reads():
-    freq, density = noise.read_spectrum(CASES / "noise_spectrum.txt")
-    assert freq[0] == 1.0 and freq[-1] == 1e5
-    assert density[0] == pytest.approx(1e-11)
-
-
-@pytest.mark.parametrize("case", [
-    "noise_nan.txt", "noise_header_only.txt", "noise_narrow.txt", "noise_zero.txt",
-    "noise_other_column.txt", "noise_falling.txt", "noise_text_field.txt", "noise_absent.txt",
-])
-def test_bad_spectrum_fails(case):
-    with pytest.raises(spice.SpiceError):
-        noise.read_spectrum(CASES / case)
-
-
 def test_spectrum_off_the_grid_fails():
-    spectrum = noise.read_spectrum(CASES / "noise_spectrum.txt")
+    spectrum = spice.read_spectrum(CASES / "noise_spectrum.txt", noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)
     with pytest.raises(ValueError, match="grid"):
         noise.on_grid(np.logspace(0, 5, 11), spectrum, "case")
 

@@ -70,6 +70,22 @@ def test_bad_table_raises(name, message):
         spice.read_table(CASES / name)
 
 
+
+def test_spectrum_reads():
+    freq, density = spice.read_spectrum(CASES / "noise_spectrum.txt", 1.0, 100e3)
+    assert freq[0] == 1.0 and freq[-1] == 1e5
+    assert density[0] == pytest.approx(1e-11)
+
+
+@pytest.mark.parametrize("case", [
+    "noise_nan.txt", "noise_header_only.txt", "noise_narrow.txt", "noise_zero.txt",
+    "noise_other_column.txt", "noise_falling.txt", "noise_text_field.txt", "noise_absent.txt",
+])
+def test_bad_spectrum_fails(case):
+    with pytest.raises(spice.SpiceError):
+        spice.read_spectrum(CASES / case, 1.0, 100e3)
+
+
 # RUNS
 
 def test_syntax_error_raises(tmp_path):
