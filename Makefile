@@ -2,12 +2,14 @@ PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCH ?= ac
-CORNER ?= typical
 
-.PHONY: all cells layout plots test pytest signoff sim crossings offset-300 model-records datasheet clean
+.PHONY: all setup cells layout plots test pytest signoff sim crossings offset-300 model-records datasheet clean
 
 all: test
+
+# PYTHON PACKAGES
+setup:
+	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
 
 # GENERATED NETLISTS
 cells: cells/integrator_1.spice cells/integrator_2.spice cells/integrator_3.spice \
@@ -31,33 +33,65 @@ plots: layout
 	klayout -zz -r layout/plot.py
 
 # TESTS AND SIGN-OFF
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: cells layout
+signoff: setup cells layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+test: setup pytest signoff
 
-# ONE BENCH AT ONE CORNER, WHILE DESIGNING
-sim: cells
-	signoff sim signoff/hammer_pole.toml $(BENCH) --corner $(CORNER)
+# MAIN BENCHES, OR ONE BENCH, AT ONE CORNER WHILE DESIGNING
+SIM_BENCHES := ac trim thd power offset noise
+BENCH ?=
+CORNER ?= typical
+SAMPLES ?= 0
+
+# A bench's figure line ("ac typical: name=value, ...", or "agnd typical cpd=2p: ...") becomes
+# one "ac.name = value" line each, with the sweep point in parentheses.
+FIGURES_AWK = 'index($$0, bench " " corner ":") == 1 || index($$0, bench " " corner " ") == 1 { \
+  colon = index($$0, ": "); head = substr($$0, 1, colon - 1); \
+  at = substr(head, length(bench " " corner) + 2); \
+  count = split(substr($$0, colon + 2), items, ", "); \
+  for (i = 1; i <= count; i++) { \
+    equal = index(items[i], "="); \
+    printf "%s.%s = %s%s\n", bench, substr(items[i], 1, equal - 1), substr(items[i], equal + 1), \
+      (at == "" ? "" : " (" at ")"); \
+  } \
+  found = 1 \
+} \
+END { exit !found }'
+
+sim: setup cells layout
+	@mkdir -p build/sim
+	@rm -f build/sim/figures.txt
+	@for bench in $(or $(BENCH),$(SIM_BENCHES)); do \
+	  echo "signoff sim $$bench --corner $(CORNER) --samples $(SAMPLES)"; \
+	  signoff sim signoff/hammer_pole.toml $$bench --corner $(CORNER) --samples $(SAMPLES) \
+	    > build/sim/$$bench.log 2>&1 || { cat build/sim/$$bench.log; exit 1; }; \
+	  cat build/sim/$$bench.log; \
+	  awk -v bench=$$bench -v corner=$(CORNER) $(FIGURES_AWK) build/sim/$$bench.log >> build/sim/figures.txt \
+	    || { echo "sim: $$bench printed no figures at $(CORNER)" >&2; exit 1; }; \
+	done
+	@echo
+	@echo "Figures at $(CORNER):"
+	@cat build/sim/figures.txt
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 CROSSING_CORNERS := ss_hot ff_cold_low fast_hot_low sf fs ss_low_passives ff_high_passives
 CROSSING_BENCHES := moccii_window startup ac agnd trim
 
-crossings: cells
+crossings: setup cells
 	@mkdir -p build
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/hammer_pole_crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
 	done; done | tee build/crossings.log
 
 # OFFSET OVER 300 MISMATCH SAMPLES, OUTSIDE CI
-offset-300: cells
+offset-300: setup cells
 	@mkdir -p build
 	signoff sim signoff/hammer_pole.toml offset --corner typical --samples 300 2>&1 | tee build/offset-300.log
 	signoff sim signoff/hammer_pole.toml moccii_offset --corner typical --samples 300 2>&1 | tee -a build/offset-300.log
@@ -66,7 +100,7 @@ offset-300: cells
 # Every code at 27 C and the held code at 0 and 85 C, at each corner's process and supply.
 MODEL_CORNERS := typical slow_cold fast_hot
 
-model-records: cells layout
+model-records: setup cells layout
 	@rm -rf build/model-records
 	@mkdir -p build/model-records
 	@for corner in $(MODEL_CORNERS); do \
@@ -78,7 +112,7 @@ model-records: cells layout
 	@cat build/model-records/run.log build/model-records/table.md
 
 # DATASHEET, AFTER THE SIGN-OFF AND offset-300 (OUTSIDE CI)
-datasheet:
+datasheet: setup
 	$(PYTHON) scripts/plots.py
 	$(PYTHON) scripts/datasheet.py
 

@@ -54,7 +54,7 @@ signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS a
 
 ## Model
 
-model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the three conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. Nothing is typed in from an earlier run. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
+model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the three conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. Nothing is typed in from an earlier run. The model works on numbers and arrays alone and imports nothing from simulation/ or benches/, which read the ngspice tables and take the model's shape error with simulation/measure.py on its gain. A test reads the model's imports to keep it so. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
 
 Against the transistors it reads the cutoff within 0.29 % at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). The noise is an estimate from .noise: each block's noise is carried to iout through the model. At typical the whole transistor filter's .noise gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md).
 
@@ -92,14 +92,29 @@ The offset sigma over 300 mismatch samples is 0.105 uA at typical (`make offset-
 
 The mid-code cutoff is 36.2 kHz at slow_cold, 46.6 kHz at typical and 62.0 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. Both stretch rows are met. The plan budgets still missed are listed in signoff/pending, which CI prints.
 
+## Set-up
+
+The EDA tools come with the build machine: ngspice, `signoff`, KLayout with its Python module (PYTHON_EXE, /opt/eda/bin/python3 by default), Magic and Netgen. The Python packages are pinned in requirements.txt, and `make setup` installs them with pip into the python3 on the path. Every target that runs the project's Python depends on that step, so on a fresh machine these two commands do the whole set-up:
+
+```
+make sim     # the main benches of the whole filter at typical
+make test    # pytest, then the whole sign-off
+```
+
+On this machine python3 is pyenv's 3.11, and the install works as root and with an empty HOME, because pip keeps no cache. pip refuses to install into an externally managed Python such as Debian's /usr/bin/python3. Where that is the python3 on the path, activate a virtualenv first, so that the benches' python3 is the one that holds the packages.
+
+`make sim` builds the generated netlists and integrator_1's layout, runs the ac, trim, thd, power, offset and noise benches at typical with no mismatch samples, and ends with their figures, one `bench.name = value` a line (also in build/sim/figures.txt). Here it took 232 s on one core, integrator_1 extracted. `make sim BENCH=ac CORNER=slow_cold` runs one bench at one corner, and SAMPLES=300 adds that many mismatch samples.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason. The configurations are signoff/hammer_pole.toml (kind models, every row simulated from transistors) and signoff/integrator_1.toml (kind analog, the drawn integrator). Each includes the specification's locked limits, copied unchanged as signoff/hammer_pole.limits.toml and signoff/integrator_1.limits.toml.
 
 | Command | What it does |
 |---|---|
+| `make setup` | installs the Python packages of requirements.txt (every target below that runs Python does it first) |
 | `make signoff` | the whole sign-off: every bench at every corner, the mismatch run and the planted faults |
 | `make test` | the tests: pytest on the measurement code, the trim picker and the generated netlists, then the whole sign-off |
+| `make sim` | the main benches of the whole filter at typical, then their figures |
 | `make sim BENCH=ac CORNER=typical` | one bench at one corner, while designing |
 | `make layout` | draws integrator_1 into build/gds/integrator_1.gds (the sign-off runs it first) |
 | `make crossings` | the shortest benches at the crossings of the ranges (outside CI), logged in build/crossings.log |
@@ -107,7 +122,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make model-records` | the model against the transistors over all 32 codes at three corners and three temperatures (outside CI) |
 | `make datasheet` | doc/datasheet.md and its plots, from the last sign-off run |
 
-CI runs `.ci/run`, which installs what the project uses and then runs `make test`.
+CI runs `.ci/run`, which installs make and patch where they are missing, checks that the EDA tools are there, runs `make setup` and then `make test`, and ends by printing signoff/pending.
 
 ## Documents
 
