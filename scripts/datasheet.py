@@ -409,6 +409,24 @@ def trim_picks(spec_folder, corners):
     return picks, trim.FILTER_PARASITIC_UNITS
 
 
+# SUPPLY REJECTION RUNS
+
+PSRR_FIGURES = ["psrr_1k_db", "psrr_10k_db", "psrr_db", "psrr_worst_khz", "psrr_100k_db", "psrr_1meg_db", "psrr_10meg_db"]
+
+
+def supply_rejection_spots(spec_folder, corners):
+    """Figures that the psrr bench's post script printed at each corner."""
+    spots = []
+    for corner in corners:
+        log = Path(spec_folder) / "psrr" / corner["name"] / "post.log"
+        figures = _figures(log)
+        missing = [name for name in PSRR_FIGURES if name not in figures]
+        if missing:
+            raise DatasheetError(f"{log} lacks {', '.join(missing)}")
+        spots.append((corner["name"], figures))
+    return spots
+
+
 # TEXT
 
 def number(value):
@@ -565,7 +583,7 @@ def results_section(specification, project, config):
         "",
         "### Project rows",
         "",
-        "These rows hold what the specification's rows do not reach: the stopband to 100 MHz, the source capacitance, the swing of the capacitor nodes, code writes, mismatch of the main function and the conveyor block.",
+        "These rows hold what the specification's rows do not reach: the stopband to 100 MHz, the source capacitance, supply rejection, the swing of the capacitor nodes, code writes, mismatch of the main function and the conveyor block.",
         "",
         table(project),
     ])
@@ -591,6 +609,23 @@ def trim_section(picks, parasitic_units):
     for corner, figures in picks:
         lines.append(f"| {corner} | {figures['f_mid_khz']:.1f} | {figures['code']:g} | {figures['f_trimmed_khz']:.2f} "
                      f"| {figures['error_pct']:.2f} | {figures['spare_codes']:g} |")
+    return "\n".join(lines)
+
+
+def supply_section(summaries, spots):
+    rejection = worst(summaries, "supply_rejection")
+    lines = [
+        "## Supply rejection",
+        "",
+        "The rejection is full scale (2 uA) against the output current that 10 mV of ripple on avdd gives, 20·log10 of (2 uA / 10 mV) over |iout / v(avdd)|. It was simulated at mid-code with the photodiode model on iin. The ADC input sits on its own supply, which carries no ripple.",
+        "",
+        f"The least rejection from 10 Hz to 50 kHz is {number(rejection.value)} dB ({rejection.where}). The psrr bench printed these values at each corner (filter, integrator_1 extracted):",
+        "",
+        "| Corner | 1 kHz (dB) | 10 kHz (dB) | Least to 50 kHz (dB) | Least at (kHz) | 100 kHz (dB) | 1 MHz (dB) | 10 MHz (dB) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures in spots:
+        lines.append(f"| {corner} | " + " | ".join(number(figures[name]) for name in PSRR_FIGURES) + " |")
     return "\n".join(lines)
 
 
@@ -634,6 +669,10 @@ def plots_section(summaries, model_plots):
         "",
         f"The output spectrum for a 10 kHz, 2 uA-peak input at slow_cold, over the last three periods of the record that the THD row reads. The row's worst, {number(thd.value)} dB, is at {thd.where}.",
         "",
+        "![Supply rejection](plots/supply_rejection.png)",
+        "",
+        "The rejection of ripple on avdd at mid-code at the three corners to 10 MHz, with the ADC's supply held. The band of the supply_rejection row is shaded.",
+        "",
         "![Offset histogram](plots/offset_histogram.png)",
         "",
         "The output offset current over 300 mismatch samples at typical (`make offset-300`, filter with integrator_1 extracted).",
@@ -667,7 +706,7 @@ def pending_section(pending):
     return "\n".join(lines)
 
 
-def render(configs, summaries, pending, picks, parasitic_units, model_plots):
+def render(configs, summaries, pending, picks, parasitic_units, model_plots, spots):
     main = configs[0]
     ordered = sorted(summaries, key=lambda summary: (summary.config != main.name,))
     specification = [summary for summary in ordered if summary.row.locked]
@@ -678,6 +717,7 @@ def render(configs, summaries, pending, picks, parasitic_units, model_plots):
         results_section(specification, project, main),
         trim_section(picks, parasitic_units),
         behaviour_section(summaries),
+        supply_section(summaries, spots),
         plots_section(summaries, model_plots),
         pending_section(pending),
     ]) + "\n"
@@ -704,6 +744,7 @@ def main(argv=None):
 
         spec_folder = ROOT / "build" / "signoff" / configs[0].name / "spec"
         picks, parasitic_units = trim_picks(spec_folder, configs[0].corners)
+        spots = supply_rejection_spots(spec_folder, configs[0].corners)
 
         model_plots = [name for name, _ in plots.model_plots()]
         needed = plots.TRANSISTOR_PLOTS + model_plots + [plots.LAYOUT_PLOT]
@@ -711,7 +752,7 @@ def main(argv=None):
         if missing:
             raise DatasheetError(f"missing plots {', '.join(missing)}; run scripts/plots.py first")
 
-        text = render(configs, summaries, pending, picks, parasitic_units, model_plots)
+        text = render(configs, summaries, pending, picks, parasitic_units, model_plots, spots)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 

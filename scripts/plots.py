@@ -14,6 +14,7 @@ SPEC = ROOT / "build" / "signoff" / "hammer_pole" / "spec"
 OFFSET_300 = ROOT / "build" / "signoff" / "hammer_pole.sim.offset" / "spec" / "offset"
 MODEL_RECORDS = ROOT / "doc" / "model_records.md"
 NOISE_TABLE = "output_noise.txt"  # frequency and total (A/rtHz), in each run folder of the noise bench
+PSRR_TABLE = "psrr.txt"           # frequency and supply_transfer (A/V, complex), in each run folder of the psrr bench
 PLOTS = ROOT / "doc" / "plots"
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
@@ -26,7 +27,7 @@ OFFSET_SAMPLES = 300
 DPI = 100
 SIZE = (6.4, 4.0)
 
-TRANSISTOR_PLOTS = ["trimmed_response.png", "thd_spectrum.png", "offset_histogram.png"]
+TRANSISTOR_PLOTS = ["trimmed_response.png", "thd_spectrum.png", "offset_histogram.png", "supply_rejection.png"]
 MODEL_PLOTS = ["cutoff_against_code.png", "output_noise.png"]
 LAYOUT_PLOT = "integrator_1_layout.png"
 
@@ -172,6 +173,46 @@ def plot_offset_histogram(folder=OFFSET_300):
     return _save(figure, "offset_histogram.png")
 
 
+# SUPPLY REJECTION
+
+PSRR_SPAN_HZ = (10, 10e6)
+
+
+def supply_rejection(spec=SPEC):
+    """Rejection (dB) against frequency at each corner, from the psrr bench's run folders."""
+    curves = {}
+    for corner in CORNERS:
+        path = Path(spec) / "psrr" / corner / PSRR_TABLE
+        table = _table(path, ["frequency", "supply_transfer"])
+        try:
+            frequency, rejection = measure.supply_rejection_curve_db(table["frequency"], table["supply_transfer"])
+        except ValueError as error:
+            raise PlotError(f"{path}: {error}") from None
+        if frequency[0] > PSRR_SPAN_HZ[0] or frequency[-1] < PSRR_SPAN_HZ[1]:
+            raise PlotError(f"{path}: the sweep runs from {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                            f"not {PSRR_SPAN_HZ[0]:g} to {PSRR_SPAN_HZ[1]:g} Hz")
+        curves[corner] = (frequency, rejection)
+    return curves
+
+
+def plot_supply_rejection(spec=SPEC):
+    curves = supply_rejection(spec)
+    figure, axes = _figure()
+    low, high = measure.SUPPLY_BAND_HZ
+    axes.axvspan(low, high, color="0.93", label=f"row's band, {low:g} Hz to {high / 1e3:g} kHz")
+    for corner, (frequency, rejection) in curves.items():
+        axes.semilogx(frequency, rejection, color=COLOURS[corner], label=corner)
+    axes.set_xlim(*PSRR_SPAN_HZ)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("rejection (dB)")
+    axes.set_title(f"Supply rejection at mid-code: {measure.FULL_SCALE_A * 1e6:g} uA against the output "
+                   f"from {measure.RIPPLE_V * 1e3:g} mV on avdd")
+    axes.title.set_fontsize(9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    return _save(figure, "supply_rejection.png")
+
+
 # MODEL
 
 def _markdown_tables(text):
@@ -284,7 +325,7 @@ def model_plots(spec=SPEC):
 
 def main(argv=None):
     argparse.ArgumentParser(description="Write the datasheet's plots into doc/plots.").parse_args(argv)
-    makers = [plot_trimmed_responses, plot_thd_spectrum, plot_offset_histogram]
+    makers = [plot_trimmed_responses, plot_thd_spectrum, plot_offset_histogram, plot_supply_rejection]
     present = model_plots()
     makers += [maker for _, maker in present]
     for name in MODEL_PLOTS:

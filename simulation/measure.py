@@ -255,3 +255,49 @@ def bank_span(capacitance):
     """C(31) / C(0)."""
     capacitance = _bank(capacitance)
     return float(capacitance[-1] / capacitance[0])
+
+
+# SUPPLY REJECTION
+
+FULL_SCALE_A = 2e-6
+RIPPLE_V = 10e-3
+SUPPLY_BAND_HZ = (10, 50e3)
+
+
+def supply_rejection_curve_db(freq, transfer):
+    """20·log10 of (full scale over ripple) against |iout / v(avdd)|, in dB at every frequency."""
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if freq.ndim != 1 or freq.shape != transfer.shape:
+        raise ValueError("frequency and transfer must be 1-D arrays of equal length")
+    if freq.size < 2:
+        raise ValueError("the transfer needs at least two points")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(transfer)):
+        raise ValueError("the transfer holds NaN or infinity")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and strictly increasing")
+    magnitude = np.abs(transfer)
+    if np.any(magnitude == 0):
+        raise ValueError("the transfer is zero at some frequency, so the supply carries no ac")
+    return freq, 20 * math.log10(FULL_SCALE_A / RIPPLE_V) - 20 * np.log10(magnitude)
+
+
+def supply_rejection_db(freq, transfer, at_hz):
+    """Rejection at one frequency inside the data, interpolated on log frequency."""
+    freq, rejection = supply_rejection_curve_db(freq, transfer)
+    return _gain_at(freq, rejection, at_hz)
+
+
+def least_supply_rejection(freq, transfer, low_hz=SUPPLY_BAND_HZ[0], high_hz=SUPPLY_BAND_HZ[1]):
+    """Least rejection over low_hz to high_hz and the frequency where it falls, both band ends inside the data."""
+    freq, rejection = supply_rejection_curve_db(freq, transfer)
+    if not low_hz < high_hz:
+        raise ValueError("the band must run upwards")
+    inside = (freq >= low_hz) & (freq <= high_hz)
+    if inside.sum() < 10:
+        raise ValueError(f"only {inside.sum()} points between {low_hz:g} and {high_hz:g} Hz")
+
+    # Both ends are interpolated, so a rising transfer is read at the band edge, not at the next point out.
+    candidates = [(_gain_at(freq, rejection, at), float(at)) for at in (low_hz, high_hz)]
+    candidates += [(float(value), float(at)) for at, value in zip(freq[inside], rejection[inside])]
+    return min(candidates)

@@ -231,3 +231,67 @@ def test_trim_log_without_code_fails(tmp_path):
     (tmp_path / "trim" / "typical" / "command.log").write_text("f_mid_khz = 46.8\n")
     with pytest.raises(datasheet.DatasheetError, match="lacks code"):
         datasheet.trim_picks(tmp_path, [{"name": "typical"}])
+
+
+# SUPPLY REJECTION
+
+def write_transfer(path, frequency, transfer):
+    rows = "".join(f" {f:.10e}  {t.real:.10e}  {t.imag:.10e}\n" for f, t in zip(frequency, transfer))
+    path.write_text(" frequency  supply_transfer  supply_transfer\n" + rows)
+
+
+def test_supply_rejection_of_each_corner(tmp_path):
+    frequency = np.logspace(1, 7, 61)
+    for scale, corner in zip([1, 2, 4], plots.CORNERS):
+        (tmp_path / "psrr" / corner).mkdir(parents=True)
+        write_transfer(tmp_path / "psrr" / corner / "psrr.txt", frequency, np.full(61, scale * 1e-7 + 0j))
+    curves = plots.supply_rejection(tmp_path)
+    assert curves["typical"][1] == pytest.approx(np.full(61, 66.0206), abs=1e-4)
+    assert curves["slow_cold"][1][0] == pytest.approx(66.0206 - 6.0206, abs=1e-4)
+    assert curves["fast_hot"][1][-1] == pytest.approx(66.0206 - 12.0412, abs=1e-4)
+
+
+def test_supply_rejection_needs_every_corner_and_the_whole_sweep(tmp_path):
+    frequency = np.logspace(1, 7, 61)
+    for corner in plots.CORNERS[:2]:
+        (tmp_path / "psrr" / corner).mkdir(parents=True)
+        write_transfer(tmp_path / "psrr" / corner / "psrr.txt", frequency, np.full(61, 1e-7 + 0j))
+    with pytest.raises(plots.PlotError, match="fast_hot"):
+        plots.supply_rejection(tmp_path)
+
+    (tmp_path / "psrr" / "fast_hot").mkdir()
+    write_transfer(tmp_path / "psrr" / "fast_hot" / "psrr.txt", frequency[:50], np.full(50, 1e-7 + 0j))
+    with pytest.raises(plots.PlotError, match="not 10 to 1e\\+07 Hz"):
+        plots.supply_rejection(tmp_path)
+
+    write_transfer(tmp_path / "psrr" / "fast_hot" / "psrr.txt", frequency, np.zeros(61, dtype=complex))
+    with pytest.raises(plots.PlotError, match="zero"):
+        plots.supply_rejection(tmp_path)
+
+
+def write_psrr_logs(folder, corners, leave_out=None):
+    figures = {"psrr_1k_db": 85.6, "psrr_10k_db": 65.4, "psrr_db": 48.4, "psrr_worst_khz": 50.0,
+               "psrr_100k_db": 51.7, "psrr_1meg_db": 38.9, "psrr_10meg_db": 49.0}
+    for corner in corners:
+        (folder / "psrr" / corner).mkdir(parents=True)
+        text = "".join(f"{name} = {value}\n" for name, value in figures.items() if name != leave_out)
+        (folder / "psrr" / corner / "post.log").write_text(text)
+
+
+def test_supply_rejection_spots_of_each_corner(tmp_path):
+    write_psrr_logs(tmp_path, ["typical", "slow_cold"])
+    spots = datasheet.supply_rejection_spots(tmp_path, [{"name": "typical"}, {"name": "slow_cold"}])
+    assert [corner for corner, _ in spots] == ["typical", "slow_cold"]
+    assert spots[1][1]["psrr_db"] == 48.4 and spots[1][1]["psrr_worst_khz"] == 50.0
+
+
+def test_supply_rejection_spots_need_every_figure_and_corner(tmp_path):
+    write_psrr_logs(tmp_path, ["typical"], leave_out="psrr_worst_khz")
+    with pytest.raises(datasheet.DatasheetError, match="lacks psrr_worst_khz"):
+        datasheet.supply_rejection_spots(tmp_path, [{"name": "typical"}])
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.supply_rejection_spots(tmp_path, [{"name": "fast_hot"}])
+
+    (tmp_path / "psrr" / "typical" / "post.log").write_text("psrr_db = nan\n")
+    with pytest.raises(datasheet.DatasheetError, match="not finite"):
+        datasheet.supply_rejection_spots(tmp_path, [{"name": "typical"}])

@@ -1,0 +1,25 @@
+* hammer-pole supply rejection at mid-code
+.include $ROOT/cells/integrator_2.spice
+.include $ROOT/cells/integrator_3.spice
+.include $ROOT/cells/hammer_pole.spice
+.include $ROOT/benches/frontend.spice
+
+* Ripple on the filter's supply only. The ADC input's own supply is held, so that iout
+* carries no ripple from the ADC's side.
+vdd avdd 0 {vdd} ac 1
+vadc avdd_adc 0 {vdd}
+xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
+xsensor iin 0 photodiode
+vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+
+.control
+save i(vout) v(avdd)
+ac dec 50 10 10meg
+let supply_transfer = i(vout) / v(avdd)
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt supply_transfer
+.endc
+.end
