@@ -15,7 +15,7 @@ xadc adc agnd avdd_adc 0 adc_input
 .param cpd=10p
 
 * PROBE
-* A current into the divider tap moves the buffer's reference without opening the loop.
+* A current into the filtered tap moves the buffer's reference without opening the loop.
 iprobe 0 xdut.xagnd.reference dc 0 ac 1u
 izprobe 0 agnd dc 0 ac 0
 

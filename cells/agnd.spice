@@ -2,7 +2,7 @@
 
 * DIVIDER
 * Twenty equal segments, node dK at K/20 of avdd. The buffer senses the tap named
-* reference, here the eleventh, so agnd sits at 0.55*avdd, the centre of the conveyor's
+* divided, here the eleventh, so agnd sits at 0.55*avdd, the centre of the conveyor's
 * windows at slow_cold (0.5125 to 0.575 of avdd pass). Another ratio is set by renaming
 * another tap.
 xd20 avdd d19 avss sky130_fd_pr__res_high_po w=2 l=80
@@ -13,8 +13,8 @@ xd16 d16 d15 avss sky130_fd_pr__res_high_po w=2 l=80
 xd15 d15 d14 avss sky130_fd_pr__res_high_po w=2 l=80
 xd14 d14 d13 avss sky130_fd_pr__res_high_po w=2 l=80
 xd13 d13 d12 avss sky130_fd_pr__res_high_po w=2 l=80
-xd12 d12 reference avss sky130_fd_pr__res_high_po w=2 l=80
-xd11 reference d10 avss sky130_fd_pr__res_high_po w=2 l=80
+xd12 d12 divided avss sky130_fd_pr__res_high_po w=2 l=80
+xd11 divided d10 avss sky130_fd_pr__res_high_po w=2 l=80
 xd10 d10 d9 avss sky130_fd_pr__res_high_po w=2 l=80
 xd9 d9 d8 avss sky130_fd_pr__res_high_po w=2 l=80
 xd8 d8 d7 avss sky130_fd_pr__res_high_po w=2 l=80
@@ -25,6 +25,22 @@ xd4 d4 d3 avss sky130_fd_pr__res_high_po w=2 l=80
 xd3 d3 d2 avss sky130_fd_pr__res_high_po w=2 l=80
 xd2 d2 d1 avss sky130_fd_pr__res_high_po w=2 l=80
 xd1 d1 avss avss sky130_fd_pr__res_high_po w=2 l=80
+
+* RIPPLE FILTER
+* Capacitor nodes, wiring and the source return to avss, so any supply ripple that agnd
+* carries reaches them as a current. About 1 Mohm and 30 pF put a corner near 5 kHz under
+* the tap, and agnd holds still against avss from there up.
+xrf1 divided f1 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf2 f1 f2 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf3 f2 f3 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf4 f3 f4 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf5 f4 f5 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf6 f5 f6 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf7 f6 f7 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf8 f7 f8 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf9 f8 f9 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf10 f9 reference avss sky130_fd_pr__res_high_po w=0.35 l=100
+xcf reference avss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * BIAS
 xmb ibias ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
