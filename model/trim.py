@@ -2,11 +2,11 @@ import math
 from dataclasses import dataclass
 
 
-# Parasitic capacitance of the filter's nodes in bank units, as the tester's picker uses it. It is
-# negative because the conveyors' fixed poles raise a higher cutoff by more, which reads as about one
-# unit less capacitance; fitted to the mid-code and trimmed cutoffs of the schematic at typical,
-# slow_cold and fast_hot (from -0.7 to -1.6).
-FILTER_PARASITIC_UNITS = -1.0
+# Parasitic capacitance of the filter's nodes in bank units, as the tester's picker uses it. Fitted
+# to the mid-code and trimmed cutoffs of the filter (integrator_1 extracted) at typical, slow_cold
+# and fast_hot, which read +0.78, +0.68 and +0.25. The conveyors' fixed poles raise a higher cutoff
+# by more and pull it down, while integrator_3's extra fixed units push it up.
+FILTER_PARASITIC_UNITS = 0.5
 
 
 @dataclass(frozen=True)

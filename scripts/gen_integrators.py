@@ -6,11 +6,12 @@ ROOT = Path(__file__).resolve().parent.parent
 
 UNIT_W = 18.3            # MIM unit side (um), 0.64 pF at typical: codes near 5 (slow) and 28 (fast)
 FIXED_UNITS = 28
-# integrator_3 carries four units more than 4 x 28. The conveyors' output lag and the loads
+# integrator_3 carries eight units more than 4 x 28. The conveyors' output lag and the loads
 # that do not scale with the banks (tap inputs, conveyor wiring) raised Q and steepened the
-# stopband. With integrator_1 extracted, two to five extra units gave shape errors of 0.07 to
-# 0.41 dB over the corners, and four kept every corner under 0.25 dB.
-EXTRA_FIXED = {3: 4}
+# stopband. Once off branches held their plates at hold, their plate parasitics left the nodes
+# and four extra units read 0.65 dB at fast_hot. With integrator_1 extracted, 6, 8, 10 and 12
+# gave 0.45, 0.25, 0.32 and 0.51 dB at the worst corner.
+EXTRA_FIXED = {3: 8}
 BITS = 5
 SWITCH_W_PER_UNIT = 0.15 # R_on*C below 50 ns at ss, 85 C, 3.0 V
 SWITCH_W_MIN = 0.5

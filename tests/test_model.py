@@ -122,13 +122,13 @@ def bank_filter(f_mid, parasitic_units=trim.FILTER_PARASITIC_UNITS):
 
 @pytest.mark.parametrize("f_mid, code", [(55e3, 20), (45e3, 12)])
 def test_code_from_mid_code_cutoff_both_ways(f_mid, code):
-    # base 27 units: ideal code (27 + 16)·f_mid/50k − 27 is 20.3 above target and 11.7 below
+    # base 28.5 units: ideal code (28.5 + 16)·f_mid/50k − 28.5 is 20.45 above target and 11.55 below
     model = bank_filter(f_mid)
     f_model_mid, pick, f_trimmed = trim.model_pick(model)
     assert f_model_mid == pytest.approx(f_mid, rel=1e-9)
     assert pick.code == code
     assert f_trimmed == pytest.approx(trim.predict_hz(f_mid, code, parasitic_units=trim.FILTER_PARASITIC_UNITS), rel=1e-9)
-    assert f_trimmed == pytest.approx(f_mid * 43 / (27 + code), rel=1e-9)
+    assert f_trimmed == pytest.approx(f_mid * 44.5 / (28.5 + code), rel=1e-9)
 
     pick_measured, f_at_code = trim.model_trimmed_hz(model, f_mid)
     assert (pick_measured.code, f_at_code) == (pick.code, pytest.approx(f_trimmed, rel=1e-12))
