@@ -27,9 +27,10 @@ xd2 d2 d1 avss sky130_fd_pr__res_high_po w=2 l=80
 xd1 d1 avss avss sky130_fd_pr__res_high_po w=2 l=80
 
 * RIPPLE FILTER
-* Capacitor nodes, wiring and the source return to avss, so any supply ripple that agnd
-* carries reaches them as a current. About 1 Mohm and 30 pF put a corner near 5 kHz under
-* the tap, and agnd holds still against avss from there up.
+* The node wiring returns to avss, so any supply ripple that agnd carries reaches the nodes
+* as a current. About 1 Mohm and 7.5 pF put a corner near 21 kHz under the tap. A 5 kHz
+* corner rejected more, but agnd then lagged the supply ramp so far that every node fell
+* out of its window at power-up.
 xrf1 divided f1 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xrf2 f1 f2 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xrf3 f2 f3 avss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -40,7 +41,7 @@ xrf7 f6 f7 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xrf8 f7 f8 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xrf9 f8 f9 avss sky130_fd_pr__res_high_po w=0.35 l=100
 xrf10 f9 reference avss sky130_fd_pr__res_high_po w=0.35 l=100
-xcf reference avss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+xcf reference avss sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 
 * BIAS
 xmb ibias ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81

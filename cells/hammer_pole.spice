@@ -7,7 +7,22 @@ xagnd avdd avss ib_agnd agnd agnd
 * INPUT BUFFER
 * The source sits on this conveyor's X, so its capacitance meets R_x outside the loop
 * (a pole near 0.45 MHz at 50 pF) instead of splitting the feedback currents in sum.
-xbuffer agnd iin sum agnd agnd ib_buffer avdd avss moccii
+xbuffer quiet iin sum agnd agnd ib_buffer avdd avss moccii
+
+* QUIET LEVEL FOR THE SOURCE
+* The source returns to avss, so iin must not follow agnd's share of supply ripple. The
+* buffer's Y senses agnd through about 1 Mohm with 30 pF to avss, a corner near 5 kHz.
+xrq1 agnd q1 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq2 q1 q2 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq3 q2 q3 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq4 q3 q4 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq5 q4 q5 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq6 q5 q6 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq7 q6 q7 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq8 q7 q8 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq9 q8 q9 avss sky130_fd_pr__res_high_po w=0.35 l=100
+xrq10 q9 quiet avss sky130_fd_pr__res_high_po w=0.35 l=100
+xcq quiet avss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * INPUT CONVEYOR
 * Its Z+ into node 1 closes the loop negative, at a gain of 3/4 so that no capacitor node
