@@ -9,7 +9,8 @@ vadc avdd_adc 0 {vdd}
 xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
 xsensor iin 0 photodiode
-isignal iin 0 sin(0 2u 10k 100u)
+* The tone starts at 200 us, after the start-up tail, so that the post script can time it.
+isignal iin 0 sin(0 2u 10k 200u)
 vout iout adc 0
 xadc adc agnd avdd_adc 0 adc_input
 

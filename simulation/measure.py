@@ -185,6 +185,30 @@ def settle_time(time, signal, target, tolerance):
     return float(time[i] + fraction * (time[i + 1] - time[i]))
 
 
+def quiet_after(time, signal, band, end):
+    """Last time before end at which |signal| leaves the band, interpolated; 0 if it never does.
+
+    The signal must stay inside the band for the last tenth of the window, so a record that is
+    still moving at end fails instead of reading as settled.
+    """
+    time, signal = _record(time, signal)
+    if band <= 0:
+        raise ValueError("the band must be positive")
+    if not time[0] < end <= time[-1]:
+        raise ValueError(f"end {end:g} s lies outside the record ({time[0]:g} to {time[-1]:g} s)")
+    inside = time <= end
+    time, signal = time[inside], signal[inside]
+    outside = np.nonzero(np.abs(signal) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    i = outside[-1]
+    if time[i] > end - 0.1 * (end - time[0]) or i == time.size - 1:
+        raise ValueError(f"the signal is still outside {band:g} at {time[i]:g} s, too near the end {end:g} s")
+    edge = math.copysign(band, signal[i])
+    fraction = (signal[i] - edge) / (signal[i] - signal[i + 1])
+    return float(time[i] + fraction * (time[i + 1] - time[i]))
+
+
 def settle_time_to_reference(time, signal, reference_time, reference, event, band, hold):
     """Time after event from which |signal - reference| <= band to the end of the record.
 

@@ -295,3 +295,19 @@ def test_supply_rejection_spots_need_every_figure_and_corner(tmp_path):
     (tmp_path / "psrr" / "typical" / "post.log").write_text("psrr_db = nan\n")
     with pytest.raises(datasheet.DatasheetError, match="not finite"):
         datasheet.supply_rejection_spots(tmp_path, [{"name": "typical"}])
+
+
+# SOURCE AND POWER-UP FIGURES
+
+def test_post_spots_read_the_source_bench_and_need_every_figure(tmp_path):
+    folder = tmp_path / "source" / "typical"
+    folder.mkdir(parents=True)
+    folder.joinpath("post.log").write_text(
+        "cutoff_2p_khz = 45.7\ncutoff_50p_khz = 45.8\ncutoff_100p_khz = 45.6\n"
+        "source_shift_pct = 0.22\nsource_shift_100p_pct = 0.12\n")
+    (corner, figures), = datasheet.post_spots(tmp_path, "source", [{"name": "typical"}], datasheet.SOURCE_FIGURES)
+    assert corner == "typical" and figures["source_shift_pct"] == 0.22 and figures["cutoff_100p_khz"] == 45.6
+    with pytest.raises(datasheet.DatasheetError, match="lacks startup_peak_ua"):
+        datasheet.post_spots(tmp_path, "source", [{"name": "typical"}], ["startup_peak_ua"])
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.post_spots(tmp_path, "powerup", [{"name": "typical"}], datasheet.POWERUP_FIGURES)

@@ -290,3 +290,38 @@ def test_pin_code_reads_the_most_significant_pin_first(levels, code):
 def test_pin_code_of_an_undecided_level_raises(levels, high):
     with pytest.raises(ValueError):
         measure.pin_code(levels, high)
+
+
+# START-UP EXCURSION
+
+def test_quiet_after_times_the_last_exit_from_the_band():
+    time = np.linspace(0, 200e-6, 2001)
+    decay = 5e-6 * np.exp(-time / 10e-6)
+    # 5 uA·exp(-t/10 us) falls to 0.5 uA at 10·ln(10) us and to 0.05 uA at 10·ln(100) us
+    assert measure.quiet_after(time, decay, 0.5e-6, 200e-6) == pytest.approx(23.026e-6, rel=2e-3)
+    assert measure.quiet_after(time, -decay, 0.05e-6, 200e-6) == pytest.approx(46.052e-6, rel=2e-3)
+    assert measure.quiet_after(time, 2 * decay, 0.5e-6, 200e-6) == pytest.approx(29.957e-6, rel=2e-3)
+
+
+def test_quiet_after_counts_a_late_swing_not_the_first_entry():
+    time = np.linspace(0, 200e-6, 2001)
+    signal = np.where((time > 60e-6) & (time < 70e-6), 1e-6, 0.0) + 5e-6 * np.exp(-time / 5e-6)
+    assert measure.quiet_after(time, signal, 0.5e-6, 200e-6) == pytest.approx(70e-6, abs=0.2e-6)
+    assert measure.quiet_after(time, np.zeros_like(time), 0.5e-6, 200e-6) == 0.0
+
+
+@pytest.mark.parametrize("case", ["still moving", "end outside", "zero band", "nan"])
+def test_quiet_after_of_a_bad_record_raises(case):
+    time = np.linspace(0, 200e-6, 2001)
+    signal = 5e-6 * np.exp(-time / 10e-6)
+    band, end = 0.5e-6, 200e-6
+    if case == "still moving":
+        signal = 1e-6 * np.sin(2 * np.pi * 10e3 * time)
+    elif case == "end outside":
+        end = 300e-6
+    elif case == "zero band":
+        band = 0.0
+    elif case == "nan":
+        signal[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.quiet_after(time, signal, band, end)
