@@ -195,3 +195,48 @@ The first cut met every locked row at the three corners on the schematic. A revi
      - powerup bench (no row)
 
 With the planted fault bank_branch (integrator_2's largest branch typed as 23 units), cutoff_trimmed reads 4.13 % at typical and the fault is caught.
+
+Review of the signed-off filter
+-------------------------------
+
+The signed-off filter (integrator_1 extracted, three corners) was run as a new user would, outside CI: other sources on iin, every code at the fast corner, full-range code writes, ripple on avdd, a fresh machine, and the import graph of the model. Every row it carried was met. The changed plan (a buffer conveyor for the source, off branches held at their node's level) was checked against these cases before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - ac at code 16 with 2, 10 and 50 pF of source: 46.41, 46.63 and 47.93 kHz at typical (+3.3 %), +3.1 % at fast_hot. A part trimmed with a tester's probe misses by that much with its sensor
+     - serious
+     - The freed E-tap conveyor buffers the source: X on iin, Y on a quiet copy of agnd, its unit Z+ into sum, the input conveyor's X, where the feedback copies return. R_E is gone. The source's capacitance meets R_x outside the loop (doc/notes/filter-source-capacitance.md). The output's sign turned: iout now draws what the sensor draws
+     - project row source_capacitance (source bench, shift from 2 to 50 pF at mid-code, at most 1 % at every corner); the datasheet gives the shift to 100 pF
+   * - S2
+     - ac at code 31 at fast_hot: no operating point (gmin and source stepping fail); codes 27 to 30 converge; the code-write bench failed whenever code 31 was on either side
+     - serious
+     - SEE_S2
+     - SEE_S2_ROW
+   * - S3
+     - Write 0 to 31 settles in 48.8 us at typical and 61.5 us at slow_cold, against the 50 us that the datasheet tells the tester to wait
+     - moderate
+     - Bottom plates of the switched units are switched, top plates stay on agnd. An off branch holds its plates at hold, a replica conveyor's copy of the nodes' DC level, so it already carries its on-state charge (doc/notes/filter-code-write.md). integrator_1's layout follows
+     - code_write_settling over 16 to 12, 0 to 31 and 15 to 16 at every corner, at most 50 us, with the codes read from the pins; the writes run once at the crossings
+   * - S4
+     - 10 mV on avdd moved iout by 0.7 to 1.5 nA at 10 kHz and up to 70 nA at a few MHz, and no figure stated it. The first bench read 48.4 to 49.5 dB from 10 Hz to 50 kHz
+     - moderate
+     - agnd's ripple reached the node wiring and the source, which return to avss. agnd's reference is filtered at about 21 kHz and the buffer's Y at about 5 kHz (doc/notes/agnd-supply-ripple.md, five attempts). The power-up tail is longer for it
+     - psrr bench and project row supply_rejection (at least 50 dB from 10 Hz to 50 kHz at every corner); the datasheet's plot to 10 MHz
+   * - S5
+     - On a fresh machine `make test` needed scipy, pytest and matplotlib, which only .ci/run installed, and no command ran the filter
+     - moderate
+     - requirements.txt holds the Python packages. `make setup` installs them, and `make test` and `make sim` depend on it; .ci/run uses the same step. `make sim` runs the main benches at typical and prints their figures
+     - the README's two commands, run with HOME unset and with an empty HOME; one `make sim` at typical
+   * - S6
+     - model/ and simulation/ imported each other (the shape measure and the noise table reader)
+     - minor
+     - The model works on numbers and arrays. The shape measure and the noise table reader stay in simulation/, and the benches call the model
+     - pytest case test_model_imports_neither_simulation_nor_benches, which reads every module of model/

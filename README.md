@@ -2,18 +2,18 @@
 
 hammer-pole is a current-in, current-out third-order Butterworth low-pass for SKY130, placed between a photodiode (or another current-output sensor) and the ADC of a sensor chip. It cuts off at 50 kHz, takes 2 uA peak at full scale and runs from one 3.0 to 3.6 V analog supply. A 5-bit code on pins trims the cutoff to within 3 % at 27 C.
 
-The filter is the follow-the-leader structure of the multiple-output second-generation current conveyor (MOCCII) universal filter of "Systematic Design of Universal Current Mode Filter" (Wang Cui, sections 2 and 3): eight conveyors, grounded 50 kohm res_high_po resistors and grounded MIM capacitors, with integrator time constants in the ratio 0.5 : 1 : 2 from s³ + 2s² + 2s + 1. Published designs of this kind set the cutoff by the absolute R·C product and treat the conveyor as ideal. Here every capacitor is a binary-weighted MIM bank with 28 fixed units and 31 switched ones, and one shared code drives all three banks, so the cutoff is trimmed while Q stays a ratio.
+The filter is the follow-the-leader structure of the multiple-output second-generation current conveyor (MOCCII) universal filter of "Systematic Design of Universal Current Mode Filter" (Wang Cui, sections 2 and 3): eight conveyors, grounded 50 kohm res_high_po resistors and grounded MIM capacitors, with integrator time constants in the ratio 0.5 : 1 : 2 from s³ + 2s² + 2s + 1. Published designs of this kind set the cutoff by the absolute R·C product and treat the conveyor as ideal. Here every capacitor is a binary-weighted MIM bank with 28 fixed units and 31 switched ones, and one shared code drives all three banks, so the cutoff is trimmed while Q stays a ratio. The source sits on a buffer conveyor, so its capacitance stays out of the loop and a part trimmed with a tester's probe keeps its cutoff with its sensor.
 
 ```
-              +------------------------ feedback Z+ copies ------------------------+
-              |                     |                         |                    |
- iin --->(input conveyor)--> node 1 --[integrator_1]--> node 2 --[integrator_2]--> node 3 --[integrator_3]
-             Y = agnd         C1 = U(28+code)           C2 = 2U(28+code)          C3 = 4U(28+code)
-                                                                                    |
-                                                                          [low-pass tap] ---> iout
+                            +------------------ feedback Z+ copies -------------------+
+                            |                   |                         |           |
+ iin --->(buffer)--> sum --->(input conveyor)--> node 1 --[integrator_1]--> node 2 --[integrator_2]--> node 3 --[integrator_3]
+         Y = quiet agnd       Y = agnd          C1 = U(28+code)           C2 = 2U(28+code)          C3 = 4U(30+code)
+                                                                                                     |
+                                                                                           [low-pass tap] ---> iout
 ```
 
-Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog ground at 0.55·avdd made by a buffered res_high_po divider. A beta-multiplier reference with its resistor in res_high_po biases every conveyor, so the conveyors' X resistance tracks the filter resistors.
+Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog ground at 0.55·avdd made by a buffered res_high_po divider, filtered against supply ripple. An off branch of a bank holds its plates at hold, the nodes' DC level copied by a replica conveyor, so a code write moves no DC charge onto a node. A beta-multiplier reference with its resistor in res_high_po biases every conveyor, so the conveyors' X resistance tracks the filter resistors.
 
 ## Pins
 
@@ -21,7 +21,7 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 |---|---|---|
 | avdd, avss | 3.0 to 3.6 V | analog supply |
 | iin | about agnd + 0.24 V | current input; the sensor draws its current from this pin |
-| iout | about agnd + 0.24 V | filtered current output into the ADC, which must hold the pin between 1.0 V and avdd − 1.0 V |
+| iout | about agnd + 0.24 V | filtered current output; in the passband it draws from the ADC the current that the sensor draws from iin. The ADC must hold the pin between 1.0 V and avdd − 1.0 V |
 | agnd | 0.55·avdd | analog ground, for monitoring and for the ADC input's reference |
 | trim4 to trim0 | avdd CMOS | cutoff code, static in use; a higher code gives more capacitance and a lower cutoff |
 
