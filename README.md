@@ -27,22 +27,22 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 
 The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
-The source on iin may have 2 to 50 pF. Its capacitance reaches agnd through the input conveyor and the loop as a negative load, which the 256 pF directly on agnd outweighs. The agnd buffer keeps 77 to 95 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (agnd bench, project row agnd_stability_source). 60 pF is the model's nominal value, which is at least 50 pF at the low-capacitance corner.
+The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.23 % and to 100 pF by at most 0.12 % (source bench and project row source_capacitance), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
 Power-up and code writes, for the ADC's designer:
-- During the 20 us supply ramp iout swings to 9.4 uA, between four and five times full scale, at about 17 us. It is back under 0.5 uA by 40 us and under 0.05 uA by 52 us (powerup bench at typical, integrator_1 extracted). Discard the first 60 us.
-- A code write moves charge onto the capacitor nodes, because they sit 0.23 V below agnd and a switched branch changes over between node and agnd. Writing code 16 to 12 with a full-scale tone running, the output error peaks near 2.4 uA and the output settles within 1 % of full scale of its new response in at most 40.2 us (project row code_write_settling). Discard 50 us of output after a write.
+- During the 20 us supply ramp iout swings to 15.4 uA at about 24 us. It is back within 0.5 uA of its settled value by 58 us and within 0.05 uA by 99 us, the last while the source's level settles behind its filter (powerup bench at typical, 10 pF source, integrator_1 extracted). Discard the first 120 us.
+- An off branch holds its plates at hold, the nodes' DC level, so a code write moves only the signal's share of charge. The writes 16 to 12, 0 to 31 and 15 to 16 with a full-scale tone running settle within 1 % of full scale of the new response in at most 33.9 us, at slow_cold for 0 to 31 (project row code_write_settling). Discard 50 us of output after a write.
 
 ## Blocks
 
 | Block | File | Job |
 |---|---|---|
-| bias | cells/bias.spice | weak-inversion beta multiplier with start-up, nine 5 uA outputs |
-| agnd | cells/agnd.spice | divider and class-AB unity-gain buffer, with 256 pF of direct decoupling |
+| bias | cells/bias.spice | weak-inversion beta multiplier with start-up, ten 5 uA outputs |
+| agnd | cells/agnd.spice | divider, 21 kHz ripple filter and class-AB unity-gain buffer, with 256 pF of direct decoupling |
 | moccii | cells/moccii.spice | class-AB conveyor, translinear input, cascoded Z+, Z+ and Z- outputs |
 | res_50k | cells/res_50k.spice | every 50 kohm resistor: eight straight res_high_po segments in series, as drawn |
-| integrator_1 to integrator_3 | cells/integrator_N.spice | conveyor, 50 kohm resistor, capacitor bank and changeover switches; typed out by scripts/gen_integrators.py |
-| hammer_pole | cells/hammer_pole.spice | the whole filter |
+| integrator_1 to integrator_3 | cells/integrator_N.spice | conveyor, 50 kohm resistor, capacitor bank with its on and hold switches; typed out by scripts/gen_integrators.py |
+| hammer_pole | cells/hammer_pole.spice | the whole filter: input buffer, input conveyor, three integrators, low-pass tap, two node taps and the hold replica |
 
 The benches are plain ngspice decks in benches/, with Python post-processing in benches/ and simulation/ (the ngspice runner, the whole-filter deck and the measurements). model/ holds the filter model. The photodiode model (junction diode and MIM making 10 pF unless the bench sets cpd, 100 Mohm shunt) and the ADC input (a conveyor X port on its own supply) are in benches/frontend.spice.
 
@@ -56,7 +56,7 @@ signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS a
 
 model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the three conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. Nothing is typed in from an earlier run. The model works on numbers and arrays alone and imports nothing from simulation/ or benches/, which read the ngspice tables and take the model's shape error with simulation/measure.py on its gain. A test reads the model's imports to keep it so. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
 
-Against the transistors it reads the cutoff within 0.29 % at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). The noise is an estimate from .noise: each block's noise is carried to iout through the model. At typical the whole transistor filter's .noise gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md).
+On the filter before the input buffer and the hold switches it read the cutoff within 0.29 % of the transistors at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). `make model-records` was not run again on the present filter. The noise is an estimate from .noise: each block's noise is carried to iout through the model. Before the input buffer, the whole transistor filter's .noise at typical gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md). That comparison was not run again on the present filter.
 
 ## Results
 
@@ -88,9 +88,9 @@ The figures below come from one run of the whole sign-off (`make signoff`) after
 | the model's own shape error at mid-code (project row) | at most 1 dB | 0.20 dB | slow_cold | model, from block runs |
 | dynamic range, model from .noise (stretch) | at least 60 dB | 60.4 dB | fast_hot (61.5 dB at typical) | model, from block .noise runs |
 
-The offset sigma over 300 mismatch samples is 0.105 uA at typical (`make offset-300`, integrator_1 extracted), against 0.103 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
+The offset sigma over 300 mismatch samples is 0.109 uA at typical (the commands of `make offset-300` with `-j 4`, integrator_1 extracted, on the present filter), and the conveyor outputs read 36.3 nA (unit Z+), 45.1 nA (4/3 feedback) and 29.2 nA (input's 3/4) over the same draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
 
-The mid-code cutoff is 36.2 kHz at slow_cold, 46.6 kHz at typical and 62.0 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. Both stretch rows are met. The plan budgets still missed are listed in signoff/pending, which CI prints.
+The mid-code cutoff at 27 C is 35.7 kHz at slow_cold, 45.7 kHz at typical and 60.7 kHz at fast_hot, and the picked codes are 3, 12 and 26 (trim bench). The crossings of the ranges (doc/crossings.md) were run once outside CI on the filter before the input buffer, the hold switches and the ripple filters, and not yet on the present filter. Both stretch rows are met. The plan budgets still missed are listed in signoff/pending, which CI prints.
 
 ## Set-up
 
