@@ -653,7 +653,7 @@ def behaviour_section(summaries, powerup, source_spots):
         "",
         "## Source capacitance",
         "",
-        f"The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another: from 2 pF to 50 pF the mid-code cutoff moves by at most {number(shift.value)} % ({shift.where}), and from 2 pF to 100 pF by at most {number(shift_100p)} %. The trim therefore holds for sources from 2 pF to 100 pF, whatever the capacitance of the tester's probe within that range. The source bench printed these cutoffs at code {MID_CODE} (filter, integrator_1 extracted):",
+        f"The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another: from 2 pF to 50 pF the mid-code cutoff moves by at most {number(shift.value)} % ({shift.where}), and from 2 pF to 100 pF by at most {number(shift_100p)} %. The trim therefore holds for sources from 2 pF to 100 pF: the shift to 100 pF added to the trimmed cutoff's own error stays within the 3 % that the cutoff may miss by. The source bench printed these cutoffs at code {MID_CODE} (filter, integrator_1 extracted):",
         "",
         "| Corner | 2 pF (kHz) | 50 pF (kHz) | 100 pF (kHz) | Shift to 50 pF (%) | Shift to 100 pF (%) |",
         "|---|---|---|---|---|---|",

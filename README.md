@@ -27,7 +27,7 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 
 The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
-The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.23 % and to 100 pF by at most 0.12 % (source bench and project row source_capacitance), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
+The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.32 % and to 100 pF by at most 1.19 % (source bench and project row source_capacitance, last sign-off run), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
 Power-up and code writes, for the ADC's designer:
 - During the 20 us supply ramp iout swings to 15.4 uA at about 24 us. It is back within 0.5 uA of its settled value by 58 us and within 0.05 uA by 99 us, the last while the source's level settles behind its filter (powerup bench at typical, 10 pF source, integrator_1 extracted). Discard the first 120 us.
@@ -60,33 +60,35 @@ On the filter before the input buffer and the hold switches it read the cutoff w
 
 ## Results
 
-The figures below come from one run of the whole sign-off (`make signoff`) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that have no layout, but every one of them runs the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+The figures below come from one run of the whole sign-off (`make test` in `.ci/run` on a clean clone) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that have no layout, but every one of them runs the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| cutoff after trim, distance from 50 kHz | at most 3 % | 0.82 % | slow_cold | filter, integrator_1 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.26 % | typical | filter, integrator_1 extracted |
-| spare codes beyond the picked one | at least 2 | 4 | slow_cold | filter, integrator_1 extracted |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.90 % | typical, 85 C | filter, integrator_1 extracted |
-| attenuation at 150 kHz, code held | at least 26 dB | 28.4 dB | slow_cold | filter, integrator_1 extracted |
-| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.4 dB | slow_cold, 0 C | filter, integrator_1 extracted |
-| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 44.0 dB | fast_hot | filter, integrator_1 extracted |
-| DC current gain | within 1 dB | -0.002 dB | typical | filter, integrator_1 extracted |
-| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.39 dB | fast_hot | filter, integrator_1 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.50 dB | typical | filter, integrator_1 extracted |
-| THD, 10 kHz, 2 uA peak | at most -40 dB | -68.0 dB | slow_cold | filter, integrator_1 extracted |
-| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.103 uA | typical | filter, integrator_1 extracted |
-| power from avdd, full-scale tone | at most 2 mW | 1.17 mW | typical | filter, integrator_1 extracted |
-| gain at 10 kHz from a supply ramp | within 1 dB | -0.004 dB | typical | filter, integrator_1 extracted |
+| cutoff after trim, distance from 50 kHz | at most 3 % | 0.84 % | fast_hot | filter, integrator_1 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.11 % | typical | filter, integrator_1 extracted |
+| spare codes beyond the picked one | at least 2 | 3 | slow_cold | filter, integrator_1 extracted |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.92 % | typical, 85 C | filter, integrator_1 extracted |
+| attenuation at 150 kHz, code held | at least 26 dB | 28.0 dB | slow_cold | filter, integrator_1 extracted |
+| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.0 dB | slow_cold, 0 C | filter, integrator_1 extracted |
+| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.4 dB | fast_hot | filter, integrator_1 extracted |
+| DC current gain | within 1 dB | -0.015 dB | fast_hot | filter, integrator_1 extracted |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.22 dB | fast_hot | filter, integrator_1 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.36 dB | typical | filter, integrator_1 extracted |
+| THD, 10 kHz, 2 uA peak | at most -40 dB | -68.1 dB | slow_cold | filter, integrator_1 extracted |
+| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.079 uA | typical | filter, integrator_1 extracted |
+| power from avdd, full-scale tone | at most 2 mW | 1.28 mW | typical | filter, integrator_1 extracted |
+| gain at 10 kHz from a supply ramp | within 1 dB | -0.033 dB | typical | filter, integrator_1 extracted |
 | reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold | filter, integrator_1 extracted |
-| agnd buffer phase margin in the whole filter | at least 60 deg | 93.7 deg | fast_hot | filter, integrator_1 extracted |
-| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 77.0 deg | fast_hot, 60 pF | filter, integrator_1 extracted |
-| settling after a code write (project row) | at most 50 us | 40.2 us | slow_cold | filter, integrator_1 extracted |
-| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 145.5 mV | slow_cold | filter, integrator_1 extracted |
-| bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.24 steps | fast_hot | integrator_1 extracted, alone |
-| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.24 % | slow_cold | model from block runs, against the filter with integrator_1 extracted |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 92.7 deg | fast_hot | filter, integrator_1 extracted |
+| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 92.7 deg | fast_hot, 2 pF | filter, integrator_1 extracted |
+| settling after a code write, 16 to 12, 0 to 31 and 15 to 16 (project row) | at most 50 us | 33.9 us | slow_cold, 0 to 31 | filter, integrator_1 extracted |
+| cutoff shift from 2 pF to 50 pF of source at mid-code (project row) | at most 1 % | 0.32 % | slow_cold | filter, integrator_1 extracted |
+| supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 50.6 dB | fast_hot | filter, integrator_1 extracted |
+| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 145.2 mV | slow_cold | filter, integrator_1 extracted |
+| bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.23 steps | see the datasheet | integrator_1 extracted, alone |
+| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.45 % | slow_cold | model from block runs, against the filter with integrator_1 extracted |
 | the model's own shape error at mid-code (project row) | at most 1 dB | 0.20 dB | slow_cold | model, from block runs |
-| dynamic range, model from .noise (stretch) | at least 60 dB | 60.4 dB | fast_hot (61.5 dB at typical) | model, from block .noise runs |
+| dynamic range, model from .noise (stretch) | at least 60 dB | 60.04 dB | fast_hot (61.2 dB at typical) | model, from block .noise runs |
 
 The offset sigma over 300 mismatch samples is 0.109 uA at typical (the commands of `make offset-300` with `-j 4`, integrator_1 extracted, on the present filter), and the conveyor outputs read 36.3 nA (unit Z+), 45.1 nA (4/3 feedback) and 29.2 nA (input's 3/4) over the same draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
 
