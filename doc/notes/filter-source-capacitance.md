@@ -10,7 +10,7 @@ A lower R_x for the input conveyor alone would need about 2 kohm for 1 %, severa
 
 ## Fix
 
-The E tap's conveyor served no output. It now buffers the source: its X is the iin pin, its Y sits at agnd and its unit Z+ feeds a new node, sum, which is the input conveyor's X port. The feedback copies return into sum and R_E is gone, so the filter keeps its eight conveyors. The source's capacitance now meets the buffer's R_x outside the loop, a pole near 0.45 MHz at 50 pF, which lowers the cutoff by a few tenths of a percent.
+The E tap's conveyor served no output. It now buffers the source: its X is the iin pin, its Y senses agnd (later through a 5 kHz filter, doc/notes/agnd-supply-ripple.md) and its unit Z+ feeds a new node, sum, which is the input conveyor's X port. The feedback copies return into sum and R_E is gone, so the filter keeps its eight conveyors. The source's capacitance now meets the buffer's R_x outside the loop, a pole near 0.45 MHz at 50 pF, which lowers the cutoff by a few tenths of a percent.
 
 The buffer's Z+ sources into sum the current that the sensor draws from iin, which turns the signal's sign. With 1 uA drawn from iin at DC, iout now draws 0.996 uA from the ADC input, where the signed-off filter sourced 1.04 uA into it (typical, an op run of each). Using the buffer's Z- instead would have kept the sign at the cost of two more mirrors, about 1.4 times the offset of that term and a second pole.
 
@@ -19,3 +19,5 @@ The new project row source_capacitance (benches/source.sp) holds the cutoff's sh
 ## Cost
 
 The buffer adds one conveyor's noise at the input and one Z+ offset term. The noise bench gave 1.237 nA rms at typical against 1.189 nA before, a dynamic range of 61.16 dB against 61.51 dB. The power stays within a few uW, since the E tap's conveyor and its bias current were already there.
+
+In the last sign-off run, after the bank change and the ripple filters, the shift to 50 pF read at most 0.32 % and to 100 pF at most 1.19 % (slow_cold).
