@@ -620,6 +620,10 @@ def trim_section(picks, parasitic_units):
     return "\n".join(lines)
 
 
+def corner_rows(spots, names):
+    return [f"| {corner} | " + " | ".join(number(figures[name]) for name in names) + " |" for corner, figures in spots]
+
+
 def supply_section(summaries, spots):
     rejection = worst(summaries, "supply_rejection")
     lines = [
@@ -632,8 +636,7 @@ def supply_section(summaries, spots):
         "| Corner | 1 kHz (dB) | 10 kHz (dB) | Least to 50 kHz (dB) | Least at (kHz) | 100 kHz (dB) | 1 MHz (dB) | 10 MHz (dB) |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for corner, figures in spots:
-        lines.append(f"| {corner} | " + " | ".join(number(figures[name]) for name in PSRR_FIGURES) + " |")
+    lines += corner_rows(spots, PSRR_FIGURES)
     return "\n".join(lines)
 
 
@@ -658,8 +661,7 @@ def behaviour_section(summaries, powerup, source_spots):
         "| Corner | 2 pF (kHz) | 50 pF (kHz) | 100 pF (kHz) | Shift to 50 pF (%) | Shift to 100 pF (%) |",
         "|---|---|---|---|---|---|",
     ]
-    for corner, figures in source_spots:
-        lines.append(f"| {corner} | " + " | ".join(number(figures[name]) for name in SOURCE_FIGURES) + " |")
+    lines += corner_rows(source_spots, SOURCE_FIGURES)
     lines += [
         "",
         f"The agnd buffer keeps at least {number(source_margin.value)} degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (the least at {source_margin.where}). 60 pF is the model's nominal value, which holds at least 50 pF at the low-capacitance corner.",
