@@ -34,8 +34,11 @@ FLOORPLAN = [
     ("bias_n", "n", False, [("substrate", [["xmnb", "xmns", "xmnl", "xmnlr"], ["xmncn"]])]),
     ("isolated_n", "n", False, [("pwell", [["xmn1"]]), ("pwell", [["xmn2"]]),
                                 ("pwell", [["xmls"]]), ("pwell", [["xmlr"]])]),
+    # xmpcr has a group of its own. Sharing one with the cascodes, its 26.5 um left 0.98 um as
+    # the only common finger, and the 226 extracted fingers kept ngspice from finding the whole
+    # filter's operating point at code 31 (fast_hot).
     ("cascode_p", "p", True, [("avdd", [["xmpc_zp1", "xmpc_zp2", "xmpc_turn_n", "xmpc_turn_p",
-                                         "xmpc_zn", "xmpcr"]])]),
+                                         "xmpc_zn"], ["xmpcr"]])]),
     ("mirror_p", "p", True, [("avdd", [["xmpm", "xmp_zp1", "xmp_zp2", "xmp_turn_n"]])]),
     ("mirror_p2", "p", True, [("avdd", [["xmp_turn_p", "xmp_zn"], ["xmpr"]])]),
     ("bias_p", "p", False, [("avdd", [["xmpb", "xmpf", "xmpcn"]])]),

@@ -48,7 +48,7 @@ The benches are plain ngspice decks in benches/, with Python post-processing in 
 
 ## Layout
 
-integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 122,240 um2 (the sign-off's area figure). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
+integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 109,395 um2 (the sign-off's area figure, from `signoff run signoff/integrator_1.toml --only drc,lvs,pex` after the pMOS cascode row was redrawn in 29 fingers). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
 
 signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS and the bank's linearity on the extracted block alone. In signoff/hammer_pole.toml integrator_1 has its layout key, so every bench that holds the whole filter simulates integrator_1 as extracted from this layout (capacitance only), with the other blocks as schematics.
 
@@ -60,7 +60,7 @@ Against the transistors it reads the cutoff within 0.29 % at every code and corn
 
 ## Results
 
-The figures below come from one run of the whole sign-off (`make signoff`) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that have no layout, but every one of them runs the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+The figures below come from one run of the whole sign-off (`make signoff`). That run came before integrator_1's pMOS cascode row was redrawn (note "Operating point of the whole filter at code 31"), which changed no schematic netlist and has not been through the whole sign-off yet. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that have no layout, but every one of them runs the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -89,6 +89,8 @@ The figures below come from one run of the whole sign-off (`make signoff`) after
 | dynamic range, model from .noise (stretch) | at least 60 dB | 60.4 dB | fast_hot (61.5 dB at typical) | model, from block .noise runs |
 
 The offset sigma over 300 mismatch samples is 0.105 uA at typical (`make offset-300`, integrator_1 extracted), against 0.103 uA from the sign-off's 30-sample draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
+
+The whole filter's operating point is found at all 32 codes at every corner, by dynamic gmin stepping except codes 23 and 31 at slow_cold (op_codes bench, project row op_every_code, `signoff sim` at each corner after the redraw, integrator_1 extracted).
 
 The mid-code cutoff is 36.2 kHz at slow_cold, 46.6 kHz at typical and 62.0 kHz at fast_hot, and the picked codes are 4, 13 and 26. The crossings of the ranges (doc/crossings.md) were run once outside CI. Both stretch rows are met. The plan budgets still missed are listed in signoff/pending, which CI prints.
 

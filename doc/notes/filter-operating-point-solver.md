@@ -15,3 +15,5 @@ The same deck with its operating point alone (no transient) failed at code 16 an
 code_write now uses E-sources linear in their controls: a write level that ramps from 0 to vdd in 10 ns and, for each pin, poly(2) of (high, write) with the before bit and the change of bit as coefficients. At the operating point each driver is then the same as in code_pins. The bench converged at every corner and settled in 32.0 us (typical), 40.2 us (slow_cold) and 24.9 us (fast_hot).
 
 This shows that the whole filter's operating point still depends on the solver's path, not only on the circuit. We have not found which node makes the Jacobian hard; the last iterations before the failure differ in the Z- turn-around mirrors of integrator_3 and the low-pass tap, whose outputs are tied to agnd.
+
+The note "Operating point of the whole filter at code 31" found the hard part. Since the same mirror change, integrator_1's drawn pMOS cascode row had 226 fingers of 0.98 um, and with every filter bench simulating integrator_1 extracted, no code's operating point converged by dynamic gmin stepping. With the row redrawn in 29 fingers, 94 of the 96 runs (32 codes at three corners) converge by dynamic gmin stepping and the rest by true gmin stepping (op_codes bench).

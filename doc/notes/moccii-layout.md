@@ -29,6 +29,11 @@ whole fingers within 0.5 %.
   moved off the centre. Folds now come in mirrored pairs of rows.
 - The fold count was first estimated from the unfolded row, but the diffusion breaks that an
   even share adds made the folded rows up to 20 % longer. Every folded row is now measured.
+- The whole filter's operating point at code 31 (fast_hot): once xmpcr went to 26.5 um, the only
+  finger that split it and the five pMOS cascodes was 0.98 um, and the 226 extracted fingers
+  kept ngspice's stepping from the operating point. xmpcr now has a group of its own, and the
+  row holds 26 fingers of 7.5 um and 3 of 8.835 um (note "Operating point of the whole filter
+  at code 31").
 
 ## Checks run
 
@@ -37,3 +42,7 @@ moccii_feedback alone. They also pass for each of these copies of the netlist: o
 device 10 % wider, the whole p mirror 10 % wider, one n mirror device 10 % wider, and the
 mirror_n2 reference 10 % narrower. The netlist from before the mirror lengths grew to 9 um (p)
 and 12 um (n) passes too. Antenna rules were not run, because signoff does not check them.
+
+After the cascode row was redrawn, DRC, LVS and pex passed on integrator_1, which holds the
+conveyor (`signoff run signoff/integrator_1.toml --only drc,lvs,pex`). The conveyor alone and
+the netlist copies above were not run again.
