@@ -73,10 +73,15 @@ def missing_cells(netlist):
     return missing
 
 
+def cell_includes(netlist):
+    """Include lines for the cell files that the sign-off netlist lacks."""
+    return "\n".join(f".include {ROOT / path}" for path in missing_cells(netlist))
+
+
 def response(code, temp, header, netlist, folder):
     """Frequency and gain (dB) of the whole filter at one code and temperature."""
     name = f"ac_code{code}_{temp:g}C"
-    levels = "\n".join(f".include {ROOT / path}" for path in missing_cells(netlist))
+    levels = cell_includes(netlist)
     deck = AC_DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist,
                           levels=levels, table=f"{name}.txt")
     spice.run(deck, folder, name=name)

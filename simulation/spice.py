@@ -37,7 +37,7 @@ class SpiceError(Exception):
 
 # TABLES
 
-def _number(field, where):
+def finite_number(field, where):
     try:
         value = float(field)
     except ValueError:
@@ -68,7 +68,7 @@ def read_table(path, columns=()):
         where = f"{path} line {number}"
         if len(fields) != len(names):
             raise SpiceError(f"{where}: {len(fields)} fields, header has {len(names)}")
-        rows.append([_number(field, where) for field in fields])
+        rows.append([finite_number(field, where) for field in fields])
     data = np.array(rows)
 
     # pair repeated names into complex vectors
@@ -109,28 +109,50 @@ def check_log(log_text):
             raise SpiceError(f"ngspice reported: {line.strip()}")
 
 
+def _batch(deck_text, folder, name, timeout, stdout, stderr):
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        result = subprocess.run([NGSPICE, "-b", f"{name}.sp"], cwd=folder,
+                                stdout=stdout, stderr=stderr, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError(f"{NGSPICE} not found") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{folder / name}.sp timed out after {timeout} s") from None
+    return result.returncode
+
+
 def run(deck_text, folder, name="run", timeout=1800):
     """Run a deck in batch mode in folder and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(deck_text if deck_text.endswith("\n") else deck_text + "\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
     log_path = folder / f"{name}.log"
-
     with open(log_path, "w") as log:
-        try:
-            result = subprocess.run([NGSPICE, "-b", f"{name}.sp"], cwd=folder,
-                                    stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
-        except FileNotFoundError:
-            raise SpiceError(f"{NGSPICE} not found") from None
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"{folder / name}.sp timed out after {timeout} s") from None
+        returncode = _batch(deck_text, folder, name, timeout, log, subprocess.STDOUT)
 
     log_text = log_path.read_text(errors="replace")
     check_log(log_text)
-    if result.returncode != 0:
-        raise SpiceError(f"{NGSPICE} exited with {result.returncode}, see {log_path}")
+    if returncode != 0:
+        raise SpiceError(f"{NGSPICE} exited with {returncode}, see {log_path}")
     return log_text
+
+
+def run_unchecked(deck_text, folder, name="run", timeout=1800):
+    """Run a deck in batch mode and return its output and its messages, for the caller to judge.
+
+    ngspice writes its messages unbuffered and its output buffered, so in one file they cut into
+    each other's lines. They go to name.log and name.err instead.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    log_path = folder / f"{name}.log"
+    err_path = folder / f"{name}.err"
+    with open(log_path, "w") as log, open(err_path, "w") as err:
+        returncode = _batch(deck_text, folder, name, timeout, log, err)
+    if returncode != 0:
+        raise SpiceError(f"{NGSPICE} exited with {returncode}, see {log_path} and {err_path}")
+    return log_path.read_text(errors="replace"), err_path.read_text(errors="replace")
 
 
 # FIGURES
@@ -145,5 +167,5 @@ def figures(log_text):
         name, field, rest = match.groups()
         if not MEAS_SUFFIX.match(rest):
             raise SpiceError(f"cannot parse figure line: {line.strip()}")
-        values[name] = _number(field, f"figure {name}")
+        values[name] = finite_number(field, f"figure {name}")
     return values
