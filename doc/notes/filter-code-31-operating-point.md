@@ -73,6 +73,8 @@ Both sets are `signoff sim signoff/hammer_pole.toml op_codes --corner CORNER --s
 
 At slow_cold codes 23 and 31 still take true gmin stepping. The conveyor's other 180 fingers (n mirrors of 2.335 um, n cascodes of 3.335 um) may play a part, as their merged run above suggests, but every code converges and we left them as drawn.
 
+The trim bench at typical with the new row (`signoff sim`, no mismatch) reads a mid-code cutoff of 46.641 kHz, picks code 13 as before and trims to 0.35 % from 50 kHz. The other benches were not run again.
+
 In the operating point at code 31 at fast_hot, the mirror drains of integrator_1's conveyor now sit 12.7 mV (zp1_p) below drain_p, against 11.4 mV before and 8.9 mV in the schematic conveyors. A 0.2 V miss gave 40 nA of offset, so this 1.3 mV is negligible.
 
 ## The top-plate bank
