@@ -82,7 +82,7 @@ sim: setup cells layout
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 CROSSING_CORNERS := ss_hot ff_cold_low fast_hot_low sf fs ss_low_passives ff_high_passives
-CROSSING_BENCHES := moccii_window startup ac agnd trim source codewrite psrr
+CROSSING_BENCHES := moccii_window startup ac agnd trim source codewrite psrr op_codes
 
 crossings: setup cells
 	@mkdir -p build
