@@ -84,11 +84,16 @@ sim: setup cells layout
 CROSSING_CORNERS := ss_hot ff_cold_low fast_hot_low sf fs ss_low_passives ff_high_passives
 CROSSING_BENCHES := moccii_window startup ac agnd trim source codewrite psrr op_codes
 
-crossings: setup cells
+# The nominal runs only: the mismatch rows are left out (--samples 0).
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CROSSING_JOBS ?= 2
+
+crossings: setup cells layout
 	@mkdir -p build
-	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/hammer_pole_crossings.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off'; \
-	done; done | tee build/crossings.log
+	signoff sim crossings/hammer_pole_crossings.toml $(CROSSING_BENCHES) \
+	  --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j $(CROSSING_JOBS) 2>&1 | tee build/crossings.log
 
 # OFFSET OVER 300 MISMATCH SAMPLES, OUTSIDE CI
 offset-300: setup cells

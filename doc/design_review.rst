@@ -218,8 +218,8 @@ The signed-off filter (integrator_1 extracted, three corners) was run as a new u
    * - S2
      - ac at code 31 at fast_hot: no operating point (gmin and source stepping fail); codes 27 to 30 converge; the code-write bench failed whenever code 31 was on either side
      - serious
-     - Open. The cause was not traced on the signed-off banks. With the changed banks of S3 (on and hold switches, no changeover to the node), the ac bench at code 31 found its operating point at typical, slow_cold and fast_hot, and the code-write bench's 0 to 31 write ran at every corner
-     - not yet: the bench over all 32 codes and its row are listed in signoff/pending (op_every_code); the ac runs at code 31 and the code_write_settling row's 0 to 31 write
+     - The drawn integrator_1 grouped the replica diode xmpcr with the five output pMOS cascodes, so the cascode row was extracted as 226 fingers of 0.98 um, an operating point that the solver found only at some codes. xmpcr now has its own group of 29 fingers, and no schematic device changed (doc/notes/filter-code-31-operating-point.md)
+     - op_codes bench and project row op_every_code: no code fails, 0 of 32 at typical, slow_cold and fast_hot (`signoff sim signoff/hammer_pole.toml op_codes --samples 0 -j 3` on the changed banks); run once at the crossings
    * - S3
      - Write 0 to 31 settles in 48.8 us at typical and 61.5 us at slow_cold, against the 50 us that the datasheet tells the tester to wait
      - moderate

@@ -48,7 +48,7 @@ The benches are plain ngspice decks in benches/, with Python post-processing in 
 
 ## Layout
 
-integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 109,395 um2 (the sign-off's area figure, from `signoff run signoff/integrator_1.toml --only drc,lvs,pex` after the pMOS cascode row was redrawn in 29 fingers). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
+integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 109,390 um2 (the sign-off's area figure, 1.0939e+05, from `signoff run signoff/integrator_1.toml --only drc,lvs,pex` on the present layout, with the pMOS cascode row in 29 fingers). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
 
 signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS and the bank's linearity on the extracted block alone. In signoff/hammer_pole.toml integrator_1 has its layout key, so every bench that holds the whole filter simulates integrator_1 as extracted from this layout (capacitance only), with the other blocks as schematics.
 

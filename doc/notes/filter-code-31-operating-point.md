@@ -80,3 +80,5 @@ In the operating point at code 31 at fast_hot, the mirror drains of integrator_1
 ## The top-plate bank
 
 The cause lies in the conveyor's drawing, not in the switches, so it and the fix hold unchanged when the banks switch their top plates. A replica conveyor drawn by the same script for the net `hold` gets the same 29 cascode fingers. Which code failed depended on details of the stepping path, and the new bank moves other devices onto the nodes, so a corner that is still marginal may fail at another code. The op_codes bench runs every code unchanged on the new bank and will show it.
+
+After the merge with the changed banks (bottom plates switched, off branches held at `hold`), the op_codes bench was run at the three corners in one call (`signoff sim signoff/hammer_pole.toml op_codes --samples 0 -j 3`, integrator_1 extracted from the redrawn layout, whose pex area figure is now 109,390 um²). No code failed at any corner. The X port furthest from agnd read 5.53 mV at typical, 7.14 mV at slow_cold and 3.40 mV at fast_hot, each at code 31. The run took 4 min 47 s of wall time for the three corners together.
