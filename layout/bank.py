@@ -1,14 +1,12 @@
+import math
 from pathlib import Path
 
 import klayout.db as db
 
-from devices import Rect, fill, mim_unit, mos, rect, tap, via, via_stack
-
-NETLIST = Path(__file__).resolve().parent.parent / "cells" / "integrator_1.spice"
+from devices import Rect, fill, mim_unit, mos, rect, snap, tap, via, via_stack
 
 PITCH = 20.8          # unit sites, both ways
 TAB = 1.0             # bottom plate below each square, for its vias
-SITES = 10
 BITS = 5
 
 # BOTTOM PLATE TRACKS AND BUSES
@@ -20,10 +18,11 @@ BUS_WIDTH = 0.8
 BUS_PITCH = 1.6
 BUS_TOP = -3.0        # centre of the first bus
 
-SPINE_COLUMNS = (2, 6)   # metal 5 spines in the gaps right of these columns
 SPINE_OFFSET = 19.55    # via4 kept off the via3 cuts of the top plates
-BIT_COLUMNS = (1, 3, 4, 5, 7)
 SWITCH_TOP = -15.0
+# A wider switch pair is drawn as fingers of this width at most, so the driver rows below it
+# keep their places.
+SWITCH_FINGER = 2.4
 
 # LINE OFFSETS IN A BIT'S COLUMN
 LOCAL_LINES = {"on": 4.5, "off": 5.7, "trim": 6.9, "avss": 8.1, "avdd": 9.3}
@@ -31,17 +30,31 @@ BUS_LINES = {"plate": 13.2, "hold": 14.8, "in": 16.4}
 LINE_WIDTH = 0.5
 
 
-def read_netlist(path=NETLIST):
-    """Instances of integrator_1 as name -> (nodes, parameters)."""
+def read_netlist(path):
+    """Instances of an integrator as name -> (nodes, parameters).
+
+    Every element must be an instance: a bare capacitor or resistor (an estimated wire load)
+    has nothing to be drawn, so it stops the script.
+    """
     devices = {}
     for line in Path(path).read_text().splitlines():
         words = line.split()
-        if not words or not words[0].lower().startswith("x"):
+        if not words or words[0].startswith(("*", ".")):
             continue
+        if not words[0].lower().startswith("x"):
+            raise ValueError(f"{path}: {words[0]} is not an instance, and the layout draws none")
         nodes = [word for word in words[1:] if "=" not in word]
         params = {key: float(value) for key, value in (word.split("=", 1) for word in words if "=" in word)}
         devices[words[0].lower()] = (nodes, params)
     return devices
+
+
+def unit_counts(devices):
+    """Bank units by kind: "fixed" and "bit0" to "bit4"."""
+    counts = {"fixed": sum(name.startswith("xcf") for name in devices)}
+    for bit in range(BITS):
+        counts[f"bit{bit}"] = sum(name.startswith(f"xcb{bit}_") for name in devices)
+    return counts
 
 
 def sizes(devices, sites):
@@ -51,9 +64,7 @@ def sizes(devices, sites):
     if len(sides) != 1:
         raise ValueError(f"bank units differ in size: {sides}")
     planned = {kind: list(sites.values()).count(kind) for kind in set(sites.values())}
-    counts = {"fixed": sum(name.startswith("xcf") for name in units)}
-    for bit in range(BITS):
-        counts[f"bit{bit}"] = sum(name.startswith(f"xcb{bit}_") for name in units)
+    counts = unit_counts(devices)
     if any(planned.get(kind, 0) != count for kind, count in counts.items()):
         raise ValueError(f"the array holds {planned}, the netlist {counts}")
     bits = {}
@@ -78,39 +89,78 @@ def bus_y(net):
     return BUS_TOP - BUS_PITCH * BUS_NETS.index(net)
 
 
-def unit_map():
-    """Net of every site of the 10 x 10 array: "dummy", "fixed" or "bitN".
+# ARRAY PLAN
+def centred_map(rows, columns, counts):
+    """Kind of every inner site of a rows x columns array, each kind centred on the array.
 
-    The inner 8 x 8 is built from quads that are mirrored about both axes,
-    so every bit from 2 up has its centroid in the middle. Bit 1 is a pair
-    through the centre and bit 0 sits in the centre quad with three dummies.
+    Sites come in groups of four mirrored about both axes, ordered from the centre out. A kind
+    of 4n + 2 units takes one diagonal of a split group at the centre, the other diagonal going
+    to the next such kind or to a dummy pair. The remaining dummies take the outermost groups,
+    and the kinds share out the rest in proportion at every distance from the centre.
     """
-    quads = [
-        ["fixed", "bit4", "fixed", "bit3"],
-        ["bit4", "fixed", "bit2", "fixed"],
-        ["fixed", "bit3", "fixed", "bit4"],
-        [None, "fixed", "bit4", None],
-    ]
+    if rows % 2 or columns % 2:
+        raise ValueError(f"a {rows} x {columns} array has no four-fold groups")
+    if any(count % 2 for count in counts.values()):
+        raise ValueError(f"every kind needs an even count for a common centroid: {counts}")
+    half_rows, half_columns = rows // 2, columns // 2
+    groups = sorted(((r, c) for r in range(half_rows) for c in range(half_columns)),
+                    key=lambda site: ((site[0] + 0.5) ** 2 + (site[1] + 0.5) ** 2, site))
+
+    def members(r, c):
+        up, down = half_rows + r, half_rows - 1 - r
+        right, left = half_columns + c, half_columns - 1 - c
+        return (up, right), (down, left), (up, left), (down, right)
+
     inner = {}
-    for r in range(4):
-        for c in range(4):
-            kind = quads[r][c]
-            if kind is None:
-                continue
-            for rr, cc in ((r, c), (7 - r, 7 - c), (r, 7 - c), (7 - r, c)):
-                inner[(rr, cc)] = kind
-    # split quad: bit 1 on one diagonal, a dummy pair on the other
-    inner[(3, 0)] = inner[(4, 7)] = "bit1"
-    inner[(3, 7)] = inner[(4, 0)] = "dummy"
-    # centre quad
-    inner[(3, 3)] = "bit0"
-    inner[(3, 4)] = inner[(4, 3)] = inner[(4, 4)] = "dummy"
+    pairs = [kind for kind, count in counts.items() if count % 4]
+    if len(pairs) % 2:
+        pairs.append("dummy")
+    for first, second in zip(pairs[::2], pairs[1::2]):
+        one, two, three, four = members(*groups.pop(0))
+        inner[one] = inner[two] = first
+        inner[three] = inner[four] = second
+    quads = {kind: count // 4 for kind, count in counts.items()}
+    spare = len(groups) - sum(quads.values())
+    if spare < 0:
+        raise ValueError(f"{rows} x {columns} sites cannot hold {counts}")
+    for site in groups[len(groups) - spare:]:
+        for member in members(*site):
+            inner[member] = "dummy"
+    groups = groups[:len(groups) - spare]
+
+    # every kind takes its share of each ring of groups, so all kinds spread from the centre out
+    given = dict.fromkeys(quads, 0)
+    total = len(groups)
+    for step, site in enumerate(groups):
+        kind = max(quads, key=lambda name: (quads[name] * (step + 1) / total - given[name], quads[name]))
+        given[kind] += 1
+        for member in members(*site):
+            inner[member] = kind
+
+    for kind in counts:
+        sites = [site for site, name in inner.items() if name == kind]
+        centre = (sum(i for i, _ in sites) / len(sites), sum(j for _, j in sites) / len(sites))
+        if abs(centre[0] - (rows - 1) / 2) > 1e-9 or abs(centre[1] - (columns - 1) / 2) > 1e-9:
+            raise RuntimeError(f"{kind} is centred at {centre}, off the array's centre")
+    return inner
+
+
+def with_ring(inner):
+    """Sites of the whole array: the inner plan in a ring of dummies."""
+    rows = max(i for i, _ in inner) + 1
+    columns = max(j for _, j in inner) + 1
     sites = {}
-    for i in range(SITES):
-        for j in range(SITES):
-            ring = i in (0, SITES - 1) or j in (0, SITES - 1)
+    for i in range(rows + 2):
+        for j in range(columns + 2):
+            ring = i in (0, rows + 1) or j in (0, columns + 1)
             sites[(i, j)] = "dummy" if ring else inner[(i - 1, j - 1)]
     return sites
+
+
+def spine_columns(columns):
+    """Two metal 5 spines, mirrored, in the gaps right of these columns."""
+    quarter = columns // 4
+    return quarter, columns - 2 - quarter
 
 
 def bottom_net(kind):
@@ -119,19 +169,19 @@ def bottom_net(kind):
     return "in" if kind == "fixed" else "agnd"
 
 
-def unit_cell(layout, side):
-    cell = layout.create_cell("integrator_1_mim_unit")
+def unit_cell(layout, name, side):
+    cell = layout.create_cell(f"{name}_mim_unit")
     mim_unit(cell, 0, 0, side, TAB)
     return cell
 
 
 # ARRAY
-def draw_array(cell, sites, unit, side):
+def draw_array(cell, sites, unit, side, spines):
     top_rows = {}
     columns = {}
     for (i, j), kind in sites.items():
         x, y = j * PITCH, i * PITCH
-        cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(db.Vector(int(x * 1000), int(y * 1000)))))
+        cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(db.Vector(round(x * 1000), round(y * 1000)))))
 
         # bottom plate down to its track
         net = bottom_net(kind)
@@ -155,7 +205,7 @@ def draw_array(cell, sites, unit, side):
                   "m1", "m2")
 
     # top plate rows on agnd, split where a dummy sits, each piece on a spine
-    spine_x = [j * PITCH + SPINE_OFFSET for j in SPINE_COLUMNS]
+    spine_x = [j * PITCH + SPINE_OFFSET for j in spines]
     for i, row in top_rows.items():
         row = sorted(row)
         pieces, start = [], row[0]
@@ -178,11 +228,11 @@ def draw_array(cell, sites, unit, side):
     return spine_x
 
 
-def draw_buses(cell, ends):
+def draw_buses(cell, ends, width):
     buses = {}
     for net in BUS_NETS:
         y = bus_y(net)
-        end = ends.get(net, SITES * PITCH)
+        end = ends.get(net, width)
         buses[net] = rect(cell, "m1", -1.0, y - BUS_WIDTH / 2, end, y + BUS_WIDTH / 2)
     return buses
 
@@ -205,7 +255,14 @@ def draw_bit(cell, bit, size, bx, avss_y, avdd_y):
 
     # each row's top rail sits at a fixed height, so the rows never meet
     w, l = size["switch"]
-    switch = mos(cell, "n", dx, SWITCH_TOP - 2.1 - w, w, l, ["in", plate, "hold"], [on, off], hvi=False)
+    fingers = math.ceil(w / SWITCH_FINGER - 1e-6)
+    w = snap(w / fingers)
+    if abs(w * fingers - size["switch"][0]) > 1e-6:
+        raise ValueError(f"bit {bit}: a {size['switch'][0]} um switch does not split into {fingers} fingers")
+    # in, plate, hold, plate, in, ...: each on finger next to in, each hold finger next to hold
+    sd = [plate if k % 2 else ("in", "hold")[k // 2 % 2] for k in range(2 * fingers + 1)]
+    gates = [on if "in" in sd[k:k + 2] else off for k in range(2 * fingers)]
+    switch = mos(cell, "n", dx, SWITCH_TOP - 2.1 - w, w, l, sd, gates, hvi=False)
     w, l = size["inverter_n"]
     inv_n = mos(cell, "n", dx, SWITCH_TOP - 10.1 - w, w, l, [off, "avss", on], [trim, off], hvi=False)
     w, l = size["inverter_p"]
@@ -242,9 +299,9 @@ def draw_bit(cell, bit, size, bx, avss_y, avdd_y):
     return switch, inv_n, inv_p, trim_pin
 
 
-def draw_switches(cell, bits):
-    left = BIT_COLUMNS[0] * PITCH - 1.0
-    right = BIT_COLUMNS[-1] * PITCH + PITCH - 1.0
+def draw_switches(cell, bits, columns):
+    left = columns[0] * PITCH - 1.0
+    right = columns[-1] * PITCH + PITCH - 1.0
     avss_strip = Rect(left, SWITCH_TOP - 14.5, right, SWITCH_TOP - 14.09)
     avdd_strip = Rect(left, SWITCH_TOP - 23.3, right, SWITCH_TOP - 22.89)
     tap(cell, "p", avss_strip, hvi=False)
@@ -252,24 +309,29 @@ def draw_switches(cell, bits):
     fill(cell, "nwell", Rect(left - 0.33, avdd_strip.y1 - 0.33, right + 0.33, SWITCH_TOP - 18.1 + 0.33))
     fill(cell, "hvi", Rect(left - 1.0, avdd_strip.y1 - 1.0, right + 1.0, SWITCH_TOP + 0.5))
     trims = {}
-    for bit, column in enumerate(BIT_COLUMNS):
+    for bit, column in enumerate(columns):
         *_, trim_pin = draw_bit(cell, bit, bits[bit], column * PITCH, avss_strip.cy, avdd_strip.cy)
         trims[f"trim{bit}"] = trim_pin
     return avss_strip, avdd_strip, trims
 
 
-def draw_bank(layout, ends=None):
+def draw_bank(layout, name, netlist, inner, bit_columns, ends=None):
     """Draws the bank into its own cell and returns the cell and its pins (metal, Rect).
 
-    ends gives how far right the in and agnd buses run, to meet the conveyor.
+    inner is the kind of every site inside the dummy ring, bit_columns the array column
+    above each bit's switches, and ends how far right the in and agnd buses run, to meet
+    the conveyor.
     """
-    cell = layout.create_cell("integrator_1_bank")
-    sites = unit_map()
-    side, bits = sizes(read_netlist(), sites)
-    unit = unit_cell(layout, side)
-    draw_array(cell, sites, unit, side)
-    buses = draw_buses(cell, ends or {})
-    avss_strip, avdd_strip, trims = draw_switches(cell, bits)
+    if len(bit_columns) != BITS or list(bit_columns) != sorted(set(bit_columns)):
+        raise ValueError(f"the bits need {BITS} columns in order, not {bit_columns}")
+    cell = layout.create_cell(f"{name}_bank")
+    sites = with_ring(inner)
+    columns = max(j for _, j in sites) + 1
+    side, bits = sizes(read_netlist(netlist), sites)
+    unit = unit_cell(layout, name, side)
+    draw_array(cell, sites, unit, side, spine_columns(columns))
+    buses = draw_buses(cell, ends or {}, columns * PITCH)
+    avss_strip, avdd_strip, trims = draw_switches(cell, bits, bit_columns)
     pins = {
         "in": ("m1", buses["in"]),
         "agnd": ("m1", buses["agnd"]),

@@ -1,117 +1,42 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import conveyor
-from bank import bus_y, draw_bank, read_netlist
-from devices import Rect, label, poly_resistor, rect, resistor_implants, series_resistor, via
+from integrator import build
 
-ROOT = Path(__file__).resolve().parent.parent
-OUTPUT = ROOT / "build" / "gds" / "integrator_1.gds"
-
-CONVEYOR_X = 225.0
-CONVEYOR_Y = 0.0
-
-# RESISTOR: the 8 straight segments of res_50k, with a dummy strip at each side
-SEGMENTS = 8
-SEGMENT_GAP = 1.0
-HEAD = 2.1
-RESISTOR_X = CONVEYOR_X + 14.0
-RESISTOR_TOP = -8.0       # top of the upper heads
+BIT_COLUMNS = (1, 3, 4, 5, 7)
 
 
-def draw_resistor(cell, width, body):
-    """Segments in series joined in metal 1, both ends at the top; returns (first end, last end) and the dummies' heads."""
-    if abs(round(body / 0.005) * 0.005 - body) > 1e-6:
-        raise ValueError(f"a resistor segment of {body} um is off the 5 nm grid")
-    pitch = width + SEGMENT_GAP
-    y = RESISTOR_TOP - HEAD - body
-    heads = []
-    for strip in range(SEGMENTS + 2):
-        heads.append(poly_resistor(cell, RESISTOR_X + strip * pitch, y, width, body, implants=False))
-    resistor_implants(cell, Rect(RESISTOR_X, y - HEAD, RESISTOR_X + (SEGMENTS + 1) * pitch + width, RESISTOR_TOP))
-    segments = heads[1:-1]
-    for index in range(SEGMENTS - 1):
-        end = 0 if index % 2 == 0 else 1
-        left, right = segments[index][end], segments[index + 1][end]
-        rect(cell, "m1", left.x1, left.y1, right.x2, right.y2)
-    dummies = [heads[0], heads[-1]]
-    return segments[0][1], segments[-1][1], dummies
+def unit_map():
+    """Kind of every site of the inner 8 x 8 array: "dummy", "fixed" or "bitN".
 
-
-def build():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("integrator_1")
-
-    feedback, feedback_pins = conveyor.draw(layout)
-    conveyor_pin = {net: area.moved(CONVEYOR_X, CONVEYOR_Y) for net, (_, area) in feedback_pins.items()}
-    top.insert(db.CellInstArray(feedback.cell_index(),
-                                db.Trans(db.Vector(int(CONVEYOR_X * 1000), int(CONVEYOR_Y * 1000)))))
-
-    nodes, _ = read_netlist()["xr"]
-    if nodes != ["x", "agnd", "avss", "res_50k"]:
-        raise ValueError(f"xr is {' '.join(nodes)}, the layout draws res_50k from x to agnd")
-    segments, width, body = series_resistor(ROOT / "cells" / "res_50k.spice", "res_50k")
-    if segments != SEGMENTS:
-        raise ValueError(f"res_50k has {segments} segments, the layout draws {SEGMENTS}")
-    x_end, agnd_end, dummies = draw_resistor(top, width, body)
-    bank, bank_pins = draw_bank(layout, {"in": conveyor_pin["y"].x2, "agnd": agnd_end.cx + 0.4})
-    top.insert(db.CellInstArray(bank.cell_index(), db.Trans()))
-    pins = {net: area for net, (_, area) in bank_pins.items()}
-
-    # in and agnd: conveyor pins down to the bank's buses
-    for net, pin in (("in", conveyor_pin["y"]), ("agnd", conveyor_pin["zn"])):
-        target = bus_y(net)
-        rect(top, "m3", pin.x1, target, pin.x2, pin.y2)
-        via(top, pin.cx, target, "m1", "m3")
-
-    # resistor: x from the conveyor, agnd from its bus
-    x_pin = conveyor_pin["x"]
-    jog = RESISTOR_TOP + 1.0
-    rect(top, "m3", x_pin.x1, jog - 0.2, x_pin.x2, x_pin.y2)
-    via(top, x_pin.cx, jog, "m2", "m3")
-    rect(top, "m2", x_pin.cx - 0.2, jog - 0.2, x_end.cx + 0.2, jog + 0.2)
-    rect(top, "m2", x_end.cx - 0.2, x_end.cy, x_end.cx + 0.2, jog + 0.2)
-    via(top, x_end.cx, x_end.cy, "m1", "m2")
-    rect(top, "m1", agnd_end.cx - 0.4, agnd_end.cy, agnd_end.cx + 0.4, bus_y("agnd") + 0.4)
-    for low, high in dummies:
-        rect(top, "m1", low.x1, low.y1, low.x2, high.y2)
-
-    # supplies: the bank's tap strips out to the conveyor's pins, avss on to the dummy strips
-    left, right = dummies[0][0], dummies[1][0]
-    for net, end in (("avdd", conveyor_pin["avdd"].x2), ("avss", left.x2)):
-        strip, pin = pins[net], conveyor_pin[net]
-        rect(top, "m1", strip.x2 - 1.0, strip.y1, end, strip.y2)
-        rect(top, "m3", pin.x1, strip.cy - 0.6, pin.x2, pin.y2)
-        via(top, pin.cx, strip.cy, "m1", "m3")
-    via(top, left.cx, left.cy, "m1", "m2")
-    via(top, right.cx, left.cy, "m1", "m2")
-    rect(top, "m2", left.cx, left.cy - 0.2, right.cx, left.cy + 0.2)
-
-    # port labels
-    ports = {
-        "in": ("m1", pins["in"]),
-        "agnd": ("m1", pins["agnd"]),
-        "hold": ("m1", pins["hold"]),
-        "outp": ("m3", conveyor_pin["zp1"]),
-        "fb": ("m3", conveyor_pin["zp2"]),
-        "ibias": ("m3", conveyor_pin["ibias"]),
-        "avdd": ("m1", pins["avdd"]),
-        "avss": ("m1", pins["avss"]),
-    }
-    ports.update({f"trim{bit}": ("m3", pins[f"trim{bit}"]) for bit in range(5)})
-    for net, (metal, area) in ports.items():
-        x = area.x1 + 0.5 if area.width > 2 else area.cx
-        label(top, metal, x, area.cy, net)
-
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    return top
+    The array is built from quads that are mirrored about both axes,
+    so every bit from 2 up has its centroid in the middle. Bit 1 is a pair
+    through the centre and bit 0 sits in the centre quad with three dummies.
+    """
+    quads = [
+        ["fixed", "bit4", "fixed", "bit3"],
+        ["bit4", "fixed", "bit2", "fixed"],
+        ["fixed", "bit3", "fixed", "bit4"],
+        [None, "fixed", "bit4", None],
+    ]
+    inner = {}
+    for r in range(4):
+        for c in range(4):
+            kind = quads[r][c]
+            if kind is None:
+                continue
+            for rr, cc in ((r, c), (7 - r, 7 - c), (r, 7 - c), (7 - r, c)):
+                inner[(rr, cc)] = kind
+    # split quad: bit 1 on one diagonal, a dummy pair on the other
+    inner[(3, 0)] = inner[(4, 7)] = "bit1"
+    inner[(3, 7)] = inner[(4, 0)] = "dummy"
+    # centre quad
+    inner[(3, 3)] = "bit0"
+    inner[(3, 4)] = inner[(4, 3)] = inner[(4, 4)] = "dummy"
+    return inner
 
 
 if __name__ == "__main__":
-    build()
+    build("integrator_1", unit_map(), BIT_COLUMNS)

@@ -19,12 +19,7 @@ SWITCH_L = 0.5
 DRIVER_N_W = 1.0          # inverters of the static code, sized for nothing but leakage
 DRIVER_P_W = 2.0
 DRIVER_L = 0.5
-# The drawn integrator_1 extracts 0.55 pF on its node (bank wiring, plate edges, the
-# conveyor's Y) and 0.16 pF on X. The undrawn banks are two and four times its size, so
-# their node estimate scales with them and the time-constant ratio keeps holding.
-WIRE_NODE_F = 0.55e-12   # per unit of bank scale
-WIRE_X_F = 0.16e-12
-DRAWN = {1}              # drawn integrators take their wiring from the extraction
+# No wire loads: every integrator is drawn, and the filter simulates its extraction.
 
 
 def mos(name, d, g, s, b, kind, w, l):
@@ -72,13 +67,6 @@ def integrator(index, scale):
         lines.append(mos(f"invn{bit}b", f"on{bit}", f"off{bit}", "avss", "avss", "nfet", DRIVER_N_W, DRIVER_L))
         lines.append(mos(f"invp{bit}b", f"on{bit}", f"off{bit}", "avdd", "avdd", "pfet", DRIVER_P_W, DRIVER_L))
 
-    if index not in DRAWN:
-        lines += [
-            "",
-            "* ESTIMATED WIRE LOADS",
-            f"cwire_in in avss {WIRE_NODE_F * scale:g}",
-            f"cwire_x x avss {WIRE_X_F:g}",
-        ]
     lines += [f".ends integrator_{index}", ""]
     return "\n".join(lines)
 

@@ -4,6 +4,8 @@ The drawn integrator_1 is built by `make layout`, which runs `layout/integrator_
 `build/gds/integrator_1.gds`. The GDS is not committed. Every size comes from the netlist: the
 switch and inverter widths, the unit count of each bit and the unit side are read from
 `cells/integrator_1.spice`, and the script stops if the array plan and the netlist disagree.
+`layout/integrator_1.py` holds the array plan below, and the top cell is drawn by
+`layout/integrator.py`, which integrator_2 and integrator_3 share.
 
 Three parts sit side by side: the trim bank on the left, the conveyor moccii_feedback on the
 right, and the resistor under the conveyor's lower left corner.
@@ -13,7 +15,7 @@ right, and the resistor under the conveyor's lower left corner.
 | MIM array (10 x 10 sites at 20.8 um) | `layout/bank.py` | x 0 to 206 um, y 0 to 206 um |
 | Plate buses and switch block | `layout/bank.py` | below the array, down to y = -41 um |
 | moccii_feedback | `layout/conveyor.py` | origin at (225, 0) |
-| xr, 8 segments and 2 dummies | `layout/integrator_1.py` | x 239 to 259 um, y -31 to -8 um |
+| xr, 8 segments and 2 dummies | `layout/integrator.py` | x 239 to 259 um, y -31 to -8 um |
 
 ## Trim bank
 

@@ -1,0 +1,75 @@
+# integrator_2 layout
+
+integrator_2 is drawn like integrator_1, with twice its bank. `make layout` runs
+`layout/integrator_2.py`, which writes `build/gds/integrator_2.gds` (not committed). The script
+holds only the array's plan. The bank, its switches and the top cell come from the code that
+draws integrator_1 (`layout/bank.py`, `layout/integrator.py`), and the conveyor from
+`layout/conveyor.py`. Every size is read from `cells/integrator_2.spice`, and the script stops
+if the array and the netlist disagree or if the netlist holds an element that is not an
+instance, such as an estimated wire load.
+
+| Part | Drawn by | Place |
+|---|---|---|
+| MIM array (12 x 14 sites at 20.8 um) | `layout/bank.py` | x 0 to 291 um, y 0 to 247 um |
+| Plate buses and switch block | `layout/bank.py` | below the array, down to y = -41 um, switches under columns 2, 4, 6, 8 and 10 |
+| moccii_feedback | `layout/conveyor.py` | origin at (308.2, 0), up to x = 473 um and y = 239 um |
+| xr, 8 segments and 2 dummies | `layout/integrator.py` | x 322 to 341 um, y -31 to -8 um |
+
+The block is 474.3 x 287.8 um, 136,514 um2 (integrator_2.area_um2 of
+`signoff run signoff/integrator_2.toml`).
+
+## Trim bank
+
+The 118 bank units (56 fixed, 2 to 32 switched per bit) and 2 dummies fill the inner 10 x 12
+sites, and a ring of 48 dummy units closes the array to 12 x 14. The plan is made by
+`centred_map()` in `layout/bank.py`:
+
+- Sites are taken in groups of four, mirrored about both axes, and sorted from the centre out.
+- Bit 0 has two units, so it takes one diagonal of the centre group, and the other diagonal
+  holds the two inner dummies.
+- Every other kind takes whole groups. At each distance from the centre the kinds get their
+  share in proportion to their counts, so each one spreads from the centre to the ring.
+- The script checks that every kind has its centroid at the array centre.
+
+Top row first (F fixed, D dummy, digits the bit):
+
+    D D D D D D D D D D D D D D
+    D F F F 4 F F F F 4 F F F D
+    D 4 4 3 F F F F F F 3 4 4 D
+    D 3 F 4 4 2 F F 2 4 4 F 3 D
+    D 2 4 3 4 F 4 4 F 4 3 4 2 D
+    D F 1 F 3 F D 0 F 3 F 1 F D
+    D F 1 F 3 F 0 D F 3 F 1 F D
+    D 2 4 3 4 F 4 4 F 4 3 4 2 D
+    D 3 F 4 4 2 F F 2 4 4 F 3 D
+    D 4 4 3 F F F F F F 3 4 4 D
+    D F F F 4 F F F F 4 F F F D
+    D D D D D D D D D D D D D D
+
+The unit cell, the bottom plate tracks, the top plate strips on agnd and the dummies are drawn
+as in integrator_1 (note "integrator_1 layout", section "Trim bank"). The two metal 5 spines sit
+in the gaps right of columns 3 and 9, so both halves of the two centre rows, split by a dummy,
+reach one.
+
+The on and hold switches of a bit share one diffusion with the plate between them. A switch
+wider than 2.4 um is drawn as fingers of equal width in the order in, plate, hold, plate, in,
+so every on finger sits next to in and every hold finger next to hold, and the driver rows below
+keep their places. Bit 4 (4.8 um switches) has two fingers of 2.4 um each, and LVS merges them.
+
+## Checks
+
+`signoff run signoff/integrator_2.toml` ends SIGNOFF PASS in 38 s on this machine: DRC clean in
+the kit's KLayout deck and in Magic's full rules, LVS matching, and the bank's linearity on the
+extracted block alone at every corner. Antenna rules were not run, because signoff does not
+check them.
+
+| Corner | Step error (steps, at most 0.5) | Span C(31)/C(0) |
+|---|---|---|
+| typical | 0.1941 | 2.0817 |
+| slow_cold | 0.1726 | 2.0845 |
+| fast_hot | 0.2198 | 2.0784 |
+
+On the input node the extraction adds 2.23 pF to the schematic at code 16 (typical, bank bench
+on the extracted block and with `--schematic`). integrator_1 gives 1.24 pF in the same runs, so
+the node parasitics grow about as the bank. The schematic's estimated wire load was 1.1 pF and
+is now left out, because the filter simulates the extraction.
