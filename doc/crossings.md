@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-The sign-off corners tie the passives to the process (slow with high resistors and capacitors, fast with low ones) and the supply to the temperature. Before the corners count as closed, we ran the shortest bench of each block once at the crossings that the specification's ranges allow. `make crossings` runs them through crossings/hammer_pole_crossings.toml, which adds these corners to the sign-off ones. CI does not run them.
+The sign-off corners tie the passives to the process (slow with high resistors and capacitors, fast with low ones) and the supply to the temperature. Before the corners count as closed, we ran the shortest bench of each block once at the crossings that the specification's ranges allow. `make crossings` runs them through crossings/hammer_pole_crossings.toml, which adds these corners to the sign-off ones, in one `signoff sim` call over every bench and crossing, without mismatch samples. CI does not run them.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -16,24 +16,32 @@ fast_hot_low is the crossing of fast process, 85 C and the lowest supply, where 
 
 ## Results
 
-All figures are from one `make crossings` on the design with the conveyor at 4.25 uA and its 14/17 n mirrors (the dynamic-range change), the direct agnd decoupling, the segmented resistors and integrator_1 drawn. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The agnd bench ran with 2 pF, the 10 pF model and 60 pF on iin. The mid-code cutoff is the ac bench's, at the crossing's temperature.
+All figures are from one `make crossings` (the nominal runs, `--samples 0`, two jobs) on the filter with the buffered source, the bottom-plate banks with their hold switches, the ripple filters on agnd and on the buffer's Y, and integrator_1 drawn with its redrawn cascode row. Every whole-filter bench simulated integrator_1 extracted and the other blocks as schematics with their estimated wire loads. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The mid-code cutoff is the ac bench's, at the crossing's temperature.
 
-| Corner | window error (mV) | window beta min | start-up (us) | shape error (dB) | stopband (dB) | mid-code cutoff (kHz) | agnd phase margin, 2 / 10 / 60 pF (deg) | code | trimmed error (%) | spare codes |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 2.47 | 0.9874 | 10.15 | 0.136 | 48.0 | 35.13 | 94.3 / 95.8 / 82.2 | 4 | 0.82 | 4 |
-| ff_cold_low | 1.99 | 0.9887 | 10.10 | 0.328 | 42.8 | 62.05 | 93.0 / 94.3 / 78.7 | 26 | 0.76 | 5 |
-| fast_hot_low | 2.18 | 0.9871 | 10.06 | 0.326 | 44.3 | 59.38 | 92.4 / 93.4 / 76.9 | 26 | 0.76 | 5 |
-| sf | 2.31 | 0.9876 | 10.13 | 0.204 | 45.2 | 46.30 | 94.3 / 95.6 / 86.7 | 13 | 0.43 | 13 |
-| fs | 2.23 | 0.9878 | 10.13 | 0.168 | 47.1 | 45.71 | 92.8 / 94.2 / 77.8 | 12 | 0.55 | 12 |
-| ss_low_passives | 1.97 | 0.9891 | 10.10 | 0.108 | 42.2 | 62.70 | 91.0 / 92.5 / 72.8 | 26 | 0.27 | 5 |
-| ff_high_passives | 1.69 | 0.9897 | 10.19 | 0.130 | 48.3 | 34.92 | 96.2 / 97.4 / 86.3 | 4 | 0.20 | 4 |
+| Corner | window error (mV) | start-up (us) | shape error (dB) | stopband (dB) | mid-code cutoff (kHz) | agnd phase margin, 2 / 10 / 60 pF (deg) | code | trimmed error (%) | spare codes |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 2.47 | 10.15 | 0.168 | 58.7 | 34.56 | 94.1 / 94.1 / 94.2 | 3 | 0.74 | 3 |
+| ff_cold_low | 1.99 | 10.10 | 0.235 | 42.3 | 60.93 | 93.3 / 93.3 / 93.4 | 25 | 0.07 | 6 |
+| fast_hot_low | 2.18 | 10.06 | 0.216 | 43.6 | 58.25 | 92.4 / 92.4 / 92.5 | 25 | 0.07 | 6 |
+| sf | 2.31 | 10.13 | 0.089 | 50.3 | 45.47 | 95.2 / 95.2 / 95.2 | 12 | 0.15 | 12 |
+| fs | 2.23 | 10.13 | 0.144 | 50.5 | 45.06 | 92.5 / 92.5 / 92.5 | 12 | 1.10 | 12 |
+| ss_low_passives | 1.97 | 10.10 | 0.235 | 41.8 | 62.14 | 91.8 / 91.8 / 91.8 | 26 | 0.11 | 5 |
+| ff_high_passives | 1.69 | 10.19 | 0.172 | 59.3 | 34.14 | 96.0 / 96.0 / 96.0 | 3 | 0.74 | 3 |
 
-Every block works at every crossing and every row that these benches carry is met, with one failure of the run itself: at sf, 3 of the trim bench's 30 mismatch samples stopped in the filter model, whose conveyor fit refused an in-band lead of the input conveyor (doc/notes/model-fit.md). After the fix, the trim bench alone was run again at sf with its 30 samples (`signoff sim crossings/hammer_pole_crossings.toml trim --corner sf --samples 30`), and all 30 were met, the worst at 1.24 %. The rest of the crossings were not run again: the fix changes only the model's reading of a lead, which none of their nominal runs showed.
+The benches that the changed filter added:
 
-The sign-off's mismatch rows ran at each crossing too (30 samples): the worst trimmed error was 1.92 % (ss_hot), the worst shape error 0.64 dB (ff_cold_low) and the worst DC gain -0.14 dB (fs). In the mismatch samples the model's trimmed cutoff is off the transistors' by up to 2.8 % (sf): each sample's block runs draw their own mismatch, apart from the filter's, so the model stands for the nominal filter there. The locked model_agreement row is judged without mismatch and reads 0.14 to 0.68 % at the crossings. The conveyor window bench uses its own stand-ins for the bias current and agnd (a fixed 5 uA and 0.545·avdd), so it checks the conveyor alone.
+| Corner | source shift 2 to 50 pF (%) | to 100 pF (%) | code write 16 to 12 / 0 to 31 / 15 to 16 (us) | codes without an operating point | supply rejection (dB) | the same, integrator_2 and 3 drawn (dB) |
+|---|---|---|---|---|---|---|
+| ss_hot | 0.31 | 1.17 | 12.5 / 35.7 / 22.5 | 0 of 32 | 53.4 | 55.1 |
+| ff_cold_low | 0.29 | 1.09 | 5.2 / 17.9 / 6.4 | 0 of 32 | 50.0 | 51.8 |
+| fast_hot_low | 0.29 | 1.08 | 5.4 / 18.9 / 6.6 | 0 of 32 | 49.8 | 51.5 |
+| sf | 0.18 | 0.70 | 7.0 / 25.1 / 8.5 | 0 of 32 | 50.0 | 51.4 |
+| fs | 0.38 | 1.45 | 10.2 / 26.7 / 11.2 | 0 of 32 | 52.2 | 53.9 |
+| ss_low_passives | 0.42 | 1.60 | 7.7 / 19.1 / 8.4 | 0 of 32 | 49.7 | 51.6 |
+| ff_high_passives | 0.19 | 0.75 | 9.8 / 34.8 / 21.3 | 0 of 32 | 54.6 | 56.2 |
 
-Two cases came closest:
-- ss_low_passives has the highest mid-code cutoff (62.7 kHz), the least stopband margin (42.2 dB against 40, set by the filter's own slope at 300 kHz) and the least agnd margin with 60 pF on iin (72.8 degrees).
-- The first crossing run, on the first cut, gave 2.96 % trimmed error at ff_high_passives with a picker that assumed 0.7 units of node parasitics. The conveyors' fixed poles raise a higher cutoff by more, which reads as about one unit less capacitance. With the picker's effective parasitics at -1 unit the error is now 0.01 %.
+Every block works at every crossing. Every row that these benches carry is met but one. supply_rejection read 49.73 dB at ss_low_passives and 49.85 dB at fast_hot_low, against its 50 dB, with the least rejection near 47 kHz. Both are crossings of the low passives with the lowest supply. integrator_2 and integrator_3 were drawn after this run, and the psrr bench was then run again at the crossings with the three integrators extracted (`signoff sim crossings/hammer_pole_crossings.toml psrr --corner ... --samples 0`). Its least figure over the seven crossings was 51.42 dB (sf), and every crossing met the row. The drawn banks carry less capacitance from the nodes to avss than the wire loads that stood in for them. The last column gives that second run, read from its values.csv.
 
-Not run at the crossings: the offset, THD, power, code-write and 45 kHz swing benches.
+The conveyor window bench uses its own stand-ins for the bias current and agnd (a fixed 5 uA and 0.545·avdd), so it checks the conveyor alone. The largest code-write time, 35.7 us for 0 to 31 at ss_hot, stays inside the 50 us of the row. The agnd margin hardly moves with the source now that the buffer isolates iin.
+
+Not run at the crossings: the mismatch rows (this run had no samples), and the offset, THD, power, held-code, 45 kHz swing and power-up benches.
