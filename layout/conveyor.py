@@ -26,6 +26,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 # Rows from bottom to top: name, kind, dummies at the row ends, segments. A segment is one
 # body (the avss substrate, the shared avdd well, or a well of its own tied to the device's
 # body net) and holds groups; the devices of a group share one finger width and are interleaved.
+# A row may end with the fewest fingers of each device in its matched groups (MATCHED_FINGERS).
 FLOORPLAN = [
     ("mirror_n", "n", True, [("substrate", [["xmnm", "xmn_zp1", "xmn_zp2", "xmn_turn_p"]])]),
     ("mirror_n2", "n", True, [("substrate", [["xmn_turn_n", "xmn_zn"]])]),
@@ -85,6 +86,7 @@ PORT_PIN = 1.0
 EDGE_GAP = {
     ("substrate", "substrate"): 0.0,
     ("substrate", "ring"): 0.6,
+    ("substrate", "avdd"): 1.0,
     ("ring", "avdd"): 0.0,
     ("avdd", "avdd"): 0.0,
     ("avdd", "nwell"): 2.3,
@@ -105,10 +107,16 @@ class Device:
         try:
             self.w = float(params["w"])
             self.l = float(params["l"])
+            multiplier = float(params.get("m", 1))
         except (KeyError, ValueError):
             raise LayoutError(f"{name}: needs numeric w and l") from None
-        if float(params.get("m", 1)) != 1 or float(params.get("nf", 1)) != 1:
-            raise LayoutError(f"{name}: m and nf must be 1")
+        if float(params.get("nf", 1)) != 1:
+            raise LayoutError(f"{name}: nf must be 1")
+        if multiplier != 1:
+            # a kit transistor's m is drawn as that many times the width in fingers
+            if model not in (NFET, PFET) or multiplier != int(multiplier):
+                raise LayoutError(f"{name}: m={multiplier:g} is only drawn on a transistor")
+            self.w *= multiplier
 
     @property
     def drain(self):
@@ -327,7 +335,7 @@ def draw_island(cell, x, island, pins):
     return x + island.length
 
 
-def row_fingers(kind, segments, devices, matched, parts=1):
+def row_fingers(kind, segments, devices, matched, parts=1, fewest=MATCHED_FINGERS):
     """For each of parts rows, the fingers of every segment with the segment's well and body net."""
     model = NFET if kind == "n" else PFET
     supply = "avss" if kind == "n" else "avdd"
@@ -340,8 +348,8 @@ def row_fingers(kind, segments, devices, matched, parts=1):
     rows = [[] for _ in range(parts)]
     for well, groups in segments:
         bulk = supply if well in SHARED else devices[groups[0][0]].bulk if groups[0][0] in devices else None
-        fewest = MATCHED_FINGERS if matched else 1
-        shares = [group_fingers(names, devices, model, bulk, joint, fewest, parts) for names in groups]
+        least = fewest if matched else 1
+        shares = [group_fingers(names, devices, model, bulk, joint, least, parts) for names in groups]
         for part in range(parts):
             rows[part].append((well, bulk, [finger for share in shares for finger in share[part]]))
     return rows
@@ -365,12 +373,14 @@ def draw_transistor_row(layout, prefix, name, kind, dummies, built):
     if not all(fingers for _, _, fingers in built):
         raise LayoutError(f"row {name} is left without fingers")
 
-    # Dummies at the row ends have gate, source and drain on the supply, so LVS drops them.
+    # Dummies at the row ends have gate, source and drain on their segment's body net (the
+    # supply in a shared well or substrate), so LVS drops them and no junction is forward biased.
     if dummies:
         built = [(well, bulk, list(fingers)) for well, bulk, fingers in built]
         first, last = built[0][2][0], built[-1][2][-1]
-        built[0][2].insert(0, Finger("dummy", supply, supply, supply, first.w, first.l))
-        built[-1][2].append(Finger("dummy", supply, supply, supply, last.w, last.l))
+        low, high = built[0][1] or supply, built[-1][1] or supply
+        built[0][2].insert(0, Finger("dummy", low, low, low, first.w, first.l))
+        built[-1][2].append(Finger("dummy", high, high, high, last.w, last.l))
 
     tallest = max(finger.w for _, _, fingers in built for finger in fingers)
     tap_y = dev.snap(tallest + TAP_GAP)
@@ -445,7 +455,7 @@ def draw_passive_row(layout, prefix, devices):
     resistors = [d for d in devices.values() if d.model == RESISTOR]
     capacitors = [d for d in devices.values() if d.model == MIM]
     if len(resistors) != 1 or len(capacitors) != 1:
-        raise LayoutError("the conveyor needs exactly one res_high_po and one cap_mim_m3_1")
+        raise LayoutError("the passive row needs exactly one res_high_po and one cap_mim_m3_1")
     resistor, capacitor = resistors[0], capacitors[0]
     if resistor.nodes[2] != "avss":
         raise LayoutError(f"{resistor.name} has body {resistor.nodes[2]}, it is drawn on the avss substrate")
@@ -513,19 +523,36 @@ def check_drawn(devices, plans):
             raise LayoutError(f"{name}: drew w={drawn[name]:g} for w={device.w:g}")
 
 
-def draw(layout, netlist=NETLIST, name=CELL, labels=False):
-    """Draws the conveyor into a new cell and returns it with each port's pin (metal, Rect)."""
-    ports, devices = read_netlist(netlist, name)
-    top = layout.create_cell(name)
+def draw(layout, netlist=NETLIST, name=CELL, labels=False, floorplan=FLOORPLAN, passives=None, ports=None,
+         cell_name=None, wide=("avdd", "avss")):
+    """Draws the conveyor into a new cell and returns it with each port's pin (metal, Rect).
+
+    Another block's amplifier is drawn the same way from its own floorplan: passives then
+    names its one resistor and one MIM, ports the nets that leave at the lower edge, wide
+    the nets whose trunk is as wide as a supply's, and the block's other devices are left
+    to the caller.
+    """
+    subckt_ports, devices = read_netlist(netlist, name)
+    if passives is not None:
+        placed = {device for row in floorplan for _, groups in row[3]
+                  for group in groups for device in group} | set(passives)
+        missing = sorted(placed - set(devices))
+        if missing:
+            raise LayoutError(f"devices missing from the netlist: {', '.join(missing)}")
+        devices = {key: device for key, device in devices.items() if key in placed}
+    ports = subckt_ports if ports is None else ports
+    cell_name = cell_name or name
+    top = layout.create_cell(cell_name)
     plans = []
-    for row, kind, dummies, segments in FLOORPLAN:
-        parts = row_fingers(kind, segments, devices, dummies)
+    for row, kind, dummies, segments, *least in floorplan:
+        fewest = least[0] if least else MATCHED_FINGERS
+        parts = row_fingers(kind, segments, devices, dummies, fewest=fewest)
         while max(row_length(built, dummies) for built in parts) > ROW_LENGTH and len(parts[0][0][2]) > 2:
-            parts = row_fingers(kind, segments, devices, dummies, len(parts) + 2 - len(parts) % 2)
+            parts = row_fingers(kind, segments, devices, dummies, len(parts) + 2 - len(parts) % 2, fewest)
         for index, built in enumerate(parts):
             label = f"{row}_{index + 1}" if len(parts) > 1 else row
-            plans.append(draw_transistor_row(layout, name, label, kind, dummies, built))
-    plans.append(draw_passive_row(layout, name, devices))
+            plans.append(draw_transistor_row(layout, cell_name, label, kind, dummies, built))
+    plans.append(draw_passive_row(layout, cell_name, devices))
     check_drawn(devices, plans)
 
     # channels: the lower row's sources and drains come up, the upper row's gates come down
@@ -563,7 +590,7 @@ def draw(layout, netlist=NETLIST, name=CELL, labels=False):
     columns = {}
     x = 0.5
     for net in trunk:
-        width = SUPPLY_WIDTH if net in ("avdd", "avss") else TRUNK_WIDTH
+        width = SUPPLY_WIDTH if net in wide else TRUNK_WIDTH
         columns[net] = (dev.snap(x), dev.snap(x + width))
         x += width + TRUNK_SPACE
     origin = dev.snap(x + TRUNK_CLEARANCE)

@@ -474,3 +474,30 @@ def poly_resistor(cell, x, y, w, body, vertical=True, implants=True):
         cut_array(cell, "mcon", li, 0.17, 0.19, 0.06)
         pads.append(fill(cell, "m1", li))
     return pads[0], pads[1]
+
+
+RESISTOR_HEAD = 2.1
+
+
+def series_strip(cell, x, top, width, body, segments, gap=1.0, joined_low=True):
+    """Equal res_high_po segments side by side in series, with a dummy strip at each end.
+
+    top is the upper edge of the upper heads. Neighbouring segments are joined in metal 1
+    at alternate ends, the first pair at the low end (at the high end with joined_low
+    False). The implants cover the whole group once. Returns the heads (low, high) of
+    every segment in order, and those of the two dummies.
+    """
+    if abs(snap(body) - body) > 1e-6:
+        raise ValueError(f"a resistor segment of {body} um is off the 5 nm grid")
+    pitch = width + gap
+    y = top - RESISTOR_HEAD - body
+    heads = [poly_resistor(cell, x + strip * pitch, y, width, body, implants=False)
+             for strip in range(segments + 2)]
+    resistor_implants(cell, Rect(x, y - RESISTOR_HEAD, x + (segments + 1) * pitch + width, top))
+    chain = heads[1:-1]
+    first = 0 if joined_low else 1
+    for index in range(segments - 1):
+        end = first if index % 2 == 0 else 1 - first
+        left, right = chain[index][end], chain[index + 1][end]
+        rect(cell, "m1", left.x1, left.y1, right.x2, right.y2)
+    return chain, [heads[0], heads[-1]]

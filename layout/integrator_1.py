@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import conveyor
 from bank import bus_y, draw_bank, read_netlist
-from devices import Rect, label, poly_resistor, rect, resistor_implants, series_resistor, via
+from devices import label, rect, series_resistor, series_strip, via
 
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "build" / "gds" / "integrator_1.gds"
@@ -18,28 +18,14 @@ CONVEYOR_Y = 0.0
 # RESISTOR: the 8 straight segments of res_50k, with a dummy strip at each side
 SEGMENTS = 8
 SEGMENT_GAP = 1.0
-HEAD = 2.1
 RESISTOR_X = CONVEYOR_X + 14.0
 RESISTOR_TOP = -8.0       # top of the upper heads
 
 
 def draw_resistor(cell, width, body):
-    """Segments in series joined in metal 1, both ends at the top; returns (first end, last end) and the dummies' heads."""
-    if abs(round(body / 0.005) * 0.005 - body) > 1e-6:
-        raise ValueError(f"a resistor segment of {body} um is off the 5 nm grid")
-    pitch = width + SEGMENT_GAP
-    y = RESISTOR_TOP - HEAD - body
-    heads = []
-    for strip in range(SEGMENTS + 2):
-        heads.append(poly_resistor(cell, RESISTOR_X + strip * pitch, y, width, body, implants=False))
-    resistor_implants(cell, Rect(RESISTOR_X, y - HEAD, RESISTOR_X + (SEGMENTS + 1) * pitch + width, RESISTOR_TOP))
-    segments = heads[1:-1]
-    for index in range(SEGMENTS - 1):
-        end = 0 if index % 2 == 0 else 1
-        left, right = segments[index][end], segments[index + 1][end]
-        rect(cell, "m1", left.x1, left.y1, right.x2, right.y2)
-    dummies = [heads[0], heads[-1]]
-    return segments[0][1], segments[-1][1], dummies
+    """Segments in series, both ends at the top; returns (first end, last end) and the dummies' heads."""
+    chain, dummies = series_strip(cell, RESISTOR_X, RESISTOR_TOP, width, body, SEGMENTS, SEGMENT_GAP)
+    return chain[0][1], chain[-1][1], dummies
 
 
 def build():
