@@ -22,7 +22,7 @@ cells/moccii_input.spice cells/moccii_feedback.spice: scripts/gen_conveyors.py c
 	$(PYTHON) scripts/gen_conveyors.py
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)
-layout: build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds
+layout: build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds build/gds/agnd.gds
 
 build/gds/integrator_1.gds: layout/integrator_1.py layout/integrator.py layout/bank.py layout/conveyor.py layout/devices.py \
                             cells/integrator_1.spice cells/moccii_feedback.spice cells/res_50k.spice
@@ -35,6 +35,9 @@ build/gds/integrator_2.gds: layout/integrator_2.py layout/integrator.py layout/b
 build/gds/integrator_3.gds: layout/integrator_3.py layout/integrator.py layout/bank.py layout/conveyor.py layout/devices.py \
                             cells/integrator_3.spice cells/moccii_feedback.spice cells/res_50k.spice
 	$(PYTHON_EXE) layout/integrator_3.py
+
+build/gds/agnd.gds: layout/agnd.py layout/conveyor.py layout/devices.py cells/agnd.spice
+	$(PYTHON_EXE) layout/agnd.py
 
 # COMMITTED PLOTS (generated; rerun after a change that moves them)
 plots: layout
