@@ -4,32 +4,29 @@
 .include $ROOT/cells/hammer_pole.spice
 .include $ROOT/benches/frontend.spice
 
-* The filter's agnd pin is on net ground_ref here. With agnd drawn, a net of the cell's own name
-* on the xdut line made the sign-off flatten xdut.xagnd.reference to xdut.xagnd_reference, a node
-* that does not exist, and the loop gain was lost.
 vdd avdd 0 {vdd}
 vadc avdd_adc 0 {vdd}
-xdut avdd 0 iin iout ground_ref trim4 trim3 trim2 trim1 trim0 hammer_pole
+xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
 xsensor iin 0 photodiode cpd={cpd}
 vout iout adc 0
-xadc adc ground_ref avdd_adc 0 adc_input
+xadc adc agnd avdd_adc 0 adc_input
 
 .param cpd=10p
 
 * PROBE
 * A current into the filtered tap moves the buffer's reference without opening the loop.
 iprobe 0 xdut.xagnd.reference dc 0 ac 1u
-izprobe 0 ground_ref dc 0 ac 0
+izprobe 0 agnd dc 0 ac 0
 
 .control
-save v(ground_ref) v(xdut.xagnd.reference)
+save v(agnd) v(xdut.xagnd.reference)
 op
 
 * LOOP GAIN
-* For a unity-gain follower H = v(ground_ref)/v(reference) = T/(1+T), so T = H/(1-H).
+* For a unity-gain follower H = v(agnd)/v(reference) = T/(1+T), so T = H/(1-H).
 ac dec 50 10 100meg
-let follow = v(ground_ref) / v(xdut.xagnd.reference)
+let follow = v(agnd) / v(xdut.xagnd.reference)
 let loop = follow / (1 - follow)
 let loop_db = db(loop)
 let loop_deg = cph(loop) * 180 / pi
@@ -44,7 +41,7 @@ echo "crossover_mhz = $&crossover_mhz"
 alter iprobe acmag = 0
 alter izprobe acmag = 1
 ac dec 50 300k 100meg
-let zagnd = mag(v(ground_ref))
+let zagnd = mag(v(agnd))
 let agnd_zmax_ohm = vecmax(zagnd)
 echo "agnd_zmax_ohm = $&agnd_zmax_ohm"
 .endc
