@@ -101,10 +101,11 @@ integrator_1's (integrator_1 extracted in both, agnd's 0.5 pF wire load left in)
 - With agnd drawn, the whole-filter decks that put a net named agnd on the xdut line had their
   probes below xdut flattened by the sign-off (xdut.xagnd.reference became
   xdut.xagnd_reference, and in benches/ac.sp xdut.xint1.x became xdut.xint1_x), so those
-  measures found nothing. benches/agnd.sp now names that net ground_ref and works on both the
-  schematic and the drawn block. benches/ac.sp, benches/swing.sp, benches/offset.sp,
-  benches/blocks.py and simulation/operating_points.py probe below xdut with the same line and
-  were not changed. ac.sp was run with agnd drawn and fails that way, and the others were not
+  measures found nothing. The agnd and psrr figures above come from a scratch copy of
+  benches/agnd.sp whose agnd net was named ground_ref. The committed benches keep agnd, the
+  filter's configuration keeps agnd as its schematic, and signoff/pending carries the case as a
+  tool row (agnd_in_filter). ac.sp was run with agnd drawn and fails that way. swing.sp,
+  offset.sp, blocks.py and the op_codes bench probe below xdut with the same line and were not
   run so.
 
 ## Failures met while drawing
