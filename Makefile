@@ -18,7 +18,7 @@ cells: cells/integrator_1.spice cells/integrator_2.spice cells/integrator_3.spic
 cells/integrator_%.spice: scripts/gen_integrators.py
 	$(PYTHON) scripts/gen_integrators.py
 
-cells/moccii_input.spice cells/moccii_feedback.spice: scripts/gen_conveyors.py cells/moccii.spice
+cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cells/moccii_lowpass.spice: scripts/gen_conveyors.py cells/moccii.spice
 	$(PYTHON) scripts/gen_conveyors.py
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)

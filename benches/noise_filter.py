@@ -14,7 +14,7 @@ DECK = """* hammer-pole whole-filter noise at code {code}, {temp} C
 .temp {temp}
 
 vdd avdd 0 {{vdd}}
-xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
 xsensor iin 0 photodiode rshunt=1e15
 isignal iin 0 dc 0 ac 1
@@ -24,12 +24,18 @@ isignal iin 0 dc 0 ac 1
 eadc adc 0 agnd 0 1
 vout iout adc dc 0.24
 hsense sense 0 vout 1
+vout_bp iout_bp adc dc 0.24
+vout_br iout_br adc dc 0.24
+vout_hp iout_hp adc dc 0.24
 
 .control
 op
 let pin_level = v(iin) - v(agnd)
 set pin_level = "$&pin_level"
 alter vout dc = $pin_level
+alter vout_bp dc = $pin_level
+alter vout_br dc = $pin_level
+alter vout_hp dc = $pin_level
 op
 echo "pin_level = $pin_level"
 

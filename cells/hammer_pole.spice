@@ -1,4 +1,4 @@
-.subckt hammer_pole avdd avss iin iout agnd trim4 trim3 trim2 trim1 trim0
+.subckt hammer_pole avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0
 
 * REFERENCE AND ANALOG GROUND
 xbias avdd avss ib_input ib_int1 ib_int2 ib_int3 ib_lowpass ib_tap2 ib_tap1 ib_buffer ib_hold ib_agnd bias
@@ -27,7 +27,9 @@ xcq quiet avss sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 * INPUT CONVEYOR
 * Its Z+ into node 1 closes the loop negative, at a gain of 3/4 so that no capacitor node
 * swings past 150 mV; the feedback copies and the output copy restore it with 4/3.
-xinput agnd sum node1 agnd agnd ib_input avdd avss moccii_input
+* Its X carries s^3/D of the input, which the loop holds at zero at DC: one unit copy is the
+* high-pass output and another the band-reject output's s^3 term.
+xinput agnd sum node1 iout_hp iout_br agnd ib_input avdd avss moccii_input
 
 * INTEGRATORS (time constants 0.5 : 1 : 2)
 xint1 node1 node2 sum agnd hold trim4 trim3 trim2 trim1 trim0 ib_int1 avdd avss integrator_1
@@ -43,14 +45,17 @@ xrhold xhold agnd avss res_50k
 xchold hold agnd sky130_fd_pr__cap_mim_m3_1 w=36.6 l=36.6
 
 * LOW-PASS TAP
-xlowpass node3 xlowpass agnd iout agnd ib_lowpass avdd avss moccii_feedback
+* Senses node 3: 3/4 of 1/D, so both 4/3 copies carry the unit low-pass term.
+xlowpass node3 xlowpass iout_br iout agnd ib_lowpass avdd avss moccii_lowpass
 xrlowpass xlowpass agnd avss res_50k
 
-* NODE TAPS FOR THE LATER BAND-PASS AND BAND-REJECT OUTPUTS
-* The node taps carry the scaled inner currents, so their 4/3 copies give the unscaled terms.
-xtap2 node2 xtap2 agnd agnd agnd ib_tap2 avdd avss moccii_feedback
+* NODE TAPS
+* Node 1 and node 2 carry 3/4 of 2s^2/D and 2s/D. Their 2/3 copies sum to (s^2 + s)/D, the
+* band-pass, whose (s + 1) cancels against D's. With the s^3 and low-pass terms the same
+* copies give (s^3 + s^2 + s + 1)/D, the band-reject.
+xtap2 node2 xtap2 iout_bp iout_br agnd ib_tap2 avdd avss moccii_tap
 xrtap2 xtap2 agnd avss res_50k
-xtap1 node1 xtap1 agnd agnd agnd ib_tap1 avdd avss moccii_feedback
+xtap1 node1 xtap1 iout_bp iout_br agnd ib_tap1 avdd avss moccii_tap
 xrtap1 xtap1 agnd avss res_50k
 
 * ESTIMATED WIRE LOADS
@@ -61,5 +66,8 @@ cwire_node1 node1 avss 0.1p
 cwire_node2 node2 avss 0.1p
 cwire_node3 node3 avss 0.1p
 cwire_iout iout avss 0.2p
+cwire_iout_bp iout_bp avss 0.2p
+cwire_iout_br iout_br avss 0.2p
+cwire_iout_hp iout_hp avss 0.2p
 cwire_agnd agnd avss 0.5p
 .ends hammer_pole

@@ -11,10 +11,11 @@ MID_CODE = 16
 TRIM_TEMP = 27
 
 ROOT = Path(__file__).resolve().parent.parent
-# The sign-off netlist holds integrator_1 and the cells below it only, so every other cell comes
+# The sign-off netlist holds the cells that a bench names and the cells below them, so every other cell comes
 # from the sources, unless the netlist already defines it.
 OTHER_CELLS = ["cells/res_50k.spice", "cells/bias.spice", "cells/agnd.spice", "cells/moccii.spice", "cells/moccii_input.spice",
-               "cells/moccii_feedback.spice", "cells/integrator_2.spice", "cells/integrator_3.spice",
+               "cells/moccii_feedback.spice", "cells/moccii_tap.spice", "cells/moccii_lowpass.spice",
+               "cells/integrator_2.spice", "cells/integrator_3.spice",
                "cells/hammer_pole.spice", "benches/frontend.spice"]
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
@@ -26,12 +27,18 @@ AC_DECK = """* hammer-pole ac response at code {code}, {temp} C
 
 vdd avdd 0 {{vdd}}
 vadc avdd_adc 0 {{vdd}}
-xdut avdd 0 iin iout agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
 xsensor iin 0 photodiode
 isignal iin 0 dc 0 ac 1u
 vout iout adc 0
 xadc adc agnd avdd_adc 0 adc_input
+vout_bp iout_bp adc_bp 0
+xadc_bp adc_bp agnd avdd_adc 0 adc_input
+vout_br iout_br adc_br 0
+xadc_br adc_br agnd avdd_adc 0 adc_input
+vout_hp iout_hp adc_hp 0
+xadc_hp adc_hp agnd avdd_adc 0 adc_input
 
 .control
 save i(vout)

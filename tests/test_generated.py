@@ -34,20 +34,57 @@ def test_bank_unit_counts():
 def test_committed_conveyors_match_generator():
     generator = load_script("gen_conveyors")
     source = (ROOT / "cells" / "moccii.spice").read_text()
-    for name, (output, gain) in generator.VARIANTS.items():
+    for name, plan in generator.VARIANTS.items():
         committed = (ROOT / "cells" / f"{name}.spice").read_text()
-        assert committed == generator.variant(source, name, output, gain)
+        assert committed == generator.variant(source, name, plan)
+
+
+def devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith("xm")}
+
+
+def width(line):
+    return float(line.split("w=")[1].split()[0])
 
 
 def test_conveyor_ratios():
     generator = load_script("gen_conveyors")
     source = (ROOT / "cells" / "moccii.spice").read_text()
-    base = {line.split()[0]: line for line in source.splitlines() if line.startswith("xm")}
-    width = lambda line: float(line.split("w=")[1].split()[0])
-    for name, (output, gain) in generator.VARIANTS.items():
-        lines = {line.split()[0]: line for line in generator.variant(source, name, output, gain).splitlines()
-                 if line.startswith("xm")}
-        for device in (f"xmp_{output}", f"xmn_{output}"):
-            assert width(lines[device]) / width(base[device]) == pytest.approx(gain, rel=1e-3)
-        untouched = [device for device in base if output not in device]
+    base = devices(source)
+    for name, plan in generator.VARIANTS.items():
+        lines = devices(generator.variant(source, name, plan))
+        for output, (gain, _) in plan["scaled"].items():
+            for device in (f"xmp_{output}", f"xmn_{output}"):
+                assert width(lines[device]) / width(base[device]) == pytest.approx(gain, rel=1e-3)
+        changed = tuple(plan["scaled"])
+        untouched = [device for device in base if not device.endswith(changed)]
         assert all(lines[device] == base[device] for device in untouched)
+
+
+def test_output_weights():
+    generator = load_script("gen_conveyors")
+    gains = {name: {output: gain for output, (gain, _) in plan["scaled"].items()}
+             for name, plan in generator.VARIANTS.items()}
+    assert gains["moccii_input"] == {"zp1": pytest.approx(3 / 4)}
+    assert gains["moccii_tap"] == {"zp1": pytest.approx(2 / 3), "zp2": pytest.approx(2 / 3)}
+    assert gains["moccii_lowpass"] == {"zp1": pytest.approx(4 / 3), "zp2": pytest.approx(4 / 3)}
+
+
+def test_added_output_is_a_unit_copy():
+    generator = load_script("gen_conveyors")
+    source = (ROOT / "cells" / "moccii.spice").read_text()
+    text = generator.variant(source, "moccii_input", generator.VARIANTS["moccii_input"])
+    assert ".subckt moccii_input y x zp1 zp2 zp3 zn ibias avdd avss" in text
+    lines = devices(text)
+    for kind in ("xmp", "xmpc", "xmnc", "xmn"):
+        copy, original = lines[f"{kind}_zp3"], lines[f"{kind}_zp2"]
+        assert copy.replace("zp3", "zp2") == original
+    assert "zp2" not in " ".join(lines[f"{kind}_zp3"] for kind in ("xmp", "xmpc", "xmnc", "xmn"))
+
+
+def test_missing_output_fails():
+    generator = load_script("gen_conveyors")
+    source = (ROOT / "cells" / "moccii.spice").read_text()
+    plan = {"scaled": {"zp4": (2.0, "an output that the conveyor lacks")}, "added": {}}
+    with pytest.raises(ValueError):
+        generator.variant(source, "moccii_wrong", plan)
