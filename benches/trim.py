@@ -14,7 +14,8 @@ if not pick.in_range:
     print(f"trim: the code needed ({pick.ideal_code:.2f}) lies outside 0 to 31", file=sys.stderr)
 
 # TRIMMED CUTOFF
-freq, gain = deck.response(pick.code, deck.TRIM_TEMP, header, netlist, folder)
+curves = deck.outputs_response(pick.code, deck.TRIM_TEMP, header, netlist, folder)
+freq, gain = curves["lp"]
 f_trimmed = measure.cutoff_hz(freq, gain)
 
 print(f"f_mid_khz = {f_mid / 1e3:.4f}")
@@ -22,6 +23,33 @@ print(f"code = {pick.code}")
 print(f"f_trimmed_khz = {f_trimmed / 1e3:.4f}")
 print(f"error_pct = {abs(f_trimmed / deck.TARGET_HZ - 1) * 100:.4f}")
 print(f"spare_codes = {pick.spare_codes}")
+
+# OTHER OUTPUTS AT THE SAME CODE
+# Ten times the cutoff is read at ten times the target, where the trimmed cutoff should be.
+decade_hz = 10 * deck.TARGET_HZ
+try:
+    centre, peak_db, q = measure.band_pass(*curves["bp"])
+    f_notch, depth_db = measure.notch(*curves["br"], deck.TARGET_HZ / 2, 2 * deck.TARGET_HZ)
+    f_high_pass = measure.high_pass_corner_hz(*curves["hp"])
+    figures = {
+        "bp_centre_khz": centre / 1e3,
+        "bp_centre_error_pct": measure.shift_pct(deck.TARGET_HZ, centre),
+        "bp_peak_db": peak_db,
+        "bp_q": q,
+        "bp_q_error_pct": abs(q - 1) * 100,
+        "notch_khz": f_notch / 1e3,
+        "notch_error_pct": measure.shift_pct(deck.TARGET_HZ, f_notch),
+        "notch_depth_db": depth_db,
+        "br_dc_db": float(curves["br"][1][0]),
+        "br_decade_db": measure.gain_at_db(*curves["br"], decade_hz),
+        "hp_corner_khz": f_high_pass / 1e3,
+        "hp_corner_error_pct": measure.shift_pct(deck.TARGET_HZ, f_high_pass),
+        "hp_decade_db": measure.gain_at_db(*curves["hp"], decade_hz),
+    }
+except ValueError as error:
+    sys.exit(f"trim: outputs: {error}")
+for name, value in figures.items():
+    print(f"{name} = {value:.4f}")
 
 # MODEL FROM THE BLOCK RUNS, SAME CODE
 # The model is read on the transistors' frequency points by the same measurement, so the

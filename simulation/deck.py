@@ -41,15 +41,24 @@ vout_hp iout_hp adc_hp 0
 xadc_hp adc_hp agnd avdd_adc 0 adc_input
 
 .control
-save i(vout)
+save {saves}
 ac dec 50 100 100meg
-let gain_db = db(i(vout) / 1u)
+{gains}
 set wr_singlescale
 set wr_vecnames
-wrdata {table} gain_db
+wrdata {table} {columns}
+{fine}
 .endc
 .end
 """
+
+# OUTPUTS: the sense source of each, and the column of its gain
+OUTPUTS = {"lp": ("vout", "gain_db"), "bp": ("vout_bp", "bp_db"), "br": ("vout_br", "br_db"), "hp": ("vout_hp", "hp_db")}
+
+# A fine sweep around the cutoff, where the band-reject null lies: 0.05 % steps, so a 60 dB null reads within 1 dB.
+FINE_SWEEP = """ac lin 881 40k 62k
+let br_fine_db = db(i(vout_br) / 1u)
+wrdata {table} br_fine_db"""
 
 
 def environment():
@@ -85,15 +94,35 @@ def cell_includes(netlist):
     return "\n".join(f".include {ROOT / path}" for path in missing_cells(netlist))
 
 
+def _ac_deck(code, temp, header, netlist, name, outputs, fine):
+    saves = " ".join(f"i({OUTPUTS[output][0]})" for output in outputs)
+    gains = "\n".join(f"let {OUTPUTS[output][1]} = db(i({OUTPUTS[output][0]}) / 1u)" for output in outputs)
+    columns = " ".join(OUTPUTS[output][1] for output in outputs)
+    return AC_DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist,
+                          levels=cell_includes(netlist), table=f"{name}.txt", saves=saves, gains=gains,
+                          columns=columns, fine=FINE_SWEEP.format(table=f"{name}_fine.txt") if fine else "")
+
+
 def response(code, temp, header, netlist, folder):
     """Frequency and gain (dB) of the whole filter at one code and temperature."""
     name = f"ac_code{code}_{temp:g}C"
-    levels = cell_includes(netlist)
-    deck = AC_DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist,
-                          levels=levels, table=f"{name}.txt")
-    spice.run(deck, folder, name=name)
+    spice.run(_ac_deck(code, temp, header, netlist, name, ["lp"], fine=False), folder, name=name)
     table = spice.read_table(Path(folder) / f"{name}.txt")
     return table["frequency"], table["gain_db"]
+
+
+def outputs_response(code, temp, header, netlist, folder):
+    """Frequency and gain (dB) of every output at one code and temperature, the band-reject's with its fine sweep.
+
+    Returns {output: (frequency, gain_db)} for lp, bp, br and hp.
+    """
+    name = f"ac_outputs_code{code}_{temp:g}C"
+    spice.run(_ac_deck(code, temp, header, netlist, name, list(OUTPUTS), fine=True), folder, name=name)
+    table = spice.read_table(Path(folder) / f"{name}.txt")
+    fine = spice.read_table(Path(folder) / f"{name}_fine.txt")
+    curves = {output: (table["frequency"], table[column]) for output, (_, column) in OUTPUTS.items()}
+    curves["br"] = measure.merged_curve(curves["br"], (fine["frequency"], fine["br_fine_db"]))
+    return curves
 
 
 def cutoff(code, temp, header, netlist, folder):

@@ -96,6 +96,79 @@ def least_attenuation_db(freq, gain_db, low_hz, high_hz):
     return dc_gain_db(freq, gain_db) - float(peak)
 
 
+# BAND-PASS, BAND-REJECT AND HIGH-PASS OUTPUTS
+
+def gain_at_db(freq, gain_db, at_hz):
+    freq, gain_db = _curve(freq, gain_db)
+    return _gain_at(freq, gain_db, at_hz)
+
+
+def _crossing(freq, gain_db, level, start, step):
+    """Frequency at which the curve, walked from index start in the direction step, first falls to level."""
+    i = start
+    while 0 <= i + step < freq.size:
+        if gain_db[i + step] <= level:
+            fraction = (gain_db[i] - level) / (gain_db[i] - gain_db[i + step])
+            return math.exp(math.log(freq[i]) + fraction * math.log(freq[i + step] / freq[i]))
+        i += step
+    side = "below" if step < 0 else "above"
+    raise ValueError(f"the gain never falls to {level:.3f} dB {side} {freq[start]:g} Hz")
+
+
+def band_pass(freq, gain_db):
+    """Centre (geometric mean of the points 3.01 dB below the peak), peak gain and Q (centre over bandwidth)."""
+    freq, gain_db = _curve(freq, gain_db)
+    peak = int(np.argmax(gain_db))
+    if peak in (0, freq.size - 1):
+        raise ValueError(f"the peak lies at an end of the data ({freq[peak]:g} Hz)")
+    level = gain_db[peak] - HALF_POWER_DB
+    low = _crossing(freq, gain_db, level, peak, -1)
+    high = _crossing(freq, gain_db, level, peak, 1)
+    centre = math.sqrt(low * high)
+    return centre, float(gain_db[peak]), centre / (high - low)
+
+
+def notch(freq, gain_db, low_hz, high_hz):
+    """Frequency of the least gain between low_hz and high_hz, and its depth below the gain at the lowest frequency.
+
+    The depth is only as good as the points near the null, so the curve needs a fine sweep there.
+    """
+    freq, gain_db = _curve(freq, gain_db)
+    if not freq[0] < low_hz < high_hz < freq[-1]:
+        raise ValueError(f"the band {low_hz:g} to {high_hz:g} Hz must lie inside the data")
+    inside = np.nonzero((freq >= low_hz) & (freq <= high_hz))[0]
+    least = int(inside[np.argmin(gain_db[inside])])
+    if least in (inside[0], inside[-1]):
+        raise ValueError(f"the least gain lies at an end of the band ({freq[least]:g} Hz)")
+    if freq[0] > freq[least] / 100:
+        raise ValueError(f"lowest frequency {freq[0]:g} Hz is not 100 times below the notch {freq[least]:g} Hz")
+    return float(freq[least]), float(gain_db[0] - gain_db[least])
+
+
+def high_pass_corner_hz(freq, gain_db, passband_db=0.0):
+    """Lowest frequency at which the gain rises to 3.01 dB under the nominal passband gain."""
+    freq, gain_db = _curve(freq, gain_db)
+    level = passband_db - HALF_POWER_DB
+    if gain_db[0] >= level:
+        raise ValueError(f"the gain at {freq[0]:g} Hz is already within 3 dB of the passband")
+    above = np.nonzero(gain_db >= level)[0]
+    if above.size == 0:
+        raise ValueError(f"the gain never rises to {level:.3f} dB")
+    i = above[0]
+    fraction = (level - gain_db[i - 1]) / (gain_db[i] - gain_db[i - 1])
+    return math.exp(math.log(freq[i - 1]) + fraction * math.log(freq[i] / freq[i - 1]))
+
+
+def merged_curve(*curves):
+    """One curve from sweeps of the same run, sorted on frequency; a repeated frequency keeps its first value."""
+    freq = np.concatenate([np.asarray(f, dtype=float) for f, _ in curves])
+    gain_db = np.concatenate([np.asarray(g, dtype=float) for _, g in curves])
+    order = np.argsort(freq, kind="stable")
+    freq, gain_db = freq[order], gain_db[order]
+    keep = np.concatenate([[True], np.diff(freq) > 0])
+    return freq[keep], gain_db[keep]
+
+
 # TRANSIENT FIGURES
 
 def _record(time, signal):

@@ -132,6 +132,129 @@ def test_attenuation_outside_data_raises():
         measure.attenuation_db(freq, gain_db(butterworth_3(freq)))
 
 
+# BAND-PASS, BAND-REJECT AND HIGH-PASS
+
+def biquad(freq, numerator, q=1.0, cutoff=FC):
+    s = 1j * freq / cutoff
+    return numerator(s) / (s**2 + s / q + 1)
+
+
+def test_band_pass_of_the_filter_output():
+    centre, peak, q = measure.band_pass(FREQ, gain_db(biquad(FREQ, lambda s: s)))
+    assert centre == pytest.approx(FC, rel=1e-3)
+    assert peak == pytest.approx(0, abs=0.01)
+    assert q == pytest.approx(1, rel=1e-2)
+
+
+def test_band_pass_follows_centre_gain_and_q():
+    centre, peak, q = measure.band_pass(FREQ, gain_db(biquad(FREQ, lambda s: s, q=2, cutoff=2 * FC)) + 6)
+    assert centre == pytest.approx(2 * FC, rel=1e-3)
+    assert peak == pytest.approx(6 + 20 * math.log10(2), abs=0.01)
+    assert q == pytest.approx(2, rel=1e-2)
+
+
+def test_band_pass_edges_are_the_half_power_points():
+    # s/(s^2 + s + 1) is 3.01 dB down at 0.618 and 1.618 times the centre
+    gain = gain_db(biquad(FREQ, lambda s: s))
+    level = measure.gain_at_db(FREQ, gain, 0.618 * FC)
+    assert level == pytest.approx(-measure.HALF_POWER_DB, abs=0.02)
+    assert measure.gain_at_db(FREQ, gain, 1.618 * FC) == pytest.approx(level, abs=0.02)
+
+
+def test_band_pass_peak_at_an_end_raises():
+    with pytest.raises(ValueError):
+        measure.band_pass(FREQ, gain_db(butterworth_3(FREQ)))
+
+
+def test_band_pass_without_an_upper_edge_raises():
+    freq = np.logspace(3, math.log10(1.05 * FC), 101)
+    with pytest.raises(ValueError):
+        measure.band_pass(freq, gain_db(biquad(freq, lambda s: s, q=5)))
+
+
+FINE = np.linspace(0.9 * FC, 1.1 * FC, 4001)
+
+
+def test_notch_of_a_known_depth():
+    # (s^2 + eps s + 1)/(s^2 + s + 1) is eps at the cutoff: 1 % leaves 40 dB
+    freq, gain = measure.merged_curve((FREQ, gain_db(biquad(FREQ, lambda s: s**2 + 0.01 * s + 1))),
+                                      (FINE, gain_db(biquad(FINE, lambda s: s**2 + 0.01 * s + 1))))
+    where, depth = measure.notch(freq, gain, FC / 2, 2 * FC)
+    assert where == pytest.approx(FC, rel=1e-3)
+    assert depth == pytest.approx(40, abs=0.1)
+
+
+def test_notch_moves_with_its_zero():
+    numerator = lambda s: s**2 + 0.03 * s + 1 / 1.21
+    fine = np.linspace(0.8 * FC, 1.2 * FC, 4001)
+    freq, gain = measure.merged_curve((FREQ, gain_db(biquad(FREQ, numerator))), (fine, gain_db(biquad(fine, numerator))))
+    where, depth = measure.notch(freq, gain, FC / 2, 2 * FC)
+    assert where == pytest.approx(FC / 1.1, rel=1e-3)
+    assert 20 < depth < 40
+
+
+def test_notch_outside_its_band_is_not_taken():
+    # a second, deeper null far above the band must not be read as the notch
+    numerator = lambda s: (s**2 + 0.01 * s + 1) * (1 + 0.001 * s / 10 + (s / 10) ** 2)
+    high = np.linspace(9.9 * FC, 10.1 * FC, 2001)
+    freq, gain = measure.merged_curve(*((f, gain_db(biquad(f, numerator))) for f in (FREQ, FINE, high)))
+    assert measure.notch(freq, gain, FC / 2, 2 * FC)[0] == pytest.approx(FC, rel=1e-3)
+    assert measure.notch(freq, gain, FC / 2, 15 * FC)[0] == pytest.approx(10 * FC, rel=1e-3)
+
+
+def test_notch_band_outside_the_data_raises():
+    with pytest.raises(ValueError):
+        measure.notch(FREQ, gain_db(biquad(FREQ, lambda s: s**2 + 1)), FC / 2, 2e6)
+
+
+def test_notch_at_an_end_raises():
+    with pytest.raises(ValueError):
+        measure.notch(FREQ, gain_db(butterworth_3(FREQ)), FC / 2, 2 * FC)
+
+
+def test_notch_needs_a_low_start():
+    freq = np.logspace(math.log10(FC / 10), 6, 201)
+    with pytest.raises(ValueError):
+        measure.notch(freq, gain_db(biquad(freq, lambda s: s**2 + 0.01 * s + 1)), FC / 2, 2 * FC)
+
+
+def test_merged_curve_sorts_and_drops_repeats():
+    freq, gain = measure.merged_curve(([1.0, 3.0, 5.0], [0.0, -1.0, -2.0]), ([2.0, 3.0], [9.0, 7.0]))
+    assert list(freq) == [1.0, 2.0, 3.0, 5.0]
+    assert list(gain) == [0.0, 9.0, -1.0, -2.0]
+
+
+def test_high_pass_corner_of_the_filter_output():
+    s = 1j * FREQ / FC
+    high_pass = s**3 / (s**3 + 2 * s**2 + 2 * s + 1)
+    assert measure.high_pass_corner_hz(FREQ, gain_db(high_pass)) == pytest.approx(FC, rel=1e-3)
+    assert measure.high_pass_corner_hz(FREQ, gain_db(high_pass) - 6, passband_db=-6) == pytest.approx(FC, rel=1e-3)
+    s = s / 2
+    assert measure.high_pass_corner_hz(FREQ, gain_db(s**3 / (s**3 + 2 * s**2 + 2 * s + 1))) == pytest.approx(2 * FC, rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.high_pass_corner_hz(FREQ, gain_db(high_pass) - 6)
+
+
+def test_high_pass_corner_of_a_low_pass_raises():
+    with pytest.raises(ValueError):
+        measure.high_pass_corner_hz(FREQ, gain_db(butterworth_3(FREQ)))
+
+
+def test_high_pass_that_never_rises_raises():
+    s = 1j * FREQ / (1e7)
+    with pytest.raises(ValueError):
+        measure.high_pass_corner_hz(FREQ, gain_db(s**3 / (s**3 + 2 * s**2 + 2 * s + 1)))
+
+
+def test_other_outputs_of_garbled_curves_raise():
+    gain = gain_db(biquad(FREQ, lambda s: s))
+    for function in (measure.band_pass, lambda f, g: measure.notch(f, g, FC / 2, 2 * FC), measure.high_pass_corner_hz):
+        with pytest.raises(ValueError):
+            function(FREQ[::-1], gain)
+        with pytest.raises(ValueError):
+            function(FREQ, np.where(FREQ > FC, np.nan, gain))
+
+
 # THD
 
 F0 = 10e3
