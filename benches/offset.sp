@@ -22,6 +22,12 @@ xadc_hp adc_hp agnd avdd_adc 0 adc_input
 op
 let iout_ua = i(vout) * 1e6
 echo "iout_ua = $&iout_ua"
+let iout_bp_ua = i(vout_bp) * 1e6
+echo "iout_bp_ua = $&iout_bp_ua"
+let iout_br_ua = i(vout_br) * 1e6
+echo "iout_br_ua = $&iout_br_ua"
+let iout_hp_ua = i(vout_hp) * 1e6
+echo "iout_hp_ua = $&iout_hp_ua"
 
 * REFERENCE AND ANALOG GROUND OF THIS SAMPLE
 * A sample whose reference is dead or still starting shows here, not as a small offset.
