@@ -1,0 +1,36 @@
+* hammer-pole distortion of the band-pass output at 50 kHz and the high-pass output at 200 kHz, 2 uA peak
+.include $ROOT/cells/integrator_2.spice
+.include $ROOT/cells/integrator_3.spice
+.include $ROOT/cells/hammer_pole.spice
+.include $ROOT/benches/frontend.spice
+
+vdd avdd 0 {vdd}
+vadc avdd_adc 0 {vdd}
+xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
+xsensor iin 0 photodiode
+isignal iin 0 sin(0 2u 50k)
+vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+vout_bp iout_bp adc_bp 0
+xadc_bp adc_bp agnd avdd_adc 0 adc_input
+vout_br iout_br adc_br 0
+xadc_br adc_br agnd avdd_adc 0 adc_input
+vout_hp iout_hp adc_hp 0
+xadc_hp adc_hp agnd avdd_adc 0 adc_input
+
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vout_bp) i(vout_hp)
+
+* BAND-PASS AT ITS CENTRE
+tran 0.05u 300u 0 0.05u
+wrdata thd_bp.txt i(vout_bp)
+
+* HIGH-PASS IN ITS PASSBAND
+alter @isignal[sin] = [ 0 2u 200k ]
+tran 0.02u 200u 0 0.02u
+wrdata thd_hp.txt i(vout_hp)
+.endc
+.end
