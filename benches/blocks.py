@@ -42,17 +42,17 @@ wrdata {table} {vectors}"""
 # CONVEYOR
 # Y, the X return and the Z nodes are sources against agnd. A capacitor node's conveyor has Y set
 # so that X sits at agnd; a pin's conveyor has Y at agnd and X returned to its own level, so that
-# X carries no DC current either way.
+# X carries no DC current either way. Each Z+ output is then held at the level of the node it
+# feeds in the filter.
 CONVEYOR = """
 vy y agnd dc 0 ac 0
 vix x xload dc 0
 xr xload xreturn 0 res_50k
 vreturn xreturn agnd dc 0
 iinj agnd x dc 0 ac 0
-vzp1 zp1 agnd dc 0 ac 0
-vzp2 zp2 agnd dc 0 ac 0
+{z_sources}
 vzn zn agnd dc 0
-xdut y x zp1 zp2 zn ib_dut avdd 0 {variant}
+xdut y x {z_ports} zn ib_dut avdd 0 {variant}
 
 .control
 save all
@@ -70,8 +70,7 @@ alter vy acmag = 1
 let vx = v(x) - v(agnd)
 let ix = i(vix)
 let iy = i(vy)
-let i_zp1 = i(vzp1)
-let i_zp2 = i(vzp2)
+{z_currents}
 {drive_table}
 alter vy acmag = 0
 
@@ -81,34 +80,24 @@ let vx = v(x) - v(agnd)
 let ix = i(vix)
 {inject_table}
 alter iinj acmag = 0
-
-alter vzp1 acmag = 1
-{sweep}
-let iz = i(vzp1)
-{zp1_table}
-alter vzp1 acmag = 0
-
-alter vzp2 acmag = 1
-{sweep}
-let iz = i(vzp2)
-{zp2_table}
+{z_runs}
 .endc
 .end
 """
+
+Z_RUN = """
+alter v{output} acmag = 1
+{sweep}
+let iz = i(v{output})
+{table}
+alter v{output} acmag = 0"""
 
 NODE_LEVELS = """repeat {passes}
   let y_next = v(y) - v(agnd) - (v(x) - v(agnd)) / 0.99
   set y_next = "$&y_next"
   alter vy dc = $y_next
   op
-end
-let z1 = v(y) - v(agnd)
-let z2 = v(agnd) - v(y)
-set z1 = "$&z1"
-set z2 = "$&z2"
-alter vzp1 dc = $z1
-alter vzp2 dc = $z2
-op"""
+end"""
 
 PIN_LEVELS = """repeat {passes}
   let x_next = v(x) - v(agnd)
@@ -117,12 +106,34 @@ PIN_LEVELS = """repeat {passes}
   op
 end"""
 
-# The input conveyor's zp1 feeds node 1, which sits as far below agnd as iin sits above it.
-NODE_OUTPUT = """
-let z1 = v(agnd) - v(x)
-set z1 = "$&z1"
-alter vzp1 dc = $z1
-op"""
+# A capacitor node sits as far below agnd as a pin sits above it, so a node conveyor reads the
+# pin level as its Y mirrored about agnd, and a pin conveyor reads the node level as its X
+# mirrored.
+Z_LEVEL = {
+    (False, "node"): "v(y) - v(agnd)",
+    (False, "pin"): "v(agnd) - v(y)",
+    (True, "node"): "v(agnd) - v(x)",
+    (True, "pin"): "v(x) - v(agnd)",
+}
+
+Z_HOLD = """let z_level = {expression}
+set z_level = "$&z_level"
+alter v{output} dc = $z_level"""
+
+Z_PORT = re.compile(r"^zp[0-9]+$")
+
+
+def z_outputs(cell_text, variant):
+    """The Z+ ports of a conveyor variant, in the order of its subcircuit line."""
+    match = re.search(rf"^\.subckt\s+{variant}\s+(.*)$", cell_text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise ValueError(f"no subcircuit {variant}")
+    ports = match.group(1).split()
+    outputs = [port for port in ports if Z_PORT.match(port)]
+    if ports[:2] != ["y", "x"] or ports[2:2 + len(outputs)] != outputs or not outputs:
+        raise ValueError(f"{variant}: ports {' '.join(ports)} are not y x zp... zn ibias avdd avss")
+    return outputs
+
 
 # RESISTOR, PHOTODIODE
 TWO_TERMINAL = """
@@ -196,23 +207,36 @@ class BlockRuns:
 
     # CONVEYORS
 
-    def conveyor(self, variant, pin, zp1_at_node=False):
-        if pin:
-            levels = PIN_LEVELS.format(passes=LEVEL_PASSES) + (NODE_OUTPUT if zp1_at_node else "")
-        else:
-            levels = NODE_LEVELS.format(passes=LEVEL_PASSES)
+    def conveyor(self, variant, pin, levels):
+        """Conveyor fitted from its block run.
+
+        pin: True where Y sits at agnd and X at a pin, False where Y sits at a capacitor node.
+        levels: Z+ output -> "node", "pin" or "agnd", the level that output is held at; every
+        Z+ output of the variant must be given one.
+        """
+        outputs = z_outputs((ROOT / "cells" / f"{variant}.spice").read_text(), variant)
+        if set(levels) != set(outputs):
+            raise ValueError(f"{variant}: levels given for {sorted(levels)}, the cell has {outputs}")
+        script = (PIN_LEVELS if pin else NODE_LEVELS).format(passes=LEVEL_PASSES)
+        held = [Z_HOLD.format(expression=Z_LEVEL[pin, level], output=output)
+                for output, level in levels.items() if level != "agnd"]
+        if held:
+            script += "\n" + "\n".join(held) + "\nop"
         body = CONVEYOR.format(
-            variant=variant, levels=levels, sweep=SWEEP,
-            drive_table=self._write(variant, "drive", "vx ix iy i_zp1 i_zp2"),
+            variant=variant, levels=script, sweep=SWEEP,
+            z_sources="\n".join(f"v{output} {output} agnd dc 0 ac 0" for output in outputs),
+            z_ports=" ".join(outputs),
+            z_currents="\n".join(f"let i_{output} = i(v{output})" for output in outputs),
+            drive_table=self._write(variant, "drive", "vx ix iy " + " ".join(f"i_{output}" for output in outputs)),
             inject_table=self._write(variant, "inject", "vx ix"),
-            zp1_table=self._write(variant, "zp1", "iz"),
-            zp2_table=self._write(variant, "zp2", "iz"))
+            z_runs="".join(Z_RUN.format(output=output, sweep=SWEEP, table=self._write(variant, output, "iz"))
+                           for output in outputs))
         figures = spice.figures(self._run(variant, f"conveyor {variant}", body))
         for name in ("x_offset", "y_level", "agnd_v"):
             if name not in figures:
                 raise spice.SpiceError(f"{variant}: the block run printed no {name}")
         fitted = conveyor.fit(self._table(variant, "drive"), self._table(variant, "inject"),
-                              {"zp1": self._table(variant, "zp1"), "zp2": self._table(variant, "zp2")})
+                              {output: self._table(variant, output) for output in outputs})
         return fitted, figures
 
     # RESISTOR AND PHOTODIODE
@@ -256,13 +280,16 @@ class BlockRuns:
     def filter(self, codes):
         """Filter model from every block, with the banks at the given codes."""
         codes = sorted(set(codes) | {deck.MID_CODE})
-        feedback, levels = self.conveyor("moccii_feedback", pin=False)
-        node_level = levels["y_level"]
+        feedback, feedback_figures = self.conveyor("moccii_feedback", pin=False, levels={"zp1": "node", "zp2": "pin"})
+        node_level = feedback_figures["y_level"]
         pin_level = -node_level
-        input_conveyor, input_levels = self.conveyor("moccii_input", pin=True, zp1_at_node=True)
-        plain, _ = self.conveyor("moccii", pin=True)
+        input_conveyor, input_figures = self.conveyor("moccii_input", pin=True,
+                                                     levels={"zp1": "node", "zp2": "pin", "zp3": "pin"})
+        lowpass, _ = self.conveyor("moccii_lowpass", pin=False, levels={"zp1": "pin", "zp2": "pin"})
+        tap, _ = self.conveyor("moccii_tap", pin=False, levels={"zp1": "pin", "zp2": "pin"})
+        plain, _ = self.conveyor("moccii", pin=True, levels={"zp1": "agnd", "zp2": "agnd"})
         resistance = self.resistor()
-        pd_conductance, pd_capacitance = self.photodiode(input_levels["x_offset"])
+        pd_conductance, pd_capacitance = self.photodiode(input_figures["x_offset"])
 
         integrators = []
         for index in (1, 2, 3):
@@ -271,7 +298,7 @@ class BlockRuns:
                                                            f"integrator_{index}"))
 
         return filter_model.Filter(
-            input=input_conveyor, integrators=tuple(integrators), lowpass=feedback, tap=feedback,
+            input=input_conveyor, integrators=tuple(integrators), lowpass=lowpass, tap=tap,
             buffer=plain, load=plain, resistance=resistance,
             iin_conductance=pd_conductance, iin_capacitance=pd_capacitance,
             wiring=wiring(CELL.read_text()))

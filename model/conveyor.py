@@ -43,7 +43,7 @@ class Conveyor:
     """
     beta: float
     rx: float                    # ohm
-    outputs: dict = field(default_factory=dict)  # "zp1", "zp2" -> Output
+    outputs: dict = field(default_factory=dict)  # "zp1", "zp2", ... -> Output
     y_conductance: float = 0.0
     y_capacitance: float = 0.0
 

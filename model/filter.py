@@ -2,14 +2,15 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 from model import conveyor as conveyor_model
 
 # Nodes of the small-signal circuit, agnd being ground. Each conveyor's X node is named x_<name>,
-# except the input buffer's (iin), the input conveyor's (sum) and the ADC's (iout).
-NODES = ("iin", "sum", "node1", "node2", "node3", "iout",
-         "x_int1", "x_int2", "x_int3", "x_lowpass", "x_tap1", "x_tap2")
+# except the input buffer's (iin), the input conveyor's (sum) and the ADCs' (the output pins).
+OUTPUTS = {"lp": "iout", "bp": "iout_bp", "br": "iout_br", "hp": "iout_hp"}
+NODES = ("iin", "sum", "node1", "node2", "node3") + tuple(OUTPUTS.values()) + (
+    "x_int1", "x_int2", "x_int3", "x_lowpass", "x_tap1", "x_tap2")
 X_NODES = {"buffer": "iin", "input": "sum", "int1": "x_int1", "int2": "x_int2", "int3": "x_int3",
            "lowpass": "x_lowpass", "tap1": "x_tap1", "tap2": "x_tap2"}
 INJECTION_NODES = ("iin", "sum", "node1", "node2", "node3", "iout") + tuple(f"x_{name}" for name in X_NODES)
@@ -43,12 +44,14 @@ class Filter:
     """H(s) = i_out/i_in of the follow-the-leader filter, solved node by node.
 
     buffer: Y at agnd, X at iin (the source), zp1 into sum.
-    input: Y at agnd, X at sum, zp1 (3/4) into node1, zp2 to agnd.
+    input: Y at agnd, X at sum, zp1 (3/4) into node1, zp2 (1) into iout_hp, zp3 (1) into iout_br.
     int1 to int3: Y at node k, zp1 into node k+1 (int3 into agnd), zp2 (4/3) back into sum.
-    lowpass: Y at node3, zp2 (4/3) into iout. tap1, tap2: Y at node1, node2, outputs to agnd.
-    load: the ADC, an X port at iout with Y at agnd.
+    lowpass: Y at node3, zp1 (4/3) into iout_br, zp2 (4/3) into iout.
+    tap1, tap2: Y at node1, node2, zp1 (2/3) into iout_bp, zp2 (2/3) into iout_br.
+    load: the ADC, an X port with Y at agnd, one on each output pin.
     With β = 1, R_x = 0, exact gains and C1 : C2 : C3 = 1 : 2 : 4 this reduces to
-    D(s) = (sτ3)(sτ2)(sτ1) + (sτ3)(sτ2) + sτ3 + 1 with τ_k = R·C_k.
+    D(s) = (sτ3)(sτ2)(sτ1) + (sτ3)(sτ2) + sτ3 + 1 with τ_k = R·C_k, and the outputs to 1/D,
+    (s² + s)/D, (s³ + s² + s + 1)/D and s³/D in s normalised to the cutoff.
     """
     input: conveyor_model.Conveyor
     integrators: tuple
@@ -68,18 +71,20 @@ class Filter:
         int1, int2, int3 = self.integrators
         return [
             ("buffer", self.buffer, None, "iin", {"zp1": "sum"}, True),
-            ("input", self.input, None, "sum", {"zp1": "node1"}, True),
+            ("input", self.input, None, "sum", {"zp1": "node1", "zp2": "iout_hp", "zp3": "iout_br"}, True),
             ("int1", int1.conveyor, "node1", "x_int1", {"zp1": "node2", "zp2": "sum"}, False),
             ("int2", int2.conveyor, "node2", "x_int2", {"zp1": "node3", "zp2": "sum"}, False),
             ("int3", int3.conveyor, "node3", "x_int3", {"zp2": "sum"}, False),
-            ("lowpass", self.lowpass, "node3", "x_lowpass", {"zp2": "iout"}, True),
-            ("tap1", self.tap, "node1", "x_tap1", {}, True),
-            ("tap2", self.tap, "node2", "x_tap2", {}, True),
-            ("load", self.load, None, "iout", {}, True),
-        ]
+            ("lowpass", self.lowpass, "node3", "x_lowpass", {"zp1": "iout_br", "zp2": "iout"}, True),
+            ("tap1", self.tap, "node1", "x_tap1", {"zp1": "iout_bp", "zp2": "iout_br"}, True),
+            ("tap2", self.tap, "node2", "x_tap2", {"zp1": "iout_bp", "zp2": "iout_br"}, True),
+        ] + [(f"load_{output}", self.load, None, node, {}, True) for output, node in OUTPUTS.items()]
 
     def _matrix(self, code, s):
-        """Nodal matrix at each s: node voltages, then each conveyor's X current (out of X)."""
+        """Nodal matrix at each s: node voltages, then each conveyor's X current (out of X).
+
+        Also returns the node index and, for each output, the row of its load's X current.
+        """
         s = np.atleast_1d(np.asarray(s, dtype=complex))
         index = {node: i for i, node in enumerate(NODES)}
         instances = self._instances()
@@ -100,7 +105,10 @@ class Filter:
             admittance(node, 1 / self.resistance)
 
         # conveyors: V_x − β·V_y + R_x·I_x = 0, I_x leaves X, α_k·I_x leaves Z_k
-        for j, (_, unit, y_node, x_node, outputs, stamp_y) in enumerate(instances):
+        for j, (name, unit, y_node, x_node, outputs, stamp_y) in enumerate(instances):
+            missing = set(outputs) - set(unit.outputs)
+            if missing:
+                raise ValueError(f"the {name} conveyor has no output {', '.join(sorted(missing))}")
             row = len(NODES) + j
             matrix[:, index[x_node], row] -= 1
             matrix[:, row, index[x_node]] = 1
@@ -112,12 +120,16 @@ class Filter:
             for output, node in outputs.items():
                 matrix[:, index[node], row] -= unit.alpha(output, s)
                 admittance(node, unit.outputs[output].admittance(s))
-        return matrix, index, len(NODES) + len(instances) - 1
+        loads = {name[len("load_"):]: len(NODES) + j for j, (name, *_) in enumerate(instances)
+                 if name.startswith("load_")}
+        return matrix, index, loads
 
-    def _solve(self, code, freq, nodes):
+    def _solve(self, code, freq, nodes, output="lp"):
+        if output not in OUTPUTS:
+            raise ValueError(f"unknown output {output!r}; known: {', '.join(OUTPUTS)}")
         freq = np.atleast_1d(np.asarray(freq, dtype=float))
         s = 2j * math.pi * freq
-        matrix, index, load_row = self._matrix(code, s)
+        matrix, index, loads = self._matrix(code, s)
         source = np.zeros((freq.size, matrix.shape[1], len(nodes)), dtype=complex)
         for k, node in enumerate(nodes):
             source[:, index[node], k] = 1
@@ -126,13 +138,16 @@ class Filter:
         except np.linalg.LinAlgError:
             raise ValueError(f"the filter's circuit is singular at code {code}") from None
         # current into the load is the load's X current with the sign turned
-        return -solution[:, load_row, :]
+        return -solution[:, loads[output], :]
 
     # FIGURES
 
-    def response(self, code, freq):
-        """Complex i_out/i_in, i_in injected into iin and i_out leaving iout into the ADC."""
-        return self._solve(code, freq, ["iin"])[:, 0]
+    def response(self, code, freq, output="lp"):
+        """Complex i_out/i_in, i_in injected into iin and i_out leaving the output pin into its ADC.
+
+        output: lp (iout), bp (iout_bp), br (iout_br) or hp (iout_hp).
+        """
+        return self._solve(code, freq, ["iin"], output)[:, 0]
 
     def dc_gain(self, code):
         return abs(self.response(code, DC_HZ)[0])
@@ -147,22 +162,66 @@ class Filter:
         log_f = brentq(lambda log_f: above(math.exp(log_f)), math.log(low_hz), math.log(high_hz), xtol=1e-12)
         return math.exp(log_f)
 
-    def gain_db(self, code, freq):
-        return 20 * np.log10(np.abs(self.response(code, freq)))
+    def gain_db(self, code, freq, output="lp"):
+        return 20 * np.log10(np.abs(self.response(code, freq, output)))
+
+    def centre_hz(self, code, low_hz=1e3, high_hz=1e6):
+        """Frequency of the band-pass output's peak."""
+        def loss(log_f):
+            return -abs(self.response(code, math.exp(log_f), "bp")[0])
+        return math.exp(_extreme(loss, math.log(low_hz), math.log(high_hz)))
+
+    def notch(self, code, low_hz=1e3, high_hz=1e6):
+        """Frequency of the band-reject output's least gain, and that gain in dB."""
+        def gain(log_f):
+            return abs(self.response(code, math.exp(log_f), "br")[0])
+        notch_hz = math.exp(_extreme(gain, math.log(low_hz), math.log(high_hz)))
+        return notch_hz, float(self.gain_db(code, notch_hz, "br")[0])
+
+    def highpass_cutoff_hz(self, code, low_hz=1e3, high_hz=1e6):
+        """Lowest frequency at which the high-pass output rises to 3.01 dB below the low-pass DC gain.
+
+        The high-pass output's own top is no reference, because the conveyors' mirror poles pull
+        it down from a few hundred kilohertz on.
+        """
+        level = self.dc_gain(code) / math.sqrt(2)
+        log_f = np.linspace(math.log(low_hz), math.log(high_hz), 241)
+        above = np.abs(self.response(code, np.exp(log_f), "hp")) > level
+        if above[0] or not above.any():
+            raise ValueError(f"the high-pass output does not rise through -3 dB between {low_hz:g} and {high_hz:g} Hz")
+        first = int(np.argmax(above))
+
+        def excess(x):
+            return abs(self.response(code, math.exp(x), "hp")[0]) - level
+        return math.exp(brentq(excess, log_f[first - 1], log_f[first], xtol=1e-12))
 
 
-def injection_gain(filter, node, freq, code=16):
-    """Complex gain from a small-signal current injected into node to the current out of iout.
+def _extreme(function, low, high, points=241):
+    """Least of a function with one minimum in [low, high]: a grid, then a bounded search round the grid's best."""
+    grid = np.linspace(low, high, points)
+    values = [function(x) for x in grid]
+    best = int(np.argmin(values))
+    if best in (0, points - 1):
+        raise ValueError(f"no minimum inside {math.exp(low):g} to {math.exp(high):g} Hz")
+    step = grid[1] - grid[0]
+    result = minimize_scalar(function, bounds=(grid[best] - step, grid[best] + step), method="bounded",
+                             options={"xatol": 1e-10})
+    return float(result.x)
+
+
+def injection_gain(filter, node, freq, code=16, output="lp"):
+    """Complex gain from a small-signal current injected into node to the current out of an output pin.
 
     node: iin, sum, node1, node2, node3, iout, or a conveyor's X node: x_buffer (which is iin),
     x_input (sum), x_int1, x_int2, x_int3, x_lowpass, x_tap1, x_tap2. A current injected into an X
     node flows into that node from agnd, as a noise source across the X resistor would.
-    freq: scalar or array (Hz). code: the trim code of the banks. Returns an array like freq.
+    freq: scalar or array (Hz). code: the trim code of the banks. output: as in Filter.response.
+    Returns an array like freq.
     """
     if node not in INJECTION_NODES:
         raise ValueError(f"unknown node {node!r}; known: {', '.join(INJECTION_NODES)}")
     node = X_NODES.get(node[2:], node) if node.startswith("x_") else node
-    gain = filter._solve(code, freq, [node])[:, 0]
+    gain = filter._solve(code, freq, [node], output)[:, 0]
     return gain if np.ndim(freq) else gain[0]
 
 
@@ -233,11 +292,11 @@ def ideal(cutoff_hz=50e3, resistance=50e3, code=16):
         Integrator(feedback, resistance, 0.0, {code: scale * c1}, {code: 0.0})
         for scale in (1, 2, 4))
     return Filter(
-        input=conveyor_model.ideal({"zp1": 3 / 4, "zp2": 1.0}),
+        input=conveyor_model.ideal({"zp1": 3 / 4, "zp2": 1.0, "zp3": 1.0}),
         buffer=conveyor_model.ideal({"zp1": 1.0}),
         integrators=integrators,
-        lowpass=feedback,
-        tap=feedback,
+        lowpass=conveyor_model.ideal({"zp1": 4 / 3, "zp2": 4 / 3}),
+        tap=conveyor_model.ideal({"zp1": 2 / 3, "zp2": 2 / 3}),
         load=conveyor_model.ideal({}),
         resistance=resistance,
     )

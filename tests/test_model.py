@@ -51,6 +51,172 @@ def test_ideal_filter_follows_its_capacitance():
     assert filter_model.ideal(2 * TARGET).cutoff_hz(16) == pytest.approx(2 * TARGET, rel=1e-9)
 
 
+# FOUR OUTPUTS
+# Normalised to the cutoff, D = p³ + 2p² + 2p + 1 and the outputs are 1/D, (p² + p)/D,
+# (p³ + p² + p + 1)/D and p³/D.
+
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+
+def polynomials(freq, cutoff=TARGET):
+    p = 1j * np.asarray(freq) / cutoff
+    d = p ** 3 + 2 * p ** 2 + 2 * p + 1
+    return {"lp": 1 / d, "bp": (p ** 2 + p) / d, "br": (p ** 3 + p ** 2 + p + 1) / d, "hp": p ** 3 / d}
+
+
+def known_answer_misses(model, code=16):
+    """Known answers of the ideal filter that the model misses, by name."""
+    misses = []
+    fc = TARGET
+
+    def check(name, value, expected, tolerance):
+        if not abs(value - expected) <= tolerance:
+            misses.append(f"{name}: {value:.4f}, expected {expected:.4f}")
+
+    bp = model.gain_db(code, [GOLDEN * fc, fc, fc / GOLDEN], "bp")
+    check("band-pass at 0.618 fc", bp[0], -3.0103, 0.005)
+    check("band-pass at fc", bp[1], 0.0, 0.005)
+    check("band-pass at 1.618 fc", bp[2], -3.0103, 0.005)
+    br = model.gain_db(code, [1.0, fc, 1e8], "br")
+    if not br[1] < -60:
+        misses.append(f"band-reject at fc: {br[1]:.2f} dB, expected below -60 dB")
+    check("band-reject at DC", br[0], 0.0, 0.005)
+    check("band-reject at 100 MHz", br[2], 0.0, 0.005)
+    check("high-pass at fc", model.gain_db(code, [fc], "hp")[0], -3.0103, 0.005)
+    check("low-pass at fc", model.gain_db(code, [fc])[0], -3.0103, 0.005)
+    return misses
+
+
+def test_ideal_outputs_are_their_polynomials_with_sign():
+    model = filter_model.ideal(TARGET)
+    freq = np.array([1.0, 1e3, 20e3, GOLDEN * TARGET, TARGET, TARGET / GOLDEN, 150e3, 1e6, 1e8])
+    for output, expected in polynomials(freq).items():
+        assert np.allclose(model.response(16, freq, output), expected, rtol=1e-9, atol=1e-12), output
+
+
+def test_ideal_outputs_meet_their_known_answers():
+    assert known_answer_misses(filter_model.ideal(TARGET)) == []
+
+
+def test_low_pass_is_the_default_output():
+    model = filter_model.ideal(TARGET)
+    freq = np.array([1e3, 50e3, 150e3])
+    assert np.array_equal(model.response(16, freq), model.response(16, freq, "lp"))
+    assert np.array_equal(model.gain_db(16, freq), model.gain_db(16, freq, "lp"))
+
+
+def test_ideal_figures_of_the_other_outputs():
+    model = filter_model.ideal(TARGET)
+    assert model.centre_hz(16) == pytest.approx(TARGET, rel=1e-6)
+    notch_hz, depth_db = model.notch(16)
+    assert notch_hz == pytest.approx(TARGET, rel=1e-6)
+    assert depth_db < -100
+    assert model.highpass_cutoff_hz(16) == pytest.approx(TARGET, rel=1e-9)
+    # a factor of 2 in the capacitance moves each of them by 2
+    half = filter_model.ideal(2 * TARGET)
+    assert half.centre_hz(16) == pytest.approx(2 * TARGET, rel=1e-6)
+    assert half.notch(16)[0] == pytest.approx(2 * TARGET, rel=1e-6)
+    assert half.highpass_cutoff_hz(16) == pytest.approx(2 * TARGET, rel=1e-9)
+
+
+def test_high_pass_and_low_pass_add_to_an_all_pass():
+    # (p³ + 1)/D = (p + 1)(p² − p + 1) / ((p + 1)(p² + p + 1))
+    model = filter_model.ideal(TARGET)
+    freq = np.logspace(0, 8, 81)
+    total = model.response(16, freq, "hp") + model.response(16, freq, "lp")
+    assert np.allclose(np.abs(total), 1, rtol=0, atol=1e-9)
+    p = 1j * freq / TARGET
+    assert np.allclose(total, (p ** 2 - p + 1) / (p ** 2 + p + 1), rtol=1e-9, atol=1e-12)
+
+
+def with_gain(model, part, output, factor):
+    """The model with one conveyor output's gain scaled."""
+    unit = getattr(model, part)
+    scaled = conveyor.Output(unit.outputs[output].gain * factor)
+    return dataclasses.replace(model, **{part: dataclasses.replace(unit, outputs={**unit.outputs, output: scaled})})
+
+
+@pytest.mark.parametrize("part, output, residue, least", [
+    ("input", "zp3", 0.01 / math.sqrt(2), 0.005),
+    ("lowpass", "zp1", 0.01 / math.sqrt(2), 0.005),
+    ("tap", "zp2", 0.01, 0.01),
+], ids=["high-pass term", "low-pass term", "both node-tap terms"])
+def test_one_percent_weight_error_fills_the_notch(part, output, residue, least):
+    # The band-reject output is left with 1 % of the term whose weight is off: p³/D and 1/D are
+    # (∓1 ± j)/2 at the cutoff, and (p² + p)/D is 1. Off the cutoff the notch itself turns in
+    # quadrature, so it cancels the imaginary half of the first two and the least gain is about 0.5 %.
+    model = with_gain(filter_model.ideal(TARGET), part, output, 1.01)
+    at_cutoff = model.response(16, TARGET, "br")[0]
+    assert abs(at_cutoff) == pytest.approx(residue, rel=1e-6)
+    assert model.gain_db(16, [TARGET], "br")[0] == pytest.approx(20 * math.log10(residue), abs=0.01)
+    assert model.notch(16)[1] == pytest.approx(20 * math.log10(least), abs=0.05)
+    # the other outputs do not see a weight of the band-reject output
+    ideal = filter_model.ideal(TARGET)
+    for other in ("lp", "bp", "hp"):
+        assert np.allclose(model.response(16, FREQ, other), ideal.response(16, FREQ, other), rtol=1e-12, atol=1e-15)
+
+
+def test_a_one_percent_notch_is_about_43_db_deep():
+    model = with_gain(filter_model.ideal(TARGET), "input", "zp3", 1.01)
+    assert -model.gain_db(16, [TARGET], "br")[0] == pytest.approx(43.0, abs=0.05)
+
+
+@pytest.mark.parametrize("part, output, factor", [
+    ("input", "zp2", 2.0), ("input", "zp3", 2.0), ("lowpass", "zp1", 2.0), ("lowpass", "zp2", 0.5),
+    ("tap", "zp1", 2.0), ("tap", "zp2", 0.5),
+])
+def test_known_answers_catch_a_factor_of_two(part, output, factor):
+    assert known_answer_misses(with_gain(filter_model.ideal(TARGET), part, output, factor))
+
+
+@pytest.mark.parametrize("first, second", [
+    (("input", "zp1"), ("input", "zp2")),
+    (("input", "zp1"), ("input", "zp3")),
+    (("lowpass", "zp1"), ("tap", "zp2")),
+    (("lowpass", "zp2"), ("tap", "zp1")),
+], ids=["loop and high-pass", "loop and band-reject", "band-reject terms", "low-pass and band-pass"])
+def test_known_answers_catch_a_swapped_weight(first, second):
+    model = filter_model.ideal(TARGET)
+    gains = [getattr(model, part).outputs[output].gain for part, output in (first, second)]
+    swapped = with_gain(model, *first, gains[1] / gains[0])
+    swapped = with_gain(swapped, *second, gains[0] / gains[1])
+    assert known_answer_misses(swapped)
+
+
+def test_figures_outside_their_range_raise():
+    model = filter_model.ideal(TARGET)
+    with pytest.raises(ValueError):
+        model.notch(16, low_hz=1e6, high_hz=1e7)
+    with pytest.raises(ValueError):
+        model.centre_hz(16, low_hz=1e3, high_hz=20e3)
+    with pytest.raises(ValueError):
+        model.highpass_cutoff_hz(16, low_hz=100e3, high_hz=1e6)
+
+
+def test_unknown_output_raises():
+    with pytest.raises(ValueError, match="unknown output"):
+        filter_model.ideal(TARGET).response(16, [1e3], "notch")
+
+
+def test_conveyor_without_a_stamped_output_raises():
+    model = filter_model.ideal(TARGET)
+    two_outputs = conveyor.ideal({"zp1": 3 / 4, "zp2": 1.0})
+    with pytest.raises(ValueError, match="input conveyor has no output zp3"):
+        dataclasses.replace(model, input=two_outputs).response(16, [1e3])
+
+
+def test_output_capacitance_stays_on_its_own_output():
+    # a Z output's capacitance loads the ADC's X, which sits at R_x = 0 in the ideal filter, so
+    # the outputs are unchanged, but a wire load on node 2 moves every one of them
+    model = filter_model.ideal(TARGET)
+    loaded = dataclasses.replace(model, wiring={"iout_bp": 1e-9, "iout_br": 1e-9, "iout_hp": 1e-9})
+    for output in filter_model.OUTPUTS:
+        assert np.allclose(loaded.response(16, FREQ, output), model.response(16, FREQ, output), rtol=1e-12, atol=1e-15)
+    node = dataclasses.replace(model, wiring={"node2": 5e-12})
+    for output in filter_model.OUTPUTS:
+        assert not np.allclose(node.response(16, [TARGET], output), model.response(16, [TARGET], output), rtol=1e-3)
+
+
 # INJECTION
 
 def test_injection_at_iin_is_the_response_and_at_iout_passes_straight():
@@ -62,6 +228,10 @@ def test_injection_at_iin_is_the_response_and_at_iout_passes_straight():
     assert np.allclose(filter_model.injection_gain(model, "sum", freq), -model.response(16, freq))
     assert np.allclose(filter_model.injection_gain(model, "x_input", freq), -model.response(16, freq))
     assert np.allclose(filter_model.injection_gain(model, "iout", freq), 1)
+    for output in ("bp", "br", "hp"):
+        assert np.allclose(filter_model.injection_gain(model, "iin", freq, output=output),
+                           model.response(16, freq, output))
+        assert np.allclose(filter_model.injection_gain(model, "iout", freq, output=output), 0)
 
 
 def test_injection_into_a_node_tap_does_not_reach_iout():
@@ -174,6 +344,23 @@ def test_fit_recovers_a_known_conveyor():
         assert fitted.outputs[name].capacitance == pytest.approx(C_OUT, rel=1e-9)
 
 
+def test_fit_of_a_third_output():
+    drive, inject, outputs = synthetic_runs()
+    s = 2j * math.pi * FREQ
+    drive["i_zp3"] = 0.98 / (1 + s / (2 * math.pi * 5e6)) * drive["ix"]
+    outputs["zp3"] = {"frequency": FREQ, "iz": -(3 * G_OUT + s * 2 * C_OUT)}
+    fitted = conveyor.fit(drive, inject, outputs)
+    assert set(fitted.outputs) == {"zp1", "zp2", "zp3"}
+    assert fitted.outputs["zp3"].gain == pytest.approx(0.98, rel=1e-6)
+    assert fitted.outputs["zp3"].pole_hz == pytest.approx(5e6, rel=1e-6)
+    assert fitted.outputs["zp3"].conductance == pytest.approx(3 * G_OUT, rel=1e-9)
+    assert fitted.outputs["zp3"].capacitance == pytest.approx(2 * C_OUT, rel=1e-9)
+    assert fitted.outputs["zp2"].gain == pytest.approx(4 / 3, rel=1e-6)
+    drive.pop("i_zp3")
+    with pytest.raises(ValueError, match="i_zp3"):
+        conveyor.fit(drive, inject, outputs)
+
+
 def test_fit_tells_the_outputs_apart():
     fitted = conveyor.fit(*synthetic_runs())
     assert fitted.outputs["zp2"].gain / fitted.outputs["zp1"].gain == pytest.approx(4 / 3, rel=1e-6)
@@ -272,9 +459,35 @@ def test_integrator_fit_of_a_bad_bank_raises(bank):
 
 def test_wire_loads_of_the_top_cell():
     loads = blocks.wiring((ROOT / "cells" / "hammer_pole.spice").read_text())
-    assert loads["iin"] == pytest.approx(0.3e-12)
-    assert loads["node2"] == pytest.approx(0.1e-12)
-    assert "agnd" not in loads
+    expected = {"iin": 0.1e-12, "sum": 0.3e-12, "node1": 0.1e-12, "node2": 0.1e-12, "node3": 0.1e-12,
+                "iout": 0.2e-12, "iout_bp": 0.2e-12, "iout_br": 0.2e-12, "iout_hp": 0.2e-12}
+    assert loads.keys() == expected.keys()
+    for node, value in expected.items():
+        assert loads[node] == pytest.approx(value, rel=1e-9, abs=0), node
+
+
+def test_wire_loads_add_on_one_node():
+    loads = blocks.wiring("cwire_a node1 avss 0.1p\ncwire_b node1 avss 250f\ncwire_agnd agnd avss 1p\n")
+    assert loads == {"node1": pytest.approx(0.35e-12, rel=1e-9, abs=0)}
+
+
+# CONVEYOR PORTS
+
+def test_z_outputs_of_the_conveyor_variants():
+    expected = {"moccii": ["zp1", "zp2"], "moccii_input": ["zp1", "zp2", "zp3"], "moccii_feedback": ["zp1", "zp2"],
+                "moccii_tap": ["zp1", "zp2"], "moccii_lowpass": ["zp1", "zp2"]}
+    for variant, outputs in expected.items():
+        assert blocks.z_outputs((ROOT / "cells" / f"{variant}.spice").read_text(), variant) == outputs
+
+
+@pytest.mark.parametrize("text", [".subckt other y x zp1 zn ibias avdd avss\n",
+                                  ".subckt moccii_tap x y zp1 zp2 zn ibias avdd avss\n",
+                                  ".subckt moccii_tap y x zn ibias avdd avss\n",
+                                  ".subckt moccii_tap y x zp1 zn zp2 ibias avdd avss\n"],
+                         ids=["other cell", "x before y", "no z+ output", "z+ after z-"])
+def test_z_outputs_of_a_garbled_cell_raise(text):
+    with pytest.raises(ValueError):
+        blocks.z_outputs(text, "moccii_tap")
 
 
 @pytest.mark.parametrize("text", ["cwire_node9 node9 avss 0.1p\n", "cwire_iin iin agnd 0.1p\n",

@@ -54,7 +54,7 @@ signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS a
 
 ## Model
 
-model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the three conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. Nothing is typed in from an earlier run. The model works on numbers and arrays alone and imports nothing from simulation/ or benches/, which read the ngspice tables and take the model's shape error with simulation/measure.py on its gain. A test reads the model's imports to keep it so. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
+model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the five conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. The filter model gives every output, each into its own ADC input, as `Filter.response(code, freq, output)` and `Filter.gain_db(code, freq, output)` with output lp, bp, br or hp (lp when it is left out), and the band-pass centre, the notch and the high-pass cutoff as `centre_hz`, `notch` and `highpass_cutoff_hz`. The noise is carried to iout only. Nothing is typed in from an earlier run. The model works on numbers and arrays alone and imports nothing from simulation/ or benches/, which read the ngspice tables and take the model's shape error with simulation/measure.py on its gain. A test reads the model's imports to keep it so. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
 
 On the filter before the input buffer and the hold switches it read the cutoff within 0.29 % of the transistors at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). `make model-records` was not run again on the present filter. The noise is an estimate from .noise: each block's noise is carried to iout through the model. Before the input buffer, the whole transistor filter's .noise at typical gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md). That comparison was not run again on the present filter.
 
