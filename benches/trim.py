@@ -59,9 +59,19 @@ try:
     f_model = measure.cutoff_hz(freq, model.gain_db(pick.code, freq))
     grid = measure.shape_grid(model.cutoff_hz(deck.MID_CODE))
     shape_db = measure.shape_error_db(grid, model.gain_db(deck.MID_CODE, grid))
+    model_centre, _, _ = measure.band_pass(curves["bp"][0], model.gain_db(pick.code, curves["bp"][0], output="bp"))
+    model_notch, model_depth = measure.notch(curves["br"][0], model.gain_db(pick.code, curves["br"][0], output="br"),
+                                             deck.TARGET_HZ / 2, 2 * deck.TARGET_HZ)
+    model_high_pass = measure.high_pass_corner_hz(curves["hp"][0], model.gain_db(pick.code, curves["hp"][0], output="hp"))
 except (spice.SpiceError, ValueError) as error:
     sys.exit(f"trim: model: {error}")
 
 print(f"model_trimmed_khz = {f_model / 1e3:.4f}")
 print(f"model_error_pct = {abs(f_model / f_trimmed - 1) * 100:.4f}")
 print(f"model_shape_error_db = {shape_db:.4f}")
+print(f"model_bp_centre_khz = {model_centre / 1e3:.4f}")
+print(f"model_bp_centre_pct = {measure.shift_pct(centre, model_centre):.4f}")
+print(f"model_notch_khz = {model_notch / 1e3:.4f}")
+print(f"model_notch_pct = {measure.shift_pct(f_notch, model_notch):.4f}")
+print(f"model_notch_depth_db = {model_depth:.4f}")
+print(f"model_hp_corner_khz = {model_high_pass / 1e3:.4f}")
