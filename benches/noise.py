@@ -142,8 +142,10 @@ SPECTRA = {  # table -> (output, input source)
     "noise_agnd": ("agnd_block", "vres"),
 }
 
-# Switches that join a bit's plates to its node, and the bank's units
-SWITCH = re.compile(r"^xon(\d+)\s+plate\d+\s+on\d+\s+in\s+avss\s+(sky130_fd_pr__nfet_g5v0d10v5)\s+(.*)$")
+# Switches that join a bit's plates to its node (or to the bank behind a lead resistor), and the
+# bank's units. The lead resistors' own noise is left out: 5 kohm on node 1 adds about 0.16 pA/rtHz
+# at the integrator's output, against nA of total output noise.
+SWITCH = re.compile(r"^xon(\d+)\s+plate\d+\s+on\d+\s+(?:in|bank)\s+avss\s+(sky130_fd_pr__nfet_g5v0d10v5)\s+(.*)$")
 UNIT = re.compile(r"^xcb(\d+)_\d+\s+agnd\s+plate\d+\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$")
 
 
