@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout plots test pytest signoff sim crossings offset-300 model-records datasheet clean
+.PHONY: all setup cells layout plots test pytest signoff sim crossings tied offset-300 model-records datasheet clean
 
 all: test
 
@@ -105,6 +105,17 @@ crossings: setup cells layout
 	@mkdir -p build
 	signoff sim crossings/hammer_pole_crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j $(CROSSING_JOBS) 2>&1 | tee build/crossings.log
+
+# LOW-PASS ROWS WITH THE OTHER OUTPUTS TIED TO AGND, OUTSIDE CI
+# A copy of the committed tree whose benches tie iout_bp, iout_br and iout_hp to agnd.
+TIED_BENCHES := ac trim held thd offset power psrr source swing
+tied: setup cells layout
+	rm -rf build/tied && mkdir -p build/tied/build
+	git archive HEAD | tar -x -C build/tied
+	cp -r build/gds build/tied/build/
+	sed -i 's/^\.param tie_others = 0$$/.param tie_others = 1/' build/tied/benches/frontend.spice
+	grep -q '^\.param tie_others = 1$$' build/tied/benches/frontend.spice
+	cd build/tied && signoff sim signoff/hammer_pole.toml $(TIED_BENCHES) --samples 0 -j $(CROSSING_JOBS) 2>&1 | tee ../tied.log
 
 # OFFSET OVER 300 MISMATCH SAMPLES, OUTSIDE CI
 offset-300: setup cells

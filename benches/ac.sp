@@ -13,11 +13,11 @@ isignal iin 0 dc 0 ac 1u
 vout iout adc 0
 xadc adc agnd avdd_adc 0 adc_input
 vout_bp iout_bp adc_bp 0
-xadc_bp adc_bp agnd avdd_adc 0 adc_input
+xadc_bp adc_bp agnd avdd_adc 0 adc_input tie={tie_others}
 vout_br iout_br adc_br 0
-xadc_br adc_br agnd avdd_adc 0 adc_input
+xadc_br adc_br agnd avdd_adc 0 adc_input tie={tie_others}
 vout_hp iout_hp adc_hp 0
-xadc_hp adc_hp agnd avdd_adc 0 adc_input
+xadc_hp adc_hp agnd avdd_adc 0 adc_input tie={tie_others}
 
 .control
 save i(vout) v(agnd) v(xdut.xint1.x) v(xdut.xint2.x) v(xdut.xint3.x) v(xdut.xlowpass) v(xdut.xtap1) v(xdut.xtap2)

@@ -8,8 +8,11 @@ rshunt cathode anode {rshunt}
 .ends photodiode
 
 * ADC INPUT
-* A conveyor X port on its own supply and reference, Y at the filter's agnd.
-.subckt adc_input in agnd avdd_adc avss
+* A conveyor X port on its own supply and reference, Y at the filter's agnd. With tie=1 the
+* pin is tied to agnd through 1 mohm instead, as a system ties an output that it does not use.
+.param tie_others = 0
+.subckt adc_input in agnd avdd_adc avss tie=0
+rtie in agnd {1e12 - (1e12 - 1m) * tie}
 xbias avdd_adc avss ibias spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 bias
 rspare1 spare1 avdd_adc 1
 rspare2 spare2 avdd_adc 1

@@ -13,11 +13,11 @@ isignal iin 0 sin(0 2u 10k)
 vout iout adc 0
 xadc adc agnd avdd_adc 0 adc_input
 vout_bp iout_bp adc_bp 0
-xadc_bp adc_bp agnd avdd_adc 0 adc_input
+xadc_bp adc_bp agnd avdd_adc 0 adc_input tie={tie_others}
 vout_br iout_br adc_br 0
-xadc_br adc_br agnd avdd_adc 0 adc_input
+xadc_br adc_br agnd avdd_adc 0 adc_input tie={tie_others}
 vout_hp iout_hp adc_hp 0
-xadc_hp adc_hp agnd avdd_adc 0 adc_input
+xadc_hp adc_hp agnd avdd_adc 0 adc_input tie={tie_others}
 
 .control
 save i(vdd) v(avdd)
