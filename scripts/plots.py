@@ -83,7 +83,7 @@ def trimmed_responses(spec=SPEC):
         if "code" not in figures:
             raise PlotError(f"{folder / 'command.log'} prints no code")
         code = int(figures["code"])
-        table = _table(folder / f"ac_code{code}_27C.txt", ["frequency", "gain_db"])
+        table = _table(folder / f"ac_outputs_code{code}_27C.txt", ["frequency", "gain_db"])
         responses[corner] = (code, table["frequency"], table["gain_db"])
     return responses
 
@@ -105,6 +105,41 @@ def plot_trimmed_responses(spec=SPEC):
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     return _save(figure, "trimmed_response.png")
+
+
+# FOUR OUTPUTS
+
+OUTPUT_COLUMNS = {"low-pass": "gain_db", "band-pass": "bp_db", "band-reject": "br_db", "high-pass": "hp_db"}
+
+
+def output_responses(spec=SPEC, corner="typical"):
+    """Every output's ac response at the corner's picked code, the band-reject's with its fine sweep."""
+    folder = Path(spec) / "trim" / corner
+    figures = _figures(folder / "command.log")
+    if "code" not in figures:
+        raise PlotError(f"{folder / 'command.log'} prints no code")
+    code = int(figures["code"])
+    name = f"ac_outputs_code{code}_27C"
+    table = _table(folder / f"{name}.txt", ["frequency"] + list(OUTPUT_COLUMNS.values()))
+    fine = _table(folder / f"{name}_fine.txt", ["frequency", "br_fine_db"])
+    curves = {output: (table["frequency"], table[column]) for output, column in OUTPUT_COLUMNS.items()}
+    curves["band-reject"] = measure.merged_curve(curves["band-reject"], (fine["frequency"], fine["br_fine_db"]))
+    return code, curves
+
+
+def plot_outputs(spec=SPEC):
+    code, curves = output_responses(spec)
+    figure, axes = _figure()
+    for output, (frequency, gain_db) in curves.items():
+        axes.semilogx(frequency, gain_db, label=output)
+    axes.set_xlim(1e2, 1e8)
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("current gain (dB)")
+    axes.set_title(f"The four outputs at typical, code {code}, 27 C")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    return _save(figure, "outputs.png")
 
 
 # THD SPECTRUM
@@ -325,7 +360,7 @@ def model_plots(spec=SPEC):
 
 def main(argv=None):
     argparse.ArgumentParser(description="Write the datasheet's plots into doc/plots.").parse_args(argv)
-    makers = [plot_trimmed_responses, plot_thd_spectrum, plot_offset_histogram, plot_supply_rejection]
+    makers = [plot_trimmed_responses, plot_outputs, plot_thd_spectrum, plot_offset_histogram, plot_supply_rejection]
     present = model_plots()
     makers += [maker for _, maker in present]
     for name in MODEL_PLOTS:

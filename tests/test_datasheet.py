@@ -164,9 +164,28 @@ def test_trimmed_responses_need_the_picked_code(tmp_path):
         folder = tmp_path / "trim" / corner
         folder.mkdir(parents=True)
         (folder / "command.log").write_text("f_mid_khz = 46.8\ncode = 13\n")
-        write_table(folder / "ac_code16_27C.txt", ["frequency", "gain_db"], [[1e2, 1e3], [0.0, 0.0]])
-    with pytest.raises(plots.PlotError, match="ac_code13_27C.txt"):
+        write_table(folder / "ac_outputs_code16_27C.txt", ["frequency", "gain_db"], [[1e2, 1e3], [0.0, 0.0]])
+    with pytest.raises(plots.PlotError, match="ac_outputs_code13_27C.txt"):
         plots.trimmed_responses(tmp_path)
+
+
+def test_output_responses_need_every_output_and_the_fine_sweep(tmp_path):
+    folder = tmp_path / "trim" / "typical"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("code = 12\n")
+    columns = ["frequency", "gain_db", "bp_db", "br_db", "hp_db"]
+    write_table(folder / "ac_outputs_code12_27C.txt", columns[:-1], [[1e2, 1e3], [0.0, 0.0], [-3.0, -1.0], [0.0, -9.0]])
+    with pytest.raises(plots.PlotError, match="hp_db"):
+        plots.output_responses(tmp_path)
+    write_table(folder / "ac_outputs_code12_27C.txt", columns, [[1e2, 1e3], [0.0, 0.0], [-3.0, -1.0], [0.0, -9.0], [-60.0, -40.0]])
+    with pytest.raises(plots.PlotError, match="_fine.txt"):
+        plots.output_responses(tmp_path)
+    write_table(folder / "ac_outputs_code12_27C_fine.txt", ["frequency", "br_fine_db"], [[4e2, 5e2], [-30.0, -40.0]])
+    code, curves = plots.output_responses(tmp_path)
+    assert code == 12
+    assert list(curves["band-reject"][0]) == [1e2, 4e2, 5e2, 1e3]
+    assert list(curves["band-reject"][1]) == [0.0, -30.0, -40.0, -9.0]
+    assert list(curves["high-pass"][1]) == [-60.0, -40.0]
 
 
 def test_model_cutoffs_from_the_records():
