@@ -22,7 +22,8 @@ cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cell
 	$(PYTHON) scripts/gen_conveyors.py
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)
-layout: build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds build/gds/agnd.gds
+layout: build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds build/gds/agnd.gds \
+        build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds
 
 build/gds/integrator_1.gds: layout/integrator_1.py layout/integrator.py layout/bank.py layout/conveyor.py layout/devices.py \
                             cells/integrator_1.spice cells/moccii_feedback.spice cells/res_50k.spice
@@ -38,6 +39,12 @@ build/gds/integrator_3.gds: layout/integrator_3.py layout/integrator.py layout/b
 
 build/gds/agnd.gds: layout/agnd.py layout/conveyor.py layout/devices.py cells/agnd.spice
 	$(PYTHON_EXE) layout/agnd.py
+
+# One run draws the four conveyors and res_50k, the X load of their window bench.
+build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds: \
+        layout/conveyors.py layout/conveyor.py layout/devices.py cells/res_50k.spice \
+        cells/moccii.spice cells/moccii_input.spice cells/moccii_tap.spice cells/moccii_lowpass.spice
+	$(PYTHON_EXE) layout/conveyors.py
 
 # COMMITTED PLOTS (generated; rerun after a change that moves them)
 plots: layout

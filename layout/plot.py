@@ -6,7 +6,8 @@ root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 # block, image width and height in pixels
-BLOCKS = [("integrator_1", 1200, 700), ("integrator_2", 1200, 700), ("integrator_3", 1200, 700), ("agnd", 1600, 360)]
+BLOCKS = [("integrator_1", 1200, 700), ("integrator_2", 1200, 700), ("integrator_3", 1200, 700), ("agnd", 1600, 360),
+          ("moccii_input", 600, 920)]
 
 for block, width, height in BLOCKS:
     gds = os.path.join(root, "build", "gds", block + ".gds")
