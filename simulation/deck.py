@@ -19,6 +19,16 @@ OTHER_CELLS = ["cells/res_50k.spice", "cells/bias.spice", "cells/agnd.spice", "c
                "cells/hammer_pole.spice", "benches/frontend.spice"]
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
+# Each output into its own ADC input, as every filter bench reads them (a template line of its own)
+ADC_INPUTS = """vout iout adc 0
+xadc adc agnd avdd_adc 0 adc_input
+vout_bp iout_bp adc_bp 0
+xadc_bp adc_bp agnd avdd_adc 0 adc_input tie={tie_others}
+vout_br iout_br adc_br 0
+xadc_br adc_br agnd avdd_adc 0 adc_input tie={tie_others}
+vout_hp iout_hp adc_hp 0
+xadc_hp adc_hp agnd avdd_adc 0 adc_input tie={tie_others}"""
+
 AC_DECK = """* hammer-pole ac response at code {code}, {temp} C
 .include {header}
 .include {netlist}
@@ -31,14 +41,7 @@ xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
 xsensor iin 0 photodiode
 isignal iin 0 dc 0 ac 1u
-vout iout adc 0
-xadc adc agnd avdd_adc 0 adc_input
-vout_bp iout_bp adc_bp 0
-xadc_bp adc_bp agnd avdd_adc 0 adc_input tie={{tie_others}}
-vout_br iout_br adc_br 0
-xadc_br adc_br agnd avdd_adc 0 adc_input tie={{tie_others}}
-vout_hp iout_hp adc_hp 0
-xadc_hp adc_hp agnd avdd_adc 0 adc_input tie={{tie_others}}
+{adc_inputs}
 
 .control
 save {saves}
@@ -98,7 +101,7 @@ def _ac_deck(code, temp, header, netlist, name, outputs, fine):
     saves = " ".join(f"i({OUTPUTS[output][0]})" for output in outputs)
     gains = "\n".join(f"let {OUTPUTS[output][1]} = db(i({OUTPUTS[output][0]}) / 1u)" for output in outputs)
     columns = " ".join(OUTPUTS[output][1] for output in outputs)
-    return AC_DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist,
+    return AC_DECK.format(adc_inputs=ADC_INPUTS, code=code, temp=f"{temp:g}", header=header, netlist=netlist,
                           levels=cell_includes(netlist), table=f"{name}.txt", saves=saves, gains=gains,
                           columns=columns, fine=FINE_SWEEP.format(table=f"{name}_fine.txt") if fine else "")
 

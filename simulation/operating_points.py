@@ -2,7 +2,7 @@
 import re
 from dataclasses import dataclass, field
 
-from simulation import spice
+from simulation import deck, spice
 
 CODES = list(range(32))
 REFERENCE = "agnd"
@@ -22,14 +22,7 @@ xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={{code}}
 xsensor iin 0 photodiode
 isignal iin 0 dc 0
-vout iout adc 0
-xadc adc agnd avdd_adc 0 adc_input
-vout_bp iout_bp adc_bp 0
-xadc_bp adc_bp agnd avdd_adc 0 adc_input tie={{tie_others}}
-vout_br iout_br adc_br 0
-xadc_br adc_br agnd avdd_adc 0 adc_input tie={{tie_others}}
-vout_hp iout_hp adc_hp 0
-xadc_hp adc_hp agnd avdd_adc 0 adc_input tie={{tie_others}}
+{adc_inputs}
 
 .control
 {loop}
@@ -88,7 +81,7 @@ def loop(codes, probes):
 
 def filter_deck(header, netlist, levels, temp, codes=CODES):
     """The whole filter with the photodiode and ADC stand-in, its operating point at every code."""
-    return FILTER_DECK.format(header=header, netlist=netlist, levels=levels, temp=f"{temp:g}",
+    return FILTER_DECK.format(adc_inputs=deck.ADC_INPUTS, header=header, netlist=netlist, levels=levels, temp=f"{temp:g}",
                               first=codes[0], loop=loop(codes, [REFERENCE] + X_PORTS))
 
 
