@@ -240,3 +240,100 @@ The signed-off filter (integrator_1 extracted, three corners) was run as a new u
      - minor
      - The model works on numbers and arrays. The shape measure and the noise table reader stay in simulation/, and the benches call the model
      - pytest case test_model_imports_neither_simulation_nor_benches, which reads every module of model/
+
+Review of the outputs plan
+--------------------------
+
+The plan for the band-pass, band-reject and high-pass outputs was worked through by reading, against the specification, before any of it was built. The faults it found, and the fix of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - s³/D taken from the E tap: its Y sits at agnd and its X one shift above, so it carries 0.24 V / 57 kohm = 4.2 uA of DC (1 to 8 uA over process) into iout_hp and iout_br
+     - serious
+     - s³/D comes from two more unit Z+ copies of the input conveyor (zp2 to iout_hp, a new zp3 to iout_br), whose X current the loop holds at zero at DC. The E tap's conveyor became the input buffer
+     - project rows offset_bp_nominal, offset_br_nominal and offset_hp_nominal (within 0.1 uA at every corner) and offset_bp, offset_br and offset_hp (sigma of 30 samples)
+   * - O2
+     - The plan's text gave the unscaled inner currents, so a reader would set the output weights 4/3 too high: +2.5 dB on the low-pass and a 12.6 dB notch
+     - serious (text)
+     - Node-tap copies at 2/3 and the low-pass tap's band-reject copy at 4/3, in the generator's table with the reason beside each (scripts/gen_conveyors.py), and pytest cases on the weights
+     - dc_gain; notch_depth; the planted fault tap_copy (a node tap's 2/3 copy typed as 3/4) fails notch_depth
+   * - O3
+     - A lower R_x for the input conveyor needs 3 to 10 times its current; feedback summed into node 1 loses the s³ term
+     - moderate
+     - The buffer conveyor between source and summing node (signed-off filter review, S1)
+     - source_capacitance; the outputs' rows
+   * - O4
+     - Code writes were timed by units changed; the step comes from branches switched on
+     - minor
+     - Writes 0 to 31 and 15 to 16 at every corner (signed-off filter review, S3)
+     - code_write_settling
+   * - O5
+     - A notch depth of 1/ε is optimistic: the conveyors' output lag floors the null and random copy errors leave about 33 dB
+     - minor
+     - The model carries every conveyor's fitted output poles, and the notch's depth and frequency are rows. The lag proved larger than the plan's (mirror poles near 2 MHz, not 5 to 10 MHz), and a phase-lead resistor on nodes 1 and 2 now cancels most of it (doc/notes/filter-outputs.md)
+     - notch_frequency, notch_depth, notch_depth_mismatch, model_notch
+   * - O6
+     - integrator_3 carries more than 4 × 59 units, so 1 : 2 : 4 is not a pure cell count
+     - minor
+     - The drawn banks keep the netlist's counts, and bank linearity is held on each drawn block
+     - bank_linearity of integrator_2 and integrator_3 (signoff/integrator_2.toml, signoff/integrator_3.toml)
+
+A second reviewer, who was given only the specification and the changed plan, worked the plan again with a small numerical model of its equations and no transistor runs. Its faults, and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - R1
+     - The buffer's Z+ reverses the sign of every output (iout draws what the sensor draws)
+     - moderate
+     - Kept and stated: the README's pin table and the datasheet give each output's sign. A Z- feed would restore the signed-off sign at about 30 nA more offset
+     - the README's pin table
+   * - R2
+     - The buffer's R_x·C_s sets the top of the high-pass and band-reject outputs: with 50 pF the high-pass reads 3.4 to 4.1 dB low at 10 f_c
+     - moderate
+     - Stated: the rows read the outputs with the 10 pF photodiode model. The shift with 50 pF was not run on the new outputs
+     - highpass_decade, bandreject_decade (10 pF)
+   * - R3
+     - Outputs tied to agnd return their currents into agnd above f_c and may cost stopband
+     - moderate
+     - One run of the low-pass rows with the other outputs tied (`make tied`), recorded in doc/notes/filter-outputs.md
+     - the tied run
+   * - R4
+     - The notch floors near 31 to 36 dB from the output poles, lower with 1 % random copy errors
+     - moderate
+     - Found on the transistors too (about 30 dB at first). Fixed at its cause with the phase lead (R1 above and doc/notes/filter-outputs.md)
+     - notch_depth, notch_depth_mismatch
+   * - R5
+     - Fixed extra units that do not track the node parasitics make the notch depend on the code
+     - minor
+     - Not changed: the rows hold at each corner's own pick, and the mismatch samples pick their own codes
+     - notch_depth_mismatch
+   * - R6
+     - The new outputs' offsets are larger than the plan's (band-pass 0.12 to 0.15 uA)
+     - minor
+     - Measured, not budgeted: sigma rows on every output
+     - offset_bp, offset_br, offset_hp
+   * - R7
+     - A full-range code write glitches the high-pass output by several times full scale
+     - minor
+     - The off branches already hold their node's level (S3), so a write moves only the signal's share. The code-write bench reads iout only
+     - not covered on the other outputs
+   * - R8
+     - Text that would be misread (the single-tap band-pass peak, the buffer's noise)
+     - minor
+     - The README and the datasheet state the outputs as built
+     - none
