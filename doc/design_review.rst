@@ -315,7 +315,7 @@ A second reviewer, who was given only the specification and the changed plan, wo
    * - R4
      - The notch floors near 31 to 36 dB from the output poles, lower with 1 % random copy errors
      - moderate
-     - Found on the transistors too (about 30 dB at first). Fixed at its cause with the phase lead (R1 above and doc/notes/filter-outputs.md)
+     - Found on the transistors too (about 30 dB at first). Fixed at its cause with the phase lead (O5 above and doc/notes/filter-outputs.md)
      - notch_depth, notch_depth_mismatch
    * - R5
      - Fixed extra units that do not track the node parasitics make the notch depend on the code
