@@ -22,11 +22,14 @@ cells/moccii_input.spice cells/moccii_feedback.spice: scripts/gen_conveyors.py c
 	$(PYTHON) scripts/gen_conveyors.py
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)
-layout: build/gds/integrator_1.gds
+layout: build/gds/integrator_1.gds build/gds/bias.gds
 
 build/gds/integrator_1.gds: layout/integrator_1.py layout/bank.py layout/conveyor.py layout/devices.py \
                             cells/integrator_1.spice cells/moccii_feedback.spice cells/res_50k.spice
 	$(PYTHON_EXE) layout/integrator_1.py
+
+build/gds/bias.gds: layout/bias.py layout/conveyor.py layout/devices.py cells/bias.spice
+	$(PYTHON_EXE) layout/bias.py
 
 # COMMITTED PLOTS (generated; rerun after a change that moves them)
 plots: layout

@@ -19,7 +19,7 @@ echo "iout_ua = $&iout_ua"
 
 * REFERENCE AND ANALOG GROUND OF THIS SAMPLE
 * A sample whose reference is dead or still starting shows here, not as a small offset.
-let iref_ua = @r.xdut.xbias.xr.rbody[i] * 1e6
+let iref_ua = @r.xdut.xbias.xr1.rbody[i] * 1e6
 let agnd_fraction = v(agnd) / v(avdd)
 echo "iref_ua = $&iref_ua"
 echo "agnd_fraction = $&agnd_fraction"

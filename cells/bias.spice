@@ -6,7 +6,14 @@
 * isolated p-well with its body on its source, as the conveyors' loop nMOS do.
 xm1 vbn vbn avss avss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 ad=50 as=50 pd=201 ps=201
 xm2 vbp vbn nr nr sky130_fd_pr__nfet_g5v0d10v5 w=100 l=2 m=8 ad=50 as=50 pd=201 ps=201
-xr nr avss avss sky130_fd_pr__res_high_po w=2 l=145
+
+* The resistor is four straight segments in series, as drawn. Each segment's heads add about
+* 200 ohm, so segments of 35.325 um give the 23.74 kohm of one 145 um device at typical.
+xr1 nr r1 avss sky130_fd_pr__res_high_po w=2 l=35.325
+xr2 r1 r2 avss sky130_fd_pr__res_high_po w=2 l=35.325
+xr3 r2 r3 avss sky130_fd_pr__res_high_po w=2 l=35.325
+xr4 r3 avss avss sky130_fd_pr__res_high_po w=2 l=35.325
+
 xm3 vbn vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 xm4 vbp vbp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 

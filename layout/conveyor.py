@@ -1,4 +1,5 @@
 import argparse
+import copy
 import math
 import sys
 from pathlib import Path
@@ -23,9 +24,11 @@ SERIES_RESISTOR = "res_50k"    # a cell of equal segments in series, drawn as th
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # FLOORPLAN
-# Rows from bottom to top: name, kind, dummies at the row ends, segments. A segment is one
-# body (the avss substrate, the shared avdd well, or a well of its own tied to the device's
-# body net) and holds groups; the devices of a group share one finger width and are interleaved.
+# Rows from bottom to top: name, kind, dummies at the row ends, segments, and optionally a dict
+# of finger limits (fewest, widest). A segment is one body (the avss substrate, the shared avdd
+# well, or a well of its own tied to the device's body net) and holds groups; the devices of a
+# group share one finger width and are interleaved. A device named in several segments of a row
+# is shared out evenly over them.
 FLOORPLAN = [
     ("mirror_n", "n", True, [("substrate", [["xmnm", "xmn_zp1", "xmn_zp2", "xmn_turn_p"]])]),
     ("mirror_n2", "n", True, [("substrate", [["xmn_turn_n", "xmn_zn"]])]),
@@ -66,6 +69,7 @@ TAP_GAP = 0.5               # diffusion top to tap strip
 TAP_HEIGHT = 0.41
 TAP_OVERHANG = 1.2
 TAP_PIN = 0.8               # tap pin in from the strip end
+RING_TAP_GAP = 0.33         # isolated p-well edge to the n tap of its ring
 CHANNEL_MARGIN = 0.35
 WELL_MARGIN = 0.5           # isolated p-well beyond its devices and tap
 DIVIDER = 1.0               # n-well between two isolated p-wells
@@ -75,7 +79,7 @@ TRUNK_WIDTH = 0.4
 SUPPLY_WIDTH = 1.2
 TRUNK_SPACE = 0.4
 TRUNK_CLEARANCE = 2.0
-RESISTOR_PITCH = 2.0
+RESISTOR_GAP = 1.0          # between neighbouring resistor strips
 RESISTOR_HEAD = 2.1
 MIM_GAP = 3.0
 MIM_PAD = 1.7               # top-plate m3 pad to the capm edge: capm.11 asks 1.34 um, capm.2b 1.2 um
@@ -88,6 +92,7 @@ EDGE_GAP = {
     ("ring", "avdd"): 0.0,
     ("avdd", "avdd"): 0.0,
     ("avdd", "nwell"): 2.3,
+    ("avdd", "passive"): 1.5,
     ("nwell", "passive"): 1.5,
 }
 
@@ -105,10 +110,17 @@ class Device:
         try:
             self.w = float(params["w"])
             self.l = float(params["l"])
+            multiplier = float(params.get("m", 1))
         except (KeyError, ValueError):
-            raise LayoutError(f"{name}: needs numeric w and l") from None
-        if float(params.get("m", 1)) != 1 or float(params.get("nf", 1)) != 1:
-            raise LayoutError(f"{name}: m and nf must be 1")
+            raise LayoutError(f"{name}: needs numeric w, l and m") from None
+        if float(params.get("nf", 1)) != 1:
+            raise LayoutError(f"{name}: nf must be 1")
+        if multiplier != int(multiplier) or multiplier < 1:
+            raise LayoutError(f"{name}: m must be a whole number")
+        if multiplier != 1 and model not in (NFET, PFET):
+            raise LayoutError(f"{name}: only a transistor may carry m")
+        # m parallel devices are drawn as fingers of one, so w is the drawn total
+        self.w *= multiplier
 
     @property
     def drain(self):
@@ -163,14 +175,14 @@ def read_netlist(path, name):
 
 
 # FINGERS
-def finger_width(devices, fewest=1):
-    """The widest finger up to FINGER_MAX that splits every device into whole fingers."""
+def finger_width(devices, fewest=1, widest=FINGER_MAX):
+    """The widest finger up to widest that splits every device into whole fingers."""
     narrowest = min(device.w for device in devices)
     for count in range(fewest, 400):
         width = dev.snap(narrowest / count)
         if width < FINGER_MIN:
             break
-        if width > FINGER_MAX:
+        if width > widest:
             continue
         counts = [round(device.w / width) for device in devices]
         if all(n >= fewest and abs(n * width - device.w) <= FINGER_TOLERANCE * device.w
@@ -230,7 +242,7 @@ def islands_of(fingers):
     return islands
 
 
-def group_fingers(names, devices, model, bulk, width=None, fewest=1, parts=1):
+def group_fingers(names, devices, model, bulk, width=None, fewest=1, parts=1, widest=FINGER_MAX):
     """Finger order of a group in each of parts rows, every device shared out evenly over them."""
     missing = [name for name in names if name not in devices]
     if missing:
@@ -244,7 +256,7 @@ def group_fingers(names, devices, model, bulk, width=None, fewest=1, parts=1):
     if len({device.l for device in group}) != 1:
         raise LayoutError(f"{', '.join(names)} differ in length and cannot share a group")
     if width is None:
-        width, counts = finger_width(group, fewest if len(group) > 1 else 1)
+        width, counts = finger_width(group, fewest if len(group) > 1 else 1, widest)
     else:
         counts = [round(device.w / width) for device in group]
 
@@ -327,21 +339,31 @@ def draw_island(cell, x, island, pins):
     return x + island.length
 
 
-def row_fingers(kind, segments, devices, matched, parts=1):
+def row_fingers(kind, segments, devices, matched, parts=1, fewest=MATCHED_FINGERS, widest=FINGER_MAX):
     """For each of parts rows, the fingers of every segment with the segment's well and body net."""
     model = NFET if kind == "n" else PFET
     supply = "avss" if kind == "n" else "avdd"
 
+    # a device named in several segments gets an even share of its width in each
+    named = [name for _, groups in segments for names in groups for name in names]
+    devices = dict(devices)
+    for name in set(named):
+        if named.count(name) > 1 and name in devices:
+            share = copy.copy(devices[name])
+            share.w = devices[name].w / named.count(name)
+            devices[name] = share
+
     # one finger width for a row of devices in wells of their own, so the row is one height
     joint = None
     if all(well not in SHARED and len(groups) == 1 and len(groups[0]) == 1 for well, groups in segments):
-        joint, _ = finger_width([devices[groups[0][0]] for _, groups in segments if groups[0][0] in devices])
+        joint, _ = finger_width([devices[groups[0][0]] for _, groups in segments if groups[0][0] in devices],
+                                widest=widest)
 
     rows = [[] for _ in range(parts)]
     for well, groups in segments:
         bulk = supply if well in SHARED else devices[groups[0][0]].bulk if groups[0][0] in devices else None
-        fewest = MATCHED_FINGERS if matched else 1
-        shares = [group_fingers(names, devices, model, bulk, joint, fewest, parts) for names in groups]
+        least = fewest if matched else 1
+        shares = [group_fingers(names, devices, model, bulk, joint, least, parts, widest) for names in groups]
         for part in range(parts):
             rows[part].append((well, bulk, [finger for share in shares for finger in share[part]]))
     return rows
@@ -361,16 +383,16 @@ def row_length(built, dummies):
 def draw_transistor_row(layout, prefix, name, kind, dummies, built):
     cell = layout.create_cell(f"{prefix}_{name}")
     plan = RowPlan(name, cell)
-    supply = "avss" if kind == "n" else "avdd"
     if not all(fingers for _, _, fingers in built):
         raise LayoutError(f"row {name} is left without fingers")
 
-    # Dummies at the row ends have gate, source and drain on the supply, so LVS drops them.
+    # Dummies at the row ends have gate, source and drain on their body net, so LVS drops them.
     if dummies:
         built = [(well, bulk, list(fingers)) for well, bulk, fingers in built]
         first, last = built[0][2][0], built[-1][2][-1]
-        built[0][2].insert(0, Finger("dummy", supply, supply, supply, first.w, first.l))
-        built[-1][2].append(Finger("dummy", supply, supply, supply, last.w, last.l))
+        left, right = built[0][1], built[-1][1]
+        built[0][2].insert(0, Finger("dummy", left, left, left, first.w, first.l))
+        built[-1][2].append(Finger("dummy", right, right, right, last.w, last.l))
 
     tallest = max(finger.w for _, _, fingers in built for finger in fingers)
     tap_y = dev.snap(tallest + TAP_GAP)
@@ -414,8 +436,17 @@ def draw_transistor_row(layout, prefix, name, kind, dummies, built):
     wells = {well for well, _, _ in built}
     if wells == {"pwell"}:
         # one deep n-well under every p-well, closed by an n-well ring (nwell.5a, nwell.6)
-        plan.dnwell = union_box(plan.holes).grown(1.03)
+        inside = union_box(plan.holes)
+        plan.dnwell = inside.grown(1.03)
         plan.ring = plan.dnwell.grown(0.4)
+
+        # An n tap on each end of the ring ties it to avdd in metal. Magic checks well taps
+        # in windows, so a ring that reaches past the avdd well above it fails nwell.4 without them.
+        for x1 in (inside.x1 - RING_TAP_GAP - TAP_HEIGHT, inside.x2 + RING_TAP_GAP):
+            bar = dev.Rect(x1, inside.y1, x1 + TAP_HEIGHT, inside.y2)
+            dev.tap(cell, "n", bar, top="li", nwell=False, hvi=False)
+            pad = dev.via(cell, bar.cx, bar.y2 - TAP_PIN, "li", "m1")
+            plan.pins.append(Pin("avdd", bar.cx, pad.y1, "up"))
         plan.below = dev.snap(plan.bottom - plan.ring.y1)
         plan.above = dev.snap(plan.ring.y2 - plan.top)
         plan.x1, plan.x2 = min(plan.x1, plan.ring.x1), max(plan.x2, plan.ring.x2)
@@ -438,33 +469,67 @@ def union_box(boxes):
 
 
 # RESISTOR AND MIM
+def resistor_chain(resistors):
+    """The resistor as (first net, last net, segment count, w, segment body, drawn length of each device).
+
+    It is either one device, split here into an even count of segments, or equal
+    res_high_po devices in series, drawn one segment each.
+    """
+    for resistor in resistors:
+        if resistor.nodes[2] != "avss":
+            raise LayoutError(f"{resistor.name} has body {resistor.nodes[2]}, it is drawn on the avss substrate")
+    if len(resistors) == 1:
+        resistor = resistors[0]
+        segments = getattr(resistor, "segments", None) or max(2, 2 * round(resistor.l / RESISTOR_SEGMENT / 2))
+        body = dev.snap(resistor.l / segments)
+        if abs(body * segments - resistor.l) > 0.001 * resistor.l:
+            raise LayoutError(f"{resistor.name}: l={resistor.l:g} does not split into {segments} segments")
+        return resistor.nodes[0], resistor.nodes[1], segments, resistor.w, body, {resistor.name: segments * body}
+
+    ends = {resistor.nodes[1] for resistor in resistors}
+    starts = [resistor for resistor in resistors if resistor.nodes[0] not in ends]
+    following = {resistor.nodes[0]: resistor for resistor in resistors}
+    chain = starts[:1]
+    while chain and len(chain) < len(resistors) and chain[-1].nodes[1] in following:
+        chain.append(following[chain[-1].nodes[1]])
+    names = ", ".join(resistor.name for resistor in resistors)
+    if len(starts) != 1 or len({resistor.name for resistor in chain}) != len(resistors):
+        raise LayoutError(f"{names} are not one chain in series")
+    sizes = {(resistor.w, resistor.l) for resistor in resistors}
+    if len(sizes) != 1:
+        raise LayoutError(f"{names} differ in size: {sorted(sizes)}")
+    if len(chain) % 2:
+        raise LayoutError(f"{names}: an odd count of segments would end at the far heads")
+    w, body = sizes.pop()
+    if dev.snap(body) != body:
+        raise LayoutError(f"{names}: l={body:g} is off the 5 nm grid")
+    return (chain[0].nodes[0], chain[-1].nodes[1], len(chain), w, body,
+            {resistor.name: body for resistor in chain})
+
+
 def draw_passive_row(layout, prefix, devices):
+    """The resistor with a dummy strip at each end, then every MIM from left to right."""
     cell = layout.create_cell(f"{prefix}_passive")
     plan = RowPlan("passive", cell)
     plan.bottom_kind = plan.top_kind = "passive"
     resistors = [d for d in devices.values() if d.model == RESISTOR]
     capacitors = [d for d in devices.values() if d.model == MIM]
-    if len(resistors) != 1 or len(capacitors) != 1:
-        raise LayoutError("the conveyor needs exactly one res_high_po and one cap_mim_m3_1")
-    resistor, capacitor = resistors[0], capacitors[0]
-    if resistor.nodes[2] != "avss":
-        raise LayoutError(f"{resistor.name} has body {resistor.nodes[2]}, it is drawn on the avss substrate")
+    if not resistors or not capacitors:
+        raise LayoutError("the passive row needs a res_high_po and at least one cap_mim_m3_1")
+    first_net, last_net, segments, width, body, drawn = resistor_chain(resistors)
 
     # resistor: an even count of straight segments in series through metal 1
-    segments = getattr(resistor, "segments", None) or max(2, 2 * round(resistor.l / RESISTOR_SEGMENT / 2))
-    body = dev.snap(resistor.l / segments)
-    if abs(body * segments - resistor.l) > 0.001 * resistor.l:
-        raise LayoutError(f"{resistor.name}: l={resistor.l:g} does not split into {segments} segments")
-    heads = [dev.poly_resistor(cell, index * RESISTOR_PITCH, RESISTOR_HEAD, resistor.w, body)
+    pitch = width + RESISTOR_GAP
+    heads = [dev.poly_resistor(cell, index * pitch, RESISTOR_HEAD, width, body)
              for index in range(segments + 2)]
-    length = (segments + 1) * RESISTOR_PITCH + resistor.w
+    length = (segments + 1) * pitch + width
     dev.fill(cell, "rpm", dev.Rect(0, 0, length, body + 2 * RESISTOR_HEAD).grown(0.2))
     for index in range(1, segments):
         pads = [heads[index][index % 2], heads[index + 1][index % 2]]
         dev.rect(cell, "m1", pads[0].x1, pads[0].y1, pads[1].x2, pads[1].y2)
     first, last = heads[1][0], heads[segments][0]
-    plan.pins.append(Pin(resistor.nodes[0], first.cx, first.y1, "down"))
-    plan.pins.append(Pin(resistor.nodes[1], last.cx, last.y1, "down"))
+    plan.pins.append(Pin(first_net, first.cx, first.y1, "down"))
+    plan.pins.append(Pin(last_net, last.cx, last.y1, "down"))
 
     # end strips are dummies with both heads on avss, so LVS drops them
     for index in (0, segments + 1):
@@ -472,22 +537,28 @@ def draw_passive_row(layout, prefix, devices):
         dev.rect(cell, "m1", low.cx - 0.25, low.y1, low.cx + 0.25, high.y2)
         plan.pins.append(Pin("avss", low.cx, low.y1, "down"))
 
-    # MIM: top plate through via3 to an m3 pad beside the bottom plate
-    if abs(capacitor.w - capacitor.l) > 1e-6:
-        raise LayoutError(f"{capacitor.name}: only a square MIM unit is drawn")
-    side = capacitor.w
-    mx = dev.snap(length + MIM_GAP + MIM_PAD + 0.9)
+    # MIMs: each top plate through via3 to an m3 pad beside its bottom plate
+    x = length
     my = 1.0
-    plate, tab = dev.mim_unit(cell, mx, my, side=side)
-    dev.rect(cell, "m4", mx - MIM_PAD - 0.9, plate.y1, plate.x1 + 0.5, plate.y2)
-    pad = dev.rect(cell, "m3", mx - MIM_PAD - 0.9, plate.y1, mx - MIM_PAD, plate.y2)
-    dev.cut_array(cell, "via3", pad, 0.2, 0.2, 0.09)
-    plan.pins.append(Pin(capacitor.nodes[0], pad.cx, pad.y1, "down", "m3", 0.5))
-    plan.pins.append(Pin(capacitor.nodes[1], tab.cx, tab.y1, "down", "m3", 2.0))
+    top = heads[0][1].y2
+    for capacitor in capacitors:
+        if abs(capacitor.w - capacitor.l) > 1e-6:
+            raise LayoutError(f"{capacitor.name}: only a square MIM unit is drawn")
+        side = capacitor.w
+        mx = dev.snap(x + MIM_GAP + MIM_PAD + 0.9)
+        plate, tab = dev.mim_unit(cell, mx, my, side=side)
+        dev.rect(cell, "m4", mx - MIM_PAD - 0.9, plate.y1, plate.x1 + 0.5, plate.y2)
+        pad = dev.rect(cell, "m3", mx - MIM_PAD - 0.9, plate.y1, mx - MIM_PAD, plate.y2)
+        dev.cut_array(cell, "via3", pad, 0.2, 0.2, 0.09)
+        plan.pins.append(Pin(capacitor.nodes[0], pad.cx, pad.y1, "down", "m3", 0.5))
+        plan.pins.append(Pin(capacitor.nodes[1], tab.cx, tab.y1, "down", "m3", 2.0))
+        drawn[capacitor.name] = side
+        x = tab.x2
+        top = max(top, my + side + 0.14)
 
-    plan.x2 = tab.x2
-    plan.top = dev.snap(max(heads[0][1].y2, my + side + 0.14))
-    plan.drawn = {resistor.name: segments * body, capacitor.name: side}
+    plan.x2 = x
+    plan.top = dev.snap(top)
+    plan.drawn = drawn
     return plan
 
 
@@ -513,15 +584,27 @@ def check_drawn(devices, plans):
             raise LayoutError(f"{name}: drew w={drawn[name]:g} for w={device.w:g}")
 
 
-def draw(layout, netlist=NETLIST, name=CELL, labels=False):
-    """Draws the conveyor into a new cell and returns it with each port's pin (metal, Rect)."""
+def draw(layout, netlist=NETLIST, name=CELL, labels=False, floorplan=FLOORPLAN, probes=()):
+    """Draws a block of device rows into a new cell and returns it with each port's pin (metal, Rect).
+
+    probes names inner nets that get a label of their own on their trunk column
+    (or their only track), so an extracted netlist keeps their names.
+    """
     ports, devices = read_netlist(netlist, name)
     top = layout.create_cell(name)
     plans = []
-    for row, kind, dummies, segments in FLOORPLAN:
-        parts = row_fingers(kind, segments, devices, dummies)
+    for row, kind, dummies, segments, *options in floorplan:
+        limits = options[0] if options else {}
+        unknown = set(limits) - {"fewest", "widest"}
+        if unknown:
+            raise LayoutError(f"row {row}: unknown finger limits {', '.join(sorted(unknown))}")
+
+        def fingers(parts=1):
+            return row_fingers(kind, segments, devices, dummies, parts, **limits)
+
+        parts = fingers()
         while max(row_length(built, dummies) for built in parts) > ROW_LENGTH and len(parts[0][0][2]) > 2:
-            parts = row_fingers(kind, segments, devices, dummies, len(parts) + 2 - len(parts) % 2)
+            parts = fingers(len(parts) + 2 - len(parts) % 2)
         for index, built in enumerate(parts):
             label = f"{row}_{index + 1}" if len(parts) > 1 else row
             plans.append(draw_transistor_row(layout, name, label, kind, dummies, built))
@@ -574,6 +657,7 @@ def draw(layout, netlist=NETLIST, name=CELL, labels=False):
 
     # tracks, pin columns and vias
     reach = {}
+    lone = {}
     for net, ty, row, pins in tracks:
         xs = [origin + pin.x for pin in pins]
         x1, x2 = min(xs) - 0.3, max(xs) + 0.3
@@ -583,7 +667,7 @@ def draw(layout, netlist=NETLIST, name=CELL, labels=False):
             dev.via(top, cx, ty + TRACK / 2, "m2", "m3")
             low, high = reach.get(net, (ty, ty + TRACK))
             reach[net] = (min(low, ty), max(high, ty + TRACK))
-        dev.rect(top, "m2", x1, ty, x2, ty + TRACK)
+        lone[net] = dev.rect(top, "m2", x1, ty, x2, ty + TRACK)
         for pin in pins:
             px = origin + pin.x
             start = row.offset + pin.start
@@ -603,6 +687,18 @@ def draw(layout, netlist=NETLIST, name=CELL, labels=False):
     if labels:
         for net, (metal, area) in pins.items():
             dev.label(top, metal, area.cx, area.cy, net, area)
+
+    # inner nets named on their trunk column, or on their one track
+    for net in probes:
+        if net in ports or net not in count:
+            raise LayoutError(f"{net} is no inner net of {name}")
+        if net in columns:
+            x1, x2 = columns[net]
+            low, _ = reach[net]
+            dev.label(top, "m3", (x1 + x2) / 2, low + TRACK / 2, net)
+        else:
+            track = lone[net]
+            dev.label(top, "m2", track.cx, track.cy, net)
     return top, pins
 
 

@@ -3,15 +3,19 @@ import os
 import pya
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "gds", "integrator_1.gds")
-png = os.path.join(root, "doc", "plots", "integrator_1_layout.png")
 properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
-view = pya.LayoutView()
-view.load_layout(gds, True)
-if os.path.exists(properties):
-    view.load_layer_props(properties)
-view.max_hier()
-view.zoom_fit()
-os.makedirs(os.path.dirname(png), exist_ok=True)
-view.save_image(png, 1200, 700)
+# BLOCKS AND IMAGE SIZES
+BLOCKS = {"integrator_1": (1200, 700), "bias": (800, 600)}
+
+for block, (width, height) in BLOCKS.items():
+    gds = os.path.join(root, "build", "gds", f"{block}.gds")
+    png = os.path.join(root, "doc", "plots", f"{block}_layout.png")
+    view = pya.LayoutView()
+    view.load_layout(gds, True)
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(png), exist_ok=True)
+    view.save_image(png, width, height)

@@ -46,3 +46,9 @@ and 12 um (n) passes too. Antenna rules were not run, because signoff does not c
 After the cascode row was redrawn, DRC, LVS and pex passed on integrator_1, which holds the
 conveyor (`signoff run signoff/integrator_1.toml --only drc,lvs,pex`). The conveyor alone and
 the netlist copies above were not run again.
+
+The row code was then shared with the bias reference. It now gives every deep n-well ring an n
+tap at each end, tied to avdd in metal, and this adds two taps to the ring of the conveyor's
+loop nMOS. DRC, LVS and pex passed again on integrator_1 (`signoff run signoff/integrator_1.toml
+--only drc,lvs,pex`), with its area unchanged at 109,395 um2. The bank bench of
+signoff/integrator_1.toml was not run again.
