@@ -80,6 +80,20 @@ configuration, reference_startup read 10.062 us (typical), 10.090 us (slow_cold)
 fault no_startup also leaves xms out of the drawing, and with the drawn bias it still fails
 reference_startup (300 us at typical and slow_cold, 102 us at fast_hot).
 
+## Open in the whole filter
+
+With bias given its layout key in the same scratch configuration, the whole filter's operating
+point failed at typical in the offset, ac and power benches (gmin and source stepping both
+failed). The same decks converge with the schematic bias. They also converged with the
+extracted bias after any one of several changes that leave the circuit the same at DC: its
+parasitic capacitors removed, a quarter of them removed, or its two nr dummies dropped. The
+operating point of the whole filter therefore sits near the edge of what ngspice's stepping
+finds, and the drawn bias tips it over. This must be solved before bias is simulated as drawn
+in the filter. Only these three benches were tried.
+
+benches/offset.sp reads the core current as `@r.xdut.xbias.xr1.rbody[i]`. An extracted
+netlist renumbers its devices, so that probe will not exist once bias is simulated as drawn.
+
 ## Failures met while drawing
 
 - Magic LU.2.1 in the core: with 20 um fingers the n diffusion in the isolated p-wells lay up
