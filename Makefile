@@ -23,7 +23,7 @@ cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cell
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)
 layout: build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds build/gds/agnd.gds \
-        build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds
+        build/gds/bias.gds build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds
 
 build/gds/integrator_1.gds: layout/integrator_1.py layout/integrator.py layout/bank.py layout/conveyor.py layout/devices.py \
                             cells/integrator_1.spice cells/moccii_feedback.spice cells/res_50k.spice
@@ -45,6 +45,9 @@ build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/g
         layout/conveyors.py layout/conveyor.py layout/devices.py cells/res_50k.spice \
         cells/moccii.spice cells/moccii_input.spice cells/moccii_tap.spice cells/moccii_lowpass.spice
 	$(PYTHON_EXE) layout/conveyors.py
+
+build/gds/bias.gds: layout/bias.py layout/conveyor.py layout/devices.py cells/bias.spice
+	$(PYTHON_EXE) layout/bias.py
 
 # COMMITTED PLOTS (generated; rerun after a change that moves them)
 plots: layout

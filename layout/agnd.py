@@ -15,7 +15,7 @@ OUTPUT = ROOT / "build" / "gds" / "agnd.gds"
 
 # BUFFER: drawn by the conveyor generator, rows from bottom to top
 BUFFER_FLOORPLAN = [
-    ("load_n", "n", True, [("substrate", [["xm3", "xm4"]])], 4),    # four fingers each, common centroid
+    ("load_n", "n", True, [("substrate", [["xm3", "xm4"]])], {"fewest": 4}),    # common centroid
     ("output_n", "n", True, [("substrate", [["xmno"], ["xmnr"], ["xmi0"]])]),
     ("bias_p", "p", True, [("avdd", [["xmb", "xmt"]])]),
     ("output_p", "p", True, [("avdd", [["xmpo", "xmdp"], ["xmpr1", "xmpr2"]])]),

@@ -7,7 +7,7 @@ properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "li
 
 # block, image width and height in pixels
 BLOCKS = [("integrator_1", 1200, 700), ("integrator_2", 1200, 700), ("integrator_3", 1200, 700), ("agnd", 1600, 360),
-          ("moccii_input", 600, 920)]
+          ("bias", 800, 600), ("moccii_input", 600, 920)]
 
 for block, width, height in BLOCKS:
     gds = os.path.join(root, "build", "gds", block + ".gds")

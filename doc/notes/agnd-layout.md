@@ -76,9 +76,14 @@ From `signoff run signoff/agnd.toml` (extracted agnd, bias as schematic, capacit
 | fast_hot | 92.7 | 0.60 | 92.9 | 91.3 | 322 |
 
 DRC is clean in KLayout and Magic, LVS matches (51 devices after merging) and pex gives
-1621 fF of wiring. The run took 7 s. The row is met at every corner, but the verdict is
-SIGNOFF FAIL, because its bench holds the bias, which has no layout yet, so the sign-off holds
-the row as met on the schematic only.
+1621 fF of wiring. The run took 7 s. The row is met at every corner, but the verdict was
+SIGNOFF FAIL, because the bench held the bias before it was drawn, so the sign-off held the
+row as met on the schematic only.
+
+Once the bias was drawn, signoff/agnd.toml gave it its GDS, and the bench now runs both blocks
+extracted. `signoff run signoff/agnd.toml` then ended SIGNOFF PASS in 12 s, with the phase
+margin at 95.54 (typical), 96.49 (slow_cold) and 92.66 deg (fast_hot). The other columns of the
+table above were not read again.
 
 In the whole filter we ran `signoff sim ... agnd psrr --samples 0 -j 2` twice: with the
 configuration as committed, and with a copy that gives agnd its layout key beside
