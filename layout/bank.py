@@ -10,10 +10,11 @@ TAB = 1.0             # bottom plate below each square, for its vias
 BITS = 5
 
 # BOTTOM PLATE TRACKS AND BUSES
-# Top plates all sit on agnd, so the bank's own nets run on the bottom plates.
-PLATE_NETS = ["agnd", "in"] + [f"plate{bit}" for bit in range(BITS)]
+# Top plates all sit on agnd, so the bank's own nets run on the bottom plates. The bank net is
+# the integrator's node, or the far end of its lead resistor.
+PLATE_NETS = ["agnd", "bank"] + [f"plate{bit}" for bit in range(BITS)]
 TRACK_WIDTH = 0.8
-BUS_NETS = ["in", "agnd"] + [f"plate{bit}" for bit in range(BITS)] + ["hold"]
+BUS_NETS = ["bank", "agnd"] + [f"plate{bit}" for bit in range(BITS)] + ["hold"]
 BUS_WIDTH = 0.8
 BUS_PITCH = 1.6
 BUS_TOP = -3.0        # centre of the first bus
@@ -26,7 +27,7 @@ SWITCH_FINGER = 2.4
 
 # LINE OFFSETS IN A BIT'S COLUMN
 LOCAL_LINES = {"on": 4.5, "off": 5.7, "trim": 6.9, "avss": 8.1, "avdd": 9.3}
-BUS_LINES = {"plate": 13.2, "hold": 14.8, "in": 16.4}
+BUS_LINES = {"plate": 13.2, "hold": 14.8, "bank": 16.4}
 LINE_WIDTH = 0.5
 
 
@@ -166,7 +167,7 @@ def spine_columns(columns):
 def bottom_net(kind):
     if kind.startswith("bit"):
         return f"plate{kind[3:]}"
-    return "in" if kind == "fixed" else "agnd"
+    return "bank" if kind == "fixed" else "agnd"
 
 
 def unit_cell(layout, name, side):
@@ -259,9 +260,9 @@ def draw_bit(cell, bit, size, bx, avss_y, avdd_y):
     w = snap(w / fingers)
     if abs(w * fingers - size["switch"][0]) > 1e-6:
         raise ValueError(f"bit {bit}: a {size['switch'][0]} um switch does not split into {fingers} fingers")
-    # in, plate, hold, plate, in, ...: each on finger next to in, each hold finger next to hold
-    sd = [plate if k % 2 else ("in", "hold")[k // 2 % 2] for k in range(2 * fingers + 1)]
-    gates = [on if "in" in sd[k:k + 2] else off for k in range(2 * fingers)]
+    # bank, plate, hold, plate, bank, ...: each on finger next to bank, each hold finger next to hold
+    sd = [plate if k % 2 else ("bank", "hold")[k // 2 % 2] for k in range(2 * fingers + 1)]
+    gates = [on if "bank" in sd[k:k + 2] else off for k in range(2 * fingers)]
     switch = mos(cell, "n", dx, SWITCH_TOP - 2.1 - w, w, l, sd, gates, hvi=False)
     w, l = size["inverter_n"]
     inv_n = mos(cell, "n", dx, SWITCH_TOP - 10.1 - w, w, l, [off, "avss", on], [trim, off], hvi=False)
@@ -290,7 +291,7 @@ def draw_bit(cell, bit, size, bx, avss_y, avdd_y):
     trim_pin = rect(cell, "m3", lines["trim"].x1, bottom - 0.5, lines["trim"].x2, bottom + 0.5)
 
     # switch terminals up to the buses
-    for net, name in ((plate, "plate"), ("hold", "hold"), ("in", "in")):
+    for net, name in ((plate, "plate"), ("hold", "hold"), ("bank", "bank")):
         x = bx + BUS_LINES[name]
         y = drop(cell, switch.rails[net][0], x)
         target = bus_y(net)
@@ -319,8 +320,8 @@ def draw_bank(layout, name, netlist, inner, bit_columns, ends=None):
     """Draws the bank into its own cell and returns the cell and its pins (metal, Rect).
 
     inner is the kind of every site inside the dummy ring, bit_columns the array column
-    above each bit's switches, and ends how far right the in and agnd buses run, to meet
-    the conveyor.
+    above each bit's switches, and ends how far right the bank and agnd buses run, to meet
+    the conveyor or the lead resistor.
     """
     if len(bit_columns) != BITS or list(bit_columns) != sorted(set(bit_columns)):
         raise ValueError(f"the bits need {BITS} columns in order, not {bit_columns}")
@@ -333,7 +334,7 @@ def draw_bank(layout, name, netlist, inner, bit_columns, ends=None):
     buses = draw_buses(cell, ends or {}, columns * PITCH)
     avss_strip, avdd_strip, trims = draw_switches(cell, bits, bit_columns)
     pins = {
-        "in": ("m1", buses["in"]),
+        "bank": ("m1", buses["bank"]),
         "agnd": ("m1", buses["agnd"]),
         "hold": ("m1", buses["hold"]),
         "avss": ("m1", avss_strip),

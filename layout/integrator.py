@@ -6,8 +6,8 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import conveyor
-from bank import PITCH, bus_y, draw_bank, read_netlist
-from devices import label, rect, series_resistor, series_strip, via
+from bank import BUS_WIDTH, PITCH, TRACK_WIDTH, bus_y, draw_bank, read_netlist, track_x
+from devices import RESISTOR_HEAD, Rect, dbu, label, poly_resistor, rect, series_resistor, series_strip, snap, via
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -20,11 +20,61 @@ SEGMENT_GAP = 1.0
 RESISTOR_OFFSET = 14.0    # from the conveyor's origin
 RESISTOR_TOP = -8.0       # top of the upper heads
 
+# PHASE LEAD: one straight res_high_po along the bank bus, between the array and the conveyor
+LEAD = "sky130_fd_pr__res_high_po"
+LEAD_GAP = 2.0            # from the in head to the conveyor's Y pin
+LEAD_TOP = -1.8           # upper edge of the strip, clear of the plate tabs above
+LEAD_CLEARANCE = 0.3      # heads to the agnd bus below and to the array's last track
+
 
 def draw_resistor(cell, x, width, body):
     """Segments in series, both ends at the top; returns (first end, last end) and the dummies' heads."""
     chain, dummies = series_strip(cell, x, RESISTOR_TOP, width, body, SEGMENTS, SEGMENT_GAP)
     return chain[0][1], chain[-1][1], dummies
+
+
+def bank_net(devices):
+    """The net of the fixed units and on switches: the node itself, or the lead's far end.
+
+    Stops unless the node carries only the conveyor's Y and the lead, or, with no lead, the bank.
+    """
+    if devices["xconveyor"][0][0] != "in":
+        raise ValueError("xconveyor's Y is not on in")
+    net = "in"
+    if "xlead" in devices:
+        nodes, _ = devices["xlead"]
+        if nodes != ["in", "bank", "avss", LEAD]:
+            raise ValueError(f"xlead is {' '.join(nodes)}, the layout draws {LEAD} from in to bank")
+        net = "bank"
+        on_node = sorted(name for name, (nodes, _) in devices.items() if "in" in nodes)
+        if on_node != ["xconveyor", "xlead"]:
+            raise ValueError(f"in carries {', '.join(on_node)}, the layout joins only xconveyor and xlead")
+    units = [name for name in devices if name.startswith(("xcf", "xon"))]
+    for name in units:
+        nodes, _ = devices[name]
+        terminal = nodes[1] if name.startswith("xcf") else nodes[2]
+        if terminal != net:
+            raise ValueError(f"{name} sits on {terminal}, the layout draws it on {net}")
+    return net
+
+
+def draw_lead(layout, name, top, width, length, right):
+    """The lead resistor as one straight strip along the buses, its poly ending at x = right.
+
+    It is drawn upright in a cell of its own and placed turned a quarter, so the low head sits
+    on the left. Returns the metal 1 of both heads in the top cell (left, right).
+    """
+    if abs(snap(width) - width) > 1e-6 or abs(snap(length) - length) > 1e-6:
+        raise ValueError(f"a {width} x {length} um lead is off the 5 nm grid")
+    cell = layout.create_cell(f"{name}_lead")
+    heads = poly_resistor(cell, 0, 0, width, length)
+    turn = db.Trans(db.Trans.R270, db.Vector(dbu(right - length - RESISTOR_HEAD), dbu(LEAD_TOP)))
+    top.insert(db.CellInstArray(cell.cell_index(), turn))
+    placed = []
+    for head in heads:
+        box = head.box().transformed(turn)
+        placed.append(Rect(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+    return placed
 
 
 def build(name, inner, bit_columns):
@@ -50,13 +100,32 @@ def build(name, inner, bit_columns):
     if segments != SEGMENTS:
         raise ValueError(f"res_50k has {segments} segments, the layout draws {SEGMENTS}")
     x_end, agnd_end, dummies = draw_resistor(top, conveyor_x + RESISTOR_OFFSET, width, body)
+
+    # lead resistor: bank bus to its left head, the right head on to the conveyor's Y
+    y_pin = conveyor_pin["y"]
+    bank_end, in_pin = y_pin.x2, None
+    if bank_net(devices) == "bank":
+        _, params = devices["xlead"]
+        lead_w, lead_l = params["w"], params["l"]
+        bank_head, in_head = draw_lead(layout, name, top, lead_w, lead_l, y_pin.x1 - LEAD_GAP)
+        if bank_head.y1 > bus_y("bank") - BUS_WIDTH / 2 or bank_head.y2 < bus_y("bank") + BUS_WIDTH / 2:
+            raise ValueError(f"a {lead_w} um lead does not cover the bank bus")
+        if bank_head.y1 - LEAD_CLEARANCE < bus_y("agnd") + BUS_WIDTH / 2:
+            raise ValueError(f"a {lead_w} um lead reaches the agnd bus")
+        last_track = (columns - 1) * PITCH + track_x("agnd") + TRACK_WIDTH / 2
+        if bank_head.x1 - LEAD_CLEARANCE < last_track:
+            raise ValueError(f"a {lead_l} um lead does not fit between the array and the conveyor")
+        bank_end = bank_head.cx
+        in_pin = rect(top, "m1", in_head.x1, bus_y("bank") - BUS_WIDTH / 2,
+                      y_pin.x2, bus_y("bank") + BUS_WIDTH / 2)
+
     bank, bank_pins = draw_bank(layout, name, netlist, inner, bit_columns,
-                                {"in": conveyor_pin["y"].x2, "agnd": agnd_end.cx + 0.4})
+                                {"bank": bank_end, "agnd": agnd_end.cx + 0.4})
     top.insert(db.CellInstArray(bank.cell_index(), db.Trans()))
     pins = {net: area for net, (_, area) in bank_pins.items()}
 
-    # in and agnd: conveyor pins down to the bank's buses
-    for net, pin in (("in", conveyor_pin["y"]), ("agnd", conveyor_pin["zn"])):
+    # Y and agnd: conveyor pins down to the bank's buses (Y to the lead's in strip, if any)
+    for net, pin in (("bank", y_pin), ("agnd", conveyor_pin["zn"])):
         target = bus_y(net)
         rect(top, "m3", pin.x1, target, pin.x2, pin.y2)
         via(top, pin.cx, target, "m1", "m3")
@@ -86,7 +155,7 @@ def build(name, inner, bit_columns):
 
     # port labels
     ports = {
-        "in": ("m1", pins["in"]),
+        "in": ("m1", in_pin or pins["bank"]),
         "agnd": ("m1", pins["agnd"]),
         "hold": ("m1", pins["hold"]),
         "outp": ("m3", conveyor_pin["zp1"]),

@@ -8,7 +8,8 @@ switch and inverter widths, the unit count of each bit and the unit side are rea
 `layout/integrator.py`, which integrator_2 and integrator_3 share.
 
 Three parts sit side by side: the trim bank on the left, the conveyor moccii_feedback on the
-right, and the resistor under the conveyor's lower left corner.
+right, and the resistor under the conveyor's lower left corner. The lead resistor lies along the
+top bus in the gap between the array and the conveyor.
 
 | Part | Drawn by | Place |
 |---|---|---|
@@ -16,6 +17,11 @@ right, and the resistor under the conveyor's lower left corner.
 | Plate buses and switch block | `layout/bank.py` | below the array, down to y = -41 um |
 | moccii_feedback | `layout/conveyor.py` | origin at (225, 0) |
 | xr, 8 segments and 2 dummies | `layout/integrator.py` | x 239 to 259 um, y -31 to -8 um |
+| xlead, one segment | `layout/integrator.py` | poly x 191.8 to 223.5 um, y -3.8 to -1.8 um |
+
+The block is 391.1 x 279.7 um, 109,395 um2 (integrator_1.area_um2 of
+`signoff run signoff/integrator_1.toml`). The lead resistor sits inside the old outline, so the
+area did not change.
 
 ## Trim bank
 
@@ -45,14 +51,14 @@ dummies beside it. The remaining dummy pair fills the quad that bit 1 shares.
 - Bottom plates leave through a via2 on the tab to a metal 2 track under their column. Each
   column has a track position per net (agnd, plate0 to plate4), so a unit's via lands only on
   its own net. The tracks end on metal 1 buses below the array.
-- Top plates (in) are joined by metal 4 strips along each row, broken where a dummy sits, and
+- Top plates (agnd) are joined by metal 4 strips along each row, broken where a dummy sits, and
   the strips meet two metal 5 spines through via4 in the gaps between columns.
 - A dummy ties its top plate to its own tab through via3, and its tab to the agnd track, so
   both plates are on agnd and LVS drops it as shorted.
 
 Each bit has its switch pair (xon, xoff) as one diffusion with the plate in the middle, then
-its two nMOS and two pMOS inverter devices, under a bank column. Metal 3 lines carry plate, agnd
-and in up to the buses, and on, off and trim between the rows. One p-tap strip (avss) and one
+its two nMOS and two pMOS inverter devices, under a bank column. Metal 3 lines carry plate, hold
+and bank up to the buses, and on, off and trim between the rows. One p-tap strip (avss) and one
 n-tap strip (avdd, in the shared n-well of the ten pMOS devices) run under all five bits.
 
 ## Conveyor
@@ -78,11 +84,34 @@ joined and tied to avss, the resistor's body net. Magic extracts eight 18.07 um 
 LVS merges them in series. The segments' heads add about 380 ohm each, so the schematic
 carries the same eight segments (doc/notes/filter-resistor-segments.md).
 
+## Lead resistor
+
+xlead (res_high_po, w = 2 um, l = 27.5 um) puts the phase lead between the node in and the
+bank. The bank's fixed units and on switches sit on the inner net bank, and in carries only the
+conveyor's Y and the resistor. The resistor is one straight segment of exactly the netlist's w
+and l, so the extracted device has the schematic's size. It is drawn upright in its own cell
+(integrator_1_lead) and placed turned a quarter, so it lies along the bank bus at the bus's
+height. It runs from under the ring column at the array's right edge to 2 um left of the
+conveyor's Y pin.
+
+- The bank bus (metal 1, y = -3 um) ends on the left head.
+- A metal 1 strip runs from the right head 2.4 um on to the via stack under the Y pin, and the
+  in label sits on it.
+- The resistor lies under the plate tabs of the array's ring row and right of the ring column's
+  agnd track. The agnd bus runs 0.4 um below the heads.
+- No dummy strips are drawn. The implants cover the one segment.
+
+The script reads w and l from `cells/integrator_1.spice` and stops if xlead is not from in to
+bank on avss, if in holds anything but xconveyor and xlead, if a fixed unit or on switch is not
+on bank, or if the resistor does not fit between the array and the conveyor. Magic extracts one
+res_high_po of w = 2 and l = 27.5 from bank to in. LVS does not compare resistor bodies, so this
+was read from the extracted netlist.
+
 ## Ports
 
 | Port | Metal | Where |
 |---|---|---|
-| in | m1 | the bank's in bus, left end |
+| in | m1 | the strip from the lead's right head to the conveyor's Y pin |
 | agnd | m1 | the bank's agnd bus, left end |
 | outp, fb, ibias | m3 | the conveyor's zp1, zp2 and ibias pins |
 | trim0 to trim4 | m3 | the lower ends of the bits' trim lines |
@@ -91,9 +120,21 @@ carries the same eight segments (doc/notes/filter-resistor-segments.md).
 
 ## Checks
 
-`make layout`, then `signoff run signoff/integrator_1.toml --only drc` and `--only lvs`. DRC is
-clean in the kit's KLayout deck (one thread, FEOL, BEOL and grid checks) and in Magic's full
-rules. LVS matches integrator_1 with the conveyor in place. Only capacitance is extracted.
+After a fresh `make layout`, `signoff run signoff/integrator_1.toml -j 2` ends SIGNOFF PASS in
+58 s on this machine. DRC is clean in the kit's KLayout deck (one thread, FEOL, BEOL and grid
+checks) and in Magic's full rules. LVS matches integrator_1 with the conveyor and the lead
+resistor in place. Only capacitance is extracted, and antenna rules were not run, because
+signoff does not check them. The bank's linearity on the extracted block alone, from the same
+run:
+
+| Corner | Step error (steps, at most 0.5) | Span C(31)/C(0) |
+|---|---|---|
+| typical | 0.2059 | 2.0778 |
+| slow_cold | 0.1832 | 2.0809 |
+| fast_hot | 0.2331 | 2.0741 |
+
+The bench reads the capacitance at in through the lead at 1 kHz, where the resistor changes
+the reading by far less than the printed digits.
 
 `tests/faults/layout_unit.patch` takes the bottom plate via off one bit-4 unit. The patched
 script builds, and LVS then fails with one unmatched cap_mim_m3_1 bottom plate.
