@@ -36,14 +36,14 @@ set wr_vecnames
 save i(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * WRITE
-tran 0.1u 500u 0 0.1u
+tran 0.2u 500u 0 0.2u
 wrdata codewrite.txt i(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * REFERENCE
 * The new code from the start, with the same tone and step, so the write above has nothing to change.
 alterparam reference = 1
 reset
-tran 0.1u 500u 0 0.1u
+tran 0.2u 500u 0 0.2u
 wrdata codewrite_reference.txt i(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 .end

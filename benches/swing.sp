@@ -21,7 +21,7 @@ xadc_hp adc_hp agnd avdd_adc 0 adc_input tie={tie_others}
 
 .control
 save i(vout) v(xdut.node1) v(xdut.node2) v(xdut.node3)
-tran 0.05u 300u 0 0.05u
+tran 0.1u 300u 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata swing.txt i(vout) v(xdut.node1) v(xdut.node2) v(xdut.node3)

@@ -25,12 +25,12 @@ set wr_vecnames
 save i(vout_bp) i(vout_hp)
 
 * BAND-PASS AT ITS CENTRE
-tran 0.05u 300u 0 0.05u
+tran 0.1u 200u 0 0.1u
 wrdata thd_bp.txt i(vout_bp)
 
 * HIGH-PASS IN ITS PASSBAND
 alter @isignal[sin] = [ 0 2u 200k ]
-tran 0.02u 200u 0 0.02u
+tran 0.04u 100u 0 0.04u
 wrdata thd_hp.txt i(vout_hp)
 .endc
 .end

@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -53,7 +54,11 @@ for name, value in figures.items():
 
 # MODEL FROM THE BLOCK RUNS, SAME CODE
 # The model is read on the transistors' frequency points by the same measurement, so the
-# interpolation between points does not count as model error.
+# interpolation between points does not count as model error. A mismatch sample's block runs
+# would draw a mismatch of their own, apart from the filter's, so the model stands for the
+# nominal filter and is built in the nominal runs only.
+if os.environ.get("SIGNOFF_SEED"):
+    sys.exit(0)
 try:
     model = blocks.BlockRuns(header, netlist, folder, deck.TRIM_TEMP).filter([pick.code])
     f_model = measure.cutoff_hz(freq, model.gain_db(pick.code, freq))

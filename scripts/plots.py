@@ -27,9 +27,10 @@ OFFSET_SAMPLES = 300
 DPI = 100
 SIZE = (6.4, 4.0)
 
-TRANSISTOR_PLOTS = ["trimmed_response.png", "thd_spectrum.png", "offset_histogram.png", "supply_rejection.png"]
+TRANSISTOR_PLOTS = ["trimmed_response.png", "outputs.png", "thd_spectrum.png", "offset_histogram.png", "supply_rejection.png"]
 MODEL_PLOTS = ["cutoff_against_code.png", "output_noise.png"]
-LAYOUT_PLOT = "integrator_1_layout.png"
+LAYOUT_PLOTS = ["integrator_1_layout.png", "integrator_2_layout.png", "integrator_3_layout.png",
+                "moccii_input_layout.png", "bias_layout.png", "agnd_layout.png"]
 
 
 class PlotError(Exception):

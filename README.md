@@ -1,6 +1,6 @@
 # hammer-pole
 
-hammer-pole is a current-in, current-out third-order Butterworth low-pass for SKY130, placed between a photodiode (or another current-output sensor) and the ADC of a sensor chip. It cuts off at 50 kHz, takes 2 uA peak at full scale and runs from one 3.0 to 3.6 V analog supply. A 5-bit code on pins trims the cutoff to within 3 % at 27 C.
+hammer-pole is a current-in, current-out third-order Butterworth low-pass for SKY130, placed between a photodiode (or another current-output sensor) and the ADC of a sensor chip. It cuts off at 50 kHz, takes 2 uA peak at full scale and runs from one 3.0 to 3.6 V analog supply. A 5-bit code on pins trims the cutoff to within 3 % at 27 C. The same loop gives a band-pass, a band-reject and a high-pass output, each on its own pin and trimmed by the same code.
 
 The filter is the follow-the-leader structure of the multiple-output second-generation current conveyor (MOCCII) universal filter of "Systematic Design of Universal Current Mode Filter" (Wang Cui, sections 2 and 3): eight conveyors, grounded 50 kohm res_high_po resistors and grounded MIM capacitors, with integrator time constants in the ratio 0.5 : 1 : 2 from s³ + 2s² + 2s + 1. Published designs of this kind set the cutoff by the absolute R·C product and treat the conveyor as ideal. Here every capacitor is a binary-weighted MIM bank with 28 fixed units and 31 switched ones, and one shared code drives all three banks, so the cutoff is trimmed while Q stays a ratio. The source sits on a buffer conveyor, so its capacitance stays out of the loop and a part trimmed with a tester's probe keeps its cutoff with its sensor.
 
@@ -8,10 +8,14 @@ The filter is the follow-the-leader structure of the multiple-output second-gene
                             +------------------ feedback Z+ copies -------------------+
                             |                   |                         |           |
  iin --->(buffer)--> sum --->(input conveyor)--> node 1 --[integrator_1]--> node 2 --[integrator_2]--> node 3 --[integrator_3]
-         Y = quiet agnd       Y = agnd          C1 = U(28+code)           C2 = 2U(28+code)          C3 = 4U(30+code)
-                                                                                                     |
-                                                                                           [low-pass tap] ---> iout
+         Y = quiet agnd       Y = agnd     |      |                          |                          |
+                                           |   [tap1]                     [tap2]                 [low-pass tap]
+                                           |    |  |                       |  |                     |   |
+                              iout_hp <----+    |  +--> iout_bp <----------+  |                     |   +---> iout
+                              iout_br <----+----+-------------------------------+---------------------+
 ```
+
+The input conveyor's X carries s³/D of the input and the node taps carry the s² and s terms, with D = s³ + 2s² + 2s + 1 normalized to the cutoff. Unit copies of the first give the high-pass and one term of the band-reject, 2/3 copies of the node taps sum to the band-pass s/(s² + s + 1), and the four terms together make the band-reject (s² + 1)/(s² + s + 1). Nodes 1 and 2 sit behind small lead resistors, whose zeros cancel most of the conveyors' mirror lag, which had pulled the four outputs apart (doc/notes/filter-outputs.md). Bank sizes: C1 = U(28 + code), C2 = 2U(28 + code), C3 = 4U(30 + code).
 
 Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog ground at 0.55·avdd made by a buffered res_high_po divider, filtered against supply ripple. An off branch of a bank holds its plates at hold, the nodes' DC level copied by a replica conveyor, so a code write moves no DC charge onto a node. A beta-multiplier reference with its resistor in res_high_po biases every conveyor, so the conveyors' X resistance tracks the filter resistors.
 
@@ -21,11 +25,14 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 |---|---|---|
 | avdd, avss | 3.0 to 3.6 V | analog supply |
 | iin | about agnd + 0.24 V | current input; the sensor draws its current from this pin |
-| iout | about agnd + 0.24 V | filtered current output; in the passband it draws from the ADC the current that the sensor draws from iin. The ADC must hold the pin between 1.0 V and avdd − 1.0 V |
+| iout | about agnd + 0.24 V | low-pass current output; in the passband it draws from the ADC the current that the sensor draws from iin. The ADC must hold the pin between 1.0 V and avdd − 1.0 V |
+| iout_bp | about agnd + 0.24 V | band-pass output s/(s² + s + 1), centred on the cutoff with Q = 1, of the same sign as iout |
+| iout_br | about agnd + 0.24 V | band-reject output (s² + 1)/(s² + s + 1), a notch at the cutoff, of the same sign as iout |
+| iout_hp | about agnd + 0.24 V | third-order Butterworth high-pass s³/D, of the same sign as iout |
 | agnd | 0.55·avdd | analog ground, for monitoring and for the ADC input's reference |
 | trim4 to trim0 | avdd CMOS | cutoff code, static in use; a higher code gives more capacitance and a lower cutoff |
 
-The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
+The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input, and an output that a system does not use is tied to agnd; the low-pass rows were run both ways. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
 The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.32 % and to 100 pF by at most 1.19 % (source bench and project row source_capacitance, last sign-off run), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
@@ -39,18 +46,30 @@ Power-up and code writes, for the ADC's designer:
 |---|---|---|
 | bias | cells/bias.spice | weak-inversion beta multiplier with start-up, ten 5 uA outputs |
 | agnd | cells/agnd.spice | divider, 21 kHz ripple filter and class-AB unity-gain buffer, with 256 pF of direct decoupling |
-| moccii | cells/moccii.spice | class-AB conveyor, translinear input, cascoded Z+, Z+ and Z- outputs |
+| moccii | cells/moccii.spice | class-AB conveyor, translinear input, cascoded Z+, Z+ and Z- outputs; the input buffer and the hold replica |
+| moccii_input, moccii_feedback, moccii_tap, moccii_lowpass | cells/moccii_*.spice | the conveyor with its Z+ copies scaled or added (3/4 and two unit copies; 4/3 feedback; 2/3 and 2/3; 4/3 and 4/3), typed out by scripts/gen_conveyors.py with the reason for each copy |
 | res_50k | cells/res_50k.spice | every 50 kohm resistor: eight straight res_high_po segments in series, as drawn |
-| integrator_1 to integrator_3 | cells/integrator_N.spice | conveyor, 50 kohm resistor, capacitor bank with its on and hold switches; typed out by scripts/gen_integrators.py |
-| hammer_pole | cells/hammer_pole.spice | the whole filter: input buffer, input conveyor, three integrators, low-pass tap, two node taps and the hold replica |
+| integrator_1 to integrator_3 | cells/integrator_N.spice | conveyor, 50 kohm resistor, capacitor bank with its on and hold switches, and on nodes 1 and 2 a lead resistor; typed out by scripts/gen_integrators.py |
+| hammer_pole | cells/hammer_pole.spice | the whole filter: input buffer, input conveyor, three integrators, low-pass tap, two node taps and the hold replica, with four outputs |
 
 The benches are plain ngspice decks in benches/, with Python post-processing in benches/ and simulation/ (the ngspice runner, the whole-filter deck and the measurements). model/ holds the filter model. The photodiode model (junction diode and MIM making 10 pF unless the bench sets cpd, 100 Mohm shunt) and the ADC input (a conveyor X port on its own supply) are in benches/frontend.spice.
 
 ## Layout
 
-integrator_1 is drawn by layout/integrator_1.py, a klayout.db script that reads every size from the netlists, and built by `make layout` into build/gds/integrator_1.gds (not committed). Its 59 bank units and 5 dummies fill an 8 × 8 array in a ring of dummy units, each bit in common centroid. The conveyor's mirror groups are interdigitated with dummy end fingers, its loop nMOS sit in isolated p-wells over one deep n-well, and the resistor is eight straight segments with dummy strips. Its area is 109,390 um2 (the sign-off's area figure, 1.0939e+05, from `signoff run signoff/integrator_1.toml --only drc,lvs,pex` on the present layout, with the pMOS cascode row in 29 fingers). doc/plots/integrator_1_layout.png shows it, and doc/notes/integrator_1-layout.md says what was matched and how.
+Every leaf block is drawn by a short klayout.db script that reads each size from the netlists, and `make layout` builds them into build/gds/ (not committed). They share layout/devices.py (transistors, MIM units, poly resistors), layout/bank.py (a bank in common centroid inside a ring of dummy units, its plate buses and switches) and layout/conveyor.py (device rows with interdigitated groups and dummy end fingers, loop nMOS in isolated p-wells over one deep n-well).
 
-signoff/integrator_1.toml (kind analog) holds its DRC (KLayout and Magic), LVS and the bank's linearity on the extracted block alone. In signoff/hammer_pole.toml integrator_1 has its layout key, so every bench that holds the whole filter simulates integrator_1 as extracted from this layout (capacitance only), with the other blocks as schematics.
+| Block | Script | Area (um2) | In the filter's benches | Note |
+|---|---|---|---|---|
+| integrator_1 | layout/integrator_1.py, integrator.py | 109,395 | extracted | doc/notes/integrator_1-layout.md |
+| integrator_2 | layout/integrator_2.py, integrator.py | 136,514 | extracted | doc/notes/integrator_2-layout.md |
+| integrator_3 | layout/integrator_3.py, integrator.py | 230,036 | extracted | doc/notes/integrator_3-layout.md |
+| moccii (twice), moccii_input, moccii_tap (twice), moccii_lowpass | layout/conveyors.py | 37,467, 42,887, 36,541, 44,035 | extracted | doc/notes/conveyors-layout.md |
+| bias | layout/bias.py | 33,460 | schematic (signoff/pending, bias_in_filter) | doc/notes/bias-layout.md |
+| agnd | layout/agnd.py | 196,947 | schematic (signoff/pending, agnd_in_filter) | doc/notes/agnd-layout.md |
+
+The areas are the sign-off's area figures from the configurations' pex runs. The leaf blocks add up to about 943,000 um2 with the four top-level res_50k (494 um2 each). The top level, with the quiet filter of the source buffer (a 14,900 um2 MIM) and the hold replica's MIM, is not drawn yet. doc/plots/ holds a PNG of each drawn block.
+
+Each drawn block has a configuration of kind analog that holds its DRC (KLayout and Magic), LVS and one row on the extracted block alone: signoff/integrator_1.toml to integrator_3.toml (bank linearity), signoff/bias.toml (start-up), signoff/agnd.toml (the buffer's phase margin, with the drawn bias) and signoff/conveyors.toml (the conveyor window on the drawn moccii). In signoff/hammer_pole.toml the integrators and the four conveyor cells have their layout keys, so every bench that holds the whole filter simulates them as extracted (capacitance only), and bias, agnd and the top-level wiring as schematics with estimated wire loads. The drawn bias and agnd are kept out of the filter's benches for the two reasons that signoff/pending gives: with bias drawn the filter's operating point was not found at typical, and with agnd drawn the sign-off misreads the probes below the filter's instance.
 
 ## Model
 
