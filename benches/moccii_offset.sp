@@ -24,8 +24,9 @@ xrx_in xload_in agnd avss res_50k
 vy_in y_in 0 dc {vdd*k-0.24}
 vzp1_in zp1_in 0 dc {vdd*k-0.24}
 vzp2_in zp2_in 0 dc {vdd*k}
+vzp3_in zp3_in 0 dc {vdd*k}
 vzn_in zn_in 0 dc {vdd*k}
-xinput y_in x_in zp1_in zp2_in zn_in ibias_in avdd avss moccii_input
+xinput y_in x_in zp1_in zp2_in zp3_in zn_in ibias_in avdd avss moccii_input
 
 .control
 

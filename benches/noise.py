@@ -60,8 +60,9 @@ vy_in y_in agnd dc 0 ac 1
 cx_in x_in 0 0.3p
 vzp1_in zp1_in agnd dc 0
 vzp2_in zp2_in agnd dc 0
+vzp3_in zp3_in agnd dc 0
 vzn_in zn_in agnd dc 0
-xinput y_in x_in zp1_in zp2_in zn_in ib_input avdd 0 moccii_input
+xinput y_in x_in zp1_in zp2_in zp3_in zn_in ib_input avdd 0 moccii_input
 hzp1_in sense_zp1_in 0 vzp1_in 1
 
 * RESISTOR

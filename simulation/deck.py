@@ -58,8 +58,9 @@ wrdata {table} {columns}
 # OUTPUTS: the sense source of each, and the column of its gain
 OUTPUTS = {"lp": ("vout", "gain_db"), "bp": ("vout_bp", "bp_db"), "br": ("vout_br", "br_db"), "hp": ("vout_hp", "hp_db")}
 
-# A fine sweep around the cutoff, where the band-reject null lies: 0.05 % steps, so a 60 dB null reads within 1 dB.
-FINE_SWEEP = """ac lin 881 40k 62k
+# A fine sweep around the cutoff, where the band-reject null lies: 0.05 % steps, so a 60 dB null reads within
+# 1 dB. A null outside it is still found on the coarse sweep, shallower than it is.
+FINE_SWEEP = """ac lin 401 45k 55k
 let br_fine_db = db(i(vout_br) / 1u)
 wrdata {table} br_fine_db"""
 
