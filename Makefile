@@ -57,11 +57,19 @@ plots: layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn when all have ended.
 signoff: setup cells layout
+	@mkdir -p build/logs && rm -f build/logs/*.status
 	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	failed=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 test: setup pytest signoff
 

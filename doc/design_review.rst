@@ -310,8 +310,8 @@ A second reviewer, who was given only the specification and the changed plan, wo
    * - R3
      - Outputs tied to agnd return their currents into agnd above f_c and may cost stopband
      - moderate
-     - One run of the low-pass rows with the other outputs tied (`make tied`), recorded in doc/notes/filter-outputs.md
-     - the tied run
+     - `make tied` runs the low-pass rows with the other outputs tied. It has not been run yet
+     - not yet covered
    * - R4
      - The notch floors near 31 to 36 dB from the output poles, lower with 1 % random copy errors
      - moderate

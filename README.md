@@ -32,7 +32,7 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 | agnd | 0.55·avdd | analog ground, for monitoring and for the ADC input's reference |
 | trim4 to trim0 | avdd CMOS | cutoff code, static in use; a higher code gives more capacitance and a lower cutoff |
 
-The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input, and an output that a system does not use is tied to agnd; the low-pass rows were run both ways. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
+The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input in every bench, and an output that a system does not use is tied to agnd. `make tied` runs the low-pass rows with the other outputs tied; it has not been run yet. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
 The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.32 % and to 100 pF by at most 1.19 % (source bench and project row source_capacitance, last sign-off run), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
