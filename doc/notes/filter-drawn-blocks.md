@@ -1,0 +1,24 @@
+# Rows that moved when more blocks were simulated extracted
+
+integrator_2 and integrator_3 are drawn and every filter bench now simulates them extracted, as it did integrator_1. The top-level conveyors, bias and agnd are drawn and signed off alone, but the filter's benches keep their schematics (signoff/pending gives the reasons).
+
+## integrator_2 and integrator_3
+
+The extracted banks carry more capacitance on their nodes than the wire loads that stood for them: 2.23 pF on integrator_2's node and 4.41 pF on integrator_3's at code 16 and typical, against estimates of 1.1 and 2.2 pF. integrator_1's extraction adds 1.24 pF measured the same way, so the three keep close to their 1 : 2 : 4. The runs below are `signoff sim signoff/hammer_pole.toml BENCH --samples 0`, before the outputs and the lead resistors were built.
+
+| Row | Schematic integrator_2 and 3 | Extracted |
+|---|---|---|
+| mid-code cutoff at typical (ac) | 45.71 kHz | 44.71 kHz |
+| shape error at typical (ac) | 0.094 dB | 0.190 dB |
+| cutoff_held_stretch (held), worst | 2.92 % | 3.74 % (slow_cold, 85 C) |
+| supply_rejection (psrr), worst | 50.6 dB (fast_hot) | 52.5 dB (fast_hot) |
+
+The cutoff falls by the added capacitance, which the trim takes up. The held cutoff moved toward its 4 % stretch limit because the larger node parasitics follow temperature differently from the MIM units. The supply rejection rose because the node wiring that the estimates had put on avss now sits partly on agnd under the banks. At the crossings the supply rejection had read 49.73 dB at ss_low_passives with the estimated loads, and read 51.42 dB at worst with the banks extracted (doc/crossings.md).
+
+## The top-level conveyors
+
+Extracted, the drawn conveyor's Y-to-X shift is about 6 mV less than the schematic's (228.9 against 235.2 mV at typical, signoff/conveyors.toml). With the integrators extracted and the node taps as schematics, that difference reads as DC on the outputs that the taps feed: 0.10 to 0.19 uA on iout_bp, 0.18 to 0.34 uA on iout_br and 0.09 to 0.16 uA on iout over the corners (offset bench). With the four conveyor cells extracted as well, the same bench read at most 0.02 uA on every output, and the X ports' largest distance from agnd fell from 7.3 to 0.3 mV. A whole sign-off with the conveyors extracted took more than 40 minutes, because the extraction gives each finger its own transistor and the filter holds nine conveyors, so the filter's configuration keeps their schematics, and the two output offset rows stand in signoff/pending.
+
+## bias and agnd
+
+With bias drawn, the whole filter's operating point was not found at typical in the offset, ac and power benches, though the same decks converge with the schematic bias and the drawn bias converges alone (doc/notes/bias-layout.md). With agnd drawn, the sign-off read the filter's instance as one of agnd and rewrote the probes below it (doc/notes/agnd-layout.md). Both blocks pass their own configurations, with the bias drawn under agnd's bench.
