@@ -128,7 +128,7 @@ On this machine python3 is pyenv's 3.11, and the install works as root and with 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason. The configurations are signoff/hammer_pole.toml (kind models, every row simulated from transistors) and signoff/integrator_1.toml (kind analog, the drawn integrator). Each includes the specification's locked limits, copied unchanged as signoff/hammer_pole.limits.toml and signoff/integrator_1.limits.toml.
+The project needs `signoff`, the sign-off command installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason. The configurations are signoff/hammer_pole.toml (kind models, every row of the filter simulated from transistors), one of kind analog for each drawn block (signoff/integrator_1.toml to integrator_3.toml, bias.toml, agnd.toml) and signoff/conveyors.toml for the four drawn top-level conveyors. All but conveyors.toml include the specification's locked limits, copied unchanged as signoff/NAME.limits.toml. `make signoff` runs them side by side and prints each one's log in turn.
 
 | Command | What it does |
 |---|---|
@@ -137,8 +137,9 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make test` | the tests: pytest on the measurement code, the trim picker and the generated netlists, then the whole sign-off |
 | `make sim` | the main benches of the whole filter at typical, then their figures |
 | `make sim BENCH=ac CORNER=typical` | one bench at one corner, while designing |
-| `make layout` | draws integrator_1 into build/gds/integrator_1.gds (the sign-off runs it first) |
-| `make crossings` | the shortest benches at the crossings of the ranges (outside CI), logged in build/crossings.log |
+| `make layout` | draws every drawn block into build/gds/ (the sign-off runs it first) |
+| `make crossings` | the shortest benches at the crossings of the ranges, without mismatch samples (outside CI), logged in build/crossings.log |
+| `make tied` | the low-pass rows with the other outputs tied to agnd (outside CI), logged in build/tied.log |
 | `make offset-300` | the offset and the conveyor output offsets over 300 mismatch samples (outside CI), logged in build/offset-300.log |
 | `make model-records` | the model against the transistors over all 32 codes at three corners and three temperatures (outside CI) |
 | `make datasheet` | doc/datasheet.md and its plots, from the last sign-off run |
