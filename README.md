@@ -34,11 +34,11 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 
 The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input in every bench, and an output that a system does not use is tied to agnd. `make tied` runs the low-pass rows with the other outputs tied; it has not been run yet. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
-The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.32 % and to 100 pF by at most 1.19 % (source bench and project row source_capacitance, last sign-off run), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
+The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.29 % and to 100 pF by at most 1.09 % (source bench and project row source_capacitance, last sign-off run), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
 Power-up and code writes, for the ADC's designer:
-- During the 20 us supply ramp iout swings to 15.4 uA at about 24 us. It is back within 0.5 uA of its settled value by 58 us and within 0.05 uA by 99 us, the last while the source's level settles behind its filter (powerup bench at typical, 10 pF source, integrator_1 extracted). Discard the first 120 us.
-- An off branch holds its plates at hold, the nodes' DC level, so a code write moves only the signal's share of charge. The writes 16 to 12, 0 to 31 and 15 to 16 with a full-scale tone running settle within 1 % of full scale of the new response in at most 33.9 us, at slow_cold for 0 to 31 (project row code_write_settling). Discard 50 us of output after a write.
+- During the 20 us supply ramp iout swings to 14.4 uA at about 24 us. It is back within 0.5 uA of its settled value by 52 us and within 0.05 uA by 100 us, the last while the source's level settles behind its filter (powerup bench at typical, 10 pF source, integrator_1 to integrator_3 extracted, last sign-off run). The other outputs were not timed at power-up. Discard the first 120 us.
+- An off branch holds its plates at hold, the nodes' DC level, so a code write moves only the signal's share of charge. The writes 16 to 12, 0 to 31 and 15 to 16 with a full-scale tone running settle within 1 % of full scale of the new response in at most 36.6 us, at slow_cold for 0 to 31 (project row code_write_settling, which reads iout only). Discard 50 us of output after a write.
 
 ## Blocks
 
@@ -79,39 +79,52 @@ On the filter before the input buffer and the hold switches it read the cutoff w
 
 ## Results
 
-The figures below come from one run of the whole sign-off (`make test` in `.ci/run` on a clean clone) after the last design change. Every whole-filter bench simulates integrator_1 extracted and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and wire loads estimated from the drawn integrator_1. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that have no layout, but every one of them runs the extracted integrator_1. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low).
+The figures below come from one run of the whole sign-off (`.ci/run` on a clean clone of the present design, 23 min 29 s). Every whole-filter bench simulates integrator_1, integrator_2 and integrator_3 extracted, and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and estimated wire loads on the top level. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that are not simulated from a layout. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). doc/datasheet.md gives every row at every corner.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| cutoff after trim, distance from 50 kHz | at most 3 % | 0.84 % | fast_hot | filter, integrator_1 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.11 % | typical | filter, integrator_1 extracted |
-| spare codes beyond the picked one | at least 2 | 3 | slow_cold | filter, integrator_1 extracted |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 2.92 % | typical, 85 C | filter, integrator_1 extracted |
-| attenuation at 150 kHz, code held | at least 26 dB | 28.0 dB | slow_cold | filter, integrator_1 extracted |
-| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 28.0 dB | slow_cold, 0 C | filter, integrator_1 extracted |
-| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.4 dB | fast_hot | filter, integrator_1 extracted |
-| DC current gain | within 1 dB | -0.015 dB | fast_hot | filter, integrator_1 extracted |
-| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.22 dB | fast_hot | filter, integrator_1 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.36 dB | typical | filter, integrator_1 extracted |
-| THD, 10 kHz, 2 uA peak | at most -40 dB | -68.1 dB | slow_cold | filter, integrator_1 extracted |
-| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.079 uA | typical | filter, integrator_1 extracted |
-| power from avdd, full-scale tone | at most 2 mW | 1.28 mW | typical | filter, integrator_1 extracted |
-| gain at 10 kHz from a supply ramp | within 1 dB | -0.033 dB | typical | filter, integrator_1 extracted |
-| reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold | filter, integrator_1 extracted |
-| agnd buffer phase margin in the whole filter | at least 60 deg | 92.7 deg | fast_hot | filter, integrator_1 extracted |
-| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 92.7 deg | fast_hot, 2 pF | filter, integrator_1 extracted |
-| settling after a code write, 16 to 12, 0 to 31 and 15 to 16 (project row) | at most 50 us | 33.9 us | slow_cold, 0 to 31 | filter, integrator_1 extracted |
-| cutoff shift from 2 pF to 50 pF of source at mid-code (project row) | at most 1 % | 0.32 % | slow_cold | filter, integrator_1 extracted |
-| supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 50.6 dB | fast_hot | filter, integrator_1 extracted |
-| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 145.2 mV | slow_cold | filter, integrator_1 extracted |
-| bank linearity of the extracted integrator_1 (signoff/integrator_1.toml) | at most 0.5 steps | 0.23 steps | see the datasheet | integrator_1 extracted, alone |
-| model against transistors, trimmed cutoff at the same code | at most 2 % | 0.45 % | slow_cold | model from block runs, against the filter with integrator_1 extracted |
-| the model's own shape error at mid-code (project row) | at most 1 dB | 0.20 dB | slow_cold | model, from block runs |
-| dynamic range, model from .noise (stretch) | at least 60 dB | 60.04 dB | fast_hot (61.2 dB at typical) | model, from block .noise runs |
+| cutoff after trim, distance from 50 kHz | at most 3 % | 1.07 % | typical | filter, integrator_1 to 3 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.35 % | typical | filter, integrator_1 to 3 extracted |
+| spare codes beyond the picked one | at least 2 | 2 | slow_cold | filter, integrator_1 to 3 extracted |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.12 % | fast_hot, 85 C | filter, integrator_1 to 3 extracted |
+| attenuation at 150 kHz, code held | at least 26 dB | 28.0 dB | slow_cold | filter, integrator_1 to 3 extracted |
+| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 27.9 dB | typical, 0 C | filter, integrator_1 to 3 extracted |
+| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.8 dB | fast_hot | filter, integrator_1 to 3 extracted |
+| DC current gain | within 1 dB | 0.002 dB | slow_cold | filter, integrator_1 to 3 extracted |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.24 dB | slow_cold | filter, integrator_1 to 3 extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.40 dB | typical | filter, integrator_1 to 3 extracted |
+| THD, 10 kHz, 2 uA peak | at most -40 dB | -67.6 dB | typical | filter, integrator_1 to 3 extracted |
+| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.098 uA | typical | filter, integrator_1 to 3 extracted |
+| power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical | filter, integrator_1 to 3 extracted |
+| reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold | filter, integrator_1 to 3 extracted |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 92.5 deg | fast_hot | filter, integrator_1 to 3 extracted |
+| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 92.5 deg | fast_hot, 60 pF | filter, integrator_1 to 3 extracted |
+| operating point at every one of the 32 codes (project row) | no failure | 0 failures | every corner | filter, integrator_1 to 3 extracted |
+| settling after a code write, 16 to 12, 0 to 31 and 15 to 16 (project row) | at most 50 us | 36.6 us | slow_cold, 0 to 31 | filter, integrator_1 to 3 extracted |
+| cutoff shift from 2 pF to 50 pF of source at mid-code (project row) | at most 1 % | 0.29 % | slow_cold | filter, integrator_1 to 3 extracted |
+| supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 52.5 dB | fast_hot | filter, integrator_1 to 3 extracted |
+| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 135.5 mV | slow_cold | filter, integrator_1 to 3 extracted |
+| band-pass centre at the picked code, from 50 kHz (project row) | at most 3 % | 1.85 % | typical | filter, integrator_1 to 3 extracted |
+| band-pass peak gain (project row) | within 1 dB | 0.10 dB | fast_hot | filter, integrator_1 to 3 extracted |
+| band-pass Q, from 1 (project row) | at most 10 % | 1.5 % | slow_cold | filter, integrator_1 to 3 extracted |
+| notch at the picked code, from 50 kHz (project row) | at most 3 % | 1.05 % | fast_hot | filter, integrator_1 to 3 extracted |
+| notch depth (project row) | at least 30 dB | 48.1 dB | fast_hot | filter, integrator_1 to 3 extracted |
+| the same, every one of 30 mismatch samples (project row) | at least 25 dB | 36.5 dB | typical | filter, integrator_1 to 3 extracted |
+| band-reject gain at 100 Hz and at 500 kHz (project rows) | within 1 dB | -0.31 dB | fast_hot, 500 kHz | filter, integrator_1 to 3 extracted |
+| high-pass -3 dB frequency, from 50 kHz (project row) | at most 3 % | 0.85 % | typical | filter, integrator_1 to 3 extracted |
+| high-pass gain at 500 kHz (project row) | within 1 dB | -0.58 dB | slow_cold | filter, integrator_1 to 3 extracted |
+| THD of iout_bp at 50 kHz and of iout_hp at 200 kHz, 2 uA peak (project rows) | at most -40 dB | -57.9 and -44.9 dB | slow_cold | filter, integrator_1 to 3 extracted |
+| offset of iout_bp, iout_br and iout_hp, sigma of 30 samples (project rows) | at most 0.3 uA | 0.084, 0.101 and 0.034 uA | typical | filter, integrator_1 to 3 extracted |
+| DC of iout_bp and iout_br with no input, no mismatch (project rows) | within 0.1 uA | 0.19 and 0.34 uA, not met (signoff/pending) | slow_cold | filter, integrator_1 to 3 extracted |
+| DC of iout_hp with no input (project row) | within 0.1 uA | -0.002 uA | fast_hot | filter, integrator_1 to 3 extracted |
+| bank linearity of each extracted integrator (signoff/integrator_N.toml) | at most 0.5 steps | 0.23 steps | fast_hot, integrator_1 | each integrator extracted, alone |
+| model against transistors: trimmed cutoff, band-pass centre, notch | at most 2 % | 0.28, 0.13 and 0.30 % | slow_cold, fast_hot, slow_cold | model from block runs, against the filter |
+| the model's own shape error at mid-code (project row) | at most 1 dB | 0.29 dB | slow_cold | model, from block runs |
+| dynamic range, model from .noise (stretch) | at least 60 dB | 60.06 dB | fast_hot (62.0 dB at typical) | model, from block .noise runs |
 
-The offset sigma over 300 mismatch samples is 0.109 uA at typical (the commands of `make offset-300` with `-j 4`, integrator_1 extracted, on the present filter), and the conveyor outputs read 36.3 nA (unit Z+), 45.1 nA (4/3 feedback) and 29.2 nA (input's 3/4) over the same draw. The first cut read near 0.22 uA over other draws; doc/notes/moccii-offset.md traces the terms.
+All five planted faults were caught in that run. The offset sigma over 300 mismatch samples was 0.109 uA at typical on the filter before the outputs and the drawn integrator_2 and integrator_3 (`make offset-300`); it was not run again. The crossings of the ranges (doc/crossings.md) were run on the filter before the outputs and the lead resistors, and the supply rejection again once integrator_2 and integrator_3 were drawn; the outputs' rows have not been run at the crossings. `make tied` and `make model-records` were not run on the present filter. The plan budgets still missed and the two output offset rows are listed in signoff/pending, which CI prints.
 
-The mid-code cutoff at 27 C is 35.7 kHz at slow_cold, 45.7 kHz at typical and 60.7 kHz at fast_hot, and the picked codes are 3, 12 and 26 (trim bench). The crossings of the ranges (doc/crossings.md) were run once outside CI on the filter before the input buffer, the hold switches and the ripple filters, and not yet on the present filter. Both stretch rows are met. The plan budgets still missed are listed in signoff/pending, which CI prints.
+CI took 23 min 29 s, past the 15 minutes that the project allows: pytest and the layouts take under a minute, the six block configurations 30 s to 3 min each while the filter's runs, and signoff/hammer_pole.toml about 23 min (1,116 s of rows and 261 s of planted faults). The filter's rows are CPU-bound on the eight cores. The extracted integrators, the three added ADC inputs and the per-code operating-point bench account for most of the rise from 11 minutes.
 
 ## Set-up
 
