@@ -286,6 +286,8 @@ The plan for the band-pass, band-reject and high-pass outputs was worked through
      - The drawn banks keep the netlist's counts, and bank linearity is held on each drawn block
      - bank_linearity of integrator_2 and integrator_3 (signoff/integrator_2.toml, signoff/integrator_3.toml)
 
+In the clean-clone sign-off of the built outputs every one of these rows was met at the three corners but offset_bp_nominal and offset_br_nominal (0.19 and 0.34 uA at slow_cold), which signoff/pending carries: the node taps are simulated as schematics while the integrators are extracted (doc/notes/filter-drawn-blocks.md). The planted fault tap_copy was caught.
+
 A second reviewer, who was given only the specification and the changed plan, worked the plan again with a small numerical model of its equations and no transistor runs. Its faults, and what became of each:
 
 .. list-table::

@@ -27,3 +27,5 @@ The model was run with parts of it made ideal (a scratch script on the block run
 ## Fix
 
 Attempt 3 is built. integrator_1 has a 5 kohm res_high_po (w = 2, l = 27.5) between its node and its bank, integrator_2 a 0.36 kohm one (w = 2, l = 2.4), and integrator_3 none (scripts/gen_integrators.py). With every block as its schematic the trim bench then read at the three corners (`--schematic`): band-pass centre within 2.2 %, Q within 2.5 %, notch within 0.8 % at 40.9 to 50.5 dB, high-pass corner within 1.7 %, gains at 500 kHz within 0.64 dB, and the low-pass shape error at most 0.38 dB. The resistors' thermal noise adds about 0.16 pA/rtHz at integrator_1's output, which the noise estimate leaves out.
+
+With the lead resistors drawn and the three integrators extracted, the clean-clone sign-off read at the three corners: band-pass centre within 1.85 % of 50 kHz (typical), Q within 1.5 %, peak within 0.10 dB, notch within 1.05 % (fast_hot) and at least 48.1 dB deep (36.5 dB at worst over 30 mismatch samples), high-pass corner within 0.85 %, gains at 500 kHz within 0.58 dB, and the low-pass shape error at most 0.24 dB. The model's band-pass centre and notch lay within 0.13 and 0.30 % of the transistors'.
