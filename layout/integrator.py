@@ -6,7 +6,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import conveyor
-from bank import BUS_WIDTH, PITCH, TRACK_WIDTH, bus_y, draw_bank, read_netlist, track_x
+from bank import BUS_WIDTH, PITCH, TRACK_WIDTH, bus_y, centred_map, draw_bank, read_netlist, track_x, unit_counts
 from devices import RESISTOR_HEAD, Rect, dbu, label, poly_resistor, rect, series_resistor, series_strip, snap, via
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -173,3 +173,9 @@ def build(name, inner, bit_columns):
     output.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(output))
     return top
+
+
+def build_centred(name, rows, columns, bit_columns):
+    """Draws integrator NAME with its netlist's units placed by centred_map in rows x columns."""
+    counts = unit_counts(read_netlist(ROOT / "cells" / f"{name}.spice"))
+    return build(name, centred_map(rows, columns, counts), bit_columns)

@@ -3,13 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bank import centred_map, read_netlist, unit_counts
-from integrator import ROOT, build
-
-ROWS, COLUMNS = 10, 12        # inside the dummy ring
-BIT_COLUMNS = (2, 4, 6, 8, 10)
-
+from integrator import build_centred
 
 if __name__ == "__main__":
-    counts = unit_counts(read_netlist(ROOT / "cells" / "integrator_2.spice"))
-    build("integrator_2", centred_map(ROWS, COLUMNS, counts), BIT_COLUMNS)
+    build_centred("integrator_2", 10, 12, (2, 4, 6, 8, 10))  # units inside the dummy ring, switch column of each bit
