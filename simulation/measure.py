@@ -25,14 +25,23 @@ def _gain_at(freq, gain_db, at_hz):
     return float(np.interp(math.log(at_hz), np.log(freq), gain_db))
 
 
+def _crossing(freq, gain_db, level, start, step):
+    """Frequency at which the curve, walked from index start in the direction step, first falls to level."""
+    i = start
+    while 0 <= i + step < freq.size:
+        if gain_db[i + step] <= level:
+            fraction = (gain_db[i] - level) / (gain_db[i] - gain_db[i + step])
+            return math.exp(math.log(freq[i]) + fraction * math.log(freq[i + step] / freq[i]))
+        i += step
+    side = "below" if step < 0 else "above"
+    raise ValueError(f"the gain never falls to {level:.3f} dB {side} {freq[start]:g} Hz")
+
+
 def _falls_to(freq, gain_db, level):
-    below = np.nonzero(gain_db <= level)[0]
-    if below.size == 0:
-        raise ValueError(f"the gain never falls to {level:.3f} dB")
-    i = below[0]
-    fraction = (gain_db[i - 1] - level) / (gain_db[i - 1] - gain_db[i])
-    log_f = math.log(freq[i - 1]) + fraction * math.log(freq[i] / freq[i - 1])
-    return math.exp(log_f)
+    """First frequency at which the curve falls to level, interpolated on log frequency."""
+    if gain_db[0] <= level:
+        raise ValueError(f"the gain at {freq[0]:g} Hz is already at or below {level:.3f} dB")
+    return _crossing(freq, gain_db, level, 0, 1)
 
 
 # AC FIGURES
@@ -103,18 +112,6 @@ def gain_at_db(freq, gain_db, at_hz):
     return _gain_at(freq, gain_db, at_hz)
 
 
-def _crossing(freq, gain_db, level, start, step):
-    """Frequency at which the curve, walked from index start in the direction step, first falls to level."""
-    i = start
-    while 0 <= i + step < freq.size:
-        if gain_db[i + step] <= level:
-            fraction = (gain_db[i] - level) / (gain_db[i] - gain_db[i + step])
-            return math.exp(math.log(freq[i]) + fraction * math.log(freq[i + step] / freq[i]))
-        i += step
-    side = "below" if step < 0 else "above"
-    raise ValueError(f"the gain never falls to {level:.3f} dB {side} {freq[start]:g} Hz")
-
-
 def band_pass(freq, gain_db):
     """Centre (geometric mean of the points 3.01 dB below the peak), peak gain and Q (centre over bandwidth)."""
     freq, gain_db = _curve(freq, gain_db)
@@ -151,12 +148,11 @@ def high_pass_corner_hz(freq, gain_db, passband_db=0.0):
     level = passband_db - HALF_POWER_DB
     if gain_db[0] >= level:
         raise ValueError(f"the gain at {freq[0]:g} Hz is already within 3 dB of the passband")
-    above = np.nonzero(gain_db >= level)[0]
-    if above.size == 0:
-        raise ValueError(f"the gain never rises to {level:.3f} dB")
-    i = above[0]
-    fraction = (level - gain_db[i - 1]) / (gain_db[i] - gain_db[i - 1])
-    return math.exp(math.log(freq[i - 1]) + fraction * math.log(freq[i] / freq[i - 1]))
+    # a rise through the level is a fall of the negated curve
+    try:
+        return _crossing(freq, -gain_db, -level, 0, 1)
+    except ValueError:
+        raise ValueError(f"the gain never rises to {level:.3f} dB") from None
 
 
 def merged_curve(*curves):
