@@ -65,6 +65,7 @@ cwire_sum sum avss 0.3p
 cwire_node1 node1 avss 0.1p
 cwire_node2 node2 avss 0.1p
 cwire_node3 node3 avss 0.1p
+* Each output runs to its pad as iout does.
 cwire_iout iout avss 0.2p
 cwire_iout_bp iout_bp avss 0.2p
 cwire_iout_br iout_br avss 0.2p
