@@ -44,31 +44,31 @@ xrf10 f9 reference avss sky130_fd_pr__res_high_po w=0.35 l=100
 xcf reference avss sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 
 * BIAS
-xmb ibias ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
-xmt tail ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=20 as=20 pd=81 ps=81
+xmb ibias ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=4 mult=4 ad=1.55 as=1.55 pd=10.31 ps=10.31
+xmt tail ibias avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=4 mult=4 ad=1.55 as=1.55 pd=10.31 ps=10.31
 
 * INPUT PAIR
 * Large pMOS with their wells on the tail, to keep flicker noise low at 1 kHz.
-xm1 nd agnd tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=201 ps=201
-xm2 o1 reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=50 as=50 pd=201 ps=201
+xm1 nd agnd tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 m=10 mult=10 ad=1.55 as=1.55 pd=10.31 ps=10.31
+xm2 o1 reference tail tail sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 m=10 mult=10 ad=1.55 as=1.55 pd=10.31 ps=10.31
 * The mirror load has the W/L of the output nMOS that it biases at 25 times the area,
 * because its flicker noise dominated agnd at 1 kHz.
-xm3 nd nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=10 ad=12.5 as=12.5 pd=51 ps=51
-xm4 o1 nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=25 l=10 ad=12.5 as=12.5 pd=51 ps=51
+xm3 nd nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=6.25 l=10 m=4 mult=4 ad=0.96875 as=0.96875 pd=6.56 ps=6.56
+xm4 o1 nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=6.25 l=10 m=4 mult=4 ad=0.96875 as=0.96875 pd=6.56 ps=6.56
 
 * OUTPUT STAGE
-xmno agnd o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 m=10 ad=5 as=5 pd=21 ps=21
-xmpo agnd gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 m=15 ad=5 as=5 pd=21 ps=21
+xmno agnd o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 m=10 mult=10 ad=1.55 as=1.55 pd=10.31 ps=10.31
+xmpo agnd gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 m=30 mult=30 ad=0.775 as=0.775 pd=5.31 ps=5.31
 
 * CLASS-AB CONTROL
 * xmnr copies about a fifth of the nMOS output current and takes it from the 5 uA that xmi0
 * draws out of the pMOS diode xmdp, so the pMOS output turns down as the nMOS turns up.
 * The pMOS side can still source 15 times what is left in xmdp.
-xmnr rep o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=22 l=4 ad=11 as=11 pd=45 ps=45
-xmpr1 rep rep avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xmpr2 gp rep avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xmdp gp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 ad=5 as=5 pd=21 ps=21
-xmi0 gp nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+xmnr rep o1 avss avss sky130_fd_pr__nfet_g5v0d10v5 w=7.335 l=4 m=3 mult=3 ad=1.13692 as=1.13692 pd=7.645 ps=7.645
+xmpr1 rep rep avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 m=2 mult=2 ad=0.775 as=0.775 pd=5.31 ps=5.31
+xmpr2 gp rep avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 m=2 mult=2 ad=0.775 as=0.775 pd=5.31 ps=5.31
+xmdp gp gp avdd avdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 m=2 mult=2 ad=0.775 as=0.775 pd=5.31 ps=5.31
+xmi0 gp nd avss avss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 m=2 mult=2 ad=1.55 as=1.55 pd=10.31 ps=10.31
 
 * COMPENSATION
 * The Miller capacitor is large because 256 pF sits directly on agnd. It keeps the crossover

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 import klayout.db as db
@@ -21,9 +20,6 @@ BUS_TOP = -3.0        # centre of the first bus
 
 SPINE_OFFSET = 19.55    # via4 kept off the via3 cuts of the top plates
 SWITCH_TOP = -15.0
-# A wider switch pair is drawn as fingers of this width at most, so the driver rows below it
-# keep their places.
-SWITCH_FINGER = 2.4
 
 # LINE OFFSETS IN A BIT'S COLUMN
 LOCAL_LINES = {"on": 4.5, "off": 5.7, "trim": 6.9, "avss": 8.1, "avdd": 9.3}
@@ -74,7 +70,10 @@ def sizes(devices, sites):
         for role, names in (("switch", (f"xon{bit}", f"xhold{bit}")),
                             ("inverter_n", (f"xinvn{bit}a", f"xinvn{bit}b")),
                             ("inverter_p", (f"xinvp{bit}a", f"xinvp{bit}b"))):
-            found = {(devices[name][1]["w"], devices[name][1]["l"]) for name in names}
+            found = {(devices[name][1]["w"], devices[name][1]["l"], devices[name][1].get("m", 1)) for name in names}
+            for name in names:
+                if devices[name][1].get("mult", 1) != devices[name][1].get("m", 1):
+                    raise ValueError(f"{name}: m and mult must both be the finger count")
             if len(found) != 1:
                 raise ValueError(f"{' and '.join(names)} share a diffusion but differ in size")
             pairs[role] = found.pop()
@@ -255,18 +254,17 @@ def draw_bit(cell, bit, size, bx, avss_y, avdd_y):
     plate, on, off, trim = f"plate{bit}", f"on{bit}", f"off{bit}", f"trim{bit}"
 
     # each row's top rail sits at a fixed height, so the rows never meet
-    w, l = size["switch"]
-    fingers = math.ceil(w / SWITCH_FINGER - 1e-6)
-    w = snap(w / fingers)
-    if abs(w * fingers - size["switch"][0]) > 1e-6:
-        raise ValueError(f"bit {bit}: a {size['switch'][0]} um switch does not split into {fingers} fingers")
+    w, l, fingers = size["switch"]
+    fingers = int(fingers)
     # bank, plate, hold, plate, bank, ...: each on finger next to bank, each hold finger next to hold
     sd = [plate if k % 2 else ("bank", "hold")[k // 2 % 2] for k in range(2 * fingers + 1)]
     gates = [on if "bank" in sd[k:k + 2] else off for k in range(2 * fingers)]
     switch = mos(cell, "n", dx, SWITCH_TOP - 2.1 - w, w, l, sd, gates, hvi=False)
-    w, l = size["inverter_n"]
+    if size["inverter_n"][2] != 1 or size["inverter_p"][2] != 1:
+        raise ValueError(f"bit {bit}: each driver is drawn as one finger")
+    w, l, _ = size["inverter_n"]
     inv_n = mos(cell, "n", dx, SWITCH_TOP - 10.1 - w, w, l, [off, "avss", on], [trim, off], hvi=False)
-    w, l = size["inverter_p"]
+    w, l, _ = size["inverter_p"]
     inv_p = mos(cell, "p", dx, SWITCH_TOP - 18.1 - w, w, l, [off, "avdd", on], [trim, off], hvi=False)
 
     # local lines

@@ -25,11 +25,12 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 # FLOORPLAN
 # Rows from bottom to top: name, kind, dummies at the row ends, segments, and optionally a dict
-# of finger limits: fewest, the fewest fingers of each device in a matched group (MATCHED_FINGERS
-# unless given), and widest, the widest finger (FINGER_MAX unless given). A segment is one body
-# (the avss substrate, the shared avdd well, or a well of its own tied to the device's body net)
-# and holds groups; the devices of a group share one finger width and are interleaved. A device
-# named in several segments of a row is shared out evenly over them.
+# of finger limits that the netlist must keep: fewest, the fewest fingers of each device in a
+# matched group (MATCHED_FINGERS unless given), and widest, the widest finger (FINGER_MAX unless
+# given). A segment is one body (the avss substrate, the shared avdd well, or a well of its own
+# tied to the device's body net) and holds groups. The devices of a group have one finger width
+# in the netlist and are interleaved. A device named in several segments of a row has its
+# fingers shared out evenly over them.
 FLOORPLAN = [
     ("mirror_n", "n", True, [("substrate", [["xmnm", "xmn_zp1", "xmn_zp2", "xmn_turn_p"]])]),
     ("mirror_n2", "n", True, [("substrate", [["xmn_turn_n", "xmn_zn"]])]),
@@ -52,7 +53,6 @@ SHARED = ("substrate", "avdd")
 
 FINGER_MAX = 10.0
 FINGER_MIN = 0.42
-FINGER_TOLERANCE = 0.005
 MATCHED_FINGERS = 2         # fewest fingers of a device in a matched group
 ROW_LENGTH = 140.0          # a longer row is folded into an even count of stacked rows
 RESISTOR_SEGMENT = 20.0     # target body length of one resistor segment
@@ -112,6 +112,7 @@ class Device:
             self.w = float(params["w"])
             self.l = float(params["l"])
             multiplier = float(params.get("m", 1))
+            mult = float(params.get("mult", multiplier))
         except (KeyError, ValueError):
             raise LayoutError(f"{name}: needs numeric w, l and m") from None
         if float(params.get("nf", 1)) != 1:
@@ -120,7 +121,11 @@ class Device:
             raise LayoutError(f"{name}: m must be a whole number")
         if multiplier != 1 and model not in (NFET, PFET):
             raise LayoutError(f"{name}: only a transistor may carry m")
-        # m parallel devices are drawn as fingers of one, so w is the drawn total
+        if mult != multiplier:
+            raise LayoutError(f"{name}: m={multiplier:g} and mult={mult:g} must both be the finger count")
+        # a transistor line is one drawn finger (w) and the count of fingers (m)
+        self.finger = self.w
+        self.count = int(multiplier)
         self.w *= multiplier
 
     @property
@@ -177,20 +182,18 @@ def read_netlist(path, name):
 
 # FINGERS
 def finger_width(devices, fewest=1, widest=FINGER_MAX):
-    """The widest finger up to widest that splits every device into whole fingers."""
-    narrowest = min(device.w for device in devices)
-    for count in range(fewest, 400):
-        width = dev.snap(narrowest / count)
-        if width < FINGER_MIN:
-            break
-        if width > widest:
-            continue
-        counts = [round(device.w / width) for device in devices]
-        if all(n >= fewest and abs(n * width - device.w) <= FINGER_TOLERANCE * device.w
-               for n, device in zip(counts, devices)):
-            return width, counts
-    names = ", ".join(f"{device.name} (w={device.w:g})" for device in devices)
-    raise LayoutError(f"no finger width splits {names} within {FINGER_TOLERANCE:.1%}")
+    """The one finger of a group's devices as the netlist gives it, and each device's count."""
+    widths = {device.finger for device in devices}
+    names = ", ".join(f"{device.name} (w={device.finger:g} m={device.count})" for device in devices)
+    if len(widths) != 1:
+        raise LayoutError(f"{names} share a row of equal fingers but differ in finger width")
+    width = widths.pop()
+    if not FINGER_MIN <= width <= widest:
+        raise LayoutError(f"{names}: a finger must lie between {FINGER_MIN:g} and {widest:g} um")
+    counts = [device.count for device in devices]
+    if min(counts) < fewest:
+        raise LayoutError(f"{names}: a matched group needs at least {fewest} fingers of each device")
+    return width, counts
 
 
 def interleave(counts):
@@ -243,7 +246,7 @@ def islands_of(fingers):
     return islands
 
 
-def group_fingers(names, devices, model, bulk, width=None, fewest=1, parts=1, widest=FINGER_MAX):
+def group_fingers(names, devices, model, bulk, width_joint=None, fewest=1, parts=1, widest=FINGER_MAX):
     """Finger order of a group in each of parts rows, every device shared out evenly over them."""
     missing = [name for name in names if name not in devices]
     if missing:
@@ -256,10 +259,9 @@ def group_fingers(names, devices, model, bulk, width=None, fewest=1, parts=1, wi
             raise LayoutError(f"{device.name} has body {device.bulk}, its row is tied to {bulk}")
     if len({device.l for device in group}) != 1:
         raise LayoutError(f"{', '.join(names)} differ in length and cannot share a group")
-    if width is None:
-        width, counts = finger_width(group, fewest if len(group) > 1 else 1, widest)
-    else:
-        counts = [round(device.w / width) for device in group]
+    width, counts = finger_width(group, fewest if len(group) > 1 else 1, widest)
+    if width_joint is not None and width != width_joint:
+        raise LayoutError(f"{', '.join(names)}: fingers of {width:g} um in a row of {width_joint:g} um")
 
     # Folded rows come in mirrored pairs, so each device's centroid stays on the group centre.
     # Spare fingers go to both rows of a pair where they can, starting at another pair for
@@ -345,13 +347,16 @@ def row_fingers(kind, segments, devices, matched, parts=1, fewest=MATCHED_FINGER
     model = NFET if kind == "n" else PFET
     supply = "avss" if kind == "n" else "avdd"
 
-    # a device named in several segments gets an even share of its width in each
+    # a device named in several segments gets an even share of its fingers in each
     named = [name for _, groups in segments for names in groups for name in names]
     devices = dict(devices)
     for name in set(named):
         if named.count(name) > 1 and name in devices:
             share = copy.copy(devices[name])
-            share.w = devices[name].w / named.count(name)
+            share.count, spare = divmod(devices[name].count, named.count(name))
+            if spare:
+                raise LayoutError(f"{name}: {devices[name].count} fingers do not share out over {named.count(name)} wells")
+            share.w = share.finger * share.count
             devices[name] = share
 
     # one finger width for a row of devices in wells of their own, so the row is one height
@@ -576,7 +581,7 @@ def check_drawn(devices, plans):
     if missing:
         raise LayoutError(f"the floorplan has no place for {', '.join(missing)}")
     for name, device in devices.items():
-        if device.model in (NFET, PFET) and abs(drawn[name] - device.w) > FINGER_TOLERANCE * device.w:
+        if device.model in (NFET, PFET) and abs(drawn[name] - device.w) > 1e-6:
             raise LayoutError(f"{name}: drew w={drawn[name]:g} for w={device.w:g}")
 
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Types out cells/integrator_1.spice to integrator_3.spice: conveyor, resistor, trimmed bank and switches."""
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,17 +24,22 @@ BITS = 5
 SWITCH_W_PER_UNIT = 0.15 # R_on*C below 50 ns at ss, 85 C, 3.0 V
 SWITCH_W_MIN = 0.5
 SWITCH_L = 0.5
+SWITCH_FINGER = 2.4       # widest switch finger, so the driver rows under a wide pair keep their places
 DRIVER_N_W = 1.0          # inverters of the static code, sized for nothing but leakage
 DRIVER_P_W = 2.0
 DRIVER_L = 0.5
 # No wire loads: every integrator is drawn, and the filter simulates its extraction.
 
 
-def mos(name, d, g, s, b, kind, w, l):
-    area = 0.5 * w
-    perim = 2 * (w + 0.5)
+SD_LENGTH = 0.31          # drawn source or drain strip, shared by two fingers
+
+
+def mos(name, d, g, s, b, kind, w, l, fingers=1):
+    """One device as drawn: w one finger, m and mult the count, one finger's junctions."""
+    area = round(w * SD_LENGTH / 2, 6)
+    perim = round(w + SD_LENGTH, 6)
     return (f"x{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_g5v0d10v5 "
-            f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perim:g} ps={perim:g}")
+            f"w={w:g} l={l:g} m={fingers} mult={fingers} ad={area:g} as={area:g} pd={perim:g} ps={perim:g}")
 
 
 def integrator(index, scale):
@@ -67,12 +73,14 @@ def integrator(index, scale):
     for bit in range(BITS):
         units = (1 << bit) * scale
         switch_w = round(max(SWITCH_W_MIN, SWITCH_W_PER_UNIT * units), 2)
+        switch_fingers = math.ceil(switch_w / SWITCH_FINGER - 1e-6)
+        switch_w = round(switch_w / switch_fingers, 3)
         plate = f"plate{bit}"
         lines += ["", f"* BIT {bit} ({units} units)"]
         for unit in range(units):
             lines.append(f"xcb{bit}_{unit} agnd {plate} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W:g} l={UNIT_W:g}")
-        lines.append(mos(f"on{bit}", plate, f"on{bit}", bank, "avss", "nfet", switch_w, SWITCH_L))
-        lines.append(mos(f"hold{bit}", plate, f"off{bit}", "hold", "avss", "nfet", switch_w, SWITCH_L))
+        lines.append(mos(f"on{bit}", plate, f"on{bit}", bank, "avss", "nfet", switch_w, SWITCH_L, switch_fingers))
+        lines.append(mos(f"hold{bit}", plate, f"off{bit}", "hold", "avss", "nfet", switch_w, SWITCH_L, switch_fingers))
         lines.append(mos(f"invn{bit}a", f"off{bit}", f"trim{bit}", "avss", "avss", "nfet", DRIVER_N_W, DRIVER_L))
         lines.append(mos(f"invp{bit}a", f"off{bit}", f"trim{bit}", "avdd", "avdd", "pfet", DRIVER_P_W, DRIVER_L))
         lines.append(mos(f"invn{bit}b", f"on{bit}", f"off{bit}", "avss", "avss", "nfet", DRIVER_N_W, DRIVER_L))

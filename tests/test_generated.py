@@ -43,8 +43,13 @@ def devices(text):
     return {line.split()[0]: line for line in text.splitlines() if line.startswith("xm")}
 
 
+def parameter(line, name):
+    return float(line.split(f" {name}=")[1].split()[0])
+
+
 def width(line):
-    return float(line.split("w=")[1].split()[0])
+    """Drawn total: one finger's w times the finger count."""
+    return parameter(line, "w") * parameter(line, "m")
 
 
 def test_conveyor_ratios():
@@ -58,7 +63,33 @@ def test_conveyor_ratios():
                 assert width(lines[device]) / width(base[device]) == pytest.approx(gain, rel=1e-3)
         changed = tuple(plan["scaled"])
         untouched = [device for device in base if not device.endswith(changed)]
-        assert all(lines[device] == base[device] for device in untouched)
+        for device in untouched:
+            assert width(lines[device]) == pytest.approx(width(base[device]), rel=generator.FINGER_TOLERANCE)
+            assert parameter(lines[device], "l") == parameter(base[device], "l")
+
+
+def test_conveyor_fingers():
+    generator = load_script("gen_conveyors")
+    source = (ROOT / "cells" / "moccii.spice").read_text()
+    for name, plan in generator.VARIANTS.items():
+        lines = devices(generator.variant(source, name, plan))
+        for line in lines.values():
+            assert parameter(line, "m") == parameter(line, "mult")
+            assert parameter(line, "ad") == pytest.approx(parameter(line, "w") * generator.SD_LENGTH / 2, rel=1e-4)
+        for group, pattern in generator.GROUPS.items():
+            fingers = {parameter(line, "w") for device, line in lines.items() if pattern.match(device)}
+            assert fingers == {generator.FINGERS.get(name, {}).get(group, min(fingers))}
+    tap = devices(generator.variant(source, "moccii_tap", generator.VARIANTS["moccii_tap"]))
+    assert (parameter(tap["xmn_zp1"], "w"), parameter(tap["xmn_zp1"], "m")) == (2.335, 4)
+    assert (parameter(tap["xmnm"], "w"), parameter(tap["xmnm"], "m")) == (2.335, 6)
+
+
+def test_finger_that_does_not_divide_fails():
+    generator = load_script("gen_conveyors")
+    source = (ROOT / "cells" / "moccii.spice").read_text()
+    plan = {"scaled": {"zp1": (2 / 3, "a copy that 3.5 um fingers cannot make")}, "added": {}}
+    with pytest.raises(ValueError):
+        generator.variant(source, "moccii_wrong", plan)
 
 
 def test_output_weights():
