@@ -3,7 +3,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout plots test pytest signoff sim crossings tied offset-300 model-records datasheet clean
+.PHONY: all setup cells layout extracted plots test pytest signoff sim crossings tied offset-300 model-records datasheet clean
 
 all: test
 
@@ -15,10 +15,11 @@ setup:
 cells: cells/integrator_1.spice cells/integrator_2.spice cells/integrator_3.spice \
        cells/moccii_input.spice cells/moccii_feedback.spice
 
-cells/integrator_%.spice: scripts/gen_integrators.py
+# Grouped targets (&:), so that make -j runs each generator once.
+cells/integrator_1.spice cells/integrator_2.spice cells/integrator_3.spice &: scripts/gen_integrators.py
 	$(PYTHON) scripts/gen_integrators.py
 
-cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cells/moccii_lowpass.spice: scripts/gen_conveyors.py cells/moccii.spice
+cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cells/moccii_lowpass.spice &: scripts/gen_conveyors.py cells/moccii.spice
 	$(PYTHON) scripts/gen_conveyors.py
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)
@@ -41,13 +42,27 @@ build/gds/agnd.gds: layout/agnd.py layout/conveyor.py layout/devices.py cells/ag
 	$(PYTHON_EXE) layout/agnd.py
 
 # One run draws the four conveyors and res_50k, the X load of their window bench.
-build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds: \
+build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds &: \
         layout/conveyors.py layout/conveyor.py layout/devices.py cells/res_50k.spice \
         cells/moccii.spice cells/moccii_input.spice cells/moccii_tap.spice cells/moccii_lowpass.spice
 	$(PYTHON_EXE) layout/conveyors.py
 
 build/gds/bias.gds: layout/bias.py layout/conveyor.py layout/devices.py cells/bias.spice
 	$(PYTHON_EXE) layout/bias.py
+
+# EXTRACTED AND REDUCED NETLISTS OF THE DRAWN BLOCKS
+# Magic's netlist in build/extracted, parallel fingers merged in build/reduced.
+DRAWN := moccii moccii_input moccii_tap moccii_lowpass integrator_1 integrator_2 integrator_3 bias agnd
+drawn_config = signoff/$(if $(filter moccii%,$(1)),conveyors,$(1)).toml
+
+extracted: cells layout $(DRAWN:%=build/reduced/%.spice)
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract $(call drawn_config,$*) $*
+
+build/reduced/%.spice: build/extracted/%.spice layout/reduce.py
+	$(PYTHON) layout/reduce.py $< $@
 
 # COMMITTED PLOTS (generated; rerun after a change that moves them)
 plots: layout
