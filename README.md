@@ -151,6 +151,7 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make sim` | the main benches of the whole filter at typical, then their figures |
 | `make sim BENCH=ac CORNER=typical` | one bench at one corner, while designing |
 | `make layout` | draws every drawn block into build/gds/ (the sign-off runs it first) |
+| `make extracted` | Magic's netlist of every drawn block in build/extracted/ and the same with parallel fingers merged in build/reduced/ (doc/notes/reduced-extraction.md) |
 | `make crossings` | the shortest benches at the crossings of the ranges, without mismatch samples (outside CI), logged in build/crossings.log |
 | `make tied` | the low-pass rows with the other outputs tied to agnd (outside CI), logged in build/tied.log |
 | `make offset-300` | the offset and the conveyor output offsets over 300 mismatch samples (outside CI), logged in build/offset-300.log |
