@@ -73,7 +73,7 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in turn when all have ended.
-signoff: setup cells layout
+signoff: setup cells layout extracted
 	@mkdir -p build/logs && rm -f build/logs/*.status
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -109,7 +109,7 @@ FIGURES_AWK = 'index($$0, bench " " corner ":") == 1 || index($$0, bench " " cor
 } \
 END { exit !found }'
 
-sim: setup cells layout
+sim: setup cells layout extracted
 	@mkdir -p build/sim
 	@rm -f build/sim/figures.txt
 	@for bench in $(or $(BENCH),$(SIM_BENCHES)); do \
@@ -134,7 +134,7 @@ empty :=
 space := $(empty) $(empty)
 CROSSING_JOBS ?= 2
 
-crossings: setup cells layout
+crossings: setup cells layout extracted
 	@mkdir -p build
 	signoff sim crossings/hammer_pole_crossings.toml $(CROSSING_BENCHES) \
 	  --corner $(subst $(space),$(comma),$(CROSSING_CORNERS)) --samples 0 -j $(CROSSING_JOBS) 2>&1 | tee build/crossings.log
@@ -142,16 +142,16 @@ crossings: setup cells layout
 # LOW-PASS ROWS WITH THE OTHER OUTPUTS TIED TO AGND, OUTSIDE CI
 # A copy of the committed tree whose benches tie iout_bp, iout_br and iout_hp to agnd.
 TIED_BENCHES := ac trim held thd offset power psrr source swing
-tied: setup cells layout
+tied: setup cells layout extracted
 	rm -rf build/tied && mkdir -p build/tied/build
 	git archive HEAD | tar -x -C build/tied
-	cp -r build/gds build/tied/build/
+	cp -r build/gds build/reduced build/tied/build/
 	sed -i 's/^\.param tie_others = 0$$/.param tie_others = 1/' build/tied/benches/frontend.spice
 	grep -q '^\.param tie_others = 1$$' build/tied/benches/frontend.spice
 	cd build/tied && signoff sim signoff/hammer_pole.toml $(TIED_BENCHES) --samples 0 -j $(CROSSING_JOBS) 2>&1 | tee ../tied.log
 
 # OFFSET OVER 300 MISMATCH SAMPLES, OUTSIDE CI
-offset-300: setup cells
+offset-300: setup cells layout extracted
 	@mkdir -p build
 	signoff sim signoff/hammer_pole.toml offset --corner typical --samples 300 2>&1 | tee build/offset-300.log
 	signoff sim signoff/hammer_pole.toml moccii_offset --corner typical --samples 300 2>&1 | tee -a build/offset-300.log
@@ -160,7 +160,7 @@ offset-300: setup cells
 # Every code at 27 C and the held code at 0 and 85 C, at each corner's process and supply.
 MODEL_CORNERS := typical slow_cold fast_hot
 
-model-records: setup cells layout
+model-records: setup cells layout extracted
 	@rm -rf build/model-records
 	@mkdir -p build/model-records
 	@for corner in $(MODEL_CORNERS); do \
