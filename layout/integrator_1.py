@@ -13,10 +13,11 @@ def unit_map():
 
     The array is built from quads that are mirrored about both axes,
     so every bit from 2 up has its centroid in the middle. Bit 1 is a pair
-    through the centre and bit 0 sits in the centre quad with three dummies.
+    through the centre. Bit 0 and the odd fixed unit sit on one diagonal of
+    the centre quad, with two dummies on the other, and the corners are dummies.
     """
     quads = [
-        ["fixed", "bit4", "fixed", "bit3"],
+        ["dummy", "bit4", "fixed", "bit3"],
         ["bit4", "fixed", "bit2", "fixed"],
         ["fixed", "bit3", "fixed", "bit4"],
         [None, "fixed", "bit4", None],
@@ -34,7 +35,8 @@ def unit_map():
     inner[(3, 7)] = inner[(4, 0)] = "dummy"
     # centre quad
     inner[(3, 3)] = "bit0"
-    inner[(3, 4)] = inner[(4, 3)] = inner[(4, 4)] = "dummy"
+    inner[(4, 4)] = "fixed"
+    inner[(3, 4)] = inner[(4, 3)] = "dummy"
     return inner
 
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 # and fast_hot, which read +0.78, +0.68 and +0.25. The conveyors' fixed poles raise a higher cutoff
 # by more and pull it down, while integrator_3's extra fixed units push it up.
 FILTER_PARASITIC_UNITS = 0.5
+FILTER_FIXED_UNITS = 25     # integrator_1's fixed bank units; the other banks are scaled copies
 
 
 @dataclass(frozen=True)
@@ -23,14 +24,14 @@ def _positive(name, value):
         raise ValueError(f"{name} must be positive and finite, got {value!r}")
 
 
-def predict_hz(f_mid_hz, code, mid_code=16, fixed_units=28, parasitic_units=0.7):
+def predict_hz(f_mid_hz, code, mid_code=16, fixed_units=FILTER_FIXED_UNITS, parasitic_units=0.7):
     """Cutoff at code, scaled from the cutoff measured at mid_code."""
     _positive("f_mid_hz", f_mid_hz)
     base = fixed_units + parasitic_units
     return f_mid_hz * (base + mid_code) / (base + code)
 
 
-def pick_code(f_mid_hz, target_hz=50e3, mid_code=16, fixed_units=28, parasitic_units=0.7, codes=32):
+def pick_code(f_mid_hz, target_hz=50e3, mid_code=16, fixed_units=FILTER_FIXED_UNITS, parasitic_units=0.7, codes=32):
     """Code whose predicted cutoff lies nearest the target, as a production tester picks it."""
     _positive("f_mid_hz", f_mid_hz)
     _positive("target_hz", target_hz)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from model import trim
 from simulation import spice
 
 CONFIGS = ["signoff/hammer_pole.toml", "signoff/integrator_1.toml", "signoff/integrator_2.toml", "signoff/integrator_3.toml",
@@ -21,7 +22,6 @@ PLOTS = "doc/plots"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TARGET_KHZ = 50.0
 MID_CODE = 16
-FIXED_UNITS = 28
 # The filter model computes every figure of the noise bench and those named model_* elsewhere.
 MODEL_BENCHES = {"noise"}
 
@@ -389,7 +389,6 @@ def _figures(path):
 
 def trim_picks(spec_folder, corners):
     """Mid-code cutoff, picked code and trimmed cutoff of each corner's trim run."""
-    from model import trim
 
     picks = []
     for corner in corners:
@@ -402,7 +401,7 @@ def trim_picks(spec_folder, corners):
 
         # The procedure below must give the code that the trim bench used.
         pick = trim.pick_code(figures["f_mid_khz"] * 1e3, TARGET_KHZ * 1e3, mid_code=MID_CODE,
-                              fixed_units=FIXED_UNITS, parasitic_units=trim.FILTER_PARASITIC_UNITS)
+                              fixed_units=trim.FILTER_FIXED_UNITS, parasitic_units=trim.FILTER_PARASITIC_UNITS)
         if pick.code != int(figures["code"]):
             raise DatasheetError(f"{log}: the bench picked code {figures['code']:g}, the tester's law gives "
                                  f"{pick.code}; run the sign-off again")
@@ -604,11 +603,11 @@ def results_section(specification, project, config):
 
 
 def trim_section(picks, parasitic_units):
-    base = FIXED_UNITS + parasitic_units
+    base = trim.FILTER_FIXED_UNITS + parasitic_units
     lines = [
         "## Trimming",
         "",
-        f"The cutoff scales as 1/(C_fixed + C_par + code·U), where U is the bank's unit, C_fixed is {FIXED_UNITS} units and C_par, the effective parasitics, is {number(parasitic_units)} unit{'s' if abs(parasitic_units) != 1 else ''}. C_par is fitted to the trim runs. It holds the nodes' own parasitics and integrator_3's extra fixed units, less the share by which the conveyors' fixed poles raise a higher cutoff more. A production tester trims each part from one measurement:",
+        f"The cutoff scales as 1/(C_fixed + C_par + code·U), where U is the bank's unit, C_fixed is {trim.FILTER_FIXED_UNITS} units and C_par, the effective parasitics, is {number(parasitic_units)} unit{'s' if abs(parasitic_units) != 1 else ''}. C_par is fitted to the trim runs. It holds the nodes' own parasitics and integrator_3's extra fixed units, less the share by which the conveyors' fixed poles raise a higher cutoff more. A production tester trims each part from one measurement:",
         "",
         f"1. Power the part and write code {MID_CODE}. Wait at least 60 us after power-up and 50 us after the write.",
         f"2. Measure the cutoff f{MID_CODE} (the frequency at which the current gain has fallen 3.01 dB below its DC value) at 27 C.",

@@ -5,9 +5,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-UNIT_W = 18.3            # MIM unit side (um), 0.64 pF at typical: codes near 5 (slow) and 28 (fast)
-FIXED_UNITS = 28
-# integrator_3 carries eight units more than 4 x 28. The conveyors' output lag and the loads
+UNIT_W = 18.3            # MIM unit side (um), 0.64 pF at typical
+# 25 fixed units centre the picked codes on the drawn conveyors (R_x 6.1 to 7.6 kohm) and the
+# extracted nodes. With 28, chosen for an R_x of 4 to 5 kohm, slow_cold picked code 2 and
+# fast_hot 23, with 2 and 8 codes to spare.
+FIXED_UNITS = 25
+# integrator_3 carries eight units more than 4 x 25. The conveyors' output lag and the loads
 # that do not scale with the banks (tap inputs, conveyor wiring) raised Q and steepened the
 # stopband. Once off branches held their plates at hold, their plate parasitics left the nodes
 # and four extra units read 0.65 dB at fast_hot. With integrator_1 extracted, 6, 8, 10 and 12

@@ -234,7 +234,7 @@ def write_trim_logs(folder, picks):
 
 def test_trim_picks_follow_the_testers_law(tmp_path):
     corners = [{"name": "typical"}, {"name": "slow_cold"}, {"name": "fast_hot"}]
-    write_trim_logs(tmp_path, {"typical": (46.8329, 13), "slow_cold": (36.5, 4), "fast_hot": (61.6, 26)})
+    write_trim_logs(tmp_path, {"typical": (46.8329, 13), "slow_cold": (36.0, 4), "fast_hot": (61.6, 26)})
     picks, parasitic_units = datasheet.trim_picks(tmp_path, corners)
     assert [figures["code"] for _, figures in picks] == [13, 4, 26]
 

@@ -22,7 +22,7 @@ def test_committed_integrators_match_generator():
 
 def test_bank_unit_counts():
     generator = load_script("gen_integrators")
-    for index, scale, expected in ((1, 1, 28), (2, 2, 56), (3, 4, 120)):
+    for index, scale, expected in ((1, 1, 25), (2, 2, 50), (3, 4, 108)):
         text = generator.integrator(index, scale)
         fixed = sum(line.startswith("xcf") for line in text.splitlines())
         assert fixed == expected

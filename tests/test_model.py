@@ -277,8 +277,8 @@ def test_one_output_pole_raises_the_cutoff_as_the_polynomial_says():
 # TRIM
 
 def bank_filter(f_mid, parasitic_units=trim.FILTER_PARASITIC_UNITS):
-    """Ideal conveyors over banks of C = U·(28 + parasitic + code), U set for f_mid at code 16."""
-    base = 28 + parasitic_units
+    """Ideal conveyors over banks of C = U·(fixed + parasitic + code), U set for f_mid at code 16."""
+    base = trim.FILTER_FIXED_UNITS + parasitic_units
     c1_mid = 1 / (2 * math.pi * f_mid * 2 * R)
     unit = c1_mid / (base + 16)
     model = filter_model.ideal(f_mid)
@@ -292,13 +292,13 @@ def bank_filter(f_mid, parasitic_units=trim.FILTER_PARASITIC_UNITS):
 
 @pytest.mark.parametrize("f_mid, code", [(55e3, 20), (45e3, 12)])
 def test_code_from_mid_code_cutoff_both_ways(f_mid, code):
-    # base 28.5 units: ideal code (28.5 + 16)·f_mid/50k − 28.5 is 20.45 above target and 11.55 below
+    # base 25.5 units: ideal code (25.5 + 16)·f_mid/50k − 25.5 is 20.15 above target and 11.85 below
     model = bank_filter(f_mid)
     f_model_mid, pick, f_trimmed = trim.model_pick(model)
     assert f_model_mid == pytest.approx(f_mid, rel=1e-9)
     assert pick.code == code
     assert f_trimmed == pytest.approx(trim.predict_hz(f_mid, code, parasitic_units=trim.FILTER_PARASITIC_UNITS), rel=1e-9)
-    assert f_trimmed == pytest.approx(f_mid * 44.5 / (28.5 + code), rel=1e-9)
+    assert f_trimmed == pytest.approx(f_mid * 41.5 / (25.5 + code), rel=1e-9)
 
     pick_measured, f_at_code = trim.model_trimmed_hz(model, f_mid)
     assert (pick_measured.code, f_at_code) == (pick.code, pytest.approx(f_trimmed, rel=1e-12))

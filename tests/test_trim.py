@@ -5,7 +5,7 @@ import pytest
 from model import trim
 
 TARGET = 50e3
-BASE = 28 + 0.7
+BASE = trim.FILTER_FIXED_UNITS + 0.7
 
 
 def ideal(f_mid):
@@ -21,7 +21,7 @@ def test_predict_at_mid_code_and_beyond():
 def test_fast_part_takes_higher_code():
     pick = trim.pick_code(1.1 * TARGET)
     assert pick.ideal_code == pytest.approx(ideal(1.1 * TARGET))
-    assert pick.ideal_code == pytest.approx(20.47)
+    assert pick.ideal_code == pytest.approx(20.17)
     assert pick.code == 20
     assert pick.predicted_hz == pytest.approx(1.1 * TARGET * (BASE + 16) / (BASE + 20))
     assert pick.in_range
@@ -31,7 +31,7 @@ def test_fast_part_takes_higher_code():
 def test_slow_part_takes_lower_code():
     pick = trim.pick_code(0.9 * TARGET)
     assert pick.ideal_code == pytest.approx(ideal(0.9 * TARGET))
-    assert pick.ideal_code == pytest.approx(11.53)
+    assert pick.ideal_code == pytest.approx(11.83)
     assert pick.code == 12
     assert pick.in_range
     assert pick.spare_codes == 12
