@@ -11,7 +11,7 @@ vdd avdd 0 {vdd}
 
 * REFERENCE AND ANALOG GROUND
 xbias avdd 0 ib_dut ib_outp ib_fb spare3 spare4 spare5 spare6 spare7 spare8 iba bias
-xagnd avdd 0 iba agnd agnd
+xagnd avdd 0 iba analog_ground agnd
 rspare3 spare3 avdd 1
 rspare4 spare4 avdd 1
 rspare5 spare5 avdd 1
@@ -20,16 +20,16 @@ rspare7 spare7 avdd 1
 rspare8 spare8 avdd 1
 
 * INTEGRATOR WITH ITS INPUT HELD AT AGND
-xdut in outp fb agnd hold trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_3
+xdut in outp fb analog_ground hold trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_3
 * off branches held at the node's level, as the filter's replica holds them
-vlevel hold agnd dc 0
+vlevel hold analog_ground dc 0
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
-vnode in agnd dc 0 ac 1
+vnode in analog_ground dc 0 ac 1
 
 * NEXT-STAGE LOADS
-xloadp agnd outp zoutp zoutp zoutp ib_outp avdd 0 moccii
+xloadp analog_ground outp zoutp zoutp zoutp ib_outp avdd 0 moccii
 vzoutp zoutp 0 {vdd/2}
-xloadf agnd fb zoutf zoutf zoutf ib_fb avdd 0 moccii
+xloadf analog_ground fb zoutf zoutf zoutf ib_fb avdd 0 moccii
 vzoutf zoutf 0 {vdd/2}
 
 .control

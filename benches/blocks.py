@@ -13,13 +13,13 @@ LEVEL_PASSES = 4
 BIAS_OUTPUTS = 9
 
 
-def reference(used, agnd="agnd"):
+def reference(used, ground="analog_ground"):
     """Bias block and agnd buffer for a block run; bias outputs past the used ones return to avdd."""
     if not 0 < len(used) <= BIAS_OUTPUTS:
         raise ValueError(f"the bias block has {BIAS_OUTPUTS} outputs, not {len(used)}")
     spare = range(len(used), BIAS_OUTPUTS)
     outputs = " ".join(list(used) + [f"ib{index}" for index in spare])
-    lines = [f"xbias avdd 0 {outputs} iba bias", f"xagnd avdd 0 iba {agnd} agnd"]
+    lines = [f"xbias avdd 0 {outputs} iba bias", f"xagnd avdd 0 iba {ground} agnd"]
     lines += [f"rspare{index} ib{index} avdd 1" for index in spare]
     return "\n".join(lines)
 
@@ -45,29 +45,29 @@ wrdata {table} {vectors}"""
 # X carries no DC current either way. Each Z+ output is then held at the level of the node it
 # feeds in the filter.
 CONVEYOR = """
-vy y agnd dc 0 ac 0
+vy y analog_ground dc 0 ac 0
 vix x xload dc 0
 xr xload xreturn 0 res_50k
-vreturn xreturn agnd dc 0
-iinj agnd x dc 0 ac 0
+vreturn xreturn analog_ground dc 0
+iinj analog_ground x dc 0 ac 0
 {z_sources}
-vzn zn agnd dc 0
+vzn zn analog_ground dc 0
 xdut y x {z_ports} zn ib_dut avdd 0 {variant}
 
 .control
 save all
 op
 {levels}
-let x_offset = v(x) - v(agnd)
-let y_level = v(y) - v(agnd)
-let agnd_v = v(agnd)
+let x_offset = v(x) - v(analog_ground)
+let y_level = v(y) - v(analog_ground)
+let agnd_v = v(analog_ground)
 echo "x_offset = $&x_offset"
 echo "y_level = $&y_level"
 echo "agnd_v = $&agnd_v"
 
 alter vy acmag = 1
 {sweep}
-let vx = v(x) - v(agnd)
+let vx = v(x) - v(analog_ground)
 let ix = i(vix)
 let iy = i(vy)
 {z_currents}
@@ -76,7 +76,7 @@ alter vy acmag = 0
 
 alter iinj acmag = 1
 {sweep}
-let vx = v(x) - v(agnd)
+let vx = v(x) - v(analog_ground)
 let ix = i(vix)
 {inject_table}
 alter iinj acmag = 0
@@ -93,14 +93,14 @@ let iz = i(v{output})
 alter v{output} acmag = 0"""
 
 NODE_LEVELS = """repeat {passes}
-  let y_next = v(y) - v(agnd) - (v(x) - v(agnd)) / 0.99
+  let y_next = v(y) - v(analog_ground) - (v(x) - v(analog_ground)) / 0.99
   set y_next = "$&y_next"
   alter vy dc = $y_next
   op
 end"""
 
 PIN_LEVELS = """repeat {passes}
-  let x_next = v(x) - v(agnd)
+  let x_next = v(x) - v(analog_ground)
   set x_next = "$&x_next"
   alter vreturn dc = $x_next
   op
@@ -110,10 +110,10 @@ end"""
 # pin level as its Y mirrored about agnd, and a pin conveyor reads the node level as its X
 # mirrored.
 Z_LEVEL = {
-    (False, "node"): "v(y) - v(agnd)",
-    (False, "pin"): "v(agnd) - v(y)",
-    (True, "node"): "v(agnd) - v(x)",
-    (True, "pin"): "v(x) - v(agnd)",
+    (False, "node"): "v(y) - v(analog_ground)",
+    (False, "pin"): "v(analog_ground) - v(y)",
+    (True, "node"): "v(analog_ground) - v(x)",
+    (True, "pin"): "v(x) - v(analog_ground)",
 }
 
 Z_HOLD = """let z_level = {expression}
@@ -137,7 +137,7 @@ def z_outputs(cell_text, variant):
 
 # RESISTOR, PHOTODIODE
 TWO_TERMINAL = """
-va a agnd dc {level} ac 1
+va a analog_ground dc {level} ac 1
 {device}
 
 .control
@@ -153,11 +153,11 @@ let y = -i(va)
 # and the off branches at the node's level.
 INTEGRATOR = """
 .param code = {first_code}
-vin in agnd dc {node_level} ac 1
-voutp outp agnd dc {node_level}
-vlevel hold agnd dc {node_level}
-vfb fb agnd dc {pin_level}
-xdut in outp fb agnd hold trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_{index}
+vin in analog_ground dc {node_level} ac 1
+voutp outp analog_ground dc {node_level}
+vlevel hold analog_ground dc {node_level}
+vfb fb analog_ground dc {pin_level}
+xdut in outp fb analog_ground hold trim4 trim3 trim2 trim1 trim0 ib_dut avdd 0 integrator_{index}
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={{code}}
 
 .control
@@ -166,7 +166,7 @@ alterparam code = {sweep_code}
 reset
 {sweep}
 let y = -i(vin)
-let vx = v(xdut.x) - v(agnd)
+let vx = v(xdut.x) - v(analog_ground)
 let i_zp1 = i(voutp)
 let i_zp2 = i(vfb)
 {table}
@@ -224,7 +224,7 @@ class BlockRuns:
             script += "\n" + "\n".join(held) + "\nop"
         body = CONVEYOR.format(
             variant=variant, levels=script, sweep=SWEEP,
-            z_sources="\n".join(f"v{output} {output} agnd dc 0 ac 0" for output in outputs),
+            z_sources="\n".join(f"v{output} {output} analog_ground dc 0 ac 0" for output in outputs),
             z_ports=" ".join(outputs),
             z_currents="\n".join(f"let i_{output} = i(v{output})" for output in outputs),
             drive_table=self._write(variant, "drive", "vx ix iy " + " ".join(f"i_{output}" for output in outputs)),
@@ -248,7 +248,7 @@ class BlockRuns:
         return filter_model.fit_admittance(self._table(name, "y"), name)
 
     def resistor(self):
-        conductance, _ = self._two_terminal("res_50k", "res_50k", "xr a agnd 0 res_50k", 0.0)
+        conductance, _ = self._two_terminal("res_50k", "res_50k", "xr a analog_ground 0 res_50k", 0.0)
         if not conductance > 0:
             raise ValueError(f"res_50k: conductance {conductance:.4g} S is not positive")
         return 1 / conductance

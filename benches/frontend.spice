@@ -11,8 +11,8 @@ rshunt cathode anode {rshunt}
 * A conveyor X port on its own supply and reference, Y at the filter's agnd. With tie=1 the
 * pin is tied to agnd through 1 mohm instead, as a system ties an output that it does not use.
 .param tie_others = 0
-.subckt adc_input in agnd avdd_adc avss tie=0
-rtie in agnd {1e12 - (1e12 - 1m) * tie}
+.subckt adc_input in analog_ground avdd_adc avss tie=0
+rtie in analog_ground {1e12 - (1e12 - 1m) * tie}
 xbias avdd_adc avss ibias spare1 spare2 spare3 spare4 spare5 spare6 spare7 spare8 spare9 bias
 rspare1 spare1 avdd_adc 1
 rspare2 spare2 avdd_adc 1
@@ -23,7 +23,7 @@ rspare6 spare6 avdd_adc 1
 rspare7 spare7 avdd_adc 1
 rspare8 spare8 avdd_adc 1
 rspare9 spare9 avdd_adc 1
-xconveyor agnd in zout zout zout ibias avdd_adc avss moccii
+xconveyor analog_ground in zout zout zout ibias avdd_adc avss moccii
 vzout zout avss {vdd/2}
 .ends adc_input
 

@@ -7,11 +7,11 @@ vss avss 0 0
 * stand-ins for the bias block and agnd
 ibias_fb ibias_fb avss dc 5u
 ibias_in ibias_in avss dc 5u
-vagnd agnd 0 {vdd*k}
+vagnd analog_ground 0 {vdd*k}
 
 * FEEDBACK VARIANT (integrators and low-pass tap)
 vix_fb x_fb xload_fb dc 0
-xrx_fb xload_fb agnd avss res_50k
+xrx_fb xload_fb analog_ground avss res_50k
 vy_fb y_fb 0 dc {vdd*k-0.24}
 vzp1_fb zp1_fb 0 dc {vdd*k-0.24}
 vzp2_fb zp2_fb 0 dc {vdd*k}
@@ -20,7 +20,7 @@ xfeedback y_fb x_fb zp1_fb zp2_fb zn_fb ibias_fb avdd avss moccii_feedback
 
 * INPUT VARIANT
 vix_in x_in xload_in dc 0
-xrx_in xload_in agnd avss res_50k
+xrx_in xload_in analog_ground avss res_50k
 vy_in y_in 0 dc {vdd*k-0.24}
 vzp1_in zp1_in 0 dc {vdd*k-0.24}
 vzp2_in zp2_in 0 dc {vdd*k}
@@ -35,8 +35,8 @@ xinput y_in x_in zp1_in zp2_in zp3_in zn_in ibias_in avdd avss moccii_input
 * current left is that output's own offset.
 op
 repeat 4
-  let yfb = v(y_fb) + (v(agnd) - v(x_fb)) / 0.9
-  let yin = v(y_in) + (v(agnd) - v(x_in)) / 0.9
+  let yfb = v(y_fb) + (v(analog_ground) - v(x_fb)) / 0.9
+  let yin = v(y_in) + (v(analog_ground) - v(x_in)) / 0.9
   set yfb = "$&yfb"
   set yin = "$&yin"
   alter vy_fb dc = $yfb

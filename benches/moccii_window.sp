@@ -8,11 +8,11 @@ vss avss 0 0
 ibias ibias avss dc 5u
 
 * stand-in for the agnd block
-vagnd agnd 0 {vdd*k}
+vagnd analog_ground 0 {vdd*k}
 
 * X into its 50 kohm integrator resistor, current sensed by vix
 vix x xload dc 0
-xrx xload agnd avss res_50k
+xrx xload analog_ground avss res_50k
 iinj 0 x dc 0
 
 * Y and the Z outputs at their levels in the filter, reset at the centre below
@@ -24,14 +24,14 @@ vzn zn 0 dc {vdd*k}
 xdut y x zp1 zp2 zn ibias avdd avss moccii
 
 .control
-save v(x) v(y) v(agnd) i(vix) i(vy) i(vzp1)
+save v(x) v(y) v(analog_ground) i(vix) i(vy) i(vzp1)
 
 * OPERATING CENTRE
 * Y is moved until X sits at agnd. The loaded slope is near 0.9, so three steps
 * bring X within a few microvolts.
 op
 repeat 3
-  let ycentre = v(y) + (v(agnd) - v(x)) / 0.9
+  let ycentre = v(y) + (v(analog_ground) - v(x)) / 0.9
   set ycentre = "$&ycentre"
   alter vy dc = $ycentre
   op

@@ -27,18 +27,18 @@ vdd avdd 0 {{vdd}}
 * REFERENCE AND ANALOG GROUND
 * The agnd block sets the level and gives its own noise on agnd_block. The blocks below sit on
 * a noiseless copy of that level (vagnd), so agnd's noise is counted once.
-""" + blocks.reference(["ib_feedback", "ib_input", "ib_buffer"], agnd="agnd_block") + """
-vagnd agnd 0 dc {{vdd/2}}
+""" + blocks.reference(["ib_feedback", "ib_input", "ib_buffer"], ground="agnd_block") + """
+vagnd analog_ground 0 dc {{vdd/2}}
 
 * FEEDBACK CONVEYOR
 * X into a noiseless resistor of res_50k's value, Y where X sits at agnd, zp1 at the next
 * capacitor node's level and zp2 at the sum level.
-vy_fb y_fb agnd dc 0 ac 1
+vy_fb y_fb analog_ground dc 0 ac 1
 vix_fb x_fb xload_fb dc 0
-rload_fb xload_fb agnd 50k noisy=0
-vzp1_fb zp1_fb agnd dc 0
-vzp2_fb zp2_fb agnd dc 0
-vzn_fb zn_fb agnd dc 0
+rload_fb xload_fb analog_ground 50k noisy=0
+vzp1_fb zp1_fb analog_ground dc 0
+vzp2_fb zp2_fb analog_ground dc 0
+vzn_fb zn_fb analog_ground dc 0
 xfeedback y_fb x_fb zp1_fb zp2_fb zn_fb ib_feedback avdd 0 moccii_feedback
 hzp1_fb sense_zp1_fb 0 vzp1_fb 1
 hzp2_fb sense_zp2_fb 0 vzp2_fb 1
@@ -47,36 +47,36 @@ hboth_fb sense_both_fb sense_zp1_fb vzp2_fb 1
 * INPUT BUFFER
 * Y at agnd, X on the photodiode alone, zp1 at the sum level. The shunt is opened so that
 * the sensor's own noise stays out.
-vy_bu y_bu agnd dc 0 ac 1
+vy_bu y_bu analog_ground dc 0 ac 1
 xsensor x_bu 0 photodiode rshunt=1e15
-vzp1_bu zp1_bu agnd dc 0
-xbuffer y_bu x_bu zp1_bu agnd agnd ib_buffer avdd 0 moccii
+vzp1_bu zp1_bu analog_ground dc 0
+xbuffer y_bu x_bu zp1_bu analog_ground analog_ground ib_buffer avdd 0 moccii
 hzp1_bu sense_zp1_bu 0 vzp1_bu 1
 
 * INPUT CONVEYOR
 * Y at agnd, X on sum's wiring alone, since every current into sum comes from a
 * high-impedance output.
-vy_in y_in agnd dc 0 ac 1
+vy_in y_in analog_ground dc 0 ac 1
 cx_in x_in 0 0.3p
-vzp1_in zp1_in agnd dc 0
-vzp2_in zp2_in agnd dc 0
-vzp3_in zp3_in agnd dc 0
-vzn_in zn_in agnd dc 0
+vzp1_in zp1_in analog_ground dc 0
+vzp2_in zp2_in analog_ground dc 0
+vzp3_in zp3_in analog_ground dc 0
+vzn_in zn_in analog_ground dc 0
 xinput y_in x_in zp1_in zp2_in zp3_in zn_in ib_input avdd 0 moccii_input
 hzp1_in sense_zp1_in 0 vzp1_in 1
 
 * RESISTOR
-vres res agnd dc 0 ac 1
-xres res agnd 0 res_50k
+vres res analog_ground dc 0 ac 1
+xres res analog_ground 0 res_50k
 hres sense_res 0 vres 1
-vvalue value agnd dc 0.1
-xvalue value agnd 0 res_50k
+vvalue value analog_ground dc 0.1
+xvalue value analog_ground 0 res_50k
 
 * BANK SWITCHES AND UNIT
 * Each on switch joins its plates to a capacitor node, so its R_on is read at the node's level.
 {switches}
-vunit unit agnd dc 0 ac 1
-xunit unit agnd sky130_fd_pr__cap_mim_m3_1 {unit}
+vunit unit analog_ground dc 0 ac 1
+xunit unit analog_ground sky130_fd_pr__cap_mim_m3_1 {unit}
 
 .control
 save all
@@ -91,12 +91,12 @@ set r_50k_ohm = "$&r_50k_ohm"
 alter rload_fb = $r_50k_ohm
 op
 repeat {passes}
-  let y_next = v(y_fb) - v(agnd) - (v(x_fb) - v(agnd)) / 0.99
+  let y_next = v(y_fb) - v(analog_ground) - (v(x_fb) - v(analog_ground)) / 0.99
   set y_next = "$&y_next"
   alter vy_fb dc = $y_next
   op
 end
-let y_level = v(y_fb) - v(agnd)
+let y_level = v(y_fb) - v(analog_ground)
 let pin_level = -y_level
 set y_level = "$&y_level"
 set pin_level = "$&pin_level"
@@ -105,7 +105,7 @@ alter vzp2_fb dc = $pin_level
 alter vzp1_in dc = $y_level
 alter vzp1_bu dc = $pin_level
 op
-let x_fb_mv = (v(x_fb) - v(agnd)) * 1e3
+let x_fb_mv = (v(x_fb) - v(analog_ground)) * 1e3
 echo "agnd_v = $agnd_v"
 echo "r_50k_ohm = $r_50k_ohm"
 echo "y_level = $y_level"

@@ -14,14 +14,14 @@ DECK = """* hammer-pole whole-filter noise at code {code}, {temp} C
 .temp {temp}
 
 vdd avdd 0 {{vdd}}
-xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
 xsensor iin 0 photodiode rshunt=1e15
 isignal iin 0 dc 0 ac 1
 
 * ADC STAND-IN
 * A noiseless X port: iout follows agnd at the pin level, and the current into it is sensed.
-eadc adc 0 agnd 0 1
+eadc adc 0 analog_ground 0 1
 vout iout adc dc 0.24
 hsense sense 0 vout 1
 vout_bp iout_bp adc dc 0.24
@@ -30,7 +30,7 @@ vout_hp iout_hp adc dc 0.24
 
 .control
 op
-let pin_level = v(iin) - v(agnd)
+let pin_level = v(iin) - v(analog_ground)
 set pin_level = "$&pin_level"
 alter vout dc = $pin_level
 alter vout_bp dc = $pin_level

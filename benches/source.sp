@@ -8,18 +8,18 @@
 
 vdd avdd 0 {vdd}
 vadc avdd_adc 0 {vdd}
-xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
 xsensor iin 0 photodiode cpd={cpd}
 isignal iin 0 dc 0 ac 1u
 vout iout adc 0
-xadc adc agnd avdd_adc 0 adc_input
+xadc adc analog_ground avdd_adc 0 adc_input
 vout_bp iout_bp adc_bp 0
-xadc_bp adc_bp agnd avdd_adc 0 adc_input tie={tie_others}
+xadc_bp adc_bp analog_ground avdd_adc 0 adc_input tie={tie_others}
 vout_br iout_br adc_br 0
-xadc_br adc_br agnd avdd_adc 0 adc_input tie={tie_others}
+xadc_br adc_br analog_ground avdd_adc 0 adc_input tie={tie_others}
 vout_hp iout_hp adc_hp 0
-xadc_hp adc_hp agnd avdd_adc 0 adc_input tie={tie_others}
+xadc_hp adc_hp analog_ground avdd_adc 0 adc_input tie={tie_others}
 
 .control
 set wr_singlescale

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from simulation import deck, spice
 
 CODES = list(range(32))
-REFERENCE = "agnd"
+REFERENCE = "analog_ground"
 # X ports of the capacitor nodes and of the taps that sense them (the E tap senses a resistor node)
 X_PORTS = ["xdut.xint1.x", "xdut.xint2.x", "xdut.xint3.x", "xdut.xlowpass", "xdut.xtap1", "xdut.xtap2"]
 
@@ -18,7 +18,7 @@ FILTER_DECK = """* hammer-pole operating point at every trim code, {temp} C
 
 vdd avdd 0 {{vdd}}
 vadc avdd_adc 0 {{vdd}}
-xdut avdd 0 iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0 hammer_pole
+xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={{code}}
 xsensor iin 0 photodiode
 isignal iin 0 dc 0

@@ -132,5 +132,5 @@ def test_filter_deck_runs_every_code_with_the_frontend():
     assert "code_pins code={code}" in text
     assert ".param code = 0" in text and ".temp 85" in text
     assert "\nxsensor iin 0 photodiode\n" in text
-    assert "\nxadc adc agnd avdd_adc 0 adc_input\n" in text
-    assert "print v(agnd) v(xdut.xint1.x)" in text
+    assert "\nxadc adc analog_ground avdd_adc 0 adc_input\n" in text
+    assert "print v(analog_ground) v(xdut.xint1.x)" in text
