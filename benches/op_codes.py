@@ -6,12 +6,19 @@ from simulation import deck, operating_points as ops, spice
 
 header, netlist, folder, temp = deck.environment()
 
-# ONE RUN, EVERY CODE
+# ONE LOAD, EVERY CODE
 # A failed operating point is counted, so the run's messages are judged by ops.read, not by spice.run.
-text = ops.filter_deck(header, netlist, deck.cell_includes(netlist), temp)
+levels = deck.cell_includes(netlist)
+
+
+def run(codes):
+    name = "op_codes" if codes == ops.CODES else f"op_codes_from_{codes[0]}"
+    output, messages = spice.run_unchecked(ops.filter_deck(header, netlist, levels, temp, codes), folder, name=name)
+    return ops.read(output, messages, codes, [ops.REFERENCE] + ops.X_PORTS)
+
+
 try:
-    output, messages = spice.run_unchecked(text, folder, name="op_codes")
-    result = ops.read(output, messages, ops.CODES, [ops.REFERENCE] + ops.X_PORTS)
+    result = ops.solve(ops.CODES, run)
 except spice.SpiceError as error:
     sys.exit(f"op_codes: {error}")
 

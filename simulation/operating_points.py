@@ -1,4 +1,4 @@
-"""The whole filter's operating point at every trim code, from one ngspice run."""
+"""The whole filter's operating point at every trim code, with one load of the filter per run."""
 import re
 from dataclasses import dataclass, field
 
@@ -9,17 +9,22 @@ REFERENCE = "analog_ground"
 # X ports of the capacitor nodes and of the taps that sense them (the E tap senses a resistor node)
 X_PORTS = ["xdut.xint1.x", "xdut.xint2.x", "xdut.xint3.x", "xdut.xlowpass", "xdut.xtap1", "xdut.xtap2"]
 
+# CODE PINS
+# Each pin has its own source behind the 1 kohm of code_pins, so the loop moves the code with
+# alter and ngspice parses and expands the filter once.
+CODE_SOURCES = ["vtrim4", "vtrim3", "vtrim2", "vtrim1", "vtrim0"]
+CODE_PINS = "\n".join(f"vtrim{bit} drive{bit} 0 dc 0\nrdrive{bit} drive{bit} trim{bit} 1k" for bit in (4, 3, 2, 1, 0))
+
 FILTER_DECK = """* hammer-pole operating point at every trim code, {temp} C
 .include {header}
 .include {netlist}
 {levels}
 .temp {temp}
-.param code = {first}
 
 vdd avdd 0 {{vdd}}
 vadc avdd_adc 0 {{vdd}}
 xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
-xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={{code}}
+{code_pins}
 xsensor iin 0 photodiode
 isignal iin 0 dc 0
 {adc_inputs}
@@ -60,29 +65,69 @@ class Result:
         return worst
 
 
-def loop(codes, probes):
-    """Control lines: each code on a freshly loaded circuit, its operating point, then the probes."""
+def bits(code, width):
+    """Bits of a code, most significant first."""
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {code} does not fit {width} bits")
+    return [(code >> (width - 1 - index)) & 1 for index in range(width)]
+
+
+def pin_levels(code, sources=CODE_SOURCES):
+    """Control lines that put a code on the code pins' sources, at 0 or at the level in $high."""
+    return [f"alter {source} dc = {'$high' if bit else 0}" for source, bit in zip(sources, bits(code, len(sources)))]
+
+
+# The supply's own value, read from its source, is the high level of the code pins.
+PIN_HIGH = ["let high = @vdd[dc]", 'set high = "$&high"']
+
+
+def loop(codes, probes, settings, preamble=()):
+    """Control lines: each code set by settings(code), its operating point, then the probes."""
     names = " ".join(f"v({probe})" for probe in probes)
-    return "\n".join([
-        f"foreach code {' '.join(str(code) for code in codes)}",
-        "  alterparam code = $code",
-        "  reset",
-        "  destroy all",
-        '  echo "op_code = $code"',
-        "  op",
-        f"  print {names}",
-        "end",
+    lines = list(preamble)
+    for code in codes:
+        lines.append(f'echo "op_code = {code}"')
+        lines += settings(code)
+        # No reset: ngspice's op starts every device from its initial junction values, not from
+        # the last solution (the loop tests show it). The plots go, so that a failed op prints
+        # no values of the code before.
+        lines += ["destroy all", "op", f"print {names}"]
+    lines += [
         f'echo "op_codes_done = {len(codes)}"',
         # Batch ngspice exits 1 with "no simulations run" when the last op failed; the markers
         # above tell a finished loop, so it leaves with 0.
         "quit 0",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def filter_deck(header, netlist, levels, temp, codes=CODES):
     """The whole filter with the photodiode and ADC stand-in, its operating point at every code."""
     return FILTER_DECK.format(adc_inputs=deck.ADC_INPUTS, header=header, netlist=netlist, levels=levels, temp=f"{temp:g}",
-                              first=codes[0], loop=loop(codes, [REFERENCE] + X_PORTS))
+                              code_pins=CODE_PINS, loop=loop(codes, [REFERENCE] + X_PORTS, pin_levels, PIN_HIGH))
+
+
+def solve(codes, run):
+    """Every code's operating point, from as many runs as there are failures, plus one.
+
+    run(codes) returns the Result of one load that steps through those codes. A failed op can
+    leave ngspice's gmin on every node for the ops after it in the same load, so the codes after
+    a failure are solved again in a fresh load.
+    """
+    result = Result()
+    remaining = list(codes)
+    while remaining:
+        part = run(remaining)
+        if set(part.converged) | set(part.failed) != set(remaining):
+            raise spice.SpiceError(f"a run over codes {remaining} gave codes {sorted(set(part.converged) | set(part.failed))}")
+        stop = min((remaining.index(code) for code in part.failed), default=len(remaining) - 1)
+        for code in remaining[:stop + 1]:
+            if code in part.failed:
+                result.failed.append(code)
+            else:
+                result.converged[code] = part.converged[code]
+        remaining = remaining[stop + 1:]
+    return result
 
 
 def read(output, messages, codes, probes):

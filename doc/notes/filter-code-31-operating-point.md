@@ -61,7 +61,11 @@ DRC, LVS and pex of integrator_1 pass (`signoff run signoff/integrator_1.toml --
 
 ## The op_codes bench
 
-benches/op_codes.py runs the whole filter with the photodiode and ADC stand-in of every filter bench, and finds its operating point at all 32 codes in one ngspice run (alterparam, reset and op in a loop). A failed operating point is counted and its code named in the log. The run fails if ngspice cannot run, if a code is missing from the log, if a value is garbled, or if any other error appears. The project row op_every_code allows no failure at any corner. The bench also prints the X port furthest from agnd over the converged codes.
+benches/op_codes.py runs the whole filter with the photodiode and ADC stand-in of every filter bench, and finds its operating point at all 32 codes from one load of the filter. Each code pin is driven by its own source through 1 kohm, and the loop alters the five sources and runs op, with no reset. ngspice's op starts every device from its initial junction values, not from the last solution, so each code is still solved from scratch. A failed op can leave ngspice's gmin on every node for the later ops of the same load, so the codes after a failed one are run again in a fresh load. A failed operating point is counted and its code named in the log. The run fails if ngspice cannot run, if a code is missing from the log, if a value is garbled, or if any other error appears. The project row op_every_code allows no failure at any corner. The bench also prints the X port furthest from agnd over the converged codes.
+
+We compared the two loops at typical on signoff/hammer_pole.toml (integrator_1 to integrator_3 extracted, `signoff sim signoff/hammer_pole.toml op_codes --corner typical`). Both found all 32 codes, and both read x_dc_worst_mv 5.5364 at code 31. Code by code the X ports and agnd agree within 7.7 nV, and exactly at code 0, where both loads start. The difference comes from the pin drive (independent sources in place of code_pins' controlled sources), not from the order of the codes: codes 28, 16 and 13, run in that order in a fresh load, read the same values as in the loop to all ten printed digits.
+
+The saving is small. The old loop took 585 s of CPU time (user and system) and the new one 525 s, both while other simulations shared the machine. Loading the filter costs about 4 s of each code's 16 s, and the rest is the op itself, which takes about 3,000 Newton iterations of dynamic gmin stepping at every code.
 
 | Corner | Before: failures | Before: stepping | After: failures | After: stepping | After: run time |
 |---|---|---|---|---|---|
