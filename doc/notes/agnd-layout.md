@@ -112,6 +112,14 @@ integrator_1's (integrator_1 extracted in both, agnd's 0.5 pF wire load left in)
   tool row (agnd_in_filter). ac.sp was run with agnd drawn and fails that way. swing.sp,
   offset.sp, blocks.py and the op_codes bench probe below xdut with the same line and were not
   run so.
+- Every bench now calls that net analog_ground, and no bench net or subcircuit port takes a
+  drawn cell's name (tests/test_bench_nets.py). In a scratch copy of signoff/hammer_pole.toml
+  that gives agnd its layout key, the ac, agnd, offset and op_codes benches ran at typical with
+  no probe renamed. The agnd phase margin read 93.07 deg (93.86 deg as schematic) and the
+  impedance where the input current returns 681.9 ohm (663.9 ohm). The ac and offset figures and
+  op_codes' failures and worst X port matched the schematic runs to the printed digits, except
+  a stopband of 50.034 dB against 50.032 dB. The committed configuration still holds agnd as its
+  schematic.
 
 ## Failures met while drawing
 
