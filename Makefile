@@ -1,3 +1,4 @@
+SHELL := bash
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -72,19 +73,24 @@ plots: layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, printed in turn when all have ended.
+# The configurations run side by side, each into its own log, printed in turn when all have ended,
+# then each one's wall time and the CPU time of its processes (user and sys).
 signoff: setup cells layout extracted
-	@mkdir -p build/logs && rm -f build/logs/*.status
+	@mkdir -p build/logs && rm -f build/logs/*.status build/logs/*.time
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  ( TIMEFORMAT="$$name: %R s wall, %U s user, %S s sys"; \
+	    time { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } \
+	  ) 2> build/logs/$$name.time & \
 	done; wait; \
 	failed=0; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; cat build/logs/$$name.log; \
 	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
-	done; exit $$failed
+	done; \
+	echo; echo "Time per configuration (side by side):"; cat build/logs/*.time; \
+	exit $$failed
 
 test: setup pytest signoff
 

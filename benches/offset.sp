@@ -18,6 +18,16 @@ xadc_br adc_br analog_ground avdd_adc 0 adc_input tie={tie_others}
 vout_hp iout_hp adc_hp 0
 xadc_hp adc_hp analog_ground avdd_adc 0 adc_input tie={tie_others}
 
+* CORE CURRENT COPY
+* The drawn reference's extraction renumbers its resistor segments, so the core current is read
+* from the labelled net nr across a copy of the same four segments.
+ecore_copy core_copy 0 xdut.xbias.nr 0 1
+vcore_copy core_copy rcopy0 0
+xrcopy1 rcopy0 rcopy1 0 sky130_fd_pr__res_high_po w=2 l=35.325
+xrcopy2 rcopy1 rcopy2 0 sky130_fd_pr__res_high_po w=2 l=35.325
+xrcopy3 rcopy2 rcopy3 0 sky130_fd_pr__res_high_po w=2 l=35.325
+xrcopy4 rcopy3 0 0 sky130_fd_pr__res_high_po w=2 l=35.325
+
 .control
 op
 let iout_ua = i(vout) * 1e6
@@ -31,7 +41,7 @@ echo "iout_hp_ua = $&iout_hp_ua"
 
 * REFERENCE AND ANALOG GROUND OF THIS SAMPLE
 * A sample whose reference is dead or still starting shows here, not as a small offset.
-let iref_ua = @r.xdut.xbias.xr1.rbody[i] * 1e6
+let iref_ua = i(vcore_copy) * 1e6
 let agnd_fraction = v(analog_ground) / v(avdd)
 echo "iref_ua = $&iref_ua"
 echo "agnd_fraction = $&agnd_fraction"
