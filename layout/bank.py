@@ -214,11 +214,22 @@ def draw_array(cell, sites, unit, side, spines):
                 pieces.append((start, previous))
                 start = current
         y = i * PITCH
+        last_column = max(j for _, j in sites)
         for first, last in pieces:
+            # A piece between the spines runs on over the dummies beside it, toward the nearer
+            # spine: a dummy's plates are on agnd too, so the strip joins nothing new.
+            while not [sx for sx in spine_x if first * PITCH + 1.2 < sx < last * PITCH + side - 1.2]:
+                centre = (first * PITCH + last * PITCH + side) / 2
+                if min(spine_x, key=lambda sx: abs(sx - centre)) > centre:
+                    last += 1
+                    beside = last
+                else:
+                    first -= 1
+                    beside = first
+                if not 0 <= beside <= last_column or sites[(i, beside)] != "dummy":
+                    raise RuntimeError(f"top plate row {i} reaches no spine over its dummies")
             strip = rect(cell, "m4", first * PITCH + 0.4, y + 0.4, last * PITCH + side - 0.4, y + 2.4)
             reached = [sx for sx in spine_x if strip.x1 + 0.8 < sx < strip.x2 - 0.8]
-            if not reached:
-                raise RuntimeError(f"top plate row {i} columns {first}-{last} reaches no spine")
             for sx in reached:
                 via(cell, sx, y + 1.4, "m4", "m5")
     top = max(top_rows) * PITCH + 2.4

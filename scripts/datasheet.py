@@ -160,6 +160,20 @@ def _instances(deck_text):
     return names
 
 
+# The filter's leaf cells, each drawn by a script in layout/.
+FILTER_LEAVES = ("bias", "agnd", "moccii", "moccii_input", "moccii_tap", "moccii_lowpass",
+                 "integrator_1", "integrator_2", "integrator_3")
+
+
+def filter_source(drawn):
+    """How a whole-filter run holds its leaves: every leaf extracted, or the ones named."""
+    if not drawn:
+        return "filter, schematic"
+    if set(FILTER_LEAVES) <= set(drawn):
+        return "filter, every leaf extracted"
+    return f"filter, {', '.join(drawn)} extracted"
+
+
 def source(config, row):
     bench_name, _, figure = row.figure.partition(".")
     if bench_name in MODEL_BENCHES or figure.startswith("model_"):
@@ -174,7 +188,7 @@ def source(config, row):
     if "command" in bench:
         cells = bench.get("cell", [])
         extracted = [name for name in ([cells] if isinstance(cells, str) else cells) if name in config.drawn]
-        return f"filter, {', '.join(extracted)} extracted" if extracted else "filter, schematic"
+        return filter_source(extracted)
 
     deck = config.root / bench["deck"]
     try:
@@ -182,7 +196,7 @@ def source(config, row):
     except OSError as error:
         raise DatasheetError(f"cannot read the deck of bench {bench_name}: {error}") from None
     if "hammer_pole" in instances:
-        return f"filter, {', '.join(config.drawn)} extracted" if config.drawn else "filter, schematic"
+        return filter_source(config.drawn)
     extracted = [name for name in config.drawn if name.lower() in instances]
     if extracted:
         return f"{', '.join(extracted)} extracted"

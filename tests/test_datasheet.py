@@ -73,6 +73,14 @@ def test_source_of_each_row():
     assert rows["agreement"].source == "model"
 
 
+def test_source_names_every_leaf_at_once_only_when_all_are_drawn():
+    every = list(datasheet.FILTER_LEAVES)
+    assert datasheet.filter_source(every) == "filter, every leaf extracted"
+    assert datasheet.filter_source(list(reversed(every))) == "filter, every leaf extracted"
+    assert datasheet.filter_source(every[1:]) == f"filter, {', '.join(every[1:])} extracted"
+    assert datasheet.filter_source([]) == "filter, schematic"
+
+
 # PENDING ROWS
 
 def test_pending_row_without_value_is_listed_as_not_met():

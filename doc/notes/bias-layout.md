@@ -50,7 +50,7 @@ every bias current of the filter by as much. `cells/bias.spice` now holds the sa
 segments as the layout, at 35.325 um, which give 23.740 kohm at tt against 23.739 kohm for
 the single device (an op run on the kit model). The filter's reference current is unchanged
 to 0.01 % (expected_ua of the startup bench, schematic, 4.9943 before and 4.994 after at
-typical). benches/offset.sp reads the core current from the first segment, xr1.
+typical).
 
 ## Labels
 
@@ -80,19 +80,13 @@ configuration, reference_startup read 10.062 us (typical), 10.090 us (slow_cold)
 fault no_startup also leaves xms out of the drawing, and with the drawn bias it still fails
 reference_startup (300 us at typical and slow_cold, 102 us at fast_hot).
 
-## Open in the whole filter
+## In the whole filter
 
-With bias given its layout key in the same scratch configuration, the whole filter's operating
-point failed at typical in the offset, ac and power benches (gmin and source stepping both
-failed). The same decks converge with the schematic bias. They also converged with the
-extracted bias after any one of several changes that leave the circuit the same at DC: its
-parasitic capacitors removed, a quarter of them removed, or its two nr dummies dropped. The
-operating point of the whole filter therefore sits near the edge of what ngspice's stepping
-finds, and the drawn bias tips it over. This must be solved before bias is simulated as drawn
-in the filter. Only these three benches were tried.
-
-benches/offset.sp reads the core current as `@r.xdut.xbias.xr1.rbody[i]`. An extracted
-netlist renumbers its devices, so that probe will not exist once bias is simulated as drawn.
+The filter's benches simulate bias from its reduced extraction. As Magic extracts it, finger by
+finger, the whole filter's operating point was not found at typical; the note "The drawn bias in
+the whole filter" gives the runs, the cause and the fix. benches/offset.sp reads the core current
+through a copy of the resistor segments driven from the labelled net nr, since the extraction
+numbers its devices.
 
 ## Failures met while drawing
 
