@@ -339,3 +339,53 @@ A second reviewer, who was given only the specification and the changed plan, wo
      - minor
      - The README and the datasheet state the outputs as built
      - none
+
+Review of the drawn filter
+--------------------------
+
+A review of the signed-off filter, with every leaf drawn and clean in DRC and LVS but only the three integrators simulated as drawn, found the cases D1 to D6. M1 is the one case of the review of the drawn-filter and macro plan that bears on the filter as drawn; the others (M2 to M4) belong to the drawn macro. Unless a row says otherwise, the figures are from the whole sign-off run here on 2026-12-25 (`make signoff`, every configuration side by side, every leaf of the filter simulated from its reduced extraction), whose results the README gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The kit's g5v0d10v5 models depend on each finger's width, and the schematics wrote one wide device where the layouts drew fingers: the drawn moccii shifted X 228.9 mV above Y against its schematic's 235.2 mV, and the node taps read the difference as 0.19 uA (iout_bp) and 0.34 uA (iout_br) of DC at slow_cold
+     - serious
+     - Every transistor in cells/ and in what the generators type out is its drawn finger (w of one finger, m and mult the count, one finger's junctions), with the fingers that the layouts already drew; the layout scripts read each device's finger and count from the netlist (doc/notes/filter-drawn-fingers.md)
+     - offset_bp_nominal and offset_br_nominal met, -0.0035 and -0.0202 uA at worst; LVS of every drawn block matches in its configuration; every GDS unchanged by the change (LayoutDiff); a test holds m equal to mult on every kit transistor in cells/
+   * - D2
+     - Magic gives every finger its own transistor (206 to 247 per conveyor against 41 in the schematic), and a sign-off with the conveyors extracted ran past 40 minutes
+     - serious
+     - layout/reduce.py merges parallel fingers (m = mult = count, mean junction areas), drops shorted dummies, merges identical MIM units (m = mf = count) and keeps every wiring capacitor; each drawn cell hands its reduced netlist to the sign-off with `extracted`, and `make extracted` writes them (doc/notes/reduced-extraction.md)
+     - the reduction's known-answer tests (tests/test_reduce.py); the moccii window bench and the Z+ ac response to 100 MHz on the reduced and on Magic's netlist: the same figures to the printed digits at DC, 0.00033 dB and 0.0012 deg apart at ac, 5.8 to 7.4 s against 20.8 to 25.5 s of CPU
+   * - D3
+     - With bias keyed, the whole filter found no operating point at typical in the offset, ac and power benches, while the drawn bias converged alone
+     - serious
+     - The drawn bias is right at DC; ngspice's stepping lost its way on the matrix of five finger-by-finger extractions of bias (one in the filter, one in each ADC input stand-in). Its reduced extraction converges, with no nodeset and no change to the circuit or the layout; the offset bench reads the core current through a copy of the resistor driven from the labelled net nr (doc/notes/bias-in-filter.md)
+     - op_every_code: no code fails at typical, slow_cold and fast_hot with every leaf drawn; every filter bench of the sign-off runs with bias extracted
+   * - D4
+     - Keying agnd made the sign-off read the bench's filter instance (net agnd) as an instance of the cell agnd and rewrite v(xdut.xint1.x) to a node that does not exist
+     - moderate (a tool behaviour, true as read)
+     - No bench net takes a drawn cell's name: the net on the filter's agnd pin is analog_ground in every bench; the pin of hammer_pole stays agnd (doc/notes/agnd-layout.md)
+     - tests/test_bench_nets.py; every filter bench runs with agnd keyed; the 'tool:' row agnd_in_filter is gone
+   * - D5
+     - CI took 20 min 42 s and 132 CPU-minutes, and op_codes spent 409 s a corner reloading the netlist at every code
+     - moderate
+     - op_codes loads the filter once per corner and alters the code pins' sources between operating points; the reduced extractions of D2
+     - op_codes 2 min 50 s of CPU at typical with every leaf drawn; the filter's configuration 893 s wall and 91 CPU-minutes in the run above; CI's time on a clean clone in the README
+   * - D6
+     - The trim-range row was met with no margin: slow_cold left exactly two spare codes, because the 28 fixed units were chosen for an R_x of 4 to 5 kohm and the drawn R_x is 6.2 to 7.7 kohm
+     - moderate
+     - 25 fixed units in integrator_1 (50 and 108 in the others), in the schematics and the drawn banks, so every pick moves up by three codes and the step at the picked code stays where it was (doc/notes/filter-trim-centring.md)
+     - project row spare_codes (at least four at every corner): 5 at slow_cold, 13 at typical, 5 at fast_hot; trim_range 5 at worst
+   * - M1
+     - Merging fingers with their junction areas summed counts every junction N times, since ngspice's m copies the whole device; LVS drops ad, as, pd, ps and mult, so it would see neither this nor m without mult; cap_mim_m3_1 reads mf for its mismatch
+     - serious
+     - Mean areas with m = mult = N; MIM units with m = mf = N; the reduced and Magic's netlists compared on an ac run as well as at DC
+     - tests/test_reduce.py (areas, m = mult, mf, every net's total capacitance); D2's comparison, in which the summed areas moved the Z+ -3 dB point from 5.29 to 7.06 MHz
