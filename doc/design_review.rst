@@ -48,7 +48,7 @@ Findings on the plan
    * - DR7
      - trim_range at slow_cold with alpha 2 % low and R_x at 6.5 kohm: with 32 fixed units the code needed is 0.9, one spare code
      - serious
-     - 28 fixed units, U near 0.70 pF; the corner movement of alpha and R_x is bounded
+     - 28 fixed units, U near 0.70 pF; the corner movement of alpha and R_x is bounded (25 fixed units since the review of the drawn filter, D6)
      - trim_range row at every corner
    * - DR8
      - Code write after power-up (16 then 12): floating bottom plates ride to 1.35 V and kick every node by -0.37 V

@@ -3,9 +3,10 @@ from dataclasses import dataclass
 
 
 # Parasitic capacitance of the filter's nodes in bank units, as the tester's picker uses it. Fitted
-# to the mid-code and trimmed cutoffs of the filter (integrator_1 extracted) at typical, slow_cold
-# and fast_hot, which read +0.78, +0.68 and +0.25. The conveyors' fixed poles raise a higher cutoff
-# by more and pull it down, while integrator_3's extra fixed units push it up.
+# to the mid-code and trimmed cutoffs of the filter (every leaf extracted, 25 fixed units) at
+# typical, slow_cold and fast_hot, which read +0.50, +0.25 and +0.40 in the sign-off run of
+# 2026-12-25. The conveyors' fixed poles raise a higher cutoff by more and pull it down, while
+# integrator_3's extra fixed units push it up.
 FILTER_PARASITIC_UNITS = 0.5
 FILTER_FIXED_UNITS = 25     # integrator_1's fixed bank units; the other banks are scaled copies
 

@@ -107,9 +107,9 @@ integrator_1's (integrator_1 extracted in both, agnd's 0.5 pF wire load left in)
   probes below xdut flattened by the sign-off (xdut.xagnd.reference became
   xdut.xagnd_reference, and in benches/ac.sp xdut.xint1.x became xdut.xint1_x), so those
   measures found nothing. The agnd and psrr figures above come from a scratch copy of
-  benches/agnd.sp whose agnd net was named ground_ref. The committed benches keep agnd, the
-  filter's configuration keeps agnd as its schematic, and signoff/pending carries the case as a
-  tool row (agnd_in_filter). ac.sp was run with agnd drawn and fails that way. swing.sp,
+  benches/agnd.sp whose agnd net was named ground_ref. At the time the committed benches kept agnd, the
+  filter's configuration kept agnd as its schematic, and signoff/pending carried the case as a
+  tool row (agnd_in_filter). ac.sp was run with agnd drawn and failed that way. swing.sp,
   offset.sp, blocks.py and the op_codes bench probe below xdut with the same line and were not
   run so.
 - Every bench now calls that net analog_ground, and no bench net or subcircuit port takes a
@@ -118,8 +118,8 @@ integrator_1's (integrator_1 extracted in both, agnd's 0.5 pF wire load left in)
   no probe renamed. The agnd phase margin read 93.07 deg (93.86 deg as schematic) and the
   impedance where the input current returns 681.9 ohm (663.9 ohm). The ac and offset figures and
   op_codes' failures and worst X port matched the schematic runs to the printed digits, except
-  a stopband of 50.034 dB against 50.032 dB. The committed configuration still holds agnd as its
-  schematic.
+  a stopband of 50.034 dB against 50.032 dB. signoff/hammer_pole.toml now simulates agnd from its
+  reduced extraction in every filter bench.
 
 ## Failures met while drawing
 

@@ -1,6 +1,6 @@
 # Rows that moved when more blocks were simulated extracted
 
-integrator_2 and integrator_3 are drawn and every filter bench now simulates them extracted, as it did integrator_1. The top-level conveyors, bias and agnd are drawn and signed off alone, but the filter's benches keep their schematics (signoff/pending gives the reasons).
+integrator_2 and integrator_3 are drawn and every filter bench simulated them extracted, as it did integrator_1, while the top-level conveyors, bias and agnd, drawn and signed off alone, stayed schematics in the filter's benches. Every leaf is now simulated from its reduced extraction; the note "Rows that moved with every leaf drawn" gives that step. The sections below record the earlier steps as they were run.
 
 ## integrator_2 and integrator_3
 
@@ -17,8 +17,8 @@ The cutoff falls by the added capacitance, which the trim takes up. The held cut
 
 ## The top-level conveyors
 
-Extracted, the drawn conveyor's Y-to-X shift is about 6 mV less than the schematic's (228.9 against 235.2 mV at typical, signoff/conveyors.toml). With the integrators extracted and the node taps as schematics, that difference reads as DC on the outputs that the taps feed: 0.10 to 0.19 uA on iout_bp, 0.18 to 0.34 uA on iout_br and 0.09 to 0.16 uA on iout over the corners (offset bench). With the four conveyor cells extracted as well, the same bench read at most 0.02 uA on every output, and the X ports' largest distance from agnd fell from 7.3 to 0.3 mV. A whole sign-off with the conveyors extracted took more than 40 minutes, because the extraction gives each finger its own transistor and the filter holds nine conveyors, so the filter's configuration keeps their schematics, and the two output offset rows stand in signoff/pending.
+Extracted, the drawn conveyor's Y-to-X shift is about 6 mV less than the schematic's (228.9 against 235.2 mV at typical, signoff/conveyors.toml). With the integrators extracted and the node taps as schematics, that difference reads as DC on the outputs that the taps feed: 0.10 to 0.19 uA on iout_bp, 0.18 to 0.34 uA on iout_br and 0.09 to 0.16 uA on iout over the corners (offset bench). With the four conveyor cells extracted as well, the same bench read at most 0.02 uA on every output, and the X ports' largest distance from agnd fell from 7.3 to 0.3 mV. A whole sign-off with the conveyors extracted took more than 40 minutes, because the extraction gives each finger its own transistor and the filter holds nine conveyors, so the filter's configuration kept their schematics until the schematics were written in drawn fingers and the extractions reduced (notes "Schematics in drawn fingers" and "Reduced extraction"); the two output offset rows are now met.
 
 ## bias and agnd
 
-With bias drawn, the whole filter's operating point was not found at typical in the offset, ac and power benches, though the same decks converge with the schematic bias and the drawn bias converges alone (doc/notes/bias-layout.md). With agnd drawn, the sign-off read the filter's instance as one of agnd and rewrote the probes below it (doc/notes/agnd-layout.md). Both blocks pass their own configurations, with the bias drawn under agnd's bench.
+With bias drawn, the whole filter's operating point was not found at typical in the offset, ac and power benches, though the same decks converge with the schematic bias and the drawn bias converges alone (doc/notes/bias-layout.md). With agnd drawn, the sign-off read the filter's instance as one of agnd and rewrote the probes below it (doc/notes/agnd-layout.md). Both blocks pass their own configurations, with the bias drawn under agnd's bench. Both are now simulated as drawn in the filter: the bench net on agnd's pin is analog_ground, and bias converges from its reduced extraction (note "The drawn bias in the whole filter").

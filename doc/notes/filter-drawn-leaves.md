@@ -54,7 +54,13 @@ extractions' effect.
   kit's mismatch of m = mult fingers, somewhat more than that of separate instances of the same
   fingers (1.38 % against 1.18 % over 40 draws at one size, a figure the project was given and
   did not run). The 300-sample run (README) gives the better figure.
-- Rows that moved toward their limit no further, or away from it: offset_bp_nominal and
+- bank_linearity of integrator_2 (signoff/integrator_2.toml, the extracted block alone), 0.220
+  to 0.294 steps at fast_hot: the finger form changed no GDS, so the 25 fixed units moved it,
+  through integrator_2's new array (50 fixed units share the split centre group with bit 0, and
+  eight dummies take the outer corners; note "integrator_2 layout"). integrator_1 moved from
+  0.233 to 0.243 steps and integrator_3 from 0.221 to 0.206. Not run on the old array at the same
+  time, so how the new array moves it was not traced.
+- Rows that moved away from their limit: offset_bp_nominal and
   offset_br_nominal (now met, the finger form), offset_hp_nominal, x_ports_at_agnd (7.33 to
   0.31 mV: the drawn conveyors and the schematics now agree), the conveyor window rows (the
   finger form, note "Schematics in drawn fingers"), code_write_settling (36.6 to 32.1 us),

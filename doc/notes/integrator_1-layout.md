@@ -25,25 +25,26 @@ area did not change.
 
 ## Trim bank
 
-The 59 bank units and 5 dummies fill the inner 8 x 8 sites, and a ring of 36 dummy units
+The 56 bank units (25 fixed, 1 to 16 switched per bit) and 8 dummies fill the inner 8 x 8 sites, and a ring of 36 dummy units
 closes the array to 10 x 10, so every working unit sees a unit on each side. We place the inner
 array in quads mirrored about both axes:
 
     D D D D D D D D D D
-    D F 4 F 3 3 F 4 F D
+    D D 4 F 3 3 F 4 D D
     D 4 F 2 F F 2 F 4 D
     D F 3 F 4 4 F 3 F D
-    D D F 4 D D 4 F 1 D
+    D D F 4 D F 4 F 1 D
     D 1 F 4 0 D 4 F D D
     D F 3 F 4 4 F 3 F D
     D 4 F 2 F F 2 F 4 D
-    D F 4 F 3 3 F 4 F D
+    D D 4 F 3 3 F 4 D D
     D D D D D D D D D D
 
-(F fixed, D dummy, digits the bit.) Bits 2, 3 and 4 and the fixed units have their centroid
-exactly at the array centre and are symmetric about both axes. Bit 1 is a pair through the
-centre, and bit 0 takes one site of the centre quad, half a pitch off the centre, with three
-dummies beside it. The remaining dummy pair fills the quad that bit 1 shares.
+(F fixed, D dummy, digits the bit, top row first.) Bits 2, 3 and 4 and 24 of the fixed units
+have their centroid exactly at the array centre and are symmetric about both axes. Bit 1 is a
+pair through the centre. Bit 0 and the 25th fixed unit take one diagonal of the centre quad,
+each half a pitch off the centre, and two dummies the other. The four corner sites are dummies,
+and a dummy pair fills the quad that bit 1 shares.
 
 - Every site is one instance of the same unit cell: an 18.3 um capm square on its own metal 3
   bottom plate, a 1 um plate tab below it, and four rows of via3 under a metal 4 strip along

@@ -21,13 +21,14 @@ The block is 474.3 x 287.8 um, 136,514 um2 (integrator_2.area_um2 of
 
 ## Trim bank
 
-The 118 bank units (56 fixed, 2 to 32 switched per bit) and 2 dummies fill the inner 10 x 12
+The 112 bank units (50 fixed, 2 to 32 switched per bit) and 8 dummies fill the inner 10 x 12
 sites, and a ring of 48 dummy units closes the array to 12 x 14. The plan is made by
 `centred_map()` in `layout/bank.py`:
 
 - Sites are taken in groups of four, mirrored about both axes, and sorted from the centre out.
-- Bit 0 has two units, so it takes one diagonal of the centre group, and the other diagonal
-  holds the two inner dummies.
+- Bit 0 has two units and the fixed units are 4n + 2, so bit 0 takes one diagonal of the
+  centre group and the fixed units the other. The eight dummies take the two outermost groups,
+  two sites at each corner of the inner array.
 - Every other kind takes whole groups. At each distance from the centre the kinds get their
   share in proportion to their counts, so each one spreads from the centre to the ring.
 - The script checks that every kind has its centroid at the array centre.
@@ -35,16 +36,16 @@ sites, and a ring of 48 dummy units closes the array to 12 x 14. The plan is mad
 Top row first (F fixed, D dummy, digits the bit):
 
     D D D D D D D D D D D D D D
-    D F F F 4 F F F F 4 F F F D
-    D 4 4 3 F F F F F F 3 4 4 D
-    D 3 F 4 4 2 F F 2 4 4 F 3 D
-    D 2 4 3 4 F 4 4 F 4 3 4 2 D
-    D F 1 F 3 F D 0 F 3 F 1 F D
-    D F 1 F 3 F 0 D F 3 F 1 F D
-    D 2 4 3 4 F 4 4 F 4 3 4 2 D
-    D 3 F 4 4 2 F F 2 4 4 F 3 D
-    D 4 4 3 F F F F F F 3 4 4 D
-    D F F F 4 F F F F 4 F F F D
+    D D F 3 2 3 4 4 3 2 3 F D D
+    D D F 4 1 4 3 3 4 1 4 F D D
+    D 4 F F 4 2 4 4 2 4 F F 4 D
+    D 4 F F F 3 4 4 3 F F F 4 D
+    D F F F F F 0 F F F F F F D
+    D F F F F F F 0 F F F F F D
+    D 4 F F F 3 4 4 3 F F F 4 D
+    D 4 F F 4 2 4 4 2 4 F F 4 D
+    D D F 4 1 4 3 3 4 1 4 F D D
+    D D F 3 2 3 4 4 3 2 3 F D D
     D D D D D D D D D D D D D D
 
 The unit cell, the bottom plate tracks, the top plate strips on agnd and the dummies are drawn

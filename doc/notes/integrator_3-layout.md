@@ -21,31 +21,31 @@ The block is 557.5 x 412.6 um, 230,036 um2 (integrator_3.area_um2 of
 
 ## Trim bank
 
-The 244 bank units (120 fixed, 4 to 64 switched per bit) and 12 dummies fill the inner 16 x 16
+The 232 bank units (108 fixed, 4 to 64 switched per bit) and 24 dummies fill the inner 16 x 16
 sites, and a ring of 68 dummy units closes the array to 18 x 18. The plan comes from
 `centred_map()` in `layout/bank.py` (see the note "integrator_2 layout"). Every count is a
 multiple of four, so every kind, bit 0 included, takes whole groups mirrored about both axes.
-The 12 dummies take the three outermost groups, an L at each corner of the inner array.
+The 24 dummies take the six outermost groups, a triangle of six sites at each corner of the inner array.
 
 Top row first (F fixed, D dummy, digits the bit):
 
     D D D D D D D D D D D D D D D D D D
-    D D D F 3 F 4 1 4 4 1 4 F 3 F D D D
-    D D F 4 3 3 2 4 3 3 4 2 3 3 4 F D D
-    D 4 2 F 4 F F F F F F F F 4 F 2 4 D
-    D F F F 0 3 F 3 4 4 3 F 3 0 F F F D
-    D F F 4 F F 4 1 3 3 1 4 F F 4 F F D
-    D 4 F 4 4 F 4 F 4 4 F 4 F 4 4 F 4 D
-    D F F 4 F F 2 3 F F 3 2 F F 4 F F D
-    D F F 2 F F F 4 F F 4 F F F 2 F F D
-    D F F 2 F F F 4 F F 4 F F F 2 F F D
-    D F F 4 F F 2 3 F F 3 2 F F 4 F F D
-    D 4 F 4 4 F 4 F 4 4 F 4 F 4 4 F 4 D
-    D F F 4 F F 4 1 3 3 1 4 F F 4 F F D
-    D F F F 0 3 F 3 4 4 3 F 3 0 F F F D
-    D 4 2 F 4 F F F F F F F F 4 F 2 4 D
-    D D F 4 3 3 2 4 3 3 4 2 3 3 4 F D D
-    D D D F 3 F 4 1 4 4 1 4 F 3 F D D D
+    D D D D F 4 2 F F F F 2 4 F D D D D
+    D D D 3 F F 4 2 4 4 2 4 F F 3 D D D
+    D D F 3 3 F 0 4 4 4 4 0 F 3 3 F D D
+    D 4 4 F 4 F 2 F 4 4 F 2 F 4 F 4 4 D
+    D F 4 3 3 4 1 4 3 3 4 1 4 3 3 4 F D
+    D F F F F F F F F F F F F F F F F D
+    D 4 F F 3 F 2 F 3 3 F 2 F 3 F F 4 D
+    D 1 F F F 4 4 4 F F 4 4 4 F F F 1 D
+    D 1 F F F 4 4 4 F F 4 4 4 F F F 1 D
+    D 4 F F 3 F 2 F 3 3 F 2 F 3 F F 4 D
+    D F F F F F F F F F F F F F F F F D
+    D F 4 3 3 4 1 4 3 3 4 1 4 3 3 4 F D
+    D 4 4 F 4 F 2 F 4 4 F 2 F 4 F 4 4 D
+    D D F 3 3 F 0 4 4 4 4 0 F 3 3 F D D
+    D D D 3 F F 4 2 4 4 2 4 F F 3 D D D
+    D D D D F 4 2 F F F F 2 4 F D D D D
     D D D D D D D D D D D D D D D D D D
 
 The two metal 5 spines sit in the gaps right of columns 4 and 12. The switches of bit 3

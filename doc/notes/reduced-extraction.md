@@ -100,7 +100,6 @@ and it differed from Magic's netlist by up to 41 dB and 170 deg below 100 MHz.
 
 ## Not done
 
-- The filter's benches still simulate the conveyors as schematics. The reduced netlists have not
-  been handed to signoff/hammer_pole.toml.
 - The window bench was run at typical only. The reduced integrators, bias and agnd have not
-  been simulated against Magic's netlists.
+  been simulated against Magic's netlists. Since this comparison, every filter bench holds all
+  nine leaves from their reduced netlists (signoff/hammer_pole.toml).
