@@ -42,6 +42,10 @@ def instances(text):
     return found
 
 
+def junctions(parameters):
+    """The junction areas and perimeters of one reduced device, as numbers."""
+    return {key: float(parameters[key]) for key in ("ad", "as", "pd", "ps")}
+
 def net_capacitance(text):
     totals = {}
     for line in text.splitlines():
@@ -69,8 +73,7 @@ def test_unequal_fingers_take_the_mean(tmp_path):
     assert nets == ["out", "in", "avss", "avss"]
     assert model == "sky130_fd_pr__nfet_g5v0d10v5"
     assert parameters["m"] == parameters["mult"] == "2"
-    assert {key: float(parameters[key]) for key in ("ad", "as", "pd", "ps")} == \
-        {"ad": 2.0, "as": 1.0, "pd": 6.0, "ps": 4.0}
+    assert junctions(parameters) == {"ad": 2.0, "as": 1.0, "pd": 6.0, "ps": 4.0}
     assert (parameters["w"], parameters["l"]) == ("5", "1")
 
 
@@ -79,19 +82,16 @@ def test_swapped_finger_gives_its_drain_area_to_the_source(tmp_path):
     nets, _, parameters = instances(text)["X1"]
     assert nets == ["a", "g2", "b", "avss"]
     assert parameters["m"] == parameters["mult"] == "2"
-    assert {key: float(parameters[key]) for key in ("ad", "as", "pd", "ps")} == \
-        {"ad": 15.5, "as": 6.0, "pd": 36.5, "ps": 27.0}
+    assert junctions(parameters) == {"ad": 15.5, "as": 6.0, "pd": 36.5, "ps": 27.0}
 
 
 def test_swapped_finger_first_keeps_its_own_orientation(tmp_path):
     _, text = reduced(tmp_path, reversed_devices(CASES / "reduce_fingers.spice", tmp_path))
     nets, _, parameters = instances(text)["X4"]
     assert nets == ["b", "g2", "a", "avss"]
-    assert {key: float(parameters[key]) for key in ("ad", "as", "pd", "ps")} == \
-        {"ad": 6.0, "as": 15.5, "pd": 27.0, "ps": 36.5}
+    assert junctions(parameters) == {"ad": 6.0, "as": 15.5, "pd": 27.0, "ps": 36.5}
     _, _, parameters = instances(text)["X3"]
-    assert {key: float(parameters[key]) for key in ("ad", "as", "pd", "ps")} == \
-        {"ad": 2.0, "as": 1.0, "pd": 6.0, "ps": 4.0}
+    assert junctions(parameters) == {"ad": 2.0, "as": 1.0, "pd": 6.0, "ps": 4.0}
 
 
 def test_shorted_dummy_goes_and_the_rest_stay(tmp_path):
@@ -116,8 +116,7 @@ def test_continuation_lines_and_parameter_order(tmp_path):
     _, text = reduced(tmp_path, CASES / "reduce_continued.spice")
     _, _, parameters = instances(text)["X0"]
     assert parameters["m"] == "2"
-    assert {key: float(parameters[key]) for key in ("ad", "as", "pd", "ps")} == \
-        {"ad": 2.0, "as": 3.0, "pd": 6.0, "ps": 8.0}
+    assert junctions(parameters) == {"ad": 2.0, "as": 3.0, "pd": 6.0, "ps": 8.0}
 
 
 # MIM UNITS
