@@ -178,7 +178,8 @@ def source(config, row):
     bench_name, _, figure = row.figure.partition(".")
     if bench_name in MODEL_BENCHES or figure.startswith("model_"):
         return "model"
-    if bench_name in config.drawn:
+    # A drawn cell's own figures (its area) are read off its layout, unless a bench has its name.
+    if bench_name in config.drawn and bench_name not in config.benches:
         return f"{bench_name} layout"
     bench = config.benches.get(bench_name)
     if bench is None:

@@ -338,3 +338,15 @@ def test_post_spots_read_the_source_bench_and_need_every_figure(tmp_path):
         datasheet.post_spots(tmp_path, "source", [{"name": "typical"}], ["startup_peak_ua"])
     with pytest.raises(datasheet.DatasheetError, match="cannot read"):
         datasheet.post_spots(tmp_path, "powerup", [{"name": "typical"}], datasheet.POWERUP_FIGURES)
+
+
+def test_bench_named_like_a_drawn_cell_reads_its_deck_and_an_area_reads_the_layout():
+    import dataclasses
+    config = datasheet.load_config(CASES / "datasheet_config.toml", root=ROOT)
+    row = config.rows["window_error"]
+    benches = dict(config.benches, integrator_1={"deck": "tests/cases/datasheet_filter.sp"})
+    named = dataclasses.replace(config, benches=benches)
+    assert datasheet.source(named, dataclasses.replace(row, figure="integrator_1.phase_deg")) == \
+        "filter, integrator_1 extracted"
+    assert datasheet.source(config, dataclasses.replace(row, figure="integrator_1.area_um2")) == \
+        "integrator_1 layout"
