@@ -312,8 +312,8 @@ A second reviewer, who was given only the specification and the changed plan, wo
    * - R3
      - Outputs tied to agnd return their currents into agnd above f_c and may cost stopband
      - moderate
-     - `make tied` runs the low-pass rows with the other outputs tied. It has not been run yet
-     - not yet covered
+     - `make tied` runs the low-pass rows with the other outputs tied. Its run on the drawn filter met every row it carries (README, Pins), with power 1.40 mW against 1.27 mW with the outputs read
+     - `make tied`, run once outside CI
    * - R4
      - The notch floors near 31 to 36 dB from the output poles, lower with 1 % random copy errors
      - moderate
@@ -368,7 +368,7 @@ A review of the signed-off filter, with every leaf drawn and clean in DRC and LV
      - With bias keyed, the whole filter found no operating point at typical in the offset, ac and power benches, while the drawn bias converged alone
      - serious
      - The drawn bias is right at DC; ngspice's stepping lost its way on the matrix of five finger-by-finger extractions of bias (one in the filter, one in each ADC input stand-in). Its reduced extraction converges, with no nodeset and no change to the circuit or the layout; the offset bench reads the core current through a copy of the resistor driven from the labelled net nr (doc/notes/bias-in-filter.md)
-     - op_every_code: no code fails at typical, slow_cold and fast_hot with every leaf drawn; every filter bench of the sign-off runs with bias extracted
+     - op_every_code: no code fails at typical, slow_cold and fast_hot with every leaf drawn, nor at any of the seven crossings (`make crossings`, doc/crossings.md); every filter bench of the sign-off runs with bias extracted
    * - D4
      - Keying agnd made the sign-off read the bench's filter instance (net agnd) as an instance of the cell agnd and rewrite v(xdut.xint1.x) to a node that does not exist
      - moderate (a tool behaviour, true as read)
@@ -383,7 +383,7 @@ A review of the signed-off filter, with every leaf drawn and clean in DRC and LV
      - The trim-range row was met with no margin: slow_cold left exactly two spare codes, because the 28 fixed units were chosen for an R_x of 4 to 5 kohm and the drawn R_x is 6.2 to 7.7 kohm
      - moderate
      - 25 fixed units in integrator_1 (50 and 108 in the others), in the schematics and the drawn banks, so every pick moves up by three codes and the step at the picked code stays where it was (doc/notes/filter-trim-centring.md)
-     - project row spare_codes (at least four at every corner): 5 at slow_cold, 13 at typical, 5 at fast_hot; trim_range 5 at worst
+     - project row spare_codes (at least four at every corner): 5 at slow_cold, 13 at typical, 5 at fast_hot; trim_range 5 at worst; 4 at worst at the crossings (ss_low_passives, doc/crossings.md)
    * - M1
      - Merging fingers with their junction areas summed counts every junction N times, since ngspice's m copies the whole device; LVS drops ad, as, pd, ps and mult, so it would see neither this nor m without mult; cap_mim_m3_1 reads mf for its mismatch
      - serious

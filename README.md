@@ -2,7 +2,7 @@
 
 hammer-pole is a current-in, current-out third-order Butterworth low-pass for SKY130, placed between a photodiode (or another current-output sensor) and the ADC of a sensor chip. It cuts off at 50 kHz, takes 2 uA peak at full scale and runs from one 3.0 to 3.6 V analog supply. A 5-bit code on pins trims the cutoff to within 3 % at 27 C. The same loop gives a band-pass, a band-reject and a high-pass output, each on its own pin and trimmed by the same code.
 
-The filter is the follow-the-leader structure of the multiple-output second-generation current conveyor (MOCCII) universal filter of "Systematic Design of Universal Current Mode Filter" (Wang Cui, sections 2 and 3): eight conveyors, grounded 50 kohm res_high_po resistors and grounded MIM capacitors, with integrator time constants in the ratio 0.5 : 1 : 2 from s³ + 2s² + 2s + 1. Published designs of this kind set the cutoff by the absolute R·C product and treat the conveyor as ideal. Here every capacitor is a binary-weighted MIM bank with 28 fixed units and 31 switched ones, and one shared code drives all three banks, so the cutoff is trimmed while Q stays a ratio. The source sits on a buffer conveyor, so its capacitance stays out of the loop and a part trimmed with a tester's probe keeps its cutoff with its sensor.
+The filter is the follow-the-leader structure of the multiple-output second-generation current conveyor (MOCCII) universal filter of "Systematic Design of Universal Current Mode Filter" (Wang Cui, sections 2 and 3): eight conveyors, grounded 50 kohm res_high_po resistors and grounded MIM capacitors, with integrator time constants in the ratio 0.5 : 1 : 2 from s³ + 2s² + 2s + 1. Published designs of this kind set the cutoff by the absolute R·C product and treat the conveyor as ideal. Here every capacitor is a binary-weighted MIM bank with 25 fixed units and 31 switched ones, and one shared code drives all three banks, so the cutoff is trimmed while Q stays a ratio. The source sits on a buffer conveyor, so its capacitance stays out of the loop and a part trimmed with a tester's probe keeps its cutoff with its sensor.
 
 ```
                             +------------------ feedback Z+ copies -------------------+
@@ -15,7 +15,7 @@ The filter is the follow-the-leader structure of the multiple-output second-gene
                               iout_br <----+----+-------------------------------+---------------------+
 ```
 
-The input conveyor's X carries s³/D of the input and the node taps carry the s² and s terms, with D = s³ + 2s² + 2s + 1 normalized to the cutoff. Unit copies of the first give the high-pass and one term of the band-reject, 2/3 copies of the node taps sum to the band-pass s/(s² + s + 1), and the four terms together make the band-reject (s² + 1)/(s² + s + 1). Nodes 1 and 2 sit behind small lead resistors, whose zeros cancel most of the conveyors' mirror lag, which had pulled the four outputs apart (doc/notes/filter-outputs.md). Bank sizes: C1 = U(28 + code), C2 = 2U(28 + code), C3 = 4U(30 + code).
+The input conveyor's X carries s³/D of the input and the node taps carry the s² and s terms, with D = s³ + 2s² + 2s + 1 normalized to the cutoff. Unit copies of the first give the high-pass and one term of the band-reject, 2/3 copies of the node taps sum to the band-pass s/(s² + s + 1), and the four terms together make the band-reject (s² + 1)/(s² + s + 1). Nodes 1 and 2 sit behind small lead resistors, whose zeros cancel most of the conveyors' mirror lag, which had pulled the four outputs apart (doc/notes/filter-outputs.md). Bank sizes: C1 = U(25 + code), C2 = 2U(25 + code), C3 = 4U(27 + code).
 
 Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog ground at 0.55·avdd made by a buffered res_high_po divider, filtered against supply ripple. An off branch of a bank holds its plates at hold, the nodes' DC level copied by a replica conveyor, so a code write moves no DC charge onto a node. A beta-multiplier reference with its resistor in res_high_po biases every conveyor, so the conveyors' X resistance tracks the filter resistors.
 
@@ -32,13 +32,13 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 | agnd | 0.55·avdd | analog ground, for monitoring and for the ADC input's reference |
 | trim4 to trim0 | avdd CMOS | cutoff code, static in use; a higher code gives more capacitance and a lower cutoff |
 
-The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input in every bench, and an output that a system does not use is tied to agnd. `make tied` runs the low-pass rows with the other outputs tied; it has not been run yet. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
+The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input in every bench, and an output that a system does not use is tied to agnd. `make tied` runs the low-pass rows with the other outputs tied. In its one run on the present design (2026-12-25, every leaf extracted, ac, trim, held, thd, offset, power, psrr, source and swing at the three corners) every row was met: cutoff after trim 1.11 %, shape 0.27 dB, stopband 43.6 dB, supply rejection 52.2 dB, and power 1.40 mW against 1.27 mW with the outputs read. That rise was not traced; the tied outputs' signal currents return into agnd, whose class-AB buffer is the likely place. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
-The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.29 % and to 100 pF by at most 1.09 % (source bench and project row source_capacitance, last sign-off run), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
+The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.35 % and to 100 pF by at most 1.32 % (source bench and project row source_capacitance, sign-off run of 2026-12-25, every leaf extracted), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
 Power-up and code writes, for the ADC's designer:
-- During the 20 us supply ramp iout swings to 14.4 uA at about 24 us. It is back within 0.5 uA of its settled value by 52 us and within 0.05 uA by 100 us, the last while the source's level settles behind its filter (powerup bench at typical, 10 pF source, integrator_1 to integrator_3 extracted, last sign-off run). The other outputs were not timed at power-up. Discard the first 120 us.
-- An off branch holds its plates at hold, the nodes' DC level, so a code write moves only the signal's share of charge. The writes 16 to 12, 0 to 31 and 15 to 16 with a full-scale tone running settle within 1 % of full scale of the new response in at most 36.6 us, at slow_cold for 0 to 31 (project row code_write_settling, which reads iout only). Discard 50 us of output after a write.
+- During the 20 us supply ramp iout swings to 15.6 uA at about 24 us. It is back within 0.5 uA of its settled value by 57 us and within 0.05 uA by 99 us, the last while the source's level settles behind its filter (powerup bench at typical, 10 pF source, every leaf extracted, sign-off run of 2026-12-25). The other outputs were not timed at power-up. Discard the first 120 us.
+- An off branch holds its plates at hold, the nodes' DC level, so a code write moves only the signal's share of charge. The writes 16 to 12, 0 to 31 and 15 to 16 with a full-scale tone running settle within 1 % of full scale of the new response in at most 32.1 us, at slow_cold for 0 to 31 (project row code_write_settling, which reads iout only). Discard 50 us of output after a write.
 
 ## Blocks
 
@@ -63,68 +63,72 @@ Every leaf block is drawn by a short klayout.db script that reads each size from
 | integrator_1 | layout/integrator_1.py, integrator.py | 109,395 | extracted | doc/notes/integrator_1-layout.md |
 | integrator_2 | layout/integrator_2.py, integrator.py | 136,514 | extracted | doc/notes/integrator_2-layout.md |
 | integrator_3 | layout/integrator_3.py, integrator.py | 230,036 | extracted | doc/notes/integrator_3-layout.md |
-| moccii (twice), moccii_input, moccii_tap (twice), moccii_lowpass | layout/conveyors.py | 37,467, 42,887, 36,541, 44,035 | schematic (CI time, see below) | doc/notes/conveyors-layout.md |
-| bias | layout/bias.py | 33,460 | schematic (signoff/pending, bias_in_filter) | doc/notes/bias-layout.md |
-| agnd | layout/agnd.py | 196,947 | schematic (signoff/pending, agnd_in_filter) | doc/notes/agnd-layout.md |
+| moccii (twice), moccii_input, moccii_tap (twice), moccii_lowpass | layout/conveyors.py | 37,467, 42,887, 36,541, 44,035 | extracted | doc/notes/conveyors-layout.md |
+| bias | layout/bias.py | 33,460 | extracted | doc/notes/bias-layout.md |
+| agnd | layout/agnd.py | 196,947 | extracted | doc/notes/agnd-layout.md |
 
 The areas are the sign-off's area figures from the configurations' pex runs. The leaf blocks add up to about 943,000 um2 with the four top-level res_50k (494 um2 each). The top level, with the quiet filter of the source buffer (a 14,900 um2 MIM) and the hold replica's MIM, is not drawn yet. doc/plots/ holds a PNG of each drawn block.
 
-Each drawn block has a configuration of kind analog that holds its DRC (KLayout and Magic), LVS and one row on the extracted block alone: signoff/integrator_1.toml to integrator_3.toml (bank linearity), signoff/bias.toml (start-up), signoff/agnd.toml (the buffer's phase margin, with the drawn bias) and signoff/conveyors.toml (the conveyor window on the drawn moccii). In signoff/hammer_pole.toml the three integrators have their layout keys, so every bench that holds the whole filter simulates them as extracted (capacitance only), and the other blocks and the top-level wiring as schematics with estimated wire loads. The top-level conveyors were simulated extracted too, once: every conveyor is drawn from the same code, so the outputs' DC offsets fell to 0.02 uA, but the extracted conveyors carry each finger as a device of its own, and the whole sign-off ran past 40 minutes. The filter's benches therefore hold the conveyors' schematics, and the two output offset rows that the difference between drawn and schematic conveyors fails stand in signoff/pending. The drawn bias and agnd are kept out of the filter's benches for the two reasons that signoff/pending gives: with bias drawn the filter's operating point was not found at typical, and with agnd drawn the sign-off misreads the probes below the filter's instance.
+Each schematic states every transistor as drawn: `w=` is one finger, `m=` and `mult=` the finger count, and ad, as, pd and ps are one finger's, so schematic and layout are one circuit (the kit's g5v0d10v5 models depend on the finger's width; doc/notes/filter-drawn-fingers.md). The layout scripts read each finger and count from the netlists.
+
+Each drawn block has a configuration of kind analog that holds its DRC (KLayout and Magic), LVS and one row on the extracted block alone: signoff/integrator_1.toml to integrator_3.toml (bank linearity), signoff/bias.toml (start-up), signoff/agnd.toml (the buffer's phase margin, with the drawn bias) and signoff/conveyors.toml (the conveyor window on the drawn moccii). In signoff/hammer_pole.toml all nine leaves have their layout keys, so every bench that holds the whole filter simulates them as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py (`make extracted`, doc/notes/reduced-extraction.md), handed to the sign-off with `extracted`. Only the top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring, with estimated wire loads) is still a schematic, until the macro is drawn. No bench net takes a drawn cell's name, so the sign-off reads no bench net as a cell (the net on the agnd pin is analog_ground in the benches).
 
 ## Model
 
-model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the five conveyor variants, res_50k, the three banks with integrator_1 extracted, and the photodiode. The filter model gives every output, each into its own ADC input, as `Filter.response(code, freq, output)` and `Filter.gain_db(code, freq, output)` with output lp, bp, br or hp (lp when it is left out), and the band-pass centre, the notch and the high-pass cutoff as `centre_hz`, `notch` and `highpass_cutoff_hz`. The noise is carried to iout only. Nothing is typed in from an earlier run. The model works on numbers and arrays alone and imports nothing from simulation/ or benches/, which read the ngspice tables and take the model's shape error with simulation/measure.py on its gain. A test reads the model's imports to keep it so. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
+model/ holds the filter model: the conveyor's small-signal parameters with a fitted pole for each output (conveyor.py), the whole filter solved node by node (filter.py), the tester's picker and the model's trimmed cutoff (trim.py), and the output noise (noise.py). Its parameters come from block runs that the trim and noise benches make at the same corner through the sign-off's netlist (benches/blocks.py): the five conveyor variants (moccii_feedback from its schematic, as it is drawn only inside the integrators; the other four as drawn), res_50k, the three integrators' banks as drawn, and the photodiode. The filter model gives every output, each into its own ADC input, as `Filter.response(code, freq, output)` and `Filter.gain_db(code, freq, output)` with output lp, bp, br or hp (lp when it is left out), and the band-pass centre, the notch and the high-pass cutoff as `centre_hz`, `notch` and `highpass_cutoff_hz`. The noise is carried to iout only. Nothing is typed in from an earlier run. The model works on numbers and arrays alone and imports nothing from simulation/ or benches/, which read the ngspice tables and take the model's shape error with simulation/measure.py on its gain. A test reads the model's imports to keep it so. The model holds agnd as an ideal ground, so it leaves out the agnd return path that shapes the stopband.
 
 On the filter before the input buffer and the hold switches it read the cutoff within 0.29 % of the transistors at every code and corner and with the code held at 0 and 85 C (`make model-records`, recorded in doc/model_records.md). `make model-records` was not run again on the present filter. The noise is an estimate from .noise: each block's noise is carried to iout through the model. Before the input buffer, the whole transistor filter's .noise at typical gave 1.186 nA rms to 100 kHz against the model's 1.189 nA (doc/notes/noise-estimate.md). That comparison was not run again on the present filter.
 
 ## Results
 
-The figures below come from one run of the whole sign-off (`.ci/run` on a clean clone of the present design, 23 min 29 s). Every whole-filter bench simulates integrator_1, integrator_2 and integrator_3 extracted, and the other blocks as schematics: transistors, kit resistors and capacitors, junction areas and estimated wire loads on the top level. The sign-off's table marks most rows "met on the schematic", because their benches hold blocks that are not simulated from a layout. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). doc/datasheet.md gives every row at every corner.
+The figures below come from one run of the whole sign-off here on 2026-12-25 (`make signoff`, every configuration side by side, on the present design). Every whole-filter bench simulates all nine leaves from their reduced extractions (transistors as drawn, capacitance only), and the top level as a schematic with estimated wire loads. The sign-off's own table marks the filter's rows "met on the schematic", because the top-level res_50k resistors, and moccii_feedback in the model's block runs, are simulated from their netlists. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). doc/datasheet.md gives every row at every corner. The rows that moved by more than a tenth of their margin when every leaf was drawn, and why, are in doc/notes/filter-drawn-leaves.md.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| cutoff after trim, distance from 50 kHz | at most 3 % | 1.07 % | typical | filter, integrator_1 to 3 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.35 % | typical | filter, integrator_1 to 3 extracted |
-| spare codes beyond the picked one | at least 2 | 2 | slow_cold | filter, integrator_1 to 3 extracted |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.12 % | fast_hot, 85 C | filter, integrator_1 to 3 extracted |
-| attenuation at 150 kHz, code held | at least 26 dB | 28.0 dB | slow_cold | filter, integrator_1 to 3 extracted |
-| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 27.9 dB | typical, 0 C | filter, integrator_1 to 3 extracted |
-| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 43.8 dB | fast_hot | filter, integrator_1 to 3 extracted |
-| DC current gain | within 1 dB | 0.002 dB | slow_cold | filter, integrator_1 to 3 extracted |
-| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.24 dB | slow_cold | filter, integrator_1 to 3 extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.40 dB | typical | filter, integrator_1 to 3 extracted |
-| THD, 10 kHz, 2 uA peak | at most -40 dB | -67.6 dB | typical | filter, integrator_1 to 3 extracted |
-| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.098 uA | typical | filter, integrator_1 to 3 extracted |
-| power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical | filter, integrator_1 to 3 extracted |
-| reference settled after the supply ramp | at most 100 us | 10.2 us | slow_cold | filter, integrator_1 to 3 extracted |
-| agnd buffer phase margin in the whole filter | at least 60 deg | 92.5 deg | fast_hot | filter, integrator_1 to 3 extracted |
-| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 92.5 deg | fast_hot, 60 pF | filter, integrator_1 to 3 extracted |
-| operating point at every one of the 32 codes (project row) | no failure | 0 failures | every corner | filter, integrator_1 to 3 extracted |
-| settling after a code write, 16 to 12, 0 to 31 and 15 to 16 (project row) | at most 50 us | 36.6 us | slow_cold, 0 to 31 | filter, integrator_1 to 3 extracted |
-| cutoff shift from 2 pF to 50 pF of source at mid-code (project row) | at most 1 % | 0.29 % | slow_cold | filter, integrator_1 to 3 extracted |
-| supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 52.5 dB | fast_hot | filter, integrator_1 to 3 extracted |
-| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 135.5 mV | slow_cold | filter, integrator_1 to 3 extracted |
-| band-pass centre at the picked code, from 50 kHz (project row) | at most 3 % | 1.85 % | typical | filter, integrator_1 to 3 extracted |
-| band-pass peak gain (project row) | within 1 dB | 0.10 dB | fast_hot | filter, integrator_1 to 3 extracted |
-| band-pass Q, from 1 (project row) | at most 10 % | 1.5 % | slow_cold | filter, integrator_1 to 3 extracted |
-| notch at the picked code, from 50 kHz (project row) | at most 3 % | 1.05 % | fast_hot | filter, integrator_1 to 3 extracted |
-| notch depth (project row) | at least 30 dB | 48.1 dB | fast_hot | filter, integrator_1 to 3 extracted |
-| the same, every one of 30 mismatch samples (project row) | at least 25 dB | 36.5 dB | typical | filter, integrator_1 to 3 extracted |
-| band-reject gain at 100 Hz and at 500 kHz (project rows) | within 1 dB | -0.31 dB | fast_hot, 500 kHz | filter, integrator_1 to 3 extracted |
-| high-pass -3 dB frequency, from 50 kHz (project row) | at most 3 % | 0.85 % | typical | filter, integrator_1 to 3 extracted |
-| high-pass gain at 500 kHz (project row) | within 1 dB | -0.58 dB | slow_cold | filter, integrator_1 to 3 extracted |
-| THD of iout_bp at 50 kHz and of iout_hp at 200 kHz, 2 uA peak (project rows) | at most -40 dB | -57.9 and -44.9 dB | slow_cold | filter, integrator_1 to 3 extracted |
-| offset of iout_bp, iout_br and iout_hp, sigma of 30 samples (project rows) | at most 0.3 uA | 0.084, 0.101 and 0.034 uA | typical | filter, integrator_1 to 3 extracted |
-| DC of iout_bp and iout_br with no input, no mismatch (project rows) | within 0.1 uA | 0.19 and 0.34 uA, not met (signoff/pending) | slow_cold | filter, integrator_1 to 3 extracted |
-| DC of iout_hp with no input (project row) | within 0.1 uA | -0.002 uA | fast_hot | filter, integrator_1 to 3 extracted |
-| bank linearity of each extracted integrator (signoff/integrator_N.toml) | at most 0.5 steps | 0.23 steps | fast_hot, integrator_1 | each integrator extracted, alone |
-| model against transistors: trimmed cutoff, band-pass centre, notch | at most 2 % | 0.28, 0.13 and 0.30 % | slow_cold, fast_hot, slow_cold | model from block runs, against the filter |
-| the model's own shape error at mid-code (project row) | at most 1 dB | 0.29 dB | slow_cold | model, from block runs |
-| dynamic range, model from .noise (stretch) | at least 60 dB | 60.06 dB | fast_hot (62.0 dB at typical) | model, from block .noise runs |
+| cutoff after trim, distance from 50 kHz | at most 3 % | 1.11 % | typical | filter, every leaf extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.27 % | typical | filter, every leaf extracted |
+| spare codes beyond the picked one | at least 2 | 5 | slow_cold | filter, every leaf extracted |
+| the same (project row spare_codes) | at least 4 | 5 | slow_cold and fast_hot | filter, every leaf extracted |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.15 % | slow_cold, 85 C | filter, every leaf extracted |
+| attenuation at 150 kHz, code held | at least 26 dB | 28.0 dB | slow_cold | filter, every leaf extracted |
+| least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 27.9 dB | typical, 0 C | filter, every leaf extracted |
+| least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 42.0 dB | fast_hot | filter, every leaf extracted |
+| DC current gain | within 1 dB | -0.017 dB | fast_hot | filter, every leaf extracted |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.28 dB | slow_cold | filter, every leaf extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.42 dB | typical | filter, every leaf extracted |
+| THD, 10 kHz, 2 uA peak | at most -40 dB | -68.4 dB | typical | filter, every leaf extracted |
+| output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.119 uA | typical | filter, every leaf extracted |
+| power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical | filter, every leaf extracted |
+| reference settled after the supply ramp | at most 100 us | 10.1 us | slow_cold | filter, every leaf extracted |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 90.9 deg | fast_hot | filter, every leaf extracted |
+| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 90.9 deg | fast_hot, 60 pF | filter, every leaf extracted |
+| operating point at every one of the 32 codes (project row) | no failure | 0 failures | every corner | filter, every leaf extracted |
+| settling after a code write, 16 to 12, 0 to 31 and 15 to 16 (project row) | at most 50 us | 32.1 us | slow_cold, 0 to 31 | filter, every leaf extracted |
+| cutoff shift from 2 pF to 50 pF of source at mid-code (project row) | at most 1 % | 0.35 % | slow_cold | filter, every leaf extracted |
+| supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 52.4 dB | fast_hot | filter, every leaf extracted |
+| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 139.5 mV | slow_cold | filter, every leaf extracted |
+| distortion at that tone (project row) | at most -40 dB | -59.8 dB | slow_cold | filter, every leaf extracted |
+| X ports' distance from agnd at DC (project row) | at most 20 mV | 0.31 mV | fast_hot | filter, every leaf extracted |
+| band-pass centre at the picked code, from 50 kHz (project row) | at most 3 % | 2.06 % | typical | filter, every leaf extracted |
+| band-pass peak gain (project row) | within 1 dB | 0.15 dB | slow_cold | filter, every leaf extracted |
+| band-pass Q, from 1 (project row) | at most 10 % | 1.8 % | slow_cold | filter, every leaf extracted |
+| notch at the picked code, from 50 kHz (project row) | at most 3 % | 1.05 % | fast_hot | filter, every leaf extracted |
+| notch depth (project row) | at least 30 dB | 53.9 dB | slow_cold | filter, every leaf extracted |
+| the same, every one of 30 mismatch samples (project row) | at least 25 dB | 37.1 dB | typical | filter, every leaf extracted |
+| band-reject gain at 100 Hz and at 500 kHz (project rows) | within 1 dB | -0.59 dB | slow_cold, 500 kHz | filter, every leaf extracted |
+| high-pass -3 dB frequency, from 50 kHz (project row) | at most 3 % | 0.70 % | typical | filter, every leaf extracted |
+| high-pass gain at 500 kHz (project row) | within 1 dB | -0.68 dB | slow_cold | filter, every leaf extracted |
+| THD of iout_bp at 50 kHz and of iout_hp at 200 kHz, 2 uA peak (project rows) | at most -40 dB | -56.0 and -43.2 dB | slow_cold | filter, every leaf extracted |
+| offset of iout_bp, iout_br and iout_hp, sigma of 30 samples (project rows) | at most 0.3 uA | 0.050, 0.119 and 0.033 uA | typical | filter, every leaf extracted |
+| DC of iout_bp, iout_br and iout_hp with no input, no mismatch (project rows) | within 0.1 uA | -0.0035, -0.020 and -0.0014 uA | slow_cold, fast_hot, typical | filter, every leaf extracted |
+| bank linearity of each extracted integrator (signoff/integrator_N.toml) | at most 0.5 steps | 0.29 steps | fast_hot, integrator_2 | each integrator extracted, alone |
+| model against transistors: trimmed cutoff, band-pass centre, notch | at most 2 % | 0.55, 0.21 and 0.15 % | slow_cold | model from block runs, against the filter |
+| the model's own shape error at mid-code (project row) | at most 1 dB | 0.31 dB | slow_cold | model, from block runs |
+| dynamic range, model from .noise (stretch) | at least 60 dB | 60.12 dB | fast_hot (61.3 dB at typical) | model, from block .noise runs |
 
-All five planted faults were caught in that run. The offset sigma over 300 mismatch samples was 0.109 uA at typical on the filter before the outputs and the drawn integrator_2 and integrator_3 (`make offset-300`); it was not run again. The crossings of the ranges (doc/crossings.md) were run on the filter before the outputs and the lead resistors, and the supply rejection again once integrator_2 and integrator_3 were drawn; the outputs' rows have not been run at the crossings. `make tied` and `make model-records` were not run on the present filter. The plan budgets still missed and the two output offset rows are listed in signoff/pending, which CI prints.
+All five planted faults were caught in that run but bank_branch, whose build stopped on a drawing limit of the bank script that the run found; the script is fixed (doc/notes/bank-top-plate-spine.md), and the fault is judged again in CI. The offset sigma over 300 mismatch samples at typical was 0.112 uA (`make offset-300`, every leaf extracted, 2026-12-25), and 0.058, 0.119 and 0.038 uA on iout_bp, iout_br and iout_hp; the conveyor output offsets read 35.8, 44.5 and 27.0 nA against 75, 100 and 56. `make tied` met every low-pass row (Pins, above). The crossings of the ranges (`make crossings`, 2026-12-25, every leaf extracted, no mismatch samples) met every row that their benches carry; the nearest were spare_codes 4 and stopband 40.5 dB at ss_low_passives, supply rejection 50.8 dB and the model's band-pass centre 1.79 % at sf (doc/crossings.md). The plan budgets still missed are listed in signoff/pending, which CI prints.
 
-CI took 23 min 29 s, past the 15 minutes that the project allows: pytest and the layouts take under a minute, the six block configurations 30 s to 3 min each while the filter's runs, and signoff/hammer_pole.toml about 23 min (1,116 s of rows and 261 s of planted faults). The filter's rows are CPU-bound on the eight cores. The extracted integrators, the three added ADC inputs and the per-code operating-point bench account for most of the rise from 11 minutes.
+Each configuration's time in that run, all seven side by side on the eight cores (wall time, and the user plus sys CPU time of its processes): signoff/hammer_pole.toml 893 s and 90.6 CPU-minutes (765 s of rows, 127 s of planted faults); integrator_1.toml 114 s and 2.3; integrator_2.toml 107 s and 2.3; integrator_3.toml 113 s and 2.4; conveyors.toml 75 s and 1.7; bias.toml 66 s and 1.3; agnd.toml 29 s and 0.5. The whole `make signoff`, with the layouts and extractions, took 14 min 55 s and 101 CPU-minutes. CITIME
 
 ## Set-up
 
@@ -137,7 +141,7 @@ make test    # pytest, then the whole sign-off
 
 On this machine python3 is pyenv's 3.11, and the install works as root and with an empty HOME, because pip keeps no cache. pip refuses to install into an externally managed Python such as Debian's /usr/bin/python3. Where that is the python3 on the path, activate a virtualenv first, so that the benches' python3 is the one that holds the packages.
 
-`make sim` builds the generated netlists and integrator_1's layout, runs the ac, trim, thd, power, offset and noise benches at typical with no mismatch samples, and ends with their figures, one `bench.name = value` a line (also in build/sim/figures.txt). Here it took 232 s on one core, integrator_1 extracted. `make sim BENCH=ac CORNER=slow_cold` runs one bench at one corner, and SAMPLES=300 adds that many mismatch samples.
+`make sim` builds the generated netlists, every layout and its reduced extraction, runs the ac, trim, thd, power, offset and noise benches at typical with no mismatch samples, and ends with their figures, one `bench.name = value` a line (also in build/sim/figures.txt). On a fresh checkout here it took 4 min 48 s and 4.8 CPU-minutes, the layouts and extractions included, with every leaf drawn. `make sim BENCH=ac CORNER=slow_cold` runs one bench at one corner, and SAMPLES=300 adds that many mismatch samples.
 
 ## Sign-off
 

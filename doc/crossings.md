@@ -16,32 +16,42 @@ fast_hot_low is the crossing of fast process, 85 C and the lowest supply, where 
 
 ## Results
 
-All figures are from one `make crossings` (the nominal runs, `--samples 0`, two jobs) on the filter with the buffered source, the bottom-plate banks with their hold switches, the ripple filters on agnd and on the buffer's Y, and integrator_1 drawn with its redrawn cascode row. Every whole-filter bench simulated integrator_1 extracted and the other blocks as schematics with their estimated wire loads. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The mid-code cutoff is the ac bench's, at the crossing's temperature.
+All figures are from one `make crossings CROSSING_JOBS=6` (2026-12-25, the nominal runs, `--samples 0`) on the present filter: every leaf (the three integrators, the six conveyors, bias and agnd) simulated from its reduced extraction, the top level as a schematic with estimated wire loads. It took 9 min 6 s and 52 CPU-minutes. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The mid-code cutoff is the ac bench's, at the crossing's temperature.
 
 | Corner | window error (mV) | start-up (us) | shape error (dB) | stopband (dB) | mid-code cutoff (kHz) | agnd phase margin, 2 / 10 / 60 pF (deg) | code | trimmed error (%) | spare codes |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 2.47 | 10.15 | 0.168 | 58.7 | 34.56 | 94.1 / 94.1 / 94.2 | 3 | 0.74 | 3 |
-| ff_cold_low | 1.99 | 10.10 | 0.235 | 42.3 | 60.93 | 93.3 / 93.3 / 93.4 | 25 | 0.07 | 6 |
-| fast_hot_low | 2.18 | 10.06 | 0.216 | 43.6 | 58.25 | 92.4 / 92.4 / 92.5 | 25 | 0.07 | 6 |
-| sf | 2.31 | 10.13 | 0.089 | 50.3 | 45.47 | 95.2 / 95.2 / 95.2 | 12 | 0.15 | 12 |
-| fs | 2.23 | 10.13 | 0.144 | 50.5 | 45.06 | 92.5 / 92.5 / 92.5 | 12 | 1.10 | 12 |
-| ss_low_passives | 1.97 | 10.10 | 0.235 | 41.8 | 62.14 | 91.8 / 91.8 / 91.8 | 26 | 0.11 | 5 |
-| ff_high_passives | 1.69 | 10.19 | 0.172 | 59.3 | 34.14 | 96.0 / 96.0 / 96.0 | 3 | 0.74 | 3 |
+| ss_hot | 2.38 | 10.05 | 0.312 | 54.4 | 35.50 | 93.5 / 93.5 / 93.5 | 5 | 0.02 | 5 |
+| ff_cold_low | 1.87 | 10.04 | 0.086 | 41.0 | 62.46 | 91.9 / 91.9 / 91.9 | 26 | 0.69 | 5 |
+| fast_hot_low | 2.00 | 10.01 | 0.100 | 42.1 | 59.73 | 90.7 / 90.7 / 90.7 | 26 | 0.69 | 5 |
+| sf | 2.13 | 10.06 | 0.174 | 48.1 | 46.69 | 94.0 / 94.0 / 94.0 | 13 | 0.67 | 13 |
+| fs | 2.19 | 10.05 | 0.362 | 48.0 | 46.11 | 91.7 / 91.7 / 91.7 | 13 | 0.61 | 13 |
+| ss_low_passives | 1.90 | 10.04 | 0.094 | 40.5 | 63.63 | 90.8 / 90.8 / 90.8 | 27 | 0.82 | 4 |
+| ff_high_passives | 1.57 | 10.10 | 0.265 | 54.8 | 35.15 | 94.9 / 94.9 / 94.9 | 5 | 1.30 | 5 |
 
-The benches that the changed filter added:
-
-| Corner | source shift 2 to 50 pF (%) | to 100 pF (%) | code write 16 to 12 / 0 to 31 / 15 to 16 (us) | codes without an operating point | supply rejection (dB) | the same, integrator_2 and 3 drawn (dB) |
+| Corner | source shift 2 to 50 pF (%) | to 100 pF (%) | code write 16 to 12 / 0 to 31 / 15 to 16 (us) | codes without an operating point | supply rejection (dB), at (kHz) | X ports from agnd (mV) |
 |---|---|---|---|---|---|---|
-| ss_hot | 0.31 | 1.17 | 12.5 / 35.7 / 22.5 | 0 of 32 | 53.4 | 55.1 |
-| ff_cold_low | 0.29 | 1.09 | 5.2 / 17.9 / 6.4 | 0 of 32 | 50.0 | 51.8 |
-| fast_hot_low | 0.29 | 1.08 | 5.4 / 18.9 / 6.6 | 0 of 32 | 49.8 | 51.5 |
-| sf | 0.18 | 0.70 | 7.0 / 25.1 / 8.5 | 0 of 32 | 50.0 | 51.4 |
-| fs | 0.38 | 1.45 | 10.2 / 26.7 / 11.2 | 0 of 32 | 52.2 | 53.9 |
-| ss_low_passives | 0.42 | 1.60 | 7.7 / 19.1 / 8.4 | 0 of 32 | 49.7 | 51.6 |
-| ff_high_passives | 0.19 | 0.75 | 9.8 / 34.8 / 21.3 | 0 of 32 | 54.6 | 56.2 |
+| ss_hot | 0.33 | 1.28 | 9.5 / 33.8 / 20.7 | 0 of 32 | 55.1 at 28.8 | 0.38 |
+| ff_cold_low | 0.31 | 1.19 | 5.0 / 17.9 / 6.1 | 0 of 32 | 51.7 at 50.0 | 0.13 |
+| fast_hot_low | 0.31 | 1.17 | 5.3 / 18.8 / 6.4 | 0 of 32 | 51.4 at 47.9 | 0.23 |
+| sf | 0.20 | 0.76 | 7.0 / 24.8 / 14.1 | 0 of 32 | 50.8 at 43.7 | 0.02 |
+| fs | 0.41 | 1.58 | 7.2 / 25.0 / 8.6 | 0 of 32 | 53.8 at 36.3 | 0.41 |
+| ss_low_passives | 0.44 | 1.72 | 4.9 / 17.5 / 6.0 | 0 of 32 | 51.5 at 50.0 | 0.13 |
+| ff_high_passives | 0.21 | 0.83 | 9.6 / 34.2 / 21.0 | 0 of 32 | 56.1 at 28.8 | 0.47 |
 
-Every block works at every crossing. Every row that these benches carry is met but one. supply_rejection read 49.73 dB at ss_low_passives and 49.85 dB at fast_hot_low, against its 50 dB, with the least rejection near 47 kHz. Both are crossings of the low passives with the lowest supply. integrator_2 and integrator_3 were drawn after this run, and the psrr bench was then run again at the crossings with the three integrators extracted (`signoff sim crossings/hammer_pole_crossings.toml psrr --corner ... --samples 0`). Its least figure over the seven crossings was 51.42 dB (sf), and every crossing met the row. The drawn banks carry less capacitance from the nodes to avss than the wire loads that stood in for them. The last column gives that second run, read from its values.csv.
+The outputs at the picked code (trim bench), with the model's band-pass centre and notch against the transistors':
 
-The conveyor window bench uses its own stand-ins for the bias current and agnd (a fixed 5 uA and 0.545·avdd), so it checks the conveyor alone. The largest code-write time, 35.7 us for 0 to 31 at ss_hot, stays inside the 50 us of the row. The agnd margin hardly moves with the source now that the buffer isolates iin.
+| Corner | band-pass centre (kHz) | peak (dB) | Q | notch (kHz) | notch depth (dB) | band-reject at 500 kHz (dB) | high-pass corner (kHz) | high-pass at 500 kHz (dB) | model: cutoff / centre / notch (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 50.87 | 0.15 | 0.982 | 49.58 | 53.9 | -0.59 | 49.95 | -0.68 | 0.55 / 0.21 / 0.15 |
+| ff_cold_low | 49.82 | 0.09 | 0.998 | 49.10 | 56.6 | -0.39 | 49.50 | -0.54 | 0.36 / 0.13 / 0.10 |
+| fast_hot_low | 49.82 | 0.09 | 0.998 | 49.10 | 56.6 | -0.39 | 49.50 | -0.54 | 0.36 / 0.13 / 0.10 |
+| sf | 50.76 | 0.12 | 0.991 | 49.80 | 56.8 | -0.34 | 50.13 | -0.45 | 1.04 / 1.79 / 0.15 |
+| fs | 50.53 | 0.00 | 0.982 | 49.68 | 38.3 | -0.62 | 50.62 | -0.78 | 0.49 / 0.22 / 0.10 |
+| ss_low_passives | 49.82 | 0.07 | 0.997 | 49.13 | 48.2 | -0.45 | 49.63 | -0.61 | 0.37 / 0.11 / 0.10 |
+| ff_high_passives | 50.22 | 0.14 | 0.984 | 49.03 | 56.5 | -0.48 | 49.41 | -0.57 | 0.46 / 0.19 / 0.10 |
+
+Every block works at every crossing, and every row that these benches carry is met. The rows nearest their limits: spare_codes 4 at ss_low_passives (at least 4), stopband 40.5 dB at ss_low_passives (at least 40), supply_rejection 50.8 dB at sf (at least 50), model_bandpass_centre 1.79 % at sf (at most 2), and notch_frequency 1.95 % at ff_high_passives (at most 3). The ac and trim benches at ff_cold_low and fast_hot_low read the same outputs at 27 C, since the trim bench runs at 27 C. At sf the model puts the band-pass centre 1.8 % low, while its cutoff and notch stay within 1.04 and 0.15 %; the cause was not traced. At fs the notch is 38.3 dB deep against 48 to 57 dB elsewhere; the conveyor window's alpha error is also largest there (0.76 %), but whether it sets the depth was not traced.
+
+The conveyor window bench uses its own stand-ins for the bias current and agnd (a fixed 5 uA and 0.545·avdd), so it checks the conveyor alone. The largest code-write time, 34.2 us for 0 to 31 at ff_high_passives, stays inside the 50 us of the row. The agnd margin hardly moves with the source, since the buffer isolates iin.
 
 Not run at the crossings: the mismatch rows (this run had no samples), and the offset, THD, power, held-code, 45 kHz swing and power-up benches.

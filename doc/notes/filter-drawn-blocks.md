@@ -13,7 +13,7 @@ The extracted banks carry more capacitance on their nodes than the wire loads th
 | cutoff_held_stretch (held), worst | 2.92 % | 3.74 % (slow_cold, 85 C) |
 | supply_rejection (psrr), worst | 50.6 dB (fast_hot) | 52.5 dB (fast_hot) |
 
-The cutoff falls by the added capacitance, which the trim takes up. The held cutoff moved toward its 4 % stretch limit; the larger share of junction and wiring capacitance on the nodes, which does not follow the MIM units over temperature, is the likely cause, and it was not traced further. The supply rejection rose: the extraction splits the banks' wiring capacitance between agnd and avss (0.36 and 0.21 pF on integrator_1's bank), where the estimates put all of it on avss. At the crossings the supply rejection had read 49.73 dB at ss_low_passives with the estimated loads, and read 51.42 dB at worst with the banks extracted (doc/crossings.md).
+The cutoff falls by the added capacitance, which the trim takes up. The held cutoff moved toward its 4 % stretch limit; the larger share of junction and wiring capacitance on the nodes, which does not follow the MIM units over temperature, is the likely cause, and it was not traced further. The supply rejection rose: the extraction splits the banks' wiring capacitance between agnd and avss (0.36 and 0.21 pF on integrator_1's bank), where the estimates put all of it on avss. At the crossings the supply rejection had read 49.73 dB at ss_low_passives with the estimated loads, and read 51.42 dB at worst with the banks extracted. With every leaf drawn the crossings read 50.8 dB at worst, at sf (doc/crossings.md).
 
 ## The top-level conveyors
 
