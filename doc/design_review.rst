@@ -378,7 +378,7 @@ A review of the signed-off filter, with every leaf drawn and clean in DRC and LV
      - CI took 20 min 42 s and 132 CPU-minutes, and op_codes spent 409 s a corner reloading the netlist at every code
      - moderate
      - op_codes loads the filter once per corner and alters the code pins' sources between operating points; the reduced extractions of D2
-     - op_codes 2 min 50 s of CPU at typical with every leaf drawn; the filter's configuration 893 s wall and 91 CPU-minutes in the run above; CI's time on a clean clone in the README
+     - op_codes 2 min 50 s of CPU at typical with every leaf drawn; the filter's configuration 893 s wall and 91 CPU-minutes in the run above; CI on a clean clone 10 min 58 s and 67.5 CPU-minutes, the filter's configuration 612 s and 59 CPU-minutes (README)
    * - D6
      - The trim-range row was met with no margin: slow_cold left exactly two spare codes, because the 28 fixed units were chosen for an R_x of 4 to 5 kohm and the drawn R_x is 6.2 to 7.7 kohm
      - moderate

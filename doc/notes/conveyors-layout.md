@@ -151,6 +151,12 @@ bench prints before that step were:
 | notch_depth_db | 30.51 | 29.56 |
 | hp_corner_error_pct | 3.600 | 3.919 |
 
+The two runs above predate the schematics in drawn fingers and the reduced extractions. Since
+then every filter bench in signoff/hammer_pole.toml simulates all six conveyors, bias and agnd
+from their reduced extractions, as well as the integrators (notes "Schematics in drawn fingers",
+"Reduced extraction of the drawn blocks" and "Rows that moved with every leaf drawn"), and the nominal output offsets are
+met there.
+
 ## Integrators unchanged
 
 `layout/conveyor.py` was not changed. integrator_1 to integrator_3 and agnd were rebuilt by

@@ -27,6 +27,8 @@ The sensor's own noise (its shunt is opened in the block run) and the ADC's nois
 
 ## Results
 
+The present sign-off (CI on a clean clone, 2026-12-25, every leaf simulated from its reduced extraction, the block runs of the model through the same netlists) read 1.2197 nA rms and 61.29 dB at typical (code 13), 1.0975 nA and 62.20 dB at slow_cold (code 5), and 1.3947 nA and 60.12 dB at fast_hot (code 26). The table below is the earlier run that the rest of this note discusses.
+
 `signoff sim signoff/hammer_pole.toml noise --corner CORNER`, integrator_1 extracted, the other blocks as schematics. The group columns are each group's own rms at the output (nA).
 
 | Corner | Code | Output noise (nA rms) | Dynamic range (dB) | Conveyors | Resistors | Switches | agnd |
