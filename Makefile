@@ -17,10 +17,10 @@ cells: cells/integrator_1.spice cells/integrator_2.spice cells/integrator_3.spic
        cells/moccii_input.spice cells/moccii_feedback.spice
 
 # Grouped targets (&:), so that make -j runs each generator once.
-cells/integrator_1.spice cells/integrator_2.spice cells/integrator_3.spice &: scripts/gen_integrators.py
+cells/integrator_1.spice cells/integrator_2.spice cells/integrator_3.spice &: scripts/gen_integrators.py scripts/drawn_finger.py
 	$(PYTHON) scripts/gen_integrators.py
 
-cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cells/moccii_lowpass.spice &: scripts/gen_conveyors.py cells/moccii.spice
+cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cells/moccii_lowpass.spice &: scripts/gen_conveyors.py scripts/drawn_finger.py cells/moccii.spice
 	$(PYTHON) scripts/gen_conveyors.py
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)

@@ -97,7 +97,7 @@ def read(path):
     ended = False
     body = []
     groups = {}
-    counts = {"transistors": 0, "mims": 0, "dummies": 0, "capacitors": 0, "resistors": 0}
+    counts = {"transistors": 0, "mims": 0, "dummies": 0, "capacitors": 0}
 
     for number, line in logical_lines(text):
         where = f"{path}:{number}"
@@ -139,7 +139,6 @@ def read(path):
         # KIT DEVICES
         name, nets, model, parameters = split_instance(tokens, where)
         if is_resistor(model):
-            counts["resistors"] += 1
             body.append(line)
             continue
 

@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from drawn_finger import junctions
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # name: outputs whose mirror and cascode devices are scaled (gain and reason), and added
@@ -48,7 +50,6 @@ FINGERS = {
     "moccii_lowpass": {"mirror_n": 2.335, "cascode_n": 3.335},      # 4/3 of 14 and 20 um is eight
 }
 FINGER_TOLERANCE = 0.005    # the drawn total may differ from the sized one by this share
-SD_LENGTH = 0.31            # drawn source or drain strip, shared by two fingers
 
 DEVICE = re.compile(r"^(x\S+)(\s.*\s)w=([0-9.]+) l=([0-9.]+) m=(\d+) mult=(\d+) ad=\S+ as=\S+ pd=\S+ ps=\S+(.*)$")
 
@@ -71,10 +72,7 @@ def fingered(line, gain, fingers):
     count = round(total / width)
     if count < 1 or abs(count * width - total) > FINGER_TOLERANCE * total:
         raise ValueError(f"{name}: {total:g} um does not split into fingers of {width:g} um")
-    area = round(width * SD_LENGTH / 2, 6)
-    perimeter = round(width + SD_LENGTH, 6)
-    return (f"{name}{nodes}w={width:g} l={length} m={count} mult={count} "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}{rest}")
+    return f"{name}{nodes}w={width:g} l={length} m={count} mult={count} {junctions(width)}{rest}"
 
 
 def copied_device(line, source, output):

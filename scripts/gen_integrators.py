@@ -3,6 +3,8 @@
 import math
 from pathlib import Path
 
+from drawn_finger import junctions
+
 ROOT = Path(__file__).resolve().parent.parent
 
 UNIT_W = 18.3            # MIM unit side (um), 0.64 pF at typical
@@ -34,15 +36,10 @@ DRIVER_L = 0.5
 # No wire loads: every integrator is drawn, and the filter simulates its extraction.
 
 
-SD_LENGTH = 0.31          # drawn source or drain strip, shared by two fingers
-
-
 def mos(name, d, g, s, b, kind, w, l, fingers=1):
     """One device as drawn: w one finger, m and mult the count, one finger's junctions."""
-    area = round(w * SD_LENGTH / 2, 6)
-    perim = round(w + SD_LENGTH, 6)
     return (f"x{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_g5v0d10v5 "
-            f"w={w:g} l={l:g} m={fingers} mult={fingers} ad={area:g} as={area:g} pd={perim:g} ps={perim:g}")
+            f"w={w:g} l={l:g} m={fingers} mult={fingers} {junctions(w)}")
 
 
 def integrator(index, scale):
@@ -59,8 +56,14 @@ def integrator(index, scale):
     if index in LEAD:
         width, length = LEAD[index]
         lines += ["", "* PHASE LEAD",
+                  "* Its zero at 1/(R*C) cancels part of the Z mirrors' lag (poles near 2 MHz), which",
+                  "* pulled the four outputs apart.",
                   f"xlead in bank avss sky130_fd_pr__res_high_po w={width:g} l={length:g}"]
-    lines += ["", f"* FIXED UNITS ({fixed} of {UNIT_W:g} um)"]
+    lines += ["", f"* FIXED UNITS ({fixed} of {UNIT_W:g} um, 0.64 pF each at typical)",
+              f"* {FIXED_UNITS} x {scale} units centre the picked codes on the drawn conveyors' R_x, with",
+              "* at least four codes to spare at every corner."]
+    if index in EXTRA_FIXED:
+        lines.append(f"* {EXTRA_FIXED[index]} more take up the loads that do not scale with the banks, which raised Q.")
     header = [
         "",
         "* SWITCHED BRANCHES",
@@ -68,6 +71,7 @@ def integrator(index, scale):
         "* holds them at hold, a replica of the node's DC level. An off branch then already carries",
         "* its on-state charge, so a code write steps no node by the X shift. The switch pair shares",
         "* one diffusion and widens with its branch to keep R_on*C under 50 ns at ss, 85 C, 3.0 V.",
+        "* The inverters hold a static code, so they are small: they carry only leakage.",
     ]
     for unit in range(fixed):
         lines.append(f"xcf{unit} agnd {bank} sky130_fd_pr__cap_mim_m3_1 w={UNIT_W:g} l={UNIT_W:g}")

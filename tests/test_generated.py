@@ -13,6 +13,9 @@ def load_script(name):
     return module
 
 
+drawn_finger = load_script("drawn_finger")
+
+
 def test_committed_integrators_match_generator():
     generator = load_script("gen_integrators")
     for index, scale in ((1, 1), (2, 2), (3, 4)):
@@ -68,6 +71,12 @@ def test_conveyor_ratios():
             assert parameter(lines[device], "l") == parameter(base[device], "l")
 
 
+def test_finger_junctions_known_answer():
+    # a 5 um finger between two 0.31 um strips, as the hand-written moccii carries it
+    assert drawn_finger.junctions(5) == "ad=0.775 as=0.775 pd=5.31 ps=5.31"
+    assert drawn_finger.junctions(0.5) == "ad=0.0775 as=0.0775 pd=0.81 ps=0.81"
+
+
 def test_conveyor_fingers():
     generator = load_script("gen_conveyors")
     source = (ROOT / "cells" / "moccii.spice").read_text()
@@ -75,7 +84,7 @@ def test_conveyor_fingers():
         lines = devices(generator.variant(source, name, plan))
         for line in lines.values():
             assert parameter(line, "m") == parameter(line, "mult")
-            assert parameter(line, "ad") == pytest.approx(parameter(line, "w") * generator.SD_LENGTH / 2, rel=1e-4)
+            assert parameter(line, "ad") == pytest.approx(parameter(line, "w") * drawn_finger.SD_LENGTH / 2, rel=1e-4)
         for group, pattern in generator.GROUPS.items():
             fingers = {parameter(line, "w") for device, line in lines.items() if pattern.match(device)}
             assert fingers == {generator.FINGERS.get(name, {}).get(group, min(fingers))}
