@@ -128,7 +128,7 @@ The figures below come from one run of the whole sign-off here on 2026-12-25 (`m
 
 All five planted faults were caught in that run but bank_branch, whose build stopped on a drawing limit of the bank script that the run found; the script is fixed (doc/notes/bank-top-plate-spine.md), and the fault is judged again in CI. The offset sigma over 300 mismatch samples at typical was 0.112 uA (`make offset-300`, every leaf extracted, 2026-12-25), and 0.058, 0.119 and 0.038 uA on iout_bp, iout_br and iout_hp; the conveyor output offsets read 35.8, 44.5 and 27.0 nA against 75, 100 and 56. `make tied` met every low-pass row (Pins, above). The crossings of the ranges (`make crossings`, 2026-12-25, every leaf extracted, no mismatch samples) met every row that their benches carry; the nearest were spare_codes 4 and stopband 40.5 dB at ss_low_passives, supply rejection 50.8 dB and the model's band-pass centre 1.79 % at sf (doc/crossings.md). The plan budgets still missed are listed in signoff/pending, which CI prints.
 
-Each configuration's time in that run, all seven side by side on the eight cores (wall time, and the user plus sys CPU time of its processes): signoff/hammer_pole.toml 893 s and 90.6 CPU-minutes (765 s of rows, 127 s of planted faults); integrator_1.toml 114 s and 2.3; integrator_2.toml 107 s and 2.3; integrator_3.toml 113 s and 2.4; conveyors.toml 75 s and 1.7; bias.toml 66 s and 1.3; agnd.toml 29 s and 0.5. The whole `make signoff`, with the layouts and extractions, took 14 min 55 s and 101 CPU-minutes. CI on a clean clone (`time env HOME= CI=true bash .ci/run`, 2026-12-25, eight cores) took 10 min 58 s and 67.5 CPU-minutes (65.0 user, 2.5 sys), within the 25 minutes and 150 CPU-minutes that the project allows; it printed 429 pytest passed, SIGNOFF PASS for all seven configurations (hammer_pole 57 of 57 rows in 466 s and 5 of 5 planted faults in 146 s, bank_branch caught at 6.17 % on cutoff_trimmed) and the same figures as the run above. Its configuration times: hammer_pole 612 s and 59.1 CPU-minutes; integrator_1 79 s and 1.6; integrator_2 75 s and 1.6; integrator_3 77 s and 1.7; conveyors 46 s and 1.2; bias 40 s and 0.8; agnd 20 s and 0.3. Why the `make signoff` run above took longer was not traced; other runs may have shared its cores.
+Each configuration's time in that run, all seven side by side on the eight cores (wall time, and the user plus sys CPU time of its processes): signoff/hammer_pole.toml 893 s and 90.6 CPU-minutes (765 s of rows, 127 s of planted faults); integrator_1.toml 114 s and 2.3; integrator_2.toml 107 s and 2.3; integrator_3.toml 113 s and 2.4; conveyors.toml 75 s and 1.7; bias.toml 66 s and 1.3; agnd.toml 29 s and 0.5. The whole `make signoff`, with the layouts and extractions, took 14 min 55 s and 101 CPU-minutes. CI on a clean clone (`time env HOME= CI=true bash .ci/run`, 2026-12-25, eight cores) took 10 min 58 s and 67.5 CPU-minutes (65.0 user, 2.5 sys), within the 25 minutes and 150 CPU-minutes that the project allows (a second clean-clone run, after a change to the generators' comments and helpers that left every netlist's devices and every GDS the same, took 13 min 58 s and 89.1 CPU-minutes with the same verdicts); it printed 429 pytest passed, SIGNOFF PASS for all seven configurations (hammer_pole 57 of 57 rows in 466 s and 5 of 5 planted faults in 146 s, bank_branch caught at 6.17 % on cutoff_trimmed) and the same figures as the run above. Its configuration times: hammer_pole 612 s and 59.1 CPU-minutes; integrator_1 79 s and 1.6; integrator_2 75 s and 1.6; integrator_3 77 s and 1.7; conveyors 46 s and 1.2; bias 40 s and 0.8; agnd 20 s and 0.3. Why the `make signoff` run above took longer was not traced; other runs may have shared its cores.
 
 ## Set-up
 
