@@ -44,6 +44,15 @@ REFERENCE_BUS = -4.0
 AGND_BUS = (-7.0, -1.0)   # metal 4, across the decoupling's top plate strips
 AVSS_BUS = (-13.0, -9.0)  # metal 3, into the decoupling's bottom plates
 
+# EDGE PINS, below the avss bus
+# avdd and ibias drop on metal 2 under the buses, agnd leaves its bus on metal 4 over the avss bus.
+EDGE = -16.3
+PIN_HEIGHT = 1.0
+AVDD_DROP = 86.5          # left of the reference bus
+AGND_PIN = (102.0, 112.0)
+AVSS_PIN = (114.5, 117.5)
+SUPPLY_PIN = 3.0
+
 # DECOUPLING: one row right of the buffer
 DECOUPLING_GAP = 2.0      # capm to capm; the bottom plates are joined in metal 3
 DECOUPLING_CLEARANCE = 6.0
@@ -187,6 +196,31 @@ def draw_decoupling(top, count, side, x0):
     return end
 
 
+def draw_edge_pins(top, pins):
+    """Ports at the lower edge: (metal, area) of each."""
+    top_of_pin = EDGE + PIN_HEIGHT
+    pin_y = top_of_pin - 0.25
+
+    # avdd: from its bus, ibias: from its pin at the buffer, both on metal 2 to a metal 3 pin
+    # The ibias via sits below the buffer, whose channel tracks pass under its pins.
+    ibias = pins["ibias"]
+    turn = ibias.y1 - 0.5
+    rect(top, "m3", ibias.x1, turn - 0.25, ibias.x2, ibias.y2)
+    via(top, ibias.cx, turn, "m2", "m3")
+    drops = {"avdd": (AVDD_DROP, AVDD_BUS), "ibias": (ibias.cx, turn)}
+    edge_pins = {}
+    for net, (x, start) in drops.items():
+        rect(top, "m2", x - 0.2, pin_y, x + 0.2, start)
+        via(top, x, pin_y, "m2", "m3")
+        width = SUPPLY_PIN if net == "avdd" else 0.5
+        edge_pins[net] = ("m3", rect(top, "m3", x - width / 2, EDGE, x + width / 2, top_of_pin))
+
+    # agnd and avss: stubs off their buses
+    edge_pins["agnd"] = ("m4", rect(top, "m4", AGND_PIN[0], EDGE, AGND_PIN[1], AGND_BUS[1]))
+    edge_pins["avss"] = ("m3", rect(top, "m3", AVSS_PIN[0], EDGE, AVSS_PIN[1], AVSS_BUS[0] + 1.0))
+    return {net: (metal, Rect(area.x1, EDGE, area.x2, top_of_pin)) for net, (metal, area) in edge_pins.items()}
+
+
 def build():
     plan = read_plan()
     layout = db.Layout()
@@ -225,9 +259,15 @@ def build():
         rect(top, "m2", x - 0.2, y - 0.4, pin.cx, y + 0.4)
     via(top, REFERENCE_X, REFERENCE_BUS, "m2", "m3")
 
-    # labels: the ports, and the inner nets that the benches set or probe
+    # EDGE PINS
+    edge_pins = draw_edge_pins(top, pins)
+
+    # labels: the ports at the edge, and the inner nets that the benches set or probe
+    for net, (metal, area) in edge_pins.items():
+        label(top, metal, area.cx, area.cy, net, area)
     for net, area in pins.items():
-        label(top, "m3", area.cx, area.cy, net)
+        if net not in edge_pins:
+            label(top, "m3", area.cx, area.cy, net)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))

@@ -26,6 +26,10 @@ LEAD_GAP = 2.0            # from the in head to the conveyor's Y pin
 LEAD_TOP = -1.8           # upper edge of the strip, clear of the plate tabs above
 LEAD_CLEARANCE = 0.3      # heads to the agnd bus below and to the array's last track
 
+# EDGE PINS
+PIN_HEIGHT = 1.0
+HOLD_DROP = 2.0           # from the hold bus's end, clear of the lead's heads
+
 
 def draw_resistor(cell, x, width, body):
     """Segments in series, both ends at the top; returns (first end, last end) and the dummies' heads."""
@@ -153,21 +157,27 @@ def build(name, inner, bit_columns):
     via(top, right.cx, left.cy, "m1", "m2")
     rect(top, "m2", left.cx, left.cy - 0.2, right.cx, left.cy + 0.2)
 
+    # EDGE PINS
+    # Every port leaves on metal 3 at the lower edge, in line with the trim pins, so that the
+    # macro's channel meets them all at one height. The conveyor's columns run straight down
+    # past the buses and tap strips, and hold drops from its bus beside the array.
+    edge = min(area.y1 for net, area in pins.items() if net.startswith("trim"))
+    columns = {"in": y_pin, "outp": conveyor_pin["zp1"], "fb": conveyor_pin["zp2"], "agnd": conveyor_pin["zn"],
+               "ibias": conveyor_pin["ibias"], "avdd": conveyor_pin["avdd"], "avss": conveyor_pin["avss"]}
+    edge_pins = {}
+    for net, column in columns.items():
+        rect(top, "m3", column.x1, edge, column.x2, column.y2)
+        edge_pins[net] = Rect(column.x1, edge, column.x2, edge + PIN_HEIGHT)
+    hold_bus = pins["hold"]
+    hold_x = hold_bus.x2 - HOLD_DROP
+    via(top, hold_x, hold_bus.cy, "m1", "m3")
+    rect(top, "m3", hold_x - 0.25, edge, hold_x + 0.25, hold_bus.cy)
+    edge_pins["hold"] = Rect(hold_x - 0.25, edge, hold_x + 0.25, edge + PIN_HEIGHT)
+    edge_pins.update({net: area for net, area in pins.items() if net.startswith("trim")})
+
     # port labels
-    ports = {
-        "in": ("m1", in_pin or pins["bank"]),
-        "agnd": ("m1", pins["agnd"]),
-        "hold": ("m1", pins["hold"]),
-        "outp": ("m3", conveyor_pin["zp1"]),
-        "fb": ("m3", conveyor_pin["zp2"]),
-        "ibias": ("m3", conveyor_pin["ibias"]),
-        "avdd": ("m1", pins["avdd"]),
-        "avss": ("m1", pins["avss"]),
-    }
-    ports.update({f"trim{bit}": ("m3", pins[f"trim{bit}"]) for bit in range(5)})
-    for net, (metal, area) in ports.items():
-        x = area.x1 + 0.5 if area.width > 2 else area.cx
-        label(top, metal, x, area.cy, net)
+    for net, area in edge_pins.items():
+        label(top, "m3", area.cx, area.cy, net, area)
 
     output = ROOT / "build" / "gds" / f"{name}.gds"
     output.parent.mkdir(parents=True, exist_ok=True)
