@@ -1,0 +1,598 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import lef
+from devices import Rect, cut_array, dbu, fill, label, mim_unit, rect, series_strip, snap, via, via_stack
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "hammer_pole.spice"
+GDS = ROOT / "build" / "gds"
+OUTPUT = GDS / "hammer_pole.gds"
+LEF_OUTPUT = ROOT / "build" / "lef" / "hammer_pole.lef"
+CELL = "hammer_pole"
+
+
+class LayoutError(Exception):
+    pass
+
+
+# FLOOR PLAN
+# y = 0 is the integrators' lower edge. The channel runs below it, the conveyors hang below the
+# channel turned upside down so their pins face it, and agnd sits above integrator_2 and
+# integrator_1, whose tops are lower than integrator_3's.
+MARGIN = 5.0
+ROW_A = [("xint3", 5.0), ("xint2", 592.5), ("xint1", 1075.8)]   # instance, left edge
+TRUNK_GAP = (562.5, 592.5)       # between integrator_3 and integrator_2: agnd's lines down to the channel
+ROW_B = [("xbias", 5.0), ("xlowpass", 227.0), ("xhold", 411.0), ("xtap2", 645.0), ("xtap1", 818.0),
+         ("xinput", 991.0), ("xbuffer", 1314.0)]
+HOLD_CAP_X = 596.5               # left edge of the hold capacitor's bottom plate
+QUIET_X = 1166.0                 # quiet-level string, then its capacitor
+AGND_X = 430.3                   # agnd's left edge
+AGND_Y = 296.0                   # agnd's lower edge, over integrator_2 (top at 287.8)
+
+# X RESISTORS: each res_50k in the room under a conveyor (lowpass: under bias), with its
+# two lines up the gap beside the conveyor (x of the lines), mirrored where the gap is on its right
+X_RESISTORS = {"xrlowpass": (199.0, (220.6, 223.6), True), "xrhold": (414.0, (395.0, 399.0), False),
+               "xrtap2": (648.0, (639.8, 642.3), False), "xrtap1": (821.0, (812.5, 814.5), False)}
+X_LINE_WIDTH = 3.0               # metal 4 of the agnd end, over the x line
+
+# CHANNEL: metal 2 tracks, 0.4 um wide at 1 um pitch, from the top; shields on agnd
+TRACK_WIDTH = 0.4
+TRACK_PITCH = 1.0
+SHIELD = "agnd"
+TRACKS = (["iin", SHIELD, "trim4", "trim3", "trim2", "trim1", "trim0", "ib_int3", "ib_int2", "ib_int1", SHIELD,
+           "sum", SHIELD, "node1", SHIELD, "node2", SHIELD, "node3", SHIELD, "hold", SHIELD,
+           "iout", "iout_bp", "iout_br", "iout_hp"])
+FIRST_TRACK = -10.5
+COLUMN_SPACE = 0.4
+SHIELD_JOIN_X = 20.0             # every shield joins the trunk here, left of the signal tracks
+
+# agnd trunk on metal 4, with the conveyors' bias lines under it on metal 2
+TRUNK_HEIGHT = 10.0
+TRUNK_GAP_ABOVE = 1.5
+STUB = 1.5                       # metal 3 of an agnd pin, under its via3 cuts
+RISER_HALF = 1.2
+WIDE_SPACE = 0.45              # metal 4 joined to the trunk counts as wide
+UNDER_TRUNK = ["ib_lowpass", "ib_hold", "ib_tap2", "ib_tap1", "ib_input", "ib_buffer", "ib_agnd"]
+LOCAL = ["quiet", "xlowpass", "xhold", "xtap2", "xtap1"]   # one track, the nets side by side
+
+# SUPPLIES: metal 5 straps over the channel's top, each with its stack row
+STRAPS = {"avdd": (-3.8, -0.2), "avss": (-9.0, -5.4)}
+STACK_Y = {"avdd": -2.0, "avss": -7.2}
+
+# agnd's lines: its pins over integrator_3's conveyor, across on metal 2 under a metal 4
+# band, then down the gap (x of each vertical)
+MINI = {"avdd": (281.5, 2.0), "ib_agnd": (283.5, 0.4), "avss": (285.5, 2.0)}   # y, width of the metal 2 runs
+GAP_LINES = {"avss": (565.0, 3.0), "avdd": (570.0, 3.0), "ib_agnd": (575.0, 0.5), "agnd": (578.0, 10.0)}
+
+# PINS AT THE BOUNDARY: the ADC's side on the left, the sensor's on the right
+PIN_DEPTH = 1.3
+LEFT_PORTS = ["iout", "iout_bp", "iout_br", "iout_hp"]
+RIGHT_PORTS = ["iin", "trim4", "trim3", "trim2", "trim1", "trim0"]
+STRAP_START = 2.0
+
+# budgets of the plan
+AREA_MARGIN = 0.15
+MAX_ASPECT = 2.0
+AGND_OHMS = 10.0
+# sheet resistance at 85 C: the kit's typical values at 25 C, raised by its temperature coefficient
+SHEET_OHMS = {"m2": 0.125, "m3": 0.047, "m4": 0.047}
+TEMPERATURE_COEFFICIENT = 3.0e-3 # per degree, the kit's thick metals
+VIA_OHMS = {"via2": 4.5, "via3": 3.4}
+
+
+# SCHEMATIC
+def read_schematic(path=SCHEMATIC):
+    """Ports and instances of the top cell: {name: (cell, nets)}, in the file's order."""
+    ports, instances, inside = None, {}, False
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and words[1] == CELL:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            if not words[0].lower().startswith("x"):
+                raise LayoutError(f"{words[0]} is not an instance, and the macro draws none")
+            nodes = [word for word in words[1:] if "=" not in word]
+            instances[words[0].lower()] = (nodes[-1], nodes[:-1])
+    if ports is None:
+        raise LayoutError(f"{path} has no subcircuit {CELL}")
+    return ports, instances
+
+
+def cell_ports(cell):
+    path = ROOT / "cells" / f"{cell}.spice"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            return words[2:]
+    raise LayoutError(f"{path} has no subcircuit {cell}")
+
+
+# LEAVES
+def load_leaf(layout, cell):
+    """Copies a drawn leaf into the macro's layout; returns its cell and its pins {port: (metal, Rect)}."""
+    path = GDS / f"{cell}.gds"
+    if not path.is_file():
+        raise LayoutError(f"{path} is not built")
+    source = db.Layout()
+    source.read(str(path))
+    top = source.cell(cell)
+    if top is None:
+        raise LayoutError(f"{path} has no cell {cell}")
+    copy = layout.create_cell(cell)
+    copy.copy_tree(top)
+
+    metals = {70: "m3", 71: "m4", 69: "m2", 68: "m1"}
+    pins = {}
+    for number, metal in metals.items():
+        texts = top.shapes(source.layer(number, 5))
+        boxes = [shape.box for shape in top.shapes(source.layer(number, 16)).each()]
+        drawn = [shape.box for shape in top.shapes(source.layer(number, 20)).each()] if cell == "res_50k" else []
+        for text in texts.each():
+            if not text.is_text():
+                continue
+            point = db.Point(text.text.x, text.text.y)
+            found = [box for box in boxes + drawn if box.contains(point)]
+            if found:
+                box = found[0]
+                pins[text.text.string] = (metal, Rect(box.left / 1000, box.bottom / 1000, box.right / 1000,
+                                                      box.top / 1000))
+    ports = cell_ports(cell)
+    missing = [port for port in ports if port not in pins]
+    if missing:
+        raise LayoutError(f"{cell}: no pin box for {', '.join(missing)}")
+    box = top.dbbox()
+    return copy, {port: pins[port] for port in ports}, Rect(box.left, box.bottom, box.right, box.top)
+
+
+def place(top, leaf, trans):
+    top.insert(db.DCellInstArray(leaf.cell_index(), trans))
+
+
+def moved(area, trans):
+    box = db.DBox(area.x1, area.y1, area.x2, area.y2).transformed(trans)
+    return Rect(box.left, box.bottom, box.right, box.top)
+
+
+# CHANNEL
+class Column:
+    """A metal 3 line from a pin into the channel, down from above or up from below."""
+
+    def __init__(self, net, x1, x2, start, owner):
+        self.net, self.x1, self.x2, self.start, self.owner = net, snap(x1), snap(x2), snap(start), owner
+        self.end = None
+        self.riser = None
+
+    @property
+    def cx(self):
+        return (self.x1 + self.x2) / 2
+
+    @property
+    def low(self):
+        return min(self.start, self.end)
+
+    @property
+    def high(self):
+        return max(self.start, self.end)
+
+
+def track_heights():
+    heights, y = {}, FIRST_TRACK
+    shields = []
+    for net in TRACKS:
+        if net == SHIELD:
+            shields.append(y)
+        else:
+            heights[net] = y
+        y -= TRACK_PITCH
+    trunk_top = snap(y + TRACK_PITCH - TRACK_WIDTH / 2 - TRUNK_GAP_ABOVE)
+    trunk = (snap(trunk_top - TRUNK_HEIGHT), trunk_top)
+    y = trunk_top - 1.0
+    for net in UNDER_TRUNK:
+        heights[net] = snap(y)
+        y -= TRACK_PITCH
+    local = snap(trunk[0] - 1.5)
+    for net in LOCAL:
+        heights[net] = local
+    bottom = snap(local - TRACK_WIDTH / 2 - 1.5)
+    return heights, shields, trunk, bottom
+
+
+def column_end(column, heights, trunk):
+    if column.net in STACK_Y:
+        return STACK_Y[column.net]
+    if column.net == "agnd":
+        return column.start - STUB if column.start > trunk[1] else column.start + STUB
+    if column.net not in heights:
+        raise LayoutError(f"{column.owner}: {column.net} has no track in the channel")
+    return heights[column.net]
+
+
+def check_columns(columns):
+    """Stops on two metal 3 columns of different nets that would touch."""
+    ordered = sorted(columns, key=lambda c: c.x1)
+    clashes = []
+    for index, one in enumerate(ordered):
+        for other in ordered[index + 1:]:
+            if other.x1 >= one.x2 + 5.0:
+                break
+            if one.net == other.net:
+                continue
+            # 0.3 um of metal 3 spacing, and 0.05 um on each side for a via2 pad
+            near_x = other.x1 < one.x2 + COLUMN_SPACE - 1e-6 and one.x1 < other.x2 + COLUMN_SPACE - 1e-6
+            near_y = other.low < one.high + 0.6 and one.low < other.high + 0.6
+            if near_x and near_y:
+                clashes.append(f"{one.owner} {one.net} at {one.x1} and {other.owner} {other.net} at {other.x1}")
+    if clashes:
+        raise LayoutError("columns meet: " + "; ".join(clashes))
+
+
+def supply_pad(column, y):
+    half = 0.71
+    return Rect(min(column.x1, column.cx - half), y - half, max(column.x2, column.cx + half), y + half)
+
+
+def draw_riser(cell, column, trunk, pads):
+    """An agnd pin's way to the trunk: a metal 3 stub with via3 cuts, then a metal 4 riser as wide as
+    the supply stacks beside it allow, over the neighbouring columns."""
+    rect(cell, "m3", column.x1, column.low, column.x2, column.high)
+    via_stack(cell, Rect(column.x1, column.low + 0.1, column.x2, column.high - 0.1), "m3", "m4")
+    low, high = (trunk[1], column.start) if column.start > trunk[1] else (column.start, trunk[0])
+    x1, x2 = column.cx - RISER_HALF, column.cx + RISER_HALF
+    for net, pad in pads:
+        if pad.y1 < high + 0.3 and low - 0.3 < pad.y2:
+            if pad.cx >= column.cx:
+                x2 = min(x2, pad.x1 - WIDE_SPACE)
+            else:
+                x1 = max(x1, pad.x2 + WIDE_SPACE)
+    if x1 > column.x1 or x2 < column.x2:
+        raise LayoutError(f"{column.owner}: no room for the agnd riser at {column.x1}")
+    rect(cell, "m4", x1, low, x2, high)
+    column.riser = (x1, x2)
+
+
+def supply_stack(cell, column, y):
+    """Metal 3 column up to its metal 5 strap: via3 cuts across the column, a via4 in the middle."""
+    half = 0.71
+    area = Rect(column.x1, y - half, column.x2, y + half)
+    cut_array(cell, "via3", area, 0.2, 0.2, 0.09)
+    pad = Rect(min(area.x1, column.cx - half), y - half, max(area.x2, column.cx + half), y + half)
+    fill(cell, "m4", pad)
+    cut_array(cell, "via4", Rect(column.cx - 0.59, y - 0.59, column.cx + 0.59, y + 0.59), 0.8, 0.8, 0.19)
+
+
+def draw_channel(cell, columns, heights, shields, trunk, width):
+    """Columns, tracks, shields and trunk; returns each track's extent {net: Rect}."""
+    for column in columns:
+        column.end = column_end(column, heights, trunk)
+    check_columns(columns)
+
+    pads = [(column.net, supply_pad(column, column.end)) for column in columns if column.net in STACK_Y]
+    reach = {}
+    for column in columns:
+        if column.net in STACK_Y:
+            beyond = 0.71 if column.start > column.end else -0.71
+            rect(cell, "m3", column.x1, min(column.start, column.end - beyond), column.x2, max(column.start, column.end - beyond))
+        elif column.net != "agnd":
+            rect(cell, "m3", column.x1, column.low, column.x2, column.high)
+        if column.net in STACK_Y:
+            supply_stack(cell, column, column.end)
+        elif column.net == "agnd":
+            draw_riser(cell, column, trunk, pads)
+        else:
+            via(cell, column.cx, column.end, "m2", "m3")
+            low, high = reach.get(column.net, (column.cx, column.cx))
+            reach[column.net] = (min(low, column.cx), max(high, column.cx))
+
+    # ports run on to the boundary: the outputs to the ADC's side, iin and the code to the sensor's
+    left_ports, right_ports = LEFT_PORTS, RIGHT_PORTS
+    tracks = {}
+    for net, (low, high) in reach.items():
+        y = heights[net]
+        x1 = 0.3 if net in left_ports else low - 0.3
+        x2 = width - 0.3 if net in right_ports else high + 0.3
+        tracks[net] = rect(cell, "m2", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
+    for net in left_ports + right_ports:
+        if net not in tracks:
+            raise LayoutError(f"port {net} reaches no pin")
+
+    # shields: from the join column to past the last signal track
+    signal = [tracks[net] for net in tracks if net not in UNDER_TRUNK and net not in LOCAL]
+    right = max(track.x2 for net, track in tracks.items() if net not in right_ports and net in signal_nets()) + 3.0
+    for index, y in enumerate(shields):
+        end = width - 3.0 if index == 0 else right
+        rect(cell, "m2", SHIELD_JOIN_X - 0.3, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+        via(cell, SHIELD_JOIN_X, y, "m2", "m3")
+    rect(cell, "m3", SHIELD_JOIN_X - 0.25, trunk[1] - 2.0, SHIELD_JOIN_X + 0.25, shields[0] + 0.25)
+    via_stack(cell, Rect(SHIELD_JOIN_X - 0.25, trunk[1] - 1.8, SHIELD_JOIN_X + 0.25, trunk[1] - 0.2), "m3", "m4")
+    rect(cell, "m4", 0.0, trunk[0], width, trunk[1])
+    return tracks
+
+
+def signal_nets():
+    return {net for net in TRACKS if net != SHIELD} - {"iin", "trim4", "trim3", "trim2", "trim1", "trim0"}
+
+
+# PASSIVES
+def draw_string(layout, top, x, y_top, segments, width, body, ends):
+    """The quiet-level string of res_high_po segments; returns the metal 1 heads of its two ends."""
+    cell = layout.create_cell("hammer_pole_quiet_string")
+    chain, dummies = series_strip(cell, 0.0, 0.0, width, body, segments, 1.0)
+    for low, high in dummies:
+        rect(cell, "m1", low.x1, low.y1, low.x2, high.y2)
+    place(top, cell, db.DTrans(x, y_top))
+    first, last = chain[0][1], chain[-1][1] if segments % 2 == 0 else chain[-1][0]
+    return {ends[0]: first.moved(x, y_top), ends[1]: last.moved(x, y_top)}
+
+
+def draw_mim(layout, top, name, x, y_top, side):
+    """A MIM hung below y_top with its tab and top-plate pad at the top; returns (top pad, tab) in m3."""
+    cell = layout.create_cell(f"hammer_pole_{name}")
+    pad_width, pad_gap = 0.9, 1.7
+    plate, tab = mim_unit(cell, pad_width + pad_gap, 1.0, side, 1.0)
+    rect(cell, "m4", 0.0, plate.y1, plate.x1 + 0.5, plate.y2)
+    pad = rect(cell, "m3", 0.0, plate.y1, pad_width, plate.y2)
+    cut_array(cell, "via3", pad, 0.2, 0.2, 0.09)
+    # turned upside down, so the tab and the pad face the channel
+    trans = db.DTrans(db.DTrans.M0, db.DVector(x, y_top + tab.y1))
+    place(top, cell, trans)
+    return moved(pad, trans), moved(tab, trans)
+
+
+def metal_ohms(metal, length, width, temp=85.0):
+    return SHEET_OHMS[metal] * (1 + TEMPERATURE_COEFFICIENT * (temp - 25.0)) * length / width
+
+
+# BUILD
+def build():
+    ports, instances = read_schematic()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(CELL)
+
+    leaves = {}
+    for name, (cell, nets) in instances.items():
+        if cell.startswith("sky130_fd_pr__"):
+            continue
+        if cell not in leaves:
+            leaves[cell] = load_leaf(layout, cell)
+
+    def nets_of(name):
+        cell, nets = instances[name]
+        return dict(zip(cell_ports(cell), nets))
+
+    heights, shields, trunk, channel_bottom = track_heights()
+    columns = []
+    outline = []
+    branches = []                # agnd lines drawn outside the channel: (owner, x, ohms up to the trunk)
+
+    # ROW A: integrators, pins down at y = 0
+    for name, left in ROW_A:
+        cell, _ = instances[name]
+        leaf, pins, box = leaves[cell]
+        trans = db.DTrans(left - box.x1, -box.y1)
+        place(top, leaf, trans)
+        outline.append(moved(box, trans))
+        for port, net in nets_of(name).items():
+            metal, area = pins[port]
+            area = moved(area, trans)
+            if abs(area.y1) > 1e-6:
+                raise LayoutError(f"{name}: pin {port} is not at the lower edge")
+            columns.append(Column(net, area.x1, area.x2, area.y1, name))
+
+    # ROW B: conveyors and bias upside down, pins up at the channel's floor
+    for name, left in ROW_B:
+        cell, _ = instances[name]
+        leaf, pins, box = leaves[cell]
+        trans = db.DTrans(db.DTrans.M0, db.DVector(left - box.x1, channel_bottom + box.y1))
+        place(top, leaf, trans)
+        outline.append(moved(box, trans))
+        for port, net in nets_of(name).items():
+            metal, area = pins[port]
+            area = moved(area, trans)
+            if abs(area.y2 - channel_bottom) > 1e-6:
+                raise LayoutError(f"{name}: pin {port} is not at the upper edge")
+            columns.append(Column(net, area.x1, area.x2, area.y2, name))
+    row_bottom = min(area.y1 for area in outline)
+
+    # X RESISTORS: at the floor of row B, a and b up the gap beside their conveyor
+    res_leaf, res_pins, res_box = leaves["res_50k"]
+    for name, (left, lines, mirrored) in X_RESISTORS.items():
+        if mirrored:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(left + res_box.x2, row_bottom + 2.0 - res_box.y1))
+        else:
+            trans = db.DTrans(left - res_box.x1, row_bottom + 2.0 - res_box.y1)
+        place(top, res_leaf, trans)
+        nets = nets_of(name)
+        _, head = res_pins["a"]
+        head = moved(head, trans)
+        via(top, head.cx, head.cy, "m1", "m2")
+        rect(top, "m2", min(head.cx, lines[0]) - 0.2, head.cy - 0.2, max(head.cx, lines[0]) + 0.2, head.cy + 0.2)
+        via(top, lines[0], head.cy, "m2", "m3")
+        columns.append(Column(nets["a"], lines[0] - 0.25, lines[0] + 0.25, head.cy - 0.25, name))
+
+        # agnd end: up to metal 4 at its head, then a wide line up the gap to the trunk
+        _, head = res_pins["b"]
+        head = moved(head, trans)
+        if nets["b"] != "agnd":
+            raise LayoutError(f"{name}: b is on {nets['b']}, the layout takes it to agnd")
+        via(top, head.cx, head.cy, "m1", "m4")
+        half = X_LINE_WIDTH / 2
+        rect(top, "m4", min(head.cx, lines[1] - half), head.cy - half, max(head.cx, lines[1] + half), head.cy + half)
+        rect(top, "m4", lines[1] - half, head.cy - half, lines[1] + half, trunk[0])
+        branches.append((name, lines[1], metal_ohms("m4", trunk[0] - head.cy + abs(head.cx - lines[1]), X_LINE_WIDTH)))
+
+    # HOLD CAPACITOR: hold on its top plate, agnd on its bottom plate
+    hold_cap = instances["xchold"][1]
+    side = capacitor_side("xchold")
+    pad, tab = draw_mim(layout, top, "hold_cap", HOLD_CAP_X, channel_bottom - 2.0, side)
+    columns.append(Column(hold_cap[0], pad.cx - 0.25, pad.cx + 0.25, pad.y2, "xchold"))
+    columns.append(Column(hold_cap[1], tab.x2 - 3.0, tab.x2 - 2.5, tab.y2, "xchold"))
+    outline.append(Rect(HOLD_CAP_X, channel_bottom - 2.0 - side - 3.0, HOLD_CAP_X + side + 3.0, channel_bottom))
+
+    # QUIET LEVEL: the string from agnd to quiet, then its capacitor to avss
+    segments = [name for name in instances if name.startswith("xrq")]
+    strip_w, strip_l = string_size(segments)
+    string_ends = draw_string(layout, top, QUIET_X, channel_bottom - 2.0, len(segments), strip_w, strip_l,
+                              ("agnd", "quiet"))
+    for net, head in string_ends.items():
+        via(top, head.cx, head.y2 - 0.4, "m1", "m3")
+        columns.append(Column(net, head.cx - 0.25, head.cx + 0.25, head.y2 - 0.65, "xrq"))
+    string_right = QUIET_X + (len(segments) + 2) * (strip_w + 1.0)
+    side = capacitor_side("xcq")
+    top_net, bottom_net = instances["xcq"][1]
+    pad, tab = draw_mim(layout, top, "quiet_cap", string_right + 3.0, channel_bottom - 2.0, side)
+    columns.append(Column(top_net, pad.cx - 0.25, pad.cx + 0.25, pad.y2, "xcq"))
+    columns.append(Column(bottom_net, tab.cx - 0.6, tab.cx + 0.6, tab.y2, "xcq"))
+
+    # AGND: above integrator_2 and integrator_1, its lines across and down the gap
+    leaf, pins, box = leaves["agnd"]
+    trans = db.DTrans(AGND_X - box.x1, AGND_Y - box.y1)
+    place(top, leaf, trans)
+    outline.append(moved(box, trans))
+    agnd_nets = nets_of("xagnd")
+    gap_top = max(y + w / 2 for y, w in MINI.values()) + 0.5
+    agnd_pin = None
+    for port, net in agnd_nets.items():
+        metal, area = pins[port]
+        area = moved(area, trans)
+        if net == "agnd":
+            agnd_pin = area
+            continue
+        y, w = MINI[net]
+        gx, gw = GAP_LINES[net]
+        rect(top, "m3", area.x1, y - w / 2, area.x2, area.y1)
+        via_stack(top, Rect(area.x1, y - w / 2, area.x2, y + w / 2), "m2", "m3")
+        rect(top, "m2", area.x1, y - w / 2, gx + gw, y + w / 2)
+        via_stack(top, Rect(gx, y - w / 2, gx + gw, y + w / 2), "m2", "m3")
+        columns.append(Column(net, gx, gx + gw, y + w / 2, "xagnd"))
+    gx, gw = GAP_LINES["agnd"]
+    band = Rect(agnd_pin.x1, gap_top, gx + gw, agnd_pin.y2)
+    fill(top, "m4", band)
+    rect(top, "m4", gx, trunk[0], gx + gw, gap_top)
+
+    # CHANNEL
+    width = snap(max(area.x2 for area in outline) + MARGIN)
+    tracks = draw_channel(top, columns, heights, shields, trunk, width)
+
+    # SUPPLY STRAPS, each ending in its pin at the sensor's side
+    boundary = Rect(0.0, snap(row_bottom - MARGIN), width, snap(max(area.y2 for area in outline) + MARGIN))
+    pin_areas = {}
+    for net, (y1, y2) in STRAPS.items():
+        rect(top, "m5", STRAP_START, y1, width, y2)
+        pin = Rect(width - 3.0, y1, width, y2)
+        fill(top, "m4", pin)
+        cut_array(top, "via4", pin, 0.8, 0.8, 0.31)
+        pin_areas[net] = ("m4", Rect(width - PIN_DEPTH, y1, width, y2))
+
+    # SIGNAL PINS on metal 3 at the track ends
+    for net in LEFT_PORTS + RIGHT_PORTS:
+        track = tracks[net]
+        right = net in RIGHT_PORTS
+        x = track.x2 - 0.5 if right else track.x1 + 0.5
+        via(top, x, track.cy, "m2", "m3")
+        edge = Rect(width - PIN_DEPTH, track.cy - 0.25, width, track.cy + 0.25) if right \
+            else Rect(0.0, track.cy - 0.25, PIN_DEPTH, track.cy + 0.25)
+        fill(top, "m3", edge)
+        pin_areas[net] = ("m3", edge)
+    pin_areas["agnd"] = ("m4", Rect(0.0, trunk[0], PIN_DEPTH, trunk[1]))
+
+    missing = [port for port in ports if port not in pin_areas]
+    if missing:
+        raise LayoutError(f"ports without a pin: {', '.join(missing)}")
+    for net in ports:
+        metal, area = pin_areas[net]
+        label(top, metal, area.cx, area.cy, net, area)
+    for net, track in tracks.items():
+        if net not in ports:
+            label(top, "m2", track.x1 + 0.3, track.cy, net)
+    fill(top, "boundary", boundary)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+
+    # LEF ABSTRACT: every metal is blocked over the whole macro but for the pins
+    LEF_OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    LEF_OUTPUT.write_text(lef.macro(CELL, boundary, [(net, *pin_areas[net]) for net in ports],
+                                    ["li", "m1", "m2", "m3", "m4", "m5"], direction=port_directions()))
+
+    report(boundary, leaves, instances, trunk, agnd_pin, band, columns, branches)
+    return top
+
+
+def capacitor_side(name):
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == name:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            if sizes.get("w") != sizes.get("l"):
+                raise LayoutError(f"{name}: only a square MIM is drawn")
+            return float(sizes["w"])
+    raise LayoutError(f"{SCHEMATIC} has no {name}")
+
+
+def string_size(names):
+    sizes = set()
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in names:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            sizes.add((float(values["w"]), float(values["l"])))
+    if len(sizes) != 1:
+        raise LayoutError(f"the quiet-level segments differ in size: {sorted(sizes)}")
+    return sizes.pop()
+
+
+def port_directions():
+    return {"iin": "INPUT", "trim4": "INPUT", "trim3": "INPUT", "trim2": "INPUT", "trim1": "INPUT", "trim0": "INPUT",
+            "iout": "OUTPUT", "iout_bp": "OUTPUT", "iout_br": "OUTPUT", "iout_hp": "OUTPUT", "agnd": "INOUT",
+            "avdd": "INOUT", "avss": "INOUT"}
+
+
+# BUDGETS
+def report(boundary, leaves, instances, trunk, agnd_pin, band, columns, branches):
+    leaf_area = 0.0
+    for name, (cell, _) in instances.items():
+        if cell in leaves:
+            box = leaves[cell][2]
+            leaf_area += box.width * box.height
+    area = boundary.width * boundary.height
+    aspect = max(boundary.width, boundary.height) / min(boundary.width, boundary.height)
+    print(f"hammer_pole: {boundary.width:.2f} x {boundary.height:.2f} um, {area / 1e6:.4f} mm2, "
+          f"{area / leaf_area - 1:+.1%} on the leaves' {leaf_area / 1e6:.4f} mm2 (budget {AREA_MARGIN:+.0%}), "
+          f"aspect {aspect:.2f} (budget {MAX_ASPECT:g})")
+
+    # agnd: the buffer's pin band and gap line, along the trunk, then each pin's riser and cuts
+    gx, gw = GAP_LINES["agnd"]
+    down = metal_ohms("m4", band.x2 - agnd_pin.cx, band.height) + metal_ohms("m4", band.y1 - trunk[1], gw)
+    risers = list(branches)
+    for column in columns:
+        if column.net != "agnd":
+            continue
+        edge = trunk[1] if column.start > trunk[1] else trunk[0]
+        cuts = max(1, int((STUB - 0.38 + 0.2) / 0.4)) * max(1, int((column.x2 - column.x1 - 0.18 + 0.2) / 0.4))
+        ohms = (metal_ohms("m4", abs(column.start - edge), column.riser[1] - column.riser[0])
+                + metal_ohms("m3", STUB, column.x2 - column.x1) + VIA_OHMS["via3"] / cuts)
+        risers.append((column.owner, column.cx, ohms))
+    worst = 0.0
+    for owner, x, local in risers:
+        ohms = down + metal_ohms("m4", abs(x - (gx + gw / 2)), trunk[1] - trunk[0]) + local
+        worst = max(worst, ohms)
+        print(f"agnd branch to {owner} at x = {x:.1f}: {ohms:.2f} ohm at 85 C "
+              f"({'met' if ohms <= AGND_OHMS else 'missed'}, budget {AGND_OHMS:g})")
+    print(f"agnd: farthest branch {worst:.2f} ohm at 85 C (budget {AGND_OHMS:g})")
+
+
+if __name__ == "__main__":
+    try:
+        build()
+    except (LayoutError, ValueError) as error:
+        sys.exit(f"hammer_pole: {error}")
