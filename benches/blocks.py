@@ -5,7 +5,7 @@ from model import conveyor, filter as filter_model
 from simulation import deck, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = ROOT / "cells" / "hammer_pole.spice"
+WIRE_LOADS = ROOT / "benches" / "wire_loads.spice"
 ADMITTANCE_HZ = deck.TARGET_HZ  # bank capacitance is read where the cutoff lies
 SWEEP = "ac dec 20 100 100meg"
 LEVEL_PASSES = 4
@@ -301,10 +301,10 @@ class BlockRuns:
             input=input_conveyor, integrators=tuple(integrators), lowpass=lowpass, tap=tap,
             buffer=plain, load=plain, resistance=resistance,
             iin_conductance=pd_conductance, iin_capacitance=pd_capacitance,
-            wiring=wiring(CELL.read_text()))
+            wiring=wiring(WIRE_LOADS.read_text()))
 
 
-# WIRE LOADS OF THE TOP CELL
+# WIRE LOADS OF THE TOP LEVEL
 
 WIRE = re.compile(r"^c(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -317,21 +317,24 @@ def spice_value(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def wiring(cell_text):
-    """Capacitance to avss of each filter node from the top cell's wire-load capacitors."""
+def wiring(text):
+    """Capacitance to avss of each filter node from the estimated wire loads of the top level.
+
+    The loads' nets are the filter's own, but for agnd (analog_ground), which the model holds as an ideal ground.
+    """
     loads = {}
-    for line in cell_text.splitlines():
+    for line in text.splitlines():
         match = WIRE.match(line.strip())
         if not match:
             continue
         _, node, other, value = match.groups()
         if other != "avss":
             raise ValueError(f"wire load not to avss: {line.strip()}")
-        if node == "agnd":
+        if node == "analog_ground":
             continue
         if node not in filter_model.NODES:
             raise ValueError(f"wire load on a node that the model does not hold: {line.strip()}")
         loads[node] = loads.get(node, 0.0) + spice_value(value)
     if not loads:
-        raise ValueError("the top cell holds no wire loads")
+        raise ValueError("no wire loads found")
     return loads

@@ -15,6 +15,7 @@ DECK = """* hammer-pole whole-filter noise at code {code}, {temp} C
 
 vdd avdd 0 {{vdd}}
 xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
+{wires}
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
 xsensor iin 0 photodiode rshunt=1e15
 isignal iin 0 dc 0 ac 1
@@ -51,16 +52,20 @@ wrdata {table} onoise_spectrum
 """
 
 
+def filter_deck(code, temp, header, netlist, table):
+    cells = "\n".join(f".include {ROOT / path}" for path in deck.missing_cells(netlist))
+    return DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist, cells=cells,
+                       wires=deck.wire_loads(netlist), sweep="dec 20 1 100k", table=table)
+
+
 def main():
     parser = argparse.ArgumentParser(description="whole-filter .noise at one code, through the sign-off's header and netlist")
     parser.add_argument("--code", type=int, required=True)
     code = parser.parse_args().code
     header, netlist, folder, temp = deck.environment()
     header, netlist = header.resolve(), netlist.resolve()
-    cells = "\n".join(f".include {ROOT / path}" for path in deck.missing_cells(netlist))
     name = f"noise_filter_code{code}_{temp:g}C"
-    spice.run(DECK.format(code=code, temp=f"{temp:g}", header=header, netlist=netlist, cells=cells,
-                          sweep="dec 20 1 100k", table=f"{name}.txt"), folder, name=name)
+    spice.run(filter_deck(code, temp, header, netlist, f"{name}.txt"), folder, name=name)
     freq, density = spice.read_spectrum(Path(folder) / f"{name}.txt", noise.BAND_LOW_HZ, noise.BAND_HIGH_HZ)
     rms = noise.integrated_rms(freq, density ** 2)
     print(f"output_noise_na = {rms * 1e9:.4f}")

@@ -2,11 +2,13 @@
 .include $ROOT/cells/integrator_2.spice
 .include $ROOT/cells/integrator_3.spice
 .include $ROOT/cells/hammer_pole.spice
+.include $ROOT/benches/wire_loads.spice
 .include $ROOT/benches/frontend.spice
 
 vdd avdd 0 pwl(0 0 20u {vdd})
 vadc avdd_adc 0 {vdd}
 xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
+xwires xdut.sum xdut.node1 xdut.node2 xdut.node3 iin iout iout_bp iout_br iout_hp analog_ground 0 wire_loads
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code=16
 xsensor iin 0 photodiode
 * The tone starts at 200 us, after the start-up tail, so that the post script can time it.

@@ -57,18 +57,4 @@ xtap2 node2 xtap2 iout_bp iout_br agnd ib_tap2 avdd avss moccii_tap
 xrtap2 xtap2 agnd avss res_50k
 xtap1 node1 xtap1 iout_bp iout_br agnd ib_tap1 avdd avss moccii_tap
 xrtap1 xtap1 agnd avss res_50k
-
-* ESTIMATED WIRE LOADS
-* Feedback and node wiring runs the length of the three banks.
-cwire_iin iin avss 0.1p
-cwire_sum sum avss 0.3p
-cwire_node1 node1 avss 0.1p
-cwire_node2 node2 avss 0.1p
-cwire_node3 node3 avss 0.1p
-* Each output runs to its pad as iout does.
-cwire_iout iout avss 0.2p
-cwire_iout_bp iout_bp avss 0.2p
-cwire_iout_br iout_br avss 0.2p
-cwire_iout_hp iout_hp avss 0.2p
-cwire_agnd agnd avss 0.5p
 .ends hammer_pole

@@ -19,6 +19,12 @@ OTHER_CELLS = ["cells/res_50k.spice", "cells/bias.spice", "cells/agnd.spice", "c
                "cells/hammer_pole.spice", "benches/frontend.spice"]
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
+# ESTIMATED WIRE LOADS
+# They stand for the top-level wiring where the filter comes from its schematic. A netlist that defines
+# hammer_pole itself is the extracted macro, which holds its own wiring, so it gets none.
+WIRE_LOADS = "benches/wire_loads.spice"
+WIRES = "xwires xdut.sum xdut.node1 xdut.node2 xdut.node3 iin iout iout_bp iout_br iout_hp analog_ground 0 wire_loads"
+
 # Each output into its own ADC input, as every filter bench reads them (a template line of its own)
 ADC_INPUTS = """vout iout adc 0
 xadc adc analog_ground avdd_adc 0 adc_input
@@ -38,6 +44,7 @@ AC_DECK = """* hammer-pole ac response at code {code}, {temp} C
 vdd avdd 0 {{vdd}}
 vadc avdd_adc 0 {{vdd}}
 xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
+{wires}
 xcode trim4 trim3 trim2 trim1 trim0 avdd 0 code_pins code={code}
 xsensor iin 0 photodiode
 isignal iin 0 dc 0 ac 1u
@@ -80,9 +87,13 @@ def environment():
     return header, netlist, folder, temp
 
 
+def defined_cells(netlist):
+    return set(name.lower() for name in SUBCKT.findall(Path(netlist).read_text()))
+
+
 def missing_cells(netlist):
     """Cell files whose subcircuits the sign-off netlist does not define."""
-    defined = set(name.lower() for name in SUBCKT.findall(Path(netlist).read_text()))
+    defined = defined_cells(netlist)
     missing = []
     for path in OTHER_CELLS:
         names = set(name.lower() for name in SUBCKT.findall((ROOT / path).read_text()))
@@ -98,13 +109,21 @@ def cell_includes(netlist):
     return "\n".join(f".include {ROOT / path}" for path in missing_cells(netlist))
 
 
+def wire_loads(netlist):
+    """Include and instance of the estimated wire loads, or nothing where the netlist defines the filter."""
+    if "hammer_pole" in defined_cells(netlist):
+        return ""
+    return f".include {ROOT / WIRE_LOADS}\n{WIRES}"
+
+
 def _ac_deck(code, temp, header, netlist, name, outputs, fine):
     saves = " ".join(f"i({OUTPUTS[output][0]})" for output in outputs)
     gains = "\n".join(f"let {OUTPUTS[output][1]} = db(i({OUTPUTS[output][0]}) / 1u)" for output in outputs)
     columns = " ".join(OUTPUTS[output][1] for output in outputs)
     return AC_DECK.format(adc_inputs=ADC_INPUTS, code=code, temp=f"{temp:g}", header=header, netlist=netlist,
-                          levels=cell_includes(netlist), table=f"{name}.txt", saves=saves, gains=gains,
-                          columns=columns, fine=FINE_SWEEP.format(table=f"{name}_fine.txt") if fine else "")
+                          levels=cell_includes(netlist), wires=wire_loads(netlist), table=f"{name}.txt",
+                          saves=saves, gains=gains, columns=columns,
+                          fine=FINE_SWEEP.format(table=f"{name}_fine.txt") if fine else "")
 
 
 def response(code, temp, header, netlist, folder):

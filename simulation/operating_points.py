@@ -24,6 +24,7 @@ FILTER_DECK = """* hammer-pole operating point at every trim code, {temp} C
 vdd avdd 0 {{vdd}}
 vadc avdd_adc 0 {{vdd}}
 xdut avdd 0 iin iout iout_bp iout_br iout_hp analog_ground trim4 trim3 trim2 trim1 trim0 hammer_pole
+{wires}
 {code_pins}
 xsensor iin 0 photodiode
 isignal iin 0 dc 0
@@ -104,7 +105,8 @@ def loop(codes, probes, settings, preamble=()):
 def filter_deck(header, netlist, levels, temp, codes=CODES):
     """The whole filter with the photodiode and ADC stand-in, its operating point at every code."""
     return FILTER_DECK.format(adc_inputs=deck.ADC_INPUTS, header=header, netlist=netlist, levels=levels, temp=f"{temp:g}",
-                              code_pins=CODE_PINS, loop=loop(codes, [REFERENCE] + X_PORTS, pin_levels, PIN_HIGH))
+                              wires=deck.wire_loads(netlist), code_pins=CODE_PINS,
+                              loop=loop(codes, [REFERENCE] + X_PORTS, pin_levels, PIN_HIGH))
 
 
 def solve(codes, run):

@@ -457,8 +457,8 @@ def test_integrator_fit_of_a_bad_bank_raises(bank):
 
 # WIRE LOADS
 
-def test_wire_loads_of_the_top_cell():
-    loads = blocks.wiring((ROOT / "cells" / "hammer_pole.spice").read_text())
+def test_wire_loads_of_the_top_level():
+    loads = blocks.wiring((ROOT / "benches" / "wire_loads.spice").read_text())
     expected = {"iin": 0.1e-12, "sum": 0.3e-12, "node1": 0.1e-12, "node2": 0.1e-12, "node3": 0.1e-12,
                 "iout": 0.2e-12, "iout_bp": 0.2e-12, "iout_br": 0.2e-12, "iout_hp": 0.2e-12}
     assert loads.keys() == expected.keys()
@@ -467,7 +467,7 @@ def test_wire_loads_of_the_top_cell():
 
 
 def test_wire_loads_add_on_one_node():
-    loads = blocks.wiring("cwire_a node1 avss 0.1p\ncwire_b node1 avss 250f\ncwire_agnd agnd avss 1p\n")
+    loads = blocks.wiring("cwire_a node1 avss 0.1p\ncwire_b node1 avss 250f\ncwire_agnd analog_ground avss 1p\n")
     assert loads == {"node1": pytest.approx(0.35e-12, rel=1e-9, abs=0)}
 
 
@@ -491,8 +491,8 @@ def test_z_outputs_of_a_garbled_cell_raise(text):
 
 
 @pytest.mark.parametrize("text", ["cwire_node9 node9 avss 0.1p\n", "cwire_iin iin agnd 0.1p\n",
-                                  "cwire_iin iin avss 0.1q\n", "* no loads\n"],
-                         ids=["unknown node", "not to avss", "bad unit", "none"])
+                                  "cwire_iin iin avss 0.1q\n", "* no loads\n", "cwire_agnd agnd avss 0.5p\n"],
+                         ids=["unknown node", "not to avss", "bad unit", "none", "agnd by its pin name"])
 def test_garbled_wire_loads_raise(text):
     with pytest.raises(ValueError):
         blocks.wiring(text)

@@ -272,8 +272,10 @@ def test_code_outside_five_bits_raises(code):
         ops.pin_levels(code)
 
 
-def test_filter_deck_loads_once_and_alters_the_pins():
-    text = ops.filter_deck(Path("/h.spice"), Path("/n.spice"), ".include /c.spice", 85)
+def test_filter_deck_loads_once_and_alters_the_pins(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text("* leaves only\n")
+    text = ops.filter_deck(Path("/h.spice"), netlist, ".include /c.spice", 85)
     assert ".temp 85" in text
     assert "reset" not in text and "alterparam" not in text and "code_pins" not in text
     assert text.count("\nop\n") == 32 and text.count("\ndestroy all\nop\n") == 32
