@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -6,6 +7,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks
 from simulation import deck, measure, spice
+
+# A flat extracted macro has no leaf cells for the model's block runs, so its bench stops after
+# the transistors' figures with --no-model.
+parser = argparse.ArgumentParser(description="trimmed cutoff and outputs of the whole filter, then its model")
+parser.add_argument("--no-model", action="store_true", help="stop before the model's block runs")
+arguments = parser.parse_args()
 
 header, netlist, folder, _ = deck.environment()
 
@@ -57,7 +64,7 @@ for name, value in figures.items():
 # interpolation between points does not count as model error. A mismatch sample's block runs
 # would draw a mismatch of their own, apart from the filter's, so the model stands for the
 # nominal filter and is built in the nominal runs only.
-if os.environ.get("SIGNOFF_SEED"):
+if arguments.no_model or os.environ.get("SIGNOFF_SEED"):
     sys.exit(0)
 try:
     model = blocks.BlockRuns(header, netlist, folder, deck.TRIM_TEMP).filter([pick.code])
