@@ -71,7 +71,7 @@ The areas are the sign-off's area figures from the configurations' pex runs. The
 
 Each schematic states every transistor as drawn: `w=` is one finger, `m=` and `mult=` the finger count, and ad, as, pd and ps are one finger's, so schematic and layout are one circuit (the kit's g5v0d10v5 models depend on the finger's width; doc/notes/filter-drawn-fingers.md). The layout scripts read each finger and count from the netlists.
 
-Each drawn block has a configuration of kind analog that holds its DRC (KLayout and Magic), LVS and one row on the extracted block alone: signoff/integrator_1.toml to integrator_3.toml (bank linearity), signoff/bias.toml (start-up), signoff/agnd.toml (the buffer's phase margin, with the drawn bias) and signoff/conveyors.toml (the conveyor window on the drawn moccii). In signoff/hammer_pole.toml all nine leaves have their layout keys, so every bench that holds the whole filter simulates them as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py (`make extracted`, doc/notes/reduced-extraction.md), handed to the sign-off with `extracted`. Only the top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring, with estimated wire loads) is still a schematic, until the macro is drawn. No bench net takes a drawn cell's name, so the sign-off reads no bench net as a cell (the net on the agnd pin is analog_ground in the benches).
+Each drawn block has a configuration of kind analog that holds its DRC (KLayout and Magic), LVS and one row on the extracted block alone: signoff/integrator_1.toml to integrator_3.toml (bank linearity), signoff/bias.toml (start-up), signoff/agnd.toml (the buffer's phase margin, with the drawn bias) and signoff/conveyors.toml (the conveyor window on the drawn moccii). In signoff/hammer_pole.toml all nine leaves have their layout keys, so every bench that holds the whole filter simulates them as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py (`make extracted`, doc/notes/reduced-extraction.md), handed to the sign-off with `extracted`. Only the top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring, with estimated wire loads) is still a schematic, until the macro is drawn. The estimated wire loads sit in benches/wire_loads.spice, outside the schematic that LVS compares with the macro, and every bench of the schematic filter connects them to its inner nets (xdut.sum and so on). The command benches leave them out when the sign-off's netlist defines hammer_pole itself, as the macro's flat extraction does, and there `benches/trim.py --no-model` skips the model's block runs. layout/wiring.py prints the capacitance that the macro's top-level wiring adds to each net, beside the plan's budgets. No bench net takes a drawn cell's name, so the sign-off reads no bench net as a cell (the net on the agnd pin is analog_ground in the benches).
 
 ## Model
 
