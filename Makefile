@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout extracted plots test pytest signoff sim crossings tied offset-300 model-records datasheet clean
+.PHONY: all setup cells layout extracted wiring plots test pytest signoff sim crossings tied offset-300 model-records datasheet clean
 
 all: test
 
@@ -24,8 +24,10 @@ cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cell
 	$(PYTHON) scripts/gen_conveyors.py
 
 # LAYOUT (klayout.db, so the Python that carries the klayout module)
-layout: build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds build/gds/agnd.gds \
-        build/gds/bias.gds build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds
+LEAF_GDS := build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds build/gds/agnd.gds \
+            build/gds/bias.gds build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds
+
+layout: $(LEAF_GDS) build/gds/hammer_pole.gds
 
 build/gds/integrator_1.gds: layout/integrator_1.py layout/integrator.py layout/bank.py layout/conveyor.py layout/devices.py \
                             cells/integrator_1.spice cells/moccii_feedback.spice cells/res_50k.spice
@@ -51,19 +53,28 @@ build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/g
 build/gds/bias.gds: layout/bias.py layout/conveyor.py layout/devices.py cells/bias.spice
 	$(PYTHON_EXE) layout/bias.py
 
+# The whole filter as one macro, with its LEF abstract; it prints its area and agnd branches.
+build/gds/hammer_pole.gds build/lef/hammer_pole.lef &: layout/hammer_pole.py layout/lef.py layout/devices.py \
+        cells/hammer_pole.spice $(LEAF_GDS) build/gds/res_50k.gds
+	$(PYTHON_EXE) layout/hammer_pole.py
+
 # EXTRACTED AND REDUCED NETLISTS OF THE DRAWN BLOCKS
 # Magic's netlist in build/extracted, parallel fingers merged in build/reduced.
-DRAWN := moccii moccii_input moccii_tap moccii_lowpass integrator_1 integrator_2 integrator_3 bias agnd
-drawn_config = signoff/$(if $(filter moccii%,$(1)),conveyors,$(1)).toml
+DRAWN := moccii moccii_input moccii_tap moccii_lowpass res_50k integrator_1 integrator_2 integrator_3 bias agnd hammer_pole
+drawn_config = signoff/$(if $(filter moccii% res_50k,$(1)),conveyors,$(if $(filter hammer_pole,$(1)),hammer_pole_macro,$(1))).toml
 
 extracted: cells layout $(DRAWN:%=build/reduced/%.spice)
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
-	signoff extract $(call drawn_config,$*) $*
+	signoff extract $(call drawn_config,$*) $* $(if $(filter hammer_pole,$*),-D reduced=)
 
 build/reduced/%.spice: build/extracted/%.spice layout/reduce.py
 	$(PYTHON) layout/reduce.py $< $@
+
+# Wiring that the macro's top level adds to each net, against the leaves' own extractions
+wiring: extracted
+	$(PYTHON) layout/wiring.py build/reduced/hammer_pole.spice
 
 # COMMITTED PLOTS (generated; rerun after a change that moves them)
 plots: layout

@@ -1,3 +1,5 @@
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -36,9 +38,9 @@ AGND_Y = 296.0                   # agnd's lower edge, over integrator_2 (top at 
 
 # X RESISTORS: each res_50k in the room under a conveyor (lowpass: under bias), with its
 # two lines up the gap beside the conveyor (x of the lines), mirrored where the gap is on its right
-X_RESISTORS = {"xrlowpass": (199.0, (220.6, 223.6), True), "xrhold": (414.0, (395.0, 399.0), False),
-               "xrtap2": (648.0, (639.8, 642.3), False), "xrtap1": (821.0, (812.5, 814.5), False)}
-X_LINE_WIDTH = 3.0               # metal 4 of the agnd end, over the x line
+X_RESISTORS = {"xrlowpass": (199.0, (220.0, 222.8), True), "xrhold": (414.0, (395.0, 399.0), False),
+               "xrtap2": (648.0, (639.8, 641.3), False), "xrtap1": (821.0, (812.3, 813.8), False)}
+X_LINE_WIDTH = 5.0               # metal 4 of the agnd end, over the x line
 
 # CHANNEL: metal 2 tracks, 0.4 um wide at 1 um pitch, from the top; shields on agnd
 TRACK_WIDTH = 0.4
@@ -52,9 +54,9 @@ COLUMN_SPACE = 0.4
 SHIELD_JOIN_X = 20.0             # every shield joins the trunk here, left of the signal tracks
 
 # agnd trunk on metal 4, with the conveyors' bias lines under it on metal 2
-TRUNK_HEIGHT = 10.0
+TRUNK_HEIGHT = 14.0
 TRUNK_GAP_ABOVE = 1.5
-STUB = 1.5                       # metal 3 of an agnd pin, under its via3 cuts
+STUB = 4.0                       # metal 3 of an agnd pin, under its via3 cuts
 RISER_HALF = 1.2
 WIDE_SPACE = 0.45              # metal 4 joined to the trunk counts as wide
 UNDER_TRUNK = ["ib_lowpass", "ib_hold", "ib_tap2", "ib_tap1", "ib_input", "ib_buffer", "ib_agnd"]
@@ -67,7 +69,7 @@ STACK_Y = {"avdd": -2.0, "avss": -7.2}
 # agnd's lines: its pins over integrator_3's conveyor, across on metal 2 under a metal 4
 # band, then down the gap (x of each vertical)
 MINI = {"avdd": (281.5, 2.0), "ib_agnd": (283.5, 0.4), "avss": (285.5, 2.0)}   # y, width of the metal 2 runs
-GAP_LINES = {"avss": (565.0, 3.0), "avdd": (570.0, 3.0), "ib_agnd": (575.0, 0.5), "agnd": (578.0, 10.0)}
+GAP_LINES = {"avss": (565.0, 3.0), "avdd": (570.0, 3.0), "ib_agnd": (575.0, 0.5), "agnd": (578.0, 12.0)}
 
 # PINS AT THE BOUNDARY: the ADC's side on the left, the sensor's on the right
 PIN_DEPTH = 1.3
@@ -79,10 +81,9 @@ STRAP_START = 2.0
 AREA_MARGIN = 0.15
 MAX_ASPECT = 2.0
 AGND_OHMS = 10.0
-# sheet resistance at 85 C: the kit's typical values at 25 C, raised by its temperature coefficient
-SHEET_OHMS = {"m2": 0.125, "m3": 0.047, "m4": 0.047}
-TEMPERATURE_COEFFICIENT = 3.0e-3 # per degree, the kit's thick metals
-VIA_OHMS = {"via2": 4.5, "via3": 3.4}
+# agnd's resistance from the kit's high-resistance corner at 85 C
+AGND_TEMP = 85.0
+KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "ngspice"
 
 
 # SCHEMATIC
@@ -326,10 +327,12 @@ def draw_string(layout, top, x, y_top, segments, width, body, ends):
     """The quiet-level string of res_high_po segments; returns the metal 1 heads of its two ends."""
     cell = layout.create_cell("hammer_pole_quiet_string")
     chain, dummies = series_strip(cell, 0.0, 0.0, width, body, segments, 1.0)
-    for low, high in dummies:
-        rect(cell, "m1", low.x1, low.y1, low.x2, high.y2)
-    place(top, cell, db.DTrans(x, y_top))
     first, last = chain[0][1], chain[-1][1] if segments % 2 == 0 else chain[-1][0]
+    # each dummy shorted along and tied to its neighbour's free end, so that no net floats
+    for (low, high), end in zip(dummies, (first, last)):
+        rect(cell, "m1", low.x1, low.y1, low.x2, high.y2)
+        rect(cell, "m1", min(high.x1, end.x1), end.y1, max(high.x2, end.x2), end.y2)
+    place(top, cell, db.DTrans(x, y_top))
     return {ends[0]: first.moved(x, y_top), ends[1]: last.moved(x, y_top)}
 
 
@@ -347,8 +350,50 @@ def draw_mim(layout, top, name, x, y_top, side):
     return moved(pad, trans), moved(tab, trans)
 
 
-def metal_ohms(metal, length, width, temp=85.0):
-    return SHEET_OHMS[metal] * (1 + TEMPERATURE_COEFFICIENT * (temp - 25.0)) * length / width
+def kit_resistance(folder=KIT_NGSPICE, temp=AGND_TEMP):
+    """Sheet resistance of metal 2 to 4 (ohm per square) and one via2 or via3 cut (ohm), from the kit's
+    high-resistance corner at 25 C, raised to temp by its own coefficients."""
+    values = {}
+    for path, pattern in ((folder / "r+c" / "res_high__cap_high.spice", r"\+\s*(rm[234]|rcvia[123]?)\s*=\s*([-+.\deE]+)"),
+                          (folder / "sky130_fd_pr__model__r+c.model.spice",
+                           r"\.param\s+(tc[12]r(?:m[234]|via[123]?))\s*=\s*([-+.\deE]+)")):
+        if not path.is_file():
+            raise LayoutError(f"{path} is not in the kit")
+        values.update({name: float(value) for name, value in re.findall(pattern, path.read_text())})
+    ohms = {}
+    for layer in ("m2", "m3", "m4", "via1", "via2", "via3"):
+        kit_name = "via" if layer == "via1" else layer
+        base = f"r{kit_name}" if layer.startswith("m") else f"rc{kit_name}"
+        coefficient = f"r{kit_name}"
+        if base not in values or f"tc1{coefficient}" not in values:
+            raise LayoutError(f"the kit gives no {base} or tc1{coefficient}")
+        delta = temp - 25.0
+        ohms[layer] = values[base] * (1 + values[f"tc1{coefficient}"] * delta + values.get(f"tc2{coefficient}", 0.0) * delta ** 2)
+    return ohms
+
+
+OHMS = None
+CUT_RULES = {"via1": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.085), "via3": (0.2, 0.2, 0.09)}
+
+
+def cuts_in(area, layer):
+    """How many cuts cut_array puts in an area."""
+    size, space, margin = CUT_RULES[layer]
+    columns = int((area.width - 2 * margin + space) / (size + space) + 1e-6)
+    rows = int((area.height - 2 * margin + space) / (size + space) + 1e-6)
+    return max(columns, 0) * max(rows, 0)
+
+
+def metal_ohms(metal, length, width):
+    global OHMS
+    OHMS = OHMS or kit_resistance()
+    return OHMS[metal] * length / width
+
+
+def via_ohms(via, cuts):
+    global OHMS
+    OHMS = OHMS or kit_resistance()
+    return OHMS[via] / cuts
 
 
 # BUILD
@@ -424,11 +469,13 @@ def build():
         head = moved(head, trans)
         if nets["b"] != "agnd":
             raise LayoutError(f"{name}: b is on {nets['b']}, the layout takes it to agnd")
-        via(top, head.cx, head.cy, "m1", "m4")
+        via_stack(top, head, "m1", "m4")
         half = X_LINE_WIDTH / 2
         rect(top, "m4", min(head.cx, lines[1] - half), head.cy - half, max(head.cx, lines[1] + half), head.cy + half)
         rect(top, "m4", lines[1] - half, head.cy - half, lines[1] + half, trunk[0])
-        branches.append((name, lines[1], metal_ohms("m4", trunk[0] - head.cy + abs(head.cx - lines[1]), X_LINE_WIDTH)))
+        heads = sum(via_ohms(layer, cuts_in(head, layer)) for layer in ("via1", "via2", "via3"))
+        branches.append((name, lines[1], heads + metal_ohms("m4", trunk[0] - head.cy + abs(head.cx - lines[1]),
+                                                              X_LINE_WIDTH)))
 
     # HOLD CAPACITOR: hold on its top plate, agnd on its bottom plate
     hold_cap = instances["xchold"][1]
@@ -516,6 +563,12 @@ def build():
             label(top, "m2", track.x1 + 0.3, track.cy, net)
     fill(top, "boundary", boundary)
 
+    # the boundary's lower left corner becomes the origin, as the LEF abstract has it
+    shift = db.DTrans(-boundary.x1, -boundary.y1)
+    top.transform(shift)
+    pin_areas = {net: (metal, moved(area, shift)) for net, (metal, area) in pin_areas.items()}
+    boundary = moved(boundary, shift)
+
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
 
@@ -578,9 +631,9 @@ def report(boundary, leaves, instances, trunk, agnd_pin, band, columns, branches
         if column.net != "agnd":
             continue
         edge = trunk[1] if column.start > trunk[1] else trunk[0]
-        cuts = max(1, int((STUB - 0.38 + 0.2) / 0.4)) * max(1, int((column.x2 - column.x1 - 0.18 + 0.2) / 0.4))
+        cuts = cuts_in(Rect(column.x1, column.low + 0.1, column.x2, column.high - 0.1), "via3")
         ohms = (metal_ohms("m4", abs(column.start - edge), column.riser[1] - column.riser[0])
-                + metal_ohms("m3", STUB, column.x2 - column.x1) + VIA_OHMS["via3"] / cuts)
+                + metal_ohms("m3", STUB, column.x2 - column.x1) + via_ohms("via3", cuts))
         risers.append((column.owner, column.cx, ohms))
     worst = 0.0
     for owner, x, local in risers:

@@ -31,11 +31,23 @@ def logical_lines(text):
     return lines
 
 
+# SPICE scale suffixes, as Magic writes a large junction (ps=6.2388k)
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
 def number_of(text, where):
     try:
         return float(text)
     except ValueError:
-        raise ReduceError(f"{where}: '{text}' is not a number") from None
+        pass
+    lowered = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[:-len(suffix)]) * SUFFIXES[suffix]
+            except ValueError:
+                break
+    raise ReduceError(f"{where}: '{text}' is not a number")
 
 
 def split_instance(tokens, where):

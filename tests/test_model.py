@@ -459,8 +459,8 @@ def test_integrator_fit_of_a_bad_bank_raises(bank):
 
 def test_wire_loads_of_the_top_level():
     loads = blocks.wiring((ROOT / "benches" / "wire_loads.spice").read_text())
-    expected = {"iin": 0.1e-12, "sum": 0.3e-12, "node1": 0.1e-12, "node2": 0.1e-12, "node3": 0.1e-12,
-                "iout": 0.2e-12, "iout_bp": 0.2e-12, "iout_br": 0.2e-12, "iout_hp": 0.2e-12}
+    expected = {"iin": 27e-15, "sum": 147e-15, "node1": 78e-15, "node2": 101e-15, "node3": 104e-15,
+                "iout": 35e-15, "iout_bp": 104e-15, "iout_br": 144e-15, "iout_hp": 119e-15}
     assert loads.keys() == expected.keys()
     for node, value in expected.items():
         assert loads[node] == pytest.approx(value, rel=1e-9, abs=0), node

@@ -195,3 +195,16 @@ def test_cells_give_m_and_mult_together():
             if ("m" in parameters or "mult" in parameters) and parameters.get("m") != parameters.get("mult"):
                 unequal.append(f"{path.name}: {line}")
     assert not unequal, "m and mult differ:\n" + "\n".join(unequal)
+
+
+# SCALE SUFFIXES
+@pytest.mark.parametrize("text, value", [("6.2388k", 6238.8), ("2meg", 2e6), ("2MEG", 2e6), ("3.5u", 3.5e-6),
+                                         ("1.5m", 1.5e-3), ("4f", 4e-15), ("0.775", 0.775), ("1e-15", 1e-15)])
+def test_a_scaled_number_is_read(text, value):
+    assert reduce.number_of(text, "here") == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["1.2x", "k", "1.2e-15fF", "", "meg2"])
+def test_a_garbled_number_fails(text):
+    with pytest.raises(reduce.ReduceError, match="is not a number"):
+        reduce.number_of(text, "here")
