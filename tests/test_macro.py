@@ -1,0 +1,98 @@
+import shutil
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import hammer_pole
+import lef
+from devices import Rect, cut_array
+
+KIT = ROOT / "tests" / "cases" / "kit_ngspice"
+
+
+# LEF ABSTRACT
+def test_lef_places_pins_from_the_boundary_corner():
+    text = lef.macro("toy", Rect(5, 5, 15, 25), [("a", "m3", Rect(5, 6, 6, 7)), ("avdd", "m4", Rect(14, 10, 15, 13))],
+                     ["m1", "m2"], {"a": "INPUT", "avdd": "INOUT"})
+    lines = [line.strip() for line in text.splitlines()]
+    assert "SIZE 10 BY 20 ;" in lines
+    pin_a = lines.index("PIN a")
+    assert lines[pin_a + 1:pin_a + 7] == ["DIRECTION INPUT ;", "USE SIGNAL ;", "PORT", "LAYER met3 ;", "RECT 0 1 1 2 ;",
+                                          "END"]
+    pin_avdd = lines.index("PIN avdd")
+    assert lines[pin_avdd + 2] == "USE POWER ;" and lines[pin_avdd + 5] == "RECT 9 5 10 8 ;"
+    obs = lines.index("OBS")
+    assert lines[obs + 1:obs + 5] == ["LAYER met1 ;", "RECT 0 0 10 20 ;", "LAYER met2 ;", "RECT 0 0 10 20 ;"]
+    assert lines[-1] == "END LIBRARY"
+
+
+@pytest.mark.parametrize("pins, message", [
+    ([], "no pins"),
+    ([("a", "m9", Rect(0, 0, 1, 1))], "no LEF layer"),
+    ([("a", "m3", Rect(-1, 0, 1, 1))], "outside the boundary"),
+    ([("a", "m3", Rect(0, 0, 1, 21))], "outside the boundary"),
+    ([("b", "m3", Rect(0, 0, 1, 1))], "no direction"),
+])
+def test_lef_refuses_a_bad_pin(pins, message):
+    with pytest.raises(ValueError, match=message):
+        lef.macro("toy", Rect(0, 0, 10, 20), pins, ["m1"], {"a": "INPUT"})
+
+
+# KIT RESISTANCE AT 85 C
+def test_kit_resistance_is_raised_by_its_own_coefficients():
+    ohms = hammer_pole.kit_resistance(KIT, 85.0)
+    assert ohms["m4"] == pytest.approx(0.04 * (1 + 2e-3 * 60 + 1e-6 * 3600), rel=1e-12)
+    assert ohms["m2"] == pytest.approx(0.2 * 1.06, rel=1e-12)
+    assert ohms["via1"] == pytest.approx(10 * 1.06, rel=1e-12)
+    assert ohms["via3"] == pytest.approx(4 * (1 + 3e-3 * 60 - 1e-5 * 3600), rel=1e-12)
+    assert hammer_pole.kit_resistance(KIT, 25.0)["m3"] == pytest.approx(0.05, rel=1e-12)
+
+
+def test_a_kit_without_its_files_fails(tmp_path):
+    with pytest.raises(hammer_pole.LayoutError, match="is not in the kit"):
+        hammer_pole.kit_resistance(tmp_path)
+
+
+def test_a_kit_without_a_coefficient_fails(tmp_path):
+    shutil.copytree(KIT, tmp_path / "kit")
+    model = tmp_path / "kit" / "sky130_fd_pr__model__r+c.model.spice"
+    model.write_text(model.read_text().replace("tc1rm4", "tc1rm9"))
+    with pytest.raises(hammer_pole.LayoutError, match="tc1rm4"):
+        hammer_pole.kit_resistance(tmp_path / "kit")
+
+
+# VIA CUTS
+@pytest.mark.parametrize("area, layer, count", [(Rect(0, 0, 1.0, 2.16), "via1", 18), (Rect(0, 0, 0.4, 3.8), "via3", 9),
+                                                (Rect(0, 0, 1.0, 2.16), "via2", 10)])
+def test_cuts_in_counts_what_cut_array_draws(area, layer, count):
+    layout = db.Layout()
+    cell = layout.create_cell("toy")
+    size, space, margin = hammer_pole.CUT_RULES[layer]
+    assert len(cut_array(cell, layer, area, size, space, margin)) == count
+    assert hammer_pole.cuts_in(area, layer) == count
+
+
+# CHANNEL COLUMNS
+def column(net, x1, start, end):
+    one = hammer_pole.Column(net, x1, x1 + 0.4, start, "toy")
+    one.end = end
+    return one
+
+
+@pytest.mark.parametrize("gap", [0.0, 0.35, -0.2])
+def test_columns_of_two_nets_that_meet_are_found_in_either_order(gap):
+    first, second = column("sum", 10.0, 0.0, -20.0), column("node1", 10.4 + gap, 0.0, -10.0)
+    for pair in ([first, second], [second, first]):
+        with pytest.raises(hammer_pole.LayoutError, match="columns meet"):
+            hammer_pole.check_columns(pair)
+
+
+def test_columns_apart_or_on_one_net_pass():
+    hammer_pole.check_columns([column("sum", 10.0, 0.0, -20.0), column("node1", 10.8, 0.0, -10.0)])
+    hammer_pole.check_columns([column("sum", 10.0, 0.0, -20.0), column("sum", 10.2, 0.0, -10.0)])
+    hammer_pole.check_columns([column("sum", 10.0, 0.0, -20.0), column("node1", 10.0, -30.0, -50.0)])
