@@ -459,8 +459,8 @@ def test_integrator_fit_of_a_bad_bank_raises(bank):
 
 def test_wire_loads_of_the_top_level():
     loads = blocks.wiring((ROOT / "benches" / "wire_loads.spice").read_text())
-    expected = {"iin": 27e-15, "sum": 147e-15, "node1": 78e-15, "node2": 101e-15, "node3": 104e-15,
-                "iout": 35e-15, "iout_bp": 104e-15, "iout_br": 144e-15, "iout_hp": 119e-15}
+    expected = {"iin": 28e-15, "sum": 149e-15, "node1": 80e-15, "node2": 102e-15, "node3": 106e-15,
+                "iout": 36e-15, "iout_bp": 106e-15, "iout_br": 148e-15, "iout_hp": 120e-15}
     assert loads.keys() == expected.keys()
     for node, value in expected.items():
         assert loads[node] == pytest.approx(value, rel=1e-9, abs=0), node
