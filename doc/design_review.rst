@@ -389,3 +389,28 @@ A review of the signed-off filter, with every leaf drawn and clean in DRC and LV
      - serious
      - Mean areas with m = mult = N; MIM units with m = mf = N; the reduced and Magic's netlists compared on an ac run as well as at DC
      - tests/test_reduce.py (areas, m = mult, mf, every net's total capacitance); D2's comparison, in which the summed areas moved the Z+ -3 dB point from 5.29 to 7.06 MHz
+
+Review of the drawn macro
+-------------------------
+
+M2 and M4 of the review of the drawn-filter and macro plan belong to the drawn macro, and layout/hammer_pole.py answers them. The figures are from the macro's sign-off run here on 2026-12-25 (`signoff run signoff/hammer_pole_macro.toml`), from `make wiring` and from the script's own printout on the same layout (doc/notes/macro-layout.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M2
+     - Metal 5 straps over a bank couple a supply into agnd's top plates and through their gaps into the nodes, and slow_cold had no spare-code margin left
+     - serious
+     - No top-level metal over a bank: the integrators' pins come to their lower edge, the straps run over the channel's top only, and every node and sum runs between agnd shields; the fixed units were re-centred (D6)
+     - the project row macro_spare_codes on the whole extracted macro: 5 at slow_cold and fast_hot, 13 at typical; the wiring from the macro's extraction, 149 fF on sum and 80 to 106 fF on the nodes, now the wire loads of signoff/hammer_pole.toml
+   * - M4
+     - 1 ohm of agnd metal costs 4 to 10 % of the area and buys nothing, and no run sees it
+     - moderate
+     - Budget 10 ohm; a 14 um metal 4 trunk in the channel, a 12 um line down from agnd, metal 4 risers to every pin; the script computes each branch from its widths, lengths and via cuts with the kit's high-resistance sheet and via values at 85 C, and prints it
+     - the script's printout: 9.27 ohm at worst (the low-pass tap's res_50k), 7.94 ohm to integrator_1; its known-answer tests (tests/test_macro.py)

@@ -65,13 +65,37 @@ Every leaf block is drawn by a short klayout.db script that reads each size from
 | integrator_3 | layout/integrator_3.py, integrator.py | 230,036 | extracted | doc/notes/integrator_3-layout.md |
 | moccii (twice), moccii_input, moccii_tap (twice), moccii_lowpass | layout/conveyors.py | 37,467, 42,887, 36,541, 44,035 | extracted | doc/notes/conveyors-layout.md |
 | bias | layout/bias.py | 33,460 | extracted | doc/notes/bias-layout.md |
-| agnd | layout/agnd.py | 196,947 | extracted | doc/notes/agnd-layout.md |
+| agnd | layout/agnd.py | 200,367 | extracted | doc/notes/agnd-layout.md |
+| hammer_pole (the whole filter) | layout/hammer_pole.py | 1,216,788 | the macro's own configuration | doc/notes/macro-layout.md |
 
-The areas are the sign-off's area figures from the configurations' pex runs. The leaf blocks add up to about 943,000 um2 with the four top-level res_50k (494 um2 each). The top level, with the quiet filter of the source buffer (a 14,900 um2 MIM) and the hold replica's MIM, is not drawn yet. doc/plots/ holds a PNG of each drawn block.
+The areas are the sign-off's area figures from the configurations' runs. Every leaf brings its ports to metal pins at its lower edge, so that the macro's channel meets them at one height. The leaves add up to 946,700 um2 with the four top-level res_50k. doc/plots/ holds a PNG of the macro and of each drawn block.
+
+### The macro
+
+layout/hammer_pole.py places the nine leaves, draws the top-level passives (the quiet-level string and its 122 um MIM, the hold replica's MIM and the four res_50k) and runs every top-level wire on fixed tracks of one channel, with no router. `make layout` builds it into build/gds/hammer_pole.gds with its LEF abstract (CLASS BLOCK, pins, every metal obstructed) in build/lef/, and prints the area and each agnd branch's resistance. The macro is 1483.7 x 820.1 um (1.2168 mm2, aspect 1.81).
+
+![The macro](doc/plots/hammer_pole_layout.png)
+
+- The three integrators sit in one row on top, banks the same way up. The channel runs below them, and the conveyors and bias hang below it upside down, bias at the left end and each node tap near its node. agnd sits above integrator_2 and integrator_1, whose tops are lower than integrator_3's, and drops its lines to the channel between integrator_3 and integrator_2.
+- In the channel, sum and each node run between agnd shield tracks, and an agnd shield separates the trim lines and the integrators' bias currents from them. The conveyors' bias currents run under a 14 um metal 4 agnd trunk. avdd and avss are metal 5 straps over the channel's top, and no top-level metal crosses a bank.
+- The top-level wiring adds 149 fF to sum and 80, 102 and 106 fF to node1 to node3 (budgets 500 and 200 fF), and every agnd branch is within 9.3 ohm at 85 C (budget 10). The area is 28.5 % over the leaves' boxes against the plan's 15 %, because agnd's row of decoupling and the tallest conveyor leave room that the leaves do not fill; signoff/pending keeps it (macro_budgets).
+
+| Pin | Side | Layer | Position (um) |
+|---|---|---|---|
+| avdd | right (sensor) | met4 | y 322.0 to 325.6 |
+| avss | right (sensor) | met4 | y 316.8 to 320.4 |
+| iin | right (sensor) | met3 | y 315.3 |
+| iout, iout_bp, iout_br, iout_hp | left (ADC) | met3 | y 294.3, 293.3, 292.3, 291.3 |
+| agnd | left (ADC) | met4 | y 275.6 to 289.6 |
+| trim4 to trim0 | right (sensor) | met3 | y 313.3 to 309.3, 1 um apart |
+
+Positions are from the macro's lower left corner, and each pin reaches 1.3 um in from its edge.
+
+signoff/hammer_pole_macro.toml signs off the whole macro: DRC in KLayout and Magic, LVS against cells/hammer_pole.spice with its leaves, the LEF abstract, and the locked row macro_cutoff_trimmed on Magic's extraction of the whole macro reduced by layout/reduce.py (every wiring capacitor kept), with the project row macro_spare_codes beside it. In its run here on 2026-12-25 the trimmed cutoff was 1.05 % at typical, 0.06 % at slow_cold and 0.18 % at fast_hot from 50 kHz (limit 3 %), with 5 spare codes at worst. The planted fault macro_trim_bit, a trim bit of integrator_3 left unconnected in layout/hammer_pole.py, failed LVS. doc/notes/macro-layout.md gives the floor plan, the wiring and the agnd branches.
 
 Each schematic states every transistor as drawn: `w=` is one finger, `m=` and `mult=` the finger count, and ad, as, pd and ps are one finger's, so schematic and layout are one circuit (the kit's g5v0d10v5 models depend on the finger's width; doc/notes/filter-drawn-fingers.md). The layout scripts read each finger and count from the netlists.
 
-Each drawn block has a configuration of kind analog that holds its DRC (KLayout and Magic), LVS and one row on the extracted block alone: signoff/integrator_1.toml to integrator_3.toml (bank linearity), signoff/bias.toml (start-up), signoff/agnd.toml (the buffer's phase margin, with the drawn bias) and signoff/conveyors.toml (the conveyor window on the drawn moccii). In signoff/hammer_pole.toml all nine leaves have their layout keys, so every bench that holds the whole filter simulates them as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py (`make extracted`, doc/notes/reduced-extraction.md), handed to the sign-off with `extracted`. Only the top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring, with estimated wire loads) is still a schematic, until the macro is drawn. The estimated wire loads sit in benches/wire_loads.spice, outside the schematic that LVS compares with the macro, and every bench of the schematic filter connects them to its inner nets (xdut.sum and so on). The command benches leave them out when the sign-off's netlist defines hammer_pole itself, as the macro's flat extraction does, and there `benches/trim.py --no-model` skips the model's block runs. layout/wiring.py prints the capacitance that the macro's top-level wiring adds to each net, beside the plan's budgets. No bench net takes a drawn cell's name, so the sign-off reads no bench net as a cell (the net on the agnd pin is analog_ground in the benches).
+Each drawn block has a configuration of kind analog that holds its DRC (KLayout and Magic), LVS and one row on the extracted block alone: signoff/integrator_1.toml to integrator_3.toml (bank linearity), signoff/bias.toml (start-up), signoff/agnd.toml (the buffer's phase margin, with the drawn bias) and signoff/conveyors.toml (the conveyor window on the drawn moccii). In signoff/hammer_pole.toml all nine leaves have their layout keys, so every bench that holds the whole filter simulates them as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py (`make extracted`, doc/notes/reduced-extraction.md), handed to the sign-off with `extracted`. There the top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring) is still the schematic, with wire loads set from the macro's extraction (`make wiring`, which prints what the top-level wiring adds to each net beyond the leaves' own extractions). The wire loads sit in benches/wire_loads.spice, outside the schematic that LVS compares with the macro, and every bench of the schematic filter connects them to its inner nets (xdut.sum and so on). The command benches leave them out when the sign-off's netlist defines hammer_pole itself, as the macro's flat extraction does, and there `benches/trim.py --no-model` skips the model's block runs. No bench net takes a drawn cell's name, so the sign-off reads no bench net as a cell (the net on the agnd pin is analog_ground in the benches).
 
 ## Model
 
@@ -145,7 +169,7 @@ On this machine python3 is pyenv's 3.11, and the install works as root and with 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason. The configurations are signoff/hammer_pole.toml (kind models, every row of the filter simulated from transistors), one of kind analog for each drawn block (signoff/integrator_1.toml to integrator_3.toml, bias.toml, agnd.toml) and signoff/conveyors.toml for the four drawn top-level conveyors. All but conveyors.toml include the specification's locked limits, copied unchanged as signoff/NAME.limits.toml. `make signoff` runs them side by side and prints each one's log in turn.
+The project needs `signoff`, the sign-off command installed on the build machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason. The configurations are signoff/hammer_pole.toml (kind models, every row of the filter simulated from transistors), signoff/hammer_pole_macro.toml (kind analog, the whole drawn macro and its trimmed cutoff), one of kind analog for each drawn block (signoff/integrator_1.toml to integrator_3.toml, bias.toml, agnd.toml) and signoff/conveyors.toml for the four drawn top-level conveyors. All but conveyors.toml include the specification's locked limits, copied unchanged as signoff/NAME.limits.toml. `make signoff` runs them side by side and prints each one's log in turn.
 
 | Command | What it does |
 |---|---|
@@ -154,7 +178,8 @@ The project needs `signoff`, the sign-off command installed on the build machine
 | `make test` | the tests: pytest on the measurement code, the trim picker and the generated netlists, then the whole sign-off |
 | `make sim` | the main benches of the whole filter at typical, then their figures |
 | `make sim BENCH=ac CORNER=typical` | one bench at one corner, while designing |
-| `make layout` | draws every drawn block into build/gds/ (the sign-off runs it first) |
+| `make layout` | draws every leaf and the macro into build/gds/, with the macro's LEF in build/lef/ (the sign-off runs it first) |
+| `make wiring` | the capacitance that the macro's top-level wiring adds to each net, against the plan's budgets |
 | `make extracted` | Magic's netlist of every drawn block in build/extracted/ and the same with parallel fingers merged in build/reduced/ (doc/notes/reduced-extraction.md) |
 | `make crossings` | the shortest benches at the crossings of the ranges, without mismatch samples (outside CI), logged in build/crossings.log |
 | `make tied` | the low-pass rows with the other outputs tied to agnd (outside CI), logged in build/tied.log |
