@@ -8,7 +8,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lef
-from devices import Rect, cut_array, dbu, fill, label, mim_unit, rect, series_strip, snap, via, via_stack
+from devices import LABELS, LAYERS, PINS, Rect, cut_array, fill, label, mim_unit, rect, series_strip, snap, via, via_stack
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "hammer_pole.spice"
@@ -27,8 +27,7 @@ class LayoutError(Exception):
 # channel turned upside down so their pins face it, and agnd sits above integrator_2 and
 # integrator_1, whose tops are lower than integrator_3's.
 MARGIN = 5.0
-ROW_A = [("xint3", 5.0), ("xint2", 592.5), ("xint1", 1075.8)]   # instance, left edge
-TRUNK_GAP = (562.5, 592.5)       # between integrator_3 and integrator_2: agnd's lines down to the channel
+ROW_A = [("xint3", 5.0), ("xint2", 592.5), ("xint1", 1075.8)]   # instance, left edge; agnd's lines drop between the first two
 ROW_B = [("xbias", 5.0), ("xlowpass", 227.0), ("xhold", 411.0), ("xtap2", 645.0), ("xtap1", 818.0),
          ("xinput", 991.0), ("xbuffer", 1314.0)]
 HOLD_CAP_X = 596.5               # left edge of the hold capacitor's bottom plate
@@ -131,12 +130,12 @@ def load_leaf(layout, cell):
     copy = layout.create_cell(cell)
     copy.copy_tree(top)
 
-    metals = {70: "m3", 71: "m4", 69: "m2", 68: "m1"}
+    # a port is a label on its pin box; res_50k labels its heads, with no pin boxes
     pins = {}
-    for number, metal in metals.items():
-        texts = top.shapes(source.layer(number, 5))
-        boxes = [shape.box for shape in top.shapes(source.layer(number, 16)).each()]
-        drawn = [shape.box for shape in top.shapes(source.layer(number, 20)).each()] if cell == "res_50k" else []
+    for metal in ("m1", "m2", "m3", "m4"):
+        texts = top.shapes(source.layer(*LABELS[metal]))
+        boxes = [shape.box for shape in top.shapes(source.layer(*PINS[metal])).each()]
+        drawn = [shape.box for shape in top.shapes(source.layer(*LAYERS[metal])).each()] if cell == "res_50k" else []
         for text in texts.each():
             if not text.is_text():
                 continue
@@ -294,20 +293,20 @@ def draw_channel(cell, columns, heights, shields, trunk, width):
             reach[column.net] = (min(low, column.cx), max(high, column.cx))
 
     # ports run on to the boundary: the outputs to the ADC's side, iin and the code to the sensor's
-    left_ports, right_ports = LEFT_PORTS, RIGHT_PORTS
     tracks = {}
     for net, (low, high) in reach.items():
         y = heights[net]
-        x1 = 0.3 if net in left_ports else low - 0.3
-        x2 = width - 0.3 if net in right_ports else high + 0.3
+        x1 = 0.3 if net in LEFT_PORTS else low - 0.3
+        x2 = width - 0.3 if net in RIGHT_PORTS else high + 0.3
         tracks[net] = rect(cell, "m2", x1, y - TRACK_WIDTH / 2, x2, y + TRACK_WIDTH / 2)
-    for net in left_ports + right_ports:
+    for net in LEFT_PORTS + RIGHT_PORTS:
         if net not in tracks:
             raise LayoutError(f"port {net} reaches no pin")
 
-    # shields: from the join column to past the last signal track
-    signal = [tracks[net] for net in tracks if net not in UNDER_TRUNK and net not in LOCAL]
-    right = max(track.x2 for net, track in tracks.items() if net not in right_ports and net in signal_nets()) + 3.0
+    # shields: from the join column to past the last signal track; the first one, above the code,
+    # runs on to the sensor's side with iin
+    signal = set(TRACKS) - {SHIELD} - set(RIGHT_PORTS)
+    right = max(track.x2 for net, track in tracks.items() if net in signal) + 3.0
     for index, y in enumerate(shields):
         end = width - 3.0 if index == 0 else right
         rect(cell, "m2", SHIELD_JOIN_X - 0.3, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
@@ -316,10 +315,6 @@ def draw_channel(cell, columns, heights, shields, trunk, width):
     via_stack(cell, Rect(SHIELD_JOIN_X - 0.25, trunk[1] - 1.8, SHIELD_JOIN_X + 0.25, trunk[1] - 0.2), "m3", "m4")
     rect(cell, "m4", 0.0, trunk[0], width, trunk[1])
     return tracks
-
-
-def signal_nets():
-    return {net for net in TRACKS if net != SHIELD} - {"iin", "trim4", "trim3", "trim2", "trim1", "trim0"}
 
 
 # PASSIVES
