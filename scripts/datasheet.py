@@ -14,11 +14,19 @@ sys.path.insert(0, str(ROOT))
 from model import trim
 from simulation import spice
 
+MACRO_CONFIG = "signoff/hammer_pole_macro.toml"
 CONFIGS = ["signoff/hammer_pole.toml", "signoff/integrator_1.toml", "signoff/integrator_2.toml", "signoff/integrator_3.toml",
-           "signoff/bias.toml", "signoff/agnd.toml", "signoff/conveyors.toml"]
+           "signoff/bias.toml", "signoff/agnd.toml", "signoff/conveyors.toml", MACRO_CONFIG]
 PENDING = "signoff/pending"
 OUTPUT = "doc/datasheet.md"
 PLOTS = "doc/plots"
+
+# the drawn macro
+MACRO = "hammer_pole"
+MACRO_LEF = "build/lef/hammer_pole.lef"
+MACRO_RUN = "build/signoff/hammer_pole_macro"
+MACRO_SCHEMATIC = "cells/hammer_pole.spice"
+MACRO_PLOT = "hammer_pole_layout.png"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 TARGET_KHZ = 50.0
 MID_CODE = 16
@@ -166,7 +174,9 @@ FILTER_LEAVES = ("bias", "agnd", "moccii", "moccii_input", "moccii_tap", "moccii
 
 
 def filter_source(drawn):
-    """How a whole-filter run holds its leaves: every leaf extracted, or the ones named."""
+    """How a whole-filter run holds its leaves: the whole macro, every leaf extracted, or the ones named."""
+    if MACRO in drawn:
+        return "macro extracted"
     if not drawn:
         return "filter, schematic"
     if set(FILTER_LEAVES) <= set(drawn):
@@ -424,6 +434,219 @@ def trim_picks(spec_folder, corners):
     return picks, trim.FILTER_PARASITIC_UNITS
 
 
+# MACRO ABSTRACT
+
+SIDES = ("left", "right", "top", "bottom")
+EDGE_TOLERANCE = 5e-4     # the LEF writes three decimals
+
+
+@dataclass
+class LefPin:
+    name: str
+    direction: str | None = None
+    use: str | None = None
+    shapes: list = field(default_factory=list)    # (layer, x1, y1, x2, y2)
+
+
+@dataclass
+class Macro:
+    name: str
+    width: float
+    height: float
+    pins: dict
+
+    @property
+    def area_mm2(self):
+        return self.width * self.height / 1e6
+
+
+@dataclass
+class PinRow:
+    name: str
+    direction: str
+    use: str
+    side: str
+    layers: str
+    start: float
+    end: float
+
+
+def _lef_numbers(path, words, count):
+    if len(words) != count:
+        raise DatasheetError(f"{path}: {' '.join(words)!r} has {len(words)} numbers, not {count}")
+    try:
+        numbers = [float(word) for word in words]
+    except ValueError:
+        raise DatasheetError(f"{path}: {' '.join(words)!r} holds a field that is not a number") from None
+    if not all(math.isfinite(number) for number in numbers):
+        raise DatasheetError(f"{path}: {' '.join(words)!r} holds a field that is not finite")
+    return numbers
+
+
+def read_lef(path, name=MACRO):
+    """Size and pins of one macro of a LEF file, every pin's rectangles in the macro's frame."""
+    path = Path(path)
+    try:
+        tokens = path.read_text().split()
+    except OSError as error:
+        raise DatasheetError(f"cannot read the LEF {path}: {error}; run make layout first") from None
+
+    found, size, origin, pins = False, None, None, {}
+    blocks, layer, index = [], None, 0      # open MACRO, PIN, PORT and OBS blocks, innermost last
+    while index < len(tokens):
+        word = tokens[index]
+        if word in ("MACRO", "PIN"):
+            block_name = tokens[index + 1] if index + 1 < len(tokens) else ""
+            blocks.append((word, block_name))
+            index += 2
+            if word == "MACRO" and block_name == name:
+                found = True
+            elif word == "PIN" and blocks[0] == ("MACRO", name):
+                if block_name in pins:
+                    raise DatasheetError(f"{path}: pin {block_name} is written twice")
+                pins[block_name] = LefPin(block_name)
+            continue
+        if word in ("PORT", "OBS"):
+            blocks.append((word, None))
+            layer = None
+            index += 1
+            continue
+        if word == "END":
+            closed = tokens[index + 1] if index + 1 < len(tokens) else ""
+            if not blocks:
+                index += 2          # END LIBRARY and the like
+                continue
+            kind, block_name = blocks.pop()
+            if kind in ("MACRO", "PIN"):
+                if closed != block_name:
+                    raise DatasheetError(f"{path}: END {closed} closes {kind} {block_name}")
+                index += 2
+            else:
+                index += 1
+            continue
+
+        # a statement, up to its semicolon
+        end = index
+        while end < len(tokens) and tokens[end] != ";":
+            end += 1
+        if end == len(tokens):
+            raise DatasheetError(f"{path}: statement {' '.join(tokens[index:index + 4])!r} has no semicolon")
+        words = tokens[index:end]
+        index = end + 1
+        if not blocks or blocks[0] != ("MACRO", name):
+            continue
+        innermost = blocks[-1][0]
+        if innermost == "MACRO" and word == "SIZE":
+            if len(words) != 4 or words[2] != "BY":
+                raise DatasheetError(f"{path}: cannot read {' '.join(words)!r}")
+            size = _lef_numbers(path, [words[1], words[3]], 2)
+        elif innermost == "MACRO" and word == "ORIGIN":
+            origin = _lef_numbers(path, words[1:], 2)
+        elif innermost == "PIN" and word in ("DIRECTION", "USE"):
+            setattr(pins[blocks[-1][1]], word.lower(), " ".join(words[1:]).lower())
+        elif innermost in ("PORT", "OBS") and word == "LAYER":
+            layer = words[1] if len(words) > 1 else None
+        elif innermost == "PORT" and word == "RECT":
+            owner = blocks[-2][1]
+            if layer is None:
+                raise DatasheetError(f"{path}: a rectangle of pin {owner} has no layer")
+            x1, y1, x2, y2 = _lef_numbers(path, words[1:], 4)
+            pins[owner].shapes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    if not found:
+        raise DatasheetError(f"{path}: no macro {name}")
+    if blocks:
+        raise DatasheetError(f"{path}: the file ends inside {blocks[-1][0]} {blocks[-1][1] or ''}".rstrip())
+    if size is None:
+        raise DatasheetError(f"{path}: macro {name} has no SIZE")
+    if size[0] <= 0 or size[1] <= 0:
+        raise DatasheetError(f"{path}: macro {name} has SIZE {size[0]:g} BY {size[1]:g}")
+    if origin is not None and origin != [0, 0]:
+        raise DatasheetError(f"{path}: macro {name} has ORIGIN {origin[0]:g} {origin[1]:g}, not 0 0")
+    if not pins:
+        raise DatasheetError(f"{path}: macro {name} has no pins")
+    for pin in pins.values():
+        if not pin.shapes:
+            raise DatasheetError(f"{path}: pin {pin.name} has no rectangle")
+        for key in ("direction", "use"):
+            if getattr(pin, key) is None:
+                raise DatasheetError(f"{path}: pin {pin.name} has no {key.upper()}")
+    return Macro(name, size[0], size[1], pins)
+
+
+def pin_side(shape, width, height):
+    """Edge of the boundary that a pin's rectangle touches, and its extent along that edge."""
+    layer, x1, y1, x2, y2 = shape
+    if x1 < -EDGE_TOLERANCE or y1 < -EDGE_TOLERANCE or x2 > width + EDGE_TOLERANCE or y2 > height + EDGE_TOLERANCE:
+        return None, "lies outside the boundary"
+    touched = [side for side, edge in zip(SIDES, (x1, width - x2, height - y2, y1)) if abs(edge) <= EDGE_TOLERANCE]
+    if not touched:
+        return None, "touches no edge of the boundary"
+    if len(touched) > 1:
+        return None, f"touches the {' and the '.join(touched)} edges at once"
+    side, = touched
+    return side, (y1, y2) if side in ("left", "right") else (x1, x2)
+
+
+def schematic_ports(path, cell=MACRO):
+    """Ports of a subcircuit in the order of its .subckt line."""
+    path = Path(path)
+    try:
+        text = re.sub(r"\n\+", " ", path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            ports = [word for word in words[2:] if "=" not in word]
+            if not ports:
+                raise DatasheetError(f"{path}: subcircuit {cell} has no ports")
+            return ports
+    raise DatasheetError(f"{path}: no subcircuit {cell}")
+
+
+def pin_map(macro, ports):
+    """One row per port, in the schematic's order, placed from the LEF."""
+    missing = [port for port in ports if port not in macro.pins]
+    if missing:
+        raise DatasheetError(f"macro {macro.name}: the LEF lacks pin{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
+    stray = [name for name in macro.pins if name not in ports]
+    if stray:
+        raise DatasheetError(f"macro {macro.name}: LEF pin {', '.join(stray)} is no port of the schematic")
+
+    rows = []
+    for port in ports:
+        pin = macro.pins[port]
+        sides, extents = set(), []
+        for shape in pin.shapes:
+            side, extent = pin_side(shape, macro.width, macro.height)
+            if side is None:
+                raise DatasheetError(f"macro {macro.name}: pin {port} on {shape[0]} {extent}")
+            sides.add(side)
+            extents += extent
+        if len(sides) > 1:
+            raise DatasheetError(f"macro {macro.name}: pin {port} lies on the {' and the '.join(sorted(sides))} edges")
+        layers = ", ".join(dict.fromkeys(shape[0] for shape in pin.shapes))
+        rows.append(PinRow(port, pin.direction, pin.use, sides.pop(), layers, min(extents), max(extents)))
+    return rows
+
+
+# The floor plan's text puts these pins on these edges.
+FLOOR_PLAN_SIDES = {"iout": "left", "iout_bp": "left", "iout_br": "left", "iout_hp": "left", "agnd": "left",
+                    "iin": "right", "trim4": "right", "trim3": "right", "trim2": "right", "trim1": "right",
+                    "trim0": "right", "avdd": "right", "avss": "right"}
+
+
+def check_floor_plan(rows):
+    for row in rows:
+        wanted = FLOOR_PLAN_SIDES.get(row.name)
+        if wanted is None:
+            raise DatasheetError(f"pin {row.name} is not placed by the floor plan's text; add it there")
+        if row.side != wanted:
+            raise DatasheetError(f"the floor plan's text puts pin {row.name} on the {wanted} edge, "
+                                 f"the LEF on the {row.side}")
+
+
 # SUPPLY REJECTION RUNS
 
 PSRR_FIGURES = ["psrr_1k_db", "psrr_10k_db", "psrr_db", "psrr_worst_khz", "psrr_100k_db", "psrr_1meg_db", "psrr_10meg_db"]
@@ -590,6 +813,38 @@ def conditions_section(config):
     return "\n".join(lines)
 
 
+def macro_section(config, macro, rows, picks):
+    lines = [
+        "## Layout",
+        "",
+        f"The whole filter is drawn as one macro, {macro.name}, of {macro.width:g} × {macro.height:g} um ({macro.area_mm2:.3f} mm2). The three integrators are placed in one row along the top, integrator_3 on the left, then integrator_2 and integrator_1. agnd sits above integrator_2 and integrator_1, whose tops are lower than integrator_3's. Under the row runs the channel, the metal 2 tracks of the top-level nets with agnd shields between them, and under it the agnd trunk on metal 4. The conveyors and bias hang below the channel, turned upside down so that their pins face it, with the 50 kohm resistors, the hold capacitor and the source buffer's quiet filter among them. The supplies come in on metal 5 straps over the channel.",
+        "",
+        "The outputs and agnd leave the macro on its left edge, which faces the ADC. iin, the code and the supplies enter on its right edge, which faces the sensor. The pins below are listed in the order of the schematic's subcircuit, with direction and use as the LEF abstract gives them. A position is the pin's extent along its edge, measured from the macro's lower left corner, which is the abstract's origin.",
+        "",
+        "| Pin | Direction | Use | Edge | Layer | Position (um) |",
+        "|---|---|---|---|---|---|",
+    ]
+    lines += [f"| {row.name} | {row.direction} | {row.use} | {row.side} | {row.layers} | {row.start:.2f} to {row.end:.2f} |"
+              for row in rows]
+    lines += [
+        "",
+        f"![Layout of {macro.name}](plots/{MACRO_PLOT})",
+        "",
+        f"The drawn macro as layout/{macro.name}.py writes it (make layout), plotted by layout/plot.py (make plots).",
+        "",
+        "### Trimmed cutoff of the macro",
+        "",
+        f"The last run of the sign-off configuration {config.name} ran the trim bench on the whole macro as extracted, so the cutoff carries every leaf and the top-level wiring as drawn. The bench picks the code from the cutoff at code {MID_CODE} by the tester's law of the section Trimming. It skips the filter model's block runs (benches/trim.py --no-model), and mismatch was not simulated. The trim bench printed these values at each corner (macro extracted):",
+        "",
+        f"| Corner | f{MID_CODE} (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, figures in picks:
+        lines.append(f"| {corner} | {figures['f_mid_khz']:.1f} | {figures['code']:g} | {figures['f_trimmed_khz']:.2f} "
+                     f"| {figures['error_pct']:.2f} | {figures['spare_codes']:g} |")
+    return "\n".join(lines)
+
+
 def results_section(specification, project, config):
     typical_corner = config.typical_corner()
     return "\n".join([
@@ -598,7 +853,8 @@ def results_section(specification, project, config):
         f"Every figure comes from the last whole run of the sign-off of each configuration. Min and max are taken over the corners and the conditions that the row names (temperatures, source capacitances). Typ is the value at the {typical_corner} corner, the worst of its conditions where the row names several, and the mean where the row is taken over mismatch samples. Worst at names the corner, condition or sample nearest the limit.",
         "",
         "The source says what was simulated:",
-        "- filter, every leaf extracted: the whole transistor filter with its photodiode and an ADC input on every output. Its nine leaves (bias, agnd, moccii for the input buffer and the hold replica, moccii_input, moccii_tap, moccii_lowpass and integrator_1 to integrator_3) are simulated as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py. The top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring) is still a schematic, with the top level's wire loads estimated, until the macro is drawn.",
+        "- filter, every leaf extracted: the whole transistor filter with its photodiode and an ADC input on every output. Its nine leaves (bias, agnd, moccii for the input buffer and the hold replica, moccii_input, moccii_tap, moccii_lowpass and integrator_1 to integrator_3) are simulated as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py. The top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring) is still simulated from its schematic. Its wire loads are the capacitance that the drawn macro's extraction adds to each net beyond the leaves' own (benches/wire_loads.spice, from make wiring).",
+        f"- macro extracted: the whole drawn macro, every leaf and the top-level wiring, as Magic extracts it (capacitance only) with its parallel fingers merged ({MACRO_CONFIG}). Its own trimmed cutoff is given in the section Layout.",
         "- NAME extracted: a drawn block alone, with schematic loads (signoff/NAME.toml).",
         "- schematic: a block bench (the conveyor or the reference) on its schematic.",
         "- model: the filter model, from block runs at the same corner.",
@@ -611,7 +867,7 @@ def results_section(specification, project, config):
         "",
         "### Project rows",
         "",
-        "These rows hold what the specification's rows do not reach: the stopband to 100 MHz, the source capacitance, supply rejection, the swing of the capacitor nodes, code writes, mismatch of the main function and the conveyor block.",
+        "These rows hold what the specification's rows do not reach: the stopband to 100 MHz, the source capacitance, supply rejection, the swing of the capacitor nodes, code writes, mismatch of the main function and the conveyor block. The row macro_spare_codes counts the spare codes on the whole extracted macro.",
         "",
         table(project),
     ])
@@ -759,7 +1015,7 @@ def pending_section(pending):
     return "\n".join(lines)
 
 
-def render(configs, summaries, pending, picks, parasitic_units, model_plots, spots, powerup, source_spots):
+def render(configs, summaries, pending, picks, parasitic_units, model_plots, spots, powerup, source_spots, macro):
     main = configs[0]
     ordered = sorted(summaries, key=lambda summary: (summary.config != main.name,))
     specification = [summary for summary in ordered if summary.row.locked]
@@ -767,6 +1023,7 @@ def render(configs, summaries, pending, picks, parasitic_units, model_plots, spo
     return "\n\n".join([
         PREAMBLE.rstrip(),
         conditions_section(main),
+        macro_section(*macro),
         results_section(specification, project, main),
         trim_section(picks, parasitic_units),
         behaviour_section(summaries, powerup, source_spots),
@@ -781,6 +1038,8 @@ def render(configs, summaries, pending, picks, parasitic_units, model_plots, spo
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write doc/datasheet.md from the sign-off's results.")
     parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--lef", default=MACRO_LEF, help="the macro's LEF abstract")
+    parser.add_argument("--macro-run", default=MACRO_RUN, help="folder of the macro's last sign-off run")
     arguments = parser.parse_args(argv)
 
     sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -791,7 +1050,8 @@ def main(argv=None):
         configs, summaries = [], []
         for path in CONFIGS:
             config = load_config(path, ROOT)
-            values = read_values(ROOT / "build" / "signoff" / config.name / "spec" / "values.csv")
+            run = ROOT / arguments.macro_run if path == MACRO_CONFIG else ROOT / "build" / "signoff" / config.name
+            values = read_values(run / "spec" / "values.csv")
             configs.append(config)
             summaries += summarize(config, values, pending)
 
@@ -802,13 +1062,21 @@ def main(argv=None):
         typical = [corner for corner in configs[0].corners if corner["name"] == configs[0].typical_corner()]
         (_, powerup), = post_spots(spec_folder, "powerup", typical, POWERUP_FIGURES)
 
+        # macro
+        macro_config, = [config for config in configs if config.path == ROOT / MACRO_CONFIG]
+        macro = read_lef(ROOT / arguments.lef)
+        pins = pin_map(macro, schematic_ports(ROOT / MACRO_SCHEMATIC))
+        check_floor_plan(pins)
+        macro_picks, _ = trim_picks(ROOT / arguments.macro_run / "spec", macro_config.corners)
+
         model_plots = [name for name, _ in plots.model_plots()]
-        needed = plots.TRANSISTOR_PLOTS + model_plots + plots.LAYOUT_PLOTS
+        needed = plots.TRANSISTOR_PLOTS + model_plots + plots.LAYOUT_PLOTS + [MACRO_PLOT]
         missing = [name for name in needed if not (ROOT / PLOTS / name).is_file()]
         if missing:
-            raise DatasheetError(f"missing plots {', '.join(missing)}; run scripts/plots.py first")
+            raise DatasheetError(f"missing plots {', '.join(missing)}; run make plots and scripts/plots.py first")
 
-        text = render(configs, summaries, pending, picks, parasitic_units, model_plots, spots, powerup, source_spots)
+        text = render(configs, summaries, pending, picks, parasitic_units, model_plots, spots, powerup, source_spots,
+                      (macro_config, macro, pins, macro_picks))
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 

@@ -79,6 +79,7 @@ def test_source_names_every_leaf_at_once_only_when_all_are_drawn():
     assert datasheet.filter_source(list(reversed(every))) == "filter, every leaf extracted"
     assert datasheet.filter_source(every[1:]) == f"filter, {', '.join(every[1:])} extracted"
     assert datasheet.filter_source([]) == "filter, schematic"
+    assert datasheet.filter_source(["hammer_pole"]) == "macro extracted"
 
 
 # PENDING ROWS
@@ -350,3 +351,90 @@ def test_bench_named_like_a_drawn_cell_reads_its_deck_and_an_area_reads_the_layo
         "filter, integrator_1 extracted"
     assert datasheet.source(config, dataclasses.replace(row, figure="integrator_1.area_um2")) == \
         "integrator_1 layout"
+
+
+# MACRO ABSTRACT AND ITS TRIM
+
+def macro_pins(lef="datasheet_macro.lef", schematic="datasheet_macro.spice"):
+    macro = datasheet.read_lef(ROOT / CASES / lef)
+    return macro, datasheet.pin_map(macro, datasheet.schematic_ports(ROOT / CASES / schematic))
+
+
+def test_pin_on_each_edge_in_the_schematics_order():
+    macro, rows = macro_pins()
+    assert (macro.width, macro.height) == (100, 50) and macro.area_mm2 == pytest.approx(0.005)
+    assert [(row.name, row.side, row.start, row.end) for row in rows] == [
+        ("vss", "bottom", 70, 71.5), ("vin", "left", 10, 12), ("vdd", "top", 40, 42), ("vout", "right", 30, 33.5)]
+    assert [(row.direction, row.use, row.layers) for row in rows] == [
+        ("inout", "ground", "met4"), ("input", "signal", "met3"), ("inout", "power", "met3"), ("output", "signal", "met4")]
+
+
+def test_pin_map_is_the_same_from_a_lef_in_the_other_order():
+    assert macro_pins("datasheet_macro_reversed.lef")[1] == macro_pins()[1]
+    macro, _ = macro_pins()
+    reordered = datasheet.pin_map(macro, ["vout", "vdd", "vin", "vss"])
+    assert [row.name for row in reordered] == ["vout", "vdd", "vin", "vss"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("datasheet_macro_off_boundary.lef", "vout on met4 touches no edge"),
+    ("datasheet_macro_missing_pin.lef", "lacks pin vss"),
+    ("datasheet_macro_garbled.lef", "not a number"),
+])
+def test_bad_lef_fails(case, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        macro_pins(case)
+
+
+def test_missing_lef_and_stray_pin_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the LEF"):
+        datasheet.read_lef(tmp_path / "hammer_pole.lef")
+    macro, _ = macro_pins()
+    with pytest.raises(datasheet.DatasheetError, match="vdd is no port"):
+        datasheet.pin_map(macro, ["vss", "vin", "vout"])
+
+
+def test_pin_in_a_corner_or_outside_has_no_edge():
+    assert datasheet.pin_side(("met3", 0, 0, 1, 1), 100, 50) == (None, "touches the left and the bottom edges at once")
+    assert datasheet.pin_side(("met3", 99, 20, 101, 21), 100, 50) == (None, "lies outside the boundary")
+
+
+def test_floor_plan_text_must_match_the_lef():
+    row = datasheet.PinRow("iout", "output", "signal", "left", "met3", 294.05, 294.55)
+    datasheet.check_floor_plan([row])
+    with pytest.raises(datasheet.DatasheetError, match="iout on the left edge, the LEF on the right"):
+        datasheet.check_floor_plan([datasheet.PinRow("iout", "output", "signal", "right", "met3", 1, 2)])
+    with pytest.raises(datasheet.DatasheetError, match="vss is not placed"):
+        datasheet.check_floor_plan(macro_pins()[1])
+
+
+MACRO_CORNERS = [{"name": "typical"}, {"name": "slow_cold"}, {"name": "fast_hot"}]
+
+
+def test_macro_trim_of_each_corner():
+    picks, _ = datasheet.trim_picks(ROOT / CASES / "datasheet_macro_run" / "spec", MACRO_CORNERS)
+    assert [(corner, figures["code"], figures["spare_codes"]) for corner, figures in picks] == [
+        ("typical", 13, 13), ("slow_cold", 5, 5), ("fast_hot", 26, 5)]
+    assert picks[0][1]["error_pct"] == 1.0496 and picks[2][1]["f_trimmed_khz"] == 50.0901
+
+
+@pytest.mark.parametrize("corner, message", [
+    ("typical", "cannot parse figure line"),
+    ("slow_cold", "lacks spare_codes"),
+    ("fast_hot", "cannot read"),
+])
+def test_garbled_or_missing_macro_trim_log_fails(corner, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.trim_picks(ROOT / CASES / "datasheet_macro_run_garbled" / "spec", [{"name": corner}])
+
+
+def test_macro_section_tables():
+    import types
+    macro, rows = macro_pins()
+    picks, _ = datasheet.trim_picks(ROOT / CASES / "datasheet_macro_run" / "spec", MACRO_CORNERS)
+    text = datasheet.macro_section(types.SimpleNamespace(name="toy_macro"), macro, rows, picks)
+    assert "of 100 × 50 um (0.005 mm2)" in text
+    assert "| vout | output | signal | right | met4 | 30.00 to 33.50 |" in text
+    assert text.index("| vss |") < text.index("| vin |") < text.index("| vdd |") < text.index("| vout |")
+    assert "| slow_cold | 36.7 | 5 | 49.97 | 0.06 | 5 |" in text
+    assert "configuration toy_macro ran the trim bench" in text
