@@ -24,8 +24,8 @@ class LayoutError(Exception):
 
 # FLOOR PLAN
 # y = 0 is the integrators' lower edge. The channel runs below it, the conveyors hang below the
-# channel turned upside down so their pins face it, and agnd sits above integrator_2 and
-# integrator_1, whose tops are lower than integrator_3's.
+# channel turned upside down so their pins face it, and agnd sits above integrator_3's conveyor,
+# integrator_2 and integrator_1, whose tops are lower than integrator_3's bank.
 MARGIN = 5.0
 ROW_A = [("xint3", 5.0), ("xint2", 592.5), ("xint1", 1075.8)]   # instance, left edge; agnd's lines drop between the first two
 ROW_B = [("xbias", 5.0), ("xlowpass", 227.0), ("xhold", 411.0), ("xtap2", 645.0), ("xtap1", 818.0),
@@ -495,7 +495,7 @@ def build():
     columns.append(Column(top_net, pad.cx - 0.25, pad.cx + 0.25, pad.y2, "xcq"))
     columns.append(Column(bottom_net, tab.cx - 0.6, tab.cx + 0.6, tab.y2, "xcq"))
 
-    # AGND: above integrator_2 and integrator_1, its lines across and down the gap
+    # AGND: above integrator_3's conveyor, integrator_2 and integrator_1, its lines across and down the gap
     leaf, pins, box = leaves["agnd"]
     trans = db.DTrans(AGND_X - box.x1, AGND_Y - box.y1)
     place(top, leaf, trans)
@@ -601,7 +601,7 @@ def string_size(names):
 
 def port_directions():
     return {"iin": "INPUT", "trim4": "INPUT", "trim3": "INPUT", "trim2": "INPUT", "trim1": "INPUT", "trim0": "INPUT",
-            "iout": "OUTPUT", "iout_bp": "OUTPUT", "iout_br": "OUTPUT", "iout_hp": "OUTPUT", "agnd": "INOUT",
+            "iout": "OUTPUT", "iout_bp": "OUTPUT", "iout_br": "OUTPUT", "iout_hp": "OUTPUT", "agnd": "OUTPUT",
             "avdd": "INOUT", "avss": "INOUT"}
 
 

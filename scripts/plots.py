@@ -364,17 +364,18 @@ def main(argv=None):
     makers = [plot_trimmed_responses, plot_outputs, plot_thd_spectrum, plot_offset_histogram, plot_supply_rejection]
     present = model_plots()
     makers += [maker for _, maker in present]
-    for name in MODEL_PLOTS:
-        if name not in [plot for plot, _ in present]:
-            (PLOTS / name).unlink(missing_ok=True)
-            print(f"plots: the model's records for {name} do not exist yet, so it is left out")
-
     try:
         for maker in makers:
             path = maker()
             print(f"plots: wrote {path.relative_to(ROOT)} ({path.stat().st_size / 1e3:.0f} kB)")
     except PlotError as error:
         sys.exit(f"plots: {error}")
+
+    # a model plot without its records goes only once every other plot was written
+    for name in MODEL_PLOTS:
+        if name not in [plot for plot, _ in present]:
+            (PLOTS / name).unlink(missing_ok=True)
+            print(f"plots: the model's records for {name} do not exist yet, so it is left out")
 
 
 if __name__ == "__main__":

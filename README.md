@@ -76,7 +76,7 @@ layout/hammer_pole.py places the nine leaves, draws the top-level passives (the 
 
 ![The macro](doc/plots/hammer_pole_layout.png)
 
-- The three integrators sit in one row on top, banks the same way up. The channel runs below them, and the conveyors and bias hang below it upside down, bias at the left end and each node tap near its node. agnd sits above integrator_2 and integrator_1, whose tops are lower than integrator_3's, and drops its lines to the channel between integrator_3 and integrator_2.
+- The three integrators sit in one row on top, banks the same way up. The channel runs below them, and the conveyors and bias hang below it upside down, bias at the left end and each node tap near its node. agnd sits above integrator_2, integrator_1 and integrator_3's conveyor, all lower than integrator_3's bank, and drops its lines to the channel between integrator_3 and integrator_2.
 - In the channel, sum and each node run between agnd shield tracks, and an agnd shield separates the trim lines and the integrators' bias currents from them. The conveyors' bias currents run under a 14 um metal 4 agnd trunk. avdd and avss are metal 5 straps over the channel's top, and no top-level metal crosses a bank.
 - The top-level wiring adds 149 fF to sum and 80, 102 and 106 fF to node1 to node3 (budgets 500 and 200 fF), and every agnd branch is within 9.3 ohm at 85 C (budget 10). The area is 28.5 % over the leaves' boxes against the plan's 15 %, because agnd's row of decoupling and the tallest conveyor leave room that the leaves do not fill; signoff/pending keeps it (macro_budgets).
 

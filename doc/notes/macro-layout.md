@@ -10,7 +10,7 @@ layout/hammer_pole.py draws the whole filter as one macro of 1483.7 x 820.1 um (
 - The channel runs below them across the whole macro, 53.4 um high.
 - The six conveyors and bias hang below the channel upside down, so that their pins face it. bias is at the left end, and from the left follow the low-pass tap, the hold replica with its 36.6 um MIM, tap2, tap1, the input conveyor, the source buffer's quiet filter (the ten-segment string and its 122 um MIM) and the input buffer. Each tap sits near the node it senses, and the input conveyor and the buffer sit at the right, near sum's end.
 - The four top-level res_50k sit in the room under their conveyors (the low-pass tap's under bias). Their two lines rise in the gap beside the conveyor.
-- agnd sits above integrator_2 and integrator_1, whose tops are 125 um lower than integrator_3's. Its pins face down, onto a short run above integrator_3's conveyor, and its lines drop to the channel in a 30 um gap between integrator_3 and integrator_2.
+- agnd sits above integrator_2, integrator_1 and integrator_3's conveyor, whose tops are 125 um lower than integrator_3's bank. Its pins face down, onto a short run above integrator_3's conveyor, and its lines drop to the channel in a 30 um gap between integrator_3 and integrator_2.
 
 The pins are on the boundary. The ADC's side is the left edge, with iout, iout_bp, iout_br and iout_hp on metal 3 and agnd on metal 4, from the top down in the order of `.subckt hammer_pole`. The sensor's side is the right edge, with avdd and avss on metal 4 where the metal 5 straps end, then iin and trim4 to trim0 on metal 3.
 
