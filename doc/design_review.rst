@@ -393,7 +393,7 @@ A review of the signed-off filter, with every leaf drawn and clean in DRC and LV
 Review of the drawn macro
 -------------------------
 
-M2 and M4 of the review of the drawn-filter and macro plan belong to the drawn macro, and layout/hammer_pole.py answers them. The figures are from the macro's sign-off run here on 2026-12-25 (`signoff run signoff/hammer_pole_macro.toml`), from `make wiring` and from the script's own printout on the same layout (doc/notes/macro-layout.md).
+M2 and M4 of the review of the drawn-filter and macro plan belong to the drawn macro, and layout/hammer_pole.py answers them. The drawn macro was then reviewed by a reviewer who had the specification, the plan, the design review and the built macro, and who worked cases by reading and by small scripts on the GDS, the LEF and the extraction, without simulation. Its findings are R-M1 to R-M8. The figures are from the macro's sign-off run here on 2026-12-25 (`signoff run signoff/hammer_pole_macro.toml`), from `make wiring` and from the script's own printout on the same layout (doc/notes/macro-layout.md).
 
 .. list-table::
    :header-rows: 1
@@ -408,9 +408,49 @@ M2 and M4 of the review of the drawn-filter and macro plan belong to the drawn m
      - Metal 5 straps over a bank couple a supply into agnd's top plates and through their gaps into the nodes, and slow_cold had no spare-code margin left
      - serious
      - No top-level metal over a bank: the integrators' pins come to their lower edge, the straps run over the channel's top only, and every node and sum runs between agnd shields; the fixed units were re-centred (D6)
-     - the project row macro_spare_codes on the whole extracted macro: 5 at slow_cold and fast_hot, 13 at typical; the wiring from the macro's extraction, 149 fF on sum and 80 to 106 fF on the nodes, now the wire loads of signoff/hammer_pole.toml
+     - the project row macro_spare_codes on the whole extracted macro: 5 at slow_cold and fast_hot, 13 at typical; the wiring from the macro's extraction, 156 fF on sum and 81 to 108 fF on the nodes, now the wire loads of signoff/hammer_pole.toml
    * - M4
      - 1 ohm of agnd metal costs 4 to 10 % of the area and buys nothing, and no run sees it
      - moderate
      - Budget 10 ohm; a 14 um metal 4 trunk in the channel, a 12 um line down from agnd, metal 4 risers to every pin; the script computes each branch from its widths, lengths and via cuts with the kit's high-resistance sheet and via values at 85 C, and prints it
-     - the script's printout: 9.27 ohm at worst (the low-pass tap's res_50k), 7.94 ohm to integrator_1; its known-answer tests (tests/test_macro.py)
+     - the script's printout: 8.89 ohm at worst, to integrator_1, from agnd's buffer; its known-answer tests (tests/test_macro.py)
+   * - R-M1
+     - The LEF obstructed every metal over the whole macro, pins included, so a chip's router finds no access point on any pin
+     - moderate
+     - Each pin is cut out of its own layer's obstruction, with 0.3 um clear on either side along its edge
+     - the LEF check of the macro's configuration (pins on their nets, all metal under a pin or an obstruction); the LEF test of tests/test_macro.py
+   * - R-M2
+     - The agnd branches started at agnd's pin and left out the buffer's own 1.2 um metal 3 column from its output rows, 2.1 to 3.7 ohm, which put the farthest branch at 11.4 to 13 ohm from the buffer
+     - minor
+     - A metal 4 strap over that column from the top output row down (layout/agnd.py), and the script counts it from the drawn strap and column (0.84 ohm); the res_50k agnd heads get longer metal 1 and fuller via stacks
+     - the printout: 8.89 ohm at worst from the buffer; DRC and LVS of agnd and of the macro
+   * - R-M3
+     - Below each integrator's agnd stub the integrators' bias columns ran 1.1 um beside sum for about 15 um, against the note's claim that they only cross
+     - minor
+     - Every agnd pin's metal 3 column runs the whole way to the trunk under its riser, so it stands between sum and the bias column
+     - the extraction: sum to ib_int1 0.17 fF (was 0.95 fF); the note
+   * - R-M4
+     - Where a leaf's pins sit 0.4 um apart, sum runs beside node1 to node3 for 20 to 30 um on the columns, and node1 beside iout_hp
+     - none (2.6 to 3.0 fF, 0.14 nA at 50 kHz)
+     - No layout change; the note says so
+     - the extraction's couplings in the note
+   * - R-M5
+     - trim0 ran on the track next to ib_int3 for 306 um (17 fF), so a code edge could step an integrator's bias gate, and no run sees it because the wire loads are lumped to avss
+     - minor
+     - An agnd shield between the code and the integrators' bias lines
+     - the channel's track list; the extraction
+   * - R-M6
+     - At the sensor's edge iin's pin sat 2 um from trim4's, with the shield between them stopping 3 um short of the boundary
+     - minor
+     - The shields on either side of the code run to the boundary
+     - the drawn channel; DRC and the LEF check
+   * - R-M7
+     - Each supply was one 3.6 um metal 5 strap fed at one edge through two via4 cuts, about 16.7 ohm end to end at 85 C, and no run sees its drop
+     - minor
+     - 6 um straps with nine via4 cuts at each pin; the script prints each strap's resistance (9.9 ohm end to end)
+     - the printout; the note gives the drop as not simulated
+   * - R-M8
+     - The LEF pins carried no antenna data, so a chip's antenna check cannot see the 4.5 um2 of gate behind each trim pin
+     - minor
+     - The script sums the gate area behind each pin from the schematics and writes ANTENNAGATEAREA (diffusion areas are not written)
+     - the known-answer test of the gate sum (tests/test_macro.py)

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import conveyor
 from conveyor import MIM, RESISTOR, LayoutError
-from devices import Rect, bounding, label, mim_unit, rect, series_strip, via, via_stack
+from devices import LAYERS, Rect, bounding, label, mim_unit, rect, series_strip, via, via_stack
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells" / "agnd.spice"
@@ -52,6 +52,10 @@ AVDD_DROP = 86.5          # left of the reference bus
 AGND_PIN = (102.0, 112.0)
 AVSS_PIN = (114.5, 117.5)
 SUPPLY_PIN = 3.0
+
+# AGND TRUNK STRAP: metal 4 over the buffer's agnd column, up to its top output row
+TRUNK_STRAP = 4.5
+TRUNK_JUNCTIONS = 4       # via2 heights on the column: the nMOS output row, two pMOS output tracks, the input gate
 
 # DECOUPLING: one row right of the buffer
 DECOUPLING_GAP = 2.0      # capm to capm; the bottom plates are joined in metal 3
@@ -196,6 +200,14 @@ def draw_decoupling(top, count, side, x0):
     return end
 
 
+def trunk_junctions(buffer, column):
+    """Heights of the via2 cuts on the buffer's agnd column, where its rows join it, from the bottom up."""
+    layout = buffer.layout()
+    cuts = db.Region(buffer.begin_shapes_rec(layout.layer(*LAYERS["via2"]))) & db.Region(column.grown(0, 500).box())
+    heights = sorted({round((box.bottom + box.top) / 2000, 3) for box in (polygon.bbox() for polygon in cuts.each())})
+    return heights
+
+
 def draw_edge_pins(top, pins):
     """Ports at the lower edge: (metal, area) of each."""
     top_of_pin = EDGE + PIN_HEIGHT
@@ -245,6 +257,16 @@ def build():
     rect(top, "m3", agnd.x1, AGND_BUS[0], agnd.x2, agnd.y2)
     via_stack(top, Rect(agnd.x1, AGND_BUS[0] + 0.5, agnd.x2, AGND_BUS[1] - 0.5), "m3", "m4")
     rect(top, "m4", agnd.x1, AGND_BUS[0], end, AGND_BUS[1])
+
+    # The output rows' current runs down the trunk to the bus, so a metal 4 strap doubles it from the
+    # top output row down; the input pair's gate above it stays a sense tap on the metal 3 alone.
+    junctions = trunk_junctions(buffer, agnd.moved(-BUFFER_X, 0))
+    if len(junctions) != TRUNK_JUNCTIONS:
+        raise LayoutError(f"the buffer's agnd column has {len(junctions)} via2 junctions, the strap expects "
+                          f"{TRUNK_JUNCTIONS} (two output rows and the input pair's gate)")
+    strap_top = junctions[-2] + 0.3
+    rect(top, "m4", agnd.cx - TRUNK_STRAP / 2, AGND_BUS[1] - 0.5, agnd.cx + TRUNK_STRAP / 2, strap_top)
+    via_stack(top, Rect(agnd.x1, AGND_BUS[1], agnd.x2, strap_top - 0.1), "m3", "m4")
 
     # avss: the buffer's trunk down to the metal 3 bus, which runs from the filter capacitor to the decoupling
     avss = pins["avss"]

@@ -40,15 +40,17 @@ AGND_Y = 296.0                   # agnd's lower edge, over integrator_2 (top at 
 X_RESISTORS = {"xrlowpass": (199.0, (220.0, 222.8), True), "xrhold": (414.0, (395.0, 399.0), False),
                "xrtap2": (648.0, (639.8, 641.3), False), "xrtap1": (821.0, (812.3, 813.8), False)}
 X_LINE_WIDTH = 5.0               # metal 4 of the agnd end, over the x line
+HEAD_REACH = 5.0                 # metal 1 above the agnd head, under its stack
+HEAD_PAD = 3.0
 
 # CHANNEL: metal 2 tracks, 0.4 um wide at 1 um pitch, from the top; shields on agnd
 TRACK_WIDTH = 0.4
 TRACK_PITCH = 1.0
 SHIELD = "agnd"
-TRACKS = (["iin", SHIELD, "trim4", "trim3", "trim2", "trim1", "trim0", "ib_int3", "ib_int2", "ib_int1", SHIELD,
+TRACKS = (["iin", SHIELD, "trim4", "trim3", "trim2", "trim1", "trim0", SHIELD, "ib_int3", "ib_int2", "ib_int1", SHIELD,
            "sum", SHIELD, "node1", SHIELD, "node2", SHIELD, "node3", SHIELD, "hold", SHIELD,
            "iout", "iout_bp", "iout_br", "iout_hp"])
-FIRST_TRACK = -10.5
+FIRST_TRACK = -15.3
 COLUMN_SPACE = 0.4
 SHIELD_JOIN_X = 20.0             # every shield joins the trunk here, left of the signal tracks
 
@@ -61,9 +63,10 @@ WIDE_SPACE = 0.45              # metal 4 joined to the trunk counts as wide
 UNDER_TRUNK = ["ib_lowpass", "ib_hold", "ib_tap2", "ib_tap1", "ib_input", "ib_buffer", "ib_agnd"]
 LOCAL = ["quiet", "xlowpass", "xhold", "xtap2", "xtap1"]   # one track, the nets side by side
 
-# SUPPLIES: metal 5 straps over the channel's top, each with its stack row
-STRAPS = {"avdd": (-3.8, -0.2), "avss": (-9.0, -5.4)}
-STACK_Y = {"avdd": -2.0, "avss": -7.2}
+# SUPPLIES: metal 5 straps over the channel's top, each with its stack row in the middle
+STRAPS = {"avdd": (-6.2, -0.2), "avss": (-13.8, -7.8)}
+STACK_Y = {net: (low + high) / 2 for net, (low, high) in STRAPS.items()}
+STRAP_PIN = 6.0                  # metal 4 under each strap's end, for nine via4 cuts
 
 # agnd's lines: its pins over integrator_3's conveyor, across on metal 2 under a metal 4
 # band, then down the gap (x of each vertical)
@@ -72,6 +75,7 @@ GAP_LINES = {"avss": (565.0, 3.0), "avdd": (570.0, 3.0), "ib_agnd": (575.0, 0.5)
 
 # PINS AT THE BOUNDARY: the ADC's side on the left, the sensor's on the right
 PIN_DEPTH = 1.3
+PIN_CLEARANCE = 0.3              # free of obstruction on either side of a pin, along its edge
 LEFT_PORTS = ["iout", "iout_bp", "iout_br", "iout_hp"]
 RIGHT_PORTS = ["iin", "trim4", "trim3", "trim2", "trim1", "trim0"]
 STRAP_START = 2.0
@@ -169,6 +173,7 @@ class Column:
     def __init__(self, net, x1, x2, start, owner):
         self.net, self.x1, self.x2, self.start, self.owner = net, snap(x1), snap(x2), snap(start), owner
         self.end = None
+        self.span = None             # the whole metal 3 extent, once the channel has set it
         self.riser = None
 
     @property
@@ -216,6 +221,20 @@ def column_end(column, heights, trunk):
     return heights[column.net]
 
 
+def column_reach(column, trunk):
+    """The column's whole metal 3 extent (low, high), an agnd column's down or up to the trunk."""
+    if column.net == "agnd":
+        return (trunk[1], column.start) if column.start > trunk[1] else (column.start, trunk[0])
+    if column.net in STACK_Y:
+        beyond = 0.71 if column.start > column.end else -0.71
+        return min(column.start, column.end - beyond), max(column.start, column.end - beyond)
+    return column.low, column.high
+
+
+def extent(column):
+    return column.span or (column.low, column.high)
+
+
 def check_columns(columns):
     """Stops on two metal 3 columns of different nets that would touch."""
     ordered = sorted(columns, key=lambda c: c.x1)
@@ -228,7 +247,8 @@ def check_columns(columns):
                 continue
             # 0.3 um of metal 3 spacing, and 0.05 um on each side for a via2 pad
             near_x = other.x1 < one.x2 + COLUMN_SPACE - 1e-6 and one.x1 < other.x2 + COLUMN_SPACE - 1e-6
-            near_y = other.low < one.high + 0.6 and one.low < other.high + 0.6
+            (one_low, one_high), (other_low, other_high) = extent(one), extent(other)
+            near_y = other_low < one_high + 0.6 and one_low < other_high + 0.6
             if near_x and near_y:
                 clashes.append(f"{one.owner} {one.net} at {one.x1} and {other.owner} {other.net} at {other.x1}")
     if clashes:
@@ -241,11 +261,12 @@ def supply_pad(column, y):
 
 
 def draw_riser(cell, column, trunk, pads):
-    """An agnd pin's way to the trunk: a metal 3 stub with via3 cuts, then a metal 4 riser as wide as
-    the supply stacks beside it allow, over the neighbouring columns."""
-    rect(cell, "m3", column.x1, column.low, column.x2, column.high)
-    via_stack(cell, Rect(column.x1, column.low + 0.1, column.x2, column.high - 0.1), "m3", "m4")
+    """An agnd pin's way to the trunk: its metal 3 column the whole way, which keeps the columns on
+    either side apart, with via3 cuts along its first stretch up to a metal 4 riser as wide as the
+    supply stacks beside it allow, over the neighbouring columns."""
     low, high = (trunk[1], column.start) if column.start > trunk[1] else (column.start, trunk[0])
+    rect(cell, "m3", column.x1, low, column.x2, high)
+    via_stack(cell, Rect(column.x1, column.low + 0.1, column.x2, column.high - 0.1), "m3", "m4")
     x1, x2 = column.cx - RISER_HALF, column.cx + RISER_HALF
     for net, pad in pads:
         if pad.y1 < high + 0.3 and low - 0.3 < pad.y2:
@@ -273,14 +294,14 @@ def draw_channel(cell, columns, heights, shields, trunk, width):
     """Columns, tracks, shields and trunk; returns each track's extent {net: Rect}."""
     for column in columns:
         column.end = column_end(column, heights, trunk)
+        column.span = column_reach(column, trunk)
     check_columns(columns)
 
     pads = [(column.net, supply_pad(column, column.end)) for column in columns if column.net in STACK_Y]
     reach = {}
     for column in columns:
         if column.net in STACK_Y:
-            beyond = 0.71 if column.start > column.end else -0.71
-            rect(cell, "m3", column.x1, min(column.start, column.end - beyond), column.x2, max(column.start, column.end - beyond))
+            rect(cell, "m3", column.x1, column.span[0], column.x2, column.span[1])
         elif column.net != "agnd":
             rect(cell, "m3", column.x1, column.low, column.x2, column.high)
         if column.net in STACK_Y:
@@ -303,12 +324,12 @@ def draw_channel(cell, columns, heights, shields, trunk, width):
         if net not in tracks:
             raise LayoutError(f"port {net} reaches no pin")
 
-    # shields: from the join column to past the last signal track; the first one, above the code,
-    # runs on to the sensor's side with iin
+    # shields: from the join column to past the last signal track; the two beside the code run on
+    # to the sensor's side, between iin and the code and between the code and the bias lines
     signal = set(TRACKS) - {SHIELD} - set(RIGHT_PORTS)
     right = max(track.x2 for net, track in tracks.items() if net in signal) + 3.0
     for index, y in enumerate(shields):
-        end = width - 3.0 if index == 0 else right
+        end = width - 0.3 if index < 2 else right
         rect(cell, "m2", SHIELD_JOIN_X - 0.3, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
         via(cell, SHIELD_JOIN_X, y, "m2", "m3")
     rect(cell, "m3", SHIELD_JOIN_X - 0.25, trunk[1] - 2.0, SHIELD_JOIN_X + 0.25, shields[0] + 0.25)
@@ -346,29 +367,37 @@ def draw_mim(layout, top, name, x, y_top, side):
 
 
 def kit_resistance(folder=KIT_NGSPICE, temp=AGND_TEMP):
-    """Sheet resistance of metal 2 to 4 (ohm per square) and one via2 or via3 cut (ohm), from the kit's
-    high-resistance corner at 25 C, raised to temp by its own coefficients."""
-    values = {}
-    for path, pattern in ((folder / "r+c" / "res_high__cap_high.spice", r"\+\s*(rm[234]|rcvia[123]?)\s*=\s*([-+.\deE]+)"),
-                          (folder / "sky130_fd_pr__model__r+c.model.spice",
-                           r"\.param\s+(tc[12]r(?:m[234]|via[123]?))\s*=\s*([-+.\deE]+)")):
+    """Sheet resistance of metal 2 to 5 (ohm per square) and of one via1 to via4 cut (ohm), from the kit's
+    high-resistance corner, raised from the metal models' tnom to temp by the kit's own coefficients."""
+    corner = folder / "r+c" / "res_high__cap_high.spice"
+    models = folder / "sky130_fd_pr__model__r+c.model.spice"
+    for path in (corner, models):
         if not path.is_file():
             raise LayoutError(f"{path} is not in the kit")
-        values.update({name: float(value) for name, value in re.findall(pattern, path.read_text())})
+    values = {name: float(value) for name, value in
+              re.findall(r"\+\s*(rm[2-5]|rcvia[2-4]?)\s*=\s*([-+.\deE]+)", corner.read_text())}
+    text = models.read_text()
+    values.update({name: float(value) for name, value in
+                   re.findall(r"\.param\s+(tc[12]r(?:m[2-5]|via[2-4]?))\s*=\s*([-+.\deE]+)", text)})
+    tnom = re.search(r"\.model\s+sky130_fd_pr__res_generic_m4\s.*?tnom\s*=\s*([-+.\deE]+)", text)
+    if tnom is None:
+        raise LayoutError(f"{models} gives no tnom for the metal 4 model")
+    delta = temp - float(tnom.group(1))
+
     ohms = {}
-    for layer in ("m2", "m3", "m4", "via1", "via2", "via3"):
+    for layer in ("m2", "m3", "m4", "m5", "via1", "via2", "via3", "via4"):
         kit_name = "via" if layer == "via1" else layer
         base = f"r{kit_name}" if layer.startswith("m") else f"rc{kit_name}"
         coefficient = f"r{kit_name}"
         if base not in values or f"tc1{coefficient}" not in values:
             raise LayoutError(f"the kit gives no {base} or tc1{coefficient}")
-        delta = temp - 25.0
-        ohms[layer] = values[base] * (1 + values[f"tc1{coefficient}"] * delta + values.get(f"tc2{coefficient}", 0.0) * delta ** 2)
+        ohms[layer] = values[base] * (1 + values[f"tc1{coefficient}"] * delta
+                                      + values.get(f"tc2{coefficient}", 0.0) * delta ** 2)
     return ohms
 
 
 OHMS = None
-CUT_RULES = {"via1": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.085), "via3": (0.2, 0.2, 0.09)}
+CUT_RULES = {"via1": (0.15, 0.17, 0.085), "via2": (0.2, 0.2, 0.085), "via3": (0.2, 0.2, 0.09), "via4": (0.8, 0.8, 0.31)}
 
 
 def cuts_in(area, layer):
@@ -464,12 +493,17 @@ def build():
         head = moved(head, trans)
         if nets["b"] != "agnd":
             raise LayoutError(f"{name}: b is on {nets['b']}, the layout takes it to agnd")
-        via_stack(top, head, "m1", "m4")
+        # the head's metal 1 runs on up, so that the stack to metal 4 has room for its cuts
+        landing = rect(top, "m1", head.x1, head.y1, head.x2, head.y2 + HEAD_REACH)
+        stack = Rect(head.cx - HEAD_PAD / 2, landing.y2 - HEAD_REACH, head.cx + HEAD_PAD / 2, landing.y2)
+        via_stack(top, Rect(landing.x1, stack.y1, landing.x2, stack.y2), "m1", "m2")
+        via_stack(top, stack, "m2", "m4")
         half = X_LINE_WIDTH / 2
-        rect(top, "m4", min(head.cx, lines[1] - half), head.cy - half, max(head.cx, lines[1] + half), head.cy + half)
-        rect(top, "m4", lines[1] - half, head.cy - half, lines[1] + half, trunk[0])
-        heads = sum(via_ohms(layer, cuts_in(head, layer)) for layer in ("via1", "via2", "via3"))
-        branches.append((name, lines[1], heads + metal_ohms("m4", trunk[0] - head.cy + abs(head.cx - lines[1]),
+        rect(top, "m4", min(stack.x1, lines[1] - half), stack.y1, max(stack.x2, lines[1] + half), stack.y2)
+        rect(top, "m4", lines[1] - half, stack.y1, lines[1] + half, trunk[0])
+        cuts = (via_ohms("via1", cuts_in(Rect(landing.x1, stack.y1, landing.x2, stack.y2), "via1"))
+                + via_ohms("via2", cuts_in(stack, "via2")) + via_ohms("via3", cuts_in(stack, "via3")))
+        branches.append((name, lines[1], cuts + metal_ohms("m4", trunk[0] - stack.cy + abs(head.cx - lines[1]),
                                                               X_LINE_WIDTH)))
 
     # HOLD CAPACITOR: hold on its top plate, agnd on its bottom plate
@@ -530,7 +564,7 @@ def build():
     pin_areas = {}
     for net, (y1, y2) in STRAPS.items():
         rect(top, "m5", STRAP_START, y1, width, y2)
-        pin = Rect(width - 3.0, y1, width, y2)
+        pin = Rect(width - STRAP_PIN, y1, width, y2)
         fill(top, "m4", pin)
         cut_array(top, "via4", pin, 0.8, 0.8, 0.31)
         pin_areas[net] = ("m4", Rect(width - PIN_DEPTH, y1, width, y2))
@@ -567,10 +601,21 @@ def build():
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
 
-    # LEF ABSTRACT: every metal is blocked over the whole macro but for the pins
+    # LEF ABSTRACT: every metal blocked over the whole macro but for each pin, which keeps a clear
+    # margin on either side along its edge, so that a router reaches it from outside
     LEF_OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    LEF_OUTPUT.write_text(lef.macro(CELL, boundary, [(net, *pin_areas[net]) for net in ports],
-                                    ["li", "m1", "m2", "m3", "m4", "m5"], direction=port_directions()))
+    blocked = {}
+    for metal in ("li", "m1", "m2", "m3", "m4", "m5"):
+        region = db.Region(boundary.box())
+        for net in ports:
+            pin_metal, area = pin_areas[net]
+            if pin_metal == metal:
+                region -= db.Region(Rect(area.x1, area.y1 - PIN_CLEARANCE, area.x2, area.y2 + PIN_CLEARANCE).box())
+        pieces = region.decompose_trapezoids_to_region(db.Polygon.TD_simple)
+        blocked[metal] = sorted((Rect(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000)
+                                 for b in (polygon.bbox() for polygon in pieces.each())), key=lambda r: (r.y1, r.x1))
+    LEF_OUTPUT.write_text(lef.macro(CELL, boundary, [(net, *pin_areas[net]) for net in ports], blocked,
+                                    direction=port_directions(), gate_area=gate_areas(ports)))
 
     report(boundary, leaves, instances, trunk, agnd_pin, band, columns, branches)
     return top
@@ -599,6 +644,42 @@ def string_size(names):
     return sizes.pop()
 
 
+def gate_areas(ports, folder=ROOT / "cells"):
+    """Gate area (um2) that each port reaches through the leaves' transistors, w x l x m of every gate on it."""
+    cells = {}
+    for path in sorted(folder.glob("*.spice")):
+        name, inside = None, False
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name, inside = words[1], True
+                cells[name] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside:
+                nodes = [word for word in words[1:] if "=" not in word]
+                sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                cells[name][1].append((nodes[:-1], nodes[-1], sizes))
+    if CELL not in cells:
+        raise LayoutError(f"{folder} has no subcircuit {CELL}")
+
+    def reached(cell, net):
+        area = 0.0
+        for nodes, model, sizes in cells[cell][1]:
+            if "fet" in model:
+                if len(nodes) != 4:
+                    raise LayoutError(f"{cell}: a transistor of {model} with {len(nodes)} nets")
+                if nodes[1] == net:
+                    area += float(sizes["w"]) * float(sizes["l"]) * float(sizes.get("m", 1))
+            elif model in cells:
+                area += sum(reached(model, port) for port, node in zip(cells[model][0], nodes) if node == net)
+        return area
+
+    return {net: reached(CELL, net) for net in ports}
+
+
 def port_directions():
     return {"iin": "INPUT", "trim4": "INPUT", "trim3": "INPUT", "trim2": "INPUT", "trim1": "INPUT", "trim0": "INPUT",
             "iout": "OUTPUT", "iout_bp": "OUTPUT", "iout_br": "OUTPUT", "iout_hp": "OUTPUT", "agnd": "OUTPUT",
@@ -606,6 +687,28 @@ def port_directions():
 
 
 # BUDGETS
+def buffer_ohms(leaf, pin):
+    """agnd's own metal from its buffer's top output row to its agnd pin: the metal 3 column with its
+    metal 4 strap, then the metal 4 bus across to the pin stub and the stub down to the edge."""
+    layout = leaf.layout()
+    own = [shape.dbbox() for shape in leaf.shapes(layout.layer(*LAYERS["m4"])).each()]
+    straps = [box for box in own if box.height() > 20.0 and box.width() < 10.0]
+    buses = [box for box in own if box.width() > 500.0]
+    if not straps or len(buses) != 1:
+        raise LayoutError(f"agnd: {len(straps)} trunk straps and {len(buses)} buses on metal 4, one bus expected")
+    strap, bus = max(straps, key=lambda box: box.width()), buses[0]
+    column = db.Region(leaf.begin_shapes_rec(layout.layer(*LAYERS["m3"]))) & db.Region(db.Box(
+        round(strap.left * 1000), round(strap.bottom * 1000), round(strap.right * 1000), round(strap.top * 1000)))
+    pieces = sorted((polygon.bbox() for polygon in column.merged().each()), key=lambda box: box.height())
+    if not pieces:
+        raise LayoutError("agnd: no metal 3 column under the trunk strap")
+    width = pieces[-1].width() / 1000
+    length = strap.top - bus.top
+    along = 1 / (1 / metal_ohms("m3", length, width) + 1 / metal_ohms("m4", length, strap.width()))
+    across = metal_ohms("m4", abs(pin.cx - strap.center().x), bus.height())
+    return along + across + metal_ohms("m4", bus.bottom - pin.y1, pin.width)
+
+
 def report(boundary, leaves, instances, trunk, agnd_pin, band, columns, branches):
     leaf_area = 0.0
     for name, (cell, _) in instances.items():
@@ -618,9 +721,12 @@ def report(boundary, leaves, instances, trunk, agnd_pin, band, columns, branches
           f"{area / leaf_area - 1:+.1%} on the leaves' {leaf_area / 1e6:.4f} mm2 (budget {AREA_MARGIN:+.0%}), "
           f"aspect {aspect:.2f} (budget {MAX_ASPECT:g})")
 
-    # agnd: the buffer's pin band and gap line, along the trunk, then each pin's riser and cuts
+    # agnd: the buffer's own trunk to its pin, the pin band and gap line, along the trunk, then each
+    # pin's riser and cuts
     gx, gw = GAP_LINES["agnd"]
-    down = metal_ohms("m4", band.x2 - agnd_pin.cx, band.height) + metal_ohms("m4", band.y1 - trunk[1], gw)
+    leaf = buffer_ohms(leaves["agnd"][0], leaves["agnd"][1]["agnd"][1])
+    down = leaf + metal_ohms("m4", band.x2 - agnd_pin.cx, band.height) + metal_ohms("m4", band.y1 - trunk[1], gw)
+    print(f"agnd: {leaf:.2f} ohm at 85 C in agnd itself, from its buffer's top output row to its pin")
     risers = list(branches)
     for column in columns:
         if column.net != "agnd":
@@ -637,6 +743,14 @@ def report(boundary, leaves, instances, trunk, agnd_pin, band, columns, branches
         print(f"agnd branch to {owner} at x = {x:.1f}: {ohms:.2f} ohm at 85 C "
               f"({'met' if ohms <= AGND_OHMS else 'missed'}, budget {AGND_OHMS:g})")
     print(f"agnd: farthest branch {worst:.2f} ohm at 85 C (budget {AGND_OHMS:g})")
+
+    # supply straps, fed at the sensor's side only
+    for net, (low, high) in STRAPS.items():
+        ohms = metal_ohms("m5", boundary.width - STRAP_START, high - low)
+        pin = Rect(boundary.width - STRAP_PIN, low, boundary.width, high)
+        cuts = cuts_in(pin, "via4")
+        print(f"{net}: metal 5 strap {high - low:g} um wide, {ohms:.2f} ohm end to end at 85 C, {cuts} via4 cuts "
+              f"({via_ohms('via4', cuts):.3f} ohm) at its pin")
 
 
 if __name__ == "__main__":

@@ -11,9 +11,10 @@ def box(area, origin):
             f"{number(area.x2 - origin.x1)} {number(area.y2 - origin.y1)} ;")
 
 
-def macro(name, boundary, pins, blocked, direction):
-    """LEF abstract of a block: pins as (net, metal, Rect), every metal in blocked obstructed over the whole
-    boundary, and each pin's direction from direction[net]. Coordinates are taken from the boundary's corner."""
+def macro(name, boundary, pins, blocked, direction, gate_area=None):
+    """LEF abstract of a block: pins as (net, metal, Rect), obstructions as {metal: [Rect]}, each pin's
+    direction from direction[net] and the gate area that a pin reaches from gate_area[net], where known.
+    Coordinates are taken from the boundary's corner."""
     if not pins:
         raise ValueError(f"{name}: no pins")
     lines = ["VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
@@ -26,11 +27,16 @@ def macro(name, boundary, pins, blocked, direction):
             raise ValueError(f"{name}: pin {net} lies outside the boundary")
         if net not in direction:
             raise ValueError(f"{name}: pin {net} has no direction")
-        lines += [f"  PIN {net}", f"    DIRECTION {direction[net]} ;", f"    USE {USES.get(net, 'SIGNAL')} ;",
-                  "    PORT", f"      LAYER {LAYER_NAMES[metal]} ;", f"        {box(area, boundary)}", "    END",
+        lines += [f"  PIN {net}", f"    DIRECTION {direction[net]} ;", f"    USE {USES.get(net, 'SIGNAL')} ;"]
+        if gate_area and gate_area.get(net):
+            lines.append(f"    ANTENNAGATEAREA {number(gate_area[net])} LAYER {LAYER_NAMES[metal]} ;")
+        lines += ["    PORT", f"      LAYER {LAYER_NAMES[metal]} ;", f"        {box(area, boundary)}", "    END",
                   f"  END {net}"]
     lines.append("  OBS")
-    for metal in blocked:
-        lines += [f"    LAYER {LAYER_NAMES[metal]} ;", f"      {box(boundary, boundary)}"]
+    for metal, areas in blocked.items():
+        if metal not in LAYER_NAMES:
+            raise ValueError(f"{name}: an obstruction on {metal}, which has no LEF layer")
+        lines.append(f"    LAYER {LAYER_NAMES[metal]} ;")
+        lines += [f"      {box(area, boundary)}" for area in areas]
     lines += ["  END", f"END {name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

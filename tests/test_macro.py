@@ -18,16 +18,17 @@ KIT = ROOT / "tests" / "cases" / "kit_ngspice"
 # LEF ABSTRACT
 def test_lef_places_pins_from_the_boundary_corner():
     text = lef.macro("toy", Rect(5, 5, 15, 25), [("a", "m3", Rect(5, 6, 6, 7)), ("avdd", "m4", Rect(14, 10, 15, 13))],
-                     ["m1", "m2"], {"a": "INPUT", "avdd": "INOUT"})
+                     {"m1": [Rect(5, 5, 15, 25)], "m3": [Rect(6, 5, 15, 25), Rect(5, 8, 6, 25)]},
+                     {"a": "INPUT", "avdd": "INOUT"}, gate_area={"a": 4.5, "avdd": 0.0})
     lines = [line.strip() for line in text.splitlines()]
     assert "SIZE 10 BY 20 ;" in lines
     pin_a = lines.index("PIN a")
-    assert lines[pin_a + 1:pin_a + 7] == ["DIRECTION INPUT ;", "USE SIGNAL ;", "PORT", "LAYER met3 ;", "RECT 0 1 1 2 ;",
-                                          "END"]
+    assert lines[pin_a + 1:pin_a + 8] == ["DIRECTION INPUT ;", "USE SIGNAL ;", "ANTENNAGATEAREA 4.5 LAYER met3 ;", "PORT",
+                                          "LAYER met3 ;", "RECT 0 1 1 2 ;", "END"]
     pin_avdd = lines.index("PIN avdd")
-    assert lines[pin_avdd + 2] == "USE POWER ;" and lines[pin_avdd + 5] == "RECT 9 5 10 8 ;"
+    assert lines[pin_avdd + 2] == "USE POWER ;" and lines[pin_avdd + 3] == "PORT" and lines[pin_avdd + 5] == "RECT 9 5 10 8 ;"
     obs = lines.index("OBS")
-    assert lines[obs + 1:obs + 5] == ["LAYER met1 ;", "RECT 0 0 10 20 ;", "LAYER met2 ;", "RECT 0 0 10 20 ;"]
+    assert lines[obs + 1:obs + 6] == ["LAYER met1 ;", "RECT 0 0 10 20 ;", "LAYER met3 ;", "RECT 1 0 10 20 ;", "RECT 0 3 1 20 ;"]
     assert lines[-1] == "END LIBRARY"
 
 
@@ -40,7 +41,24 @@ def test_lef_places_pins_from_the_boundary_corner():
 ])
 def test_lef_refuses_a_bad_pin(pins, message):
     with pytest.raises(ValueError, match=message):
-        lef.macro("toy", Rect(0, 0, 10, 20), pins, ["m1"], {"a": "INPUT"})
+        lef.macro("toy", Rect(0, 0, 10, 20), pins, {"m1": [Rect(0, 0, 10, 20)]}, {"a": "INPUT"})
+
+
+def test_lef_refuses_an_obstruction_on_no_layer():
+    with pytest.raises(ValueError, match="obstruction on m9"):
+        lef.macro("toy", Rect(0, 0, 10, 20), [("a", "m3", Rect(0, 0, 1, 1))], {"m9": [Rect(0, 0, 10, 20)]}, {"a": "INPUT"})
+
+
+# GATE AREA BEHIND EACH PIN
+def test_gate_area_is_summed_through_the_leaves():
+    areas = hammer_pole.gate_areas(["avdd", "avss", "code", "sense"], ROOT / "tests" / "cases" / "gate_cells")
+    assert areas == {"avdd": 0.0, "avss": 0.0, "code": pytest.approx(3 * 2 * 2 + 1 * 0.5 * 4), "sense": pytest.approx(2.0)}
+
+
+def test_gate_area_needs_the_top_cell(tmp_path):
+    (tmp_path / "stage.spice").write_text(".subckt stage g d avdd\n.ends stage\n")
+    with pytest.raises(hammer_pole.LayoutError, match="no subcircuit hammer_pole"):
+        hammer_pole.gate_areas(["code"], tmp_path)
 
 
 # KIT RESISTANCE AT 85 C
@@ -50,7 +68,19 @@ def test_kit_resistance_is_raised_by_its_own_coefficients():
     assert ohms["m2"] == pytest.approx(0.2 * 1.06, rel=1e-12)
     assert ohms["via1"] == pytest.approx(10 * 1.06, rel=1e-12)
     assert ohms["via3"] == pytest.approx(4 * (1 + 3e-3 * 60 - 1e-5 * 3600), rel=1e-12)
+    assert ohms["m5"] == pytest.approx(0.03 * 1.18, rel=1e-12)
+    assert ohms["via4"] == pytest.approx(0.8 * 1.12, rel=1e-12)
     assert hammer_pole.kit_resistance(KIT, 25.0)["m3"] == pytest.approx(0.05, rel=1e-12)
+
+
+def test_kit_resistance_starts_from_the_models_tnom(tmp_path):
+    shutil.copytree(KIT, tmp_path / "kit")
+    model = tmp_path / "kit" / "sky130_fd_pr__model__r+c.model.spice"
+    model.write_text(model.read_text().replace("tnom = 25.0", "tnom = 30.0"))
+    assert hammer_pole.kit_resistance(tmp_path / "kit", 85.0)["m2"] == pytest.approx(0.2 * 1.055, rel=1e-12)
+    model.write_text(model.read_text().replace("tnom = 30.0", ""))
+    with pytest.raises(hammer_pole.LayoutError, match="no tnom"):
+        hammer_pole.kit_resistance(tmp_path / "kit")
 
 
 def test_a_kit_without_its_files_fails(tmp_path):

@@ -459,7 +459,7 @@ def test_integrator_fit_of_a_bad_bank_raises(bank):
 
 def test_wire_loads_of_the_top_level():
     loads = blocks.wiring((ROOT / "benches" / "wire_loads.spice").read_text())
-    expected = {"iin": 28e-15, "sum": 149e-15, "node1": 80e-15, "node2": 102e-15, "node3": 106e-15,
+    expected = {"iin": 28e-15, "sum": 156e-15, "node1": 81e-15, "node2": 104e-15, "node3": 108e-15,
                 "iout": 36e-15, "iout_bp": 106e-15, "iout_br": 148e-15, "iout_hp": 120e-15}
     assert loads.keys() == expected.keys()
     for node, value in expected.items():

@@ -7,3 +7,5 @@
 + rcvia=10
 + rcvia2=5
 + rcvia3=4
++ rm5=0.03
++ rcvia4=0.8

@@ -66,30 +66,30 @@ Every leaf block is drawn by a short klayout.db script that reads each size from
 | moccii (twice), moccii_input, moccii_tap (twice), moccii_lowpass | layout/conveyors.py | 37,467, 42,887, 36,541, 44,035 | extracted | doc/notes/conveyors-layout.md |
 | bias | layout/bias.py | 33,460 | extracted | doc/notes/bias-layout.md |
 | agnd | layout/agnd.py | 200,367 | extracted | doc/notes/agnd-layout.md |
-| hammer_pole (the whole filter) | layout/hammer_pole.py | 1,216,788 | the macro's own configuration | doc/notes/macro-layout.md |
+| hammer_pole (the whole filter) | layout/hammer_pole.py | 1,225,394 | the macro's own configuration | doc/notes/macro-layout.md |
 
 The areas are the sign-off's area figures from the configurations' runs. Every leaf brings its ports to metal pins at its lower edge, so that the macro's channel meets them at one height. The leaves add up to 946,700 um2 with the four top-level res_50k. doc/plots/ holds a PNG of the macro and of each drawn block.
 
 ### The macro
 
-layout/hammer_pole.py places the nine leaves, draws the top-level passives (the quiet-level string and its 122 um MIM, the hold replica's MIM and the four res_50k) and runs every top-level wire on fixed tracks of one channel, with no router. `make layout` builds it into build/gds/hammer_pole.gds with its LEF abstract (CLASS BLOCK, pins, every metal obstructed) in build/lef/, and prints the area and each agnd branch's resistance. The macro is 1483.7 x 820.1 um (1.2168 mm2, aspect 1.81).
+layout/hammer_pole.py places the nine leaves, draws the top-level passives (the quiet-level string and its 122 um MIM, the hold replica's MIM and the four res_50k) and runs every top-level wire on fixed tracks of one channel, with no router. `make layout` builds it into build/gds/hammer_pole.gds with its LEF abstract (CLASS BLOCK, pins, every metal obstructed) in build/lef/, and prints the area, each agnd branch's resistance and the supply straps'. The macro is 1483.7 x 825.9 um (1.2254 mm2, aspect 1.80).
 
 ![The macro](doc/plots/hammer_pole_layout.png)
 
 - The three integrators sit in one row on top, banks the same way up. The channel runs below them, and the conveyors and bias hang below it upside down, bias at the left end and each node tap near its node. agnd sits above integrator_2, integrator_1 and integrator_3's conveyor, all lower than integrator_3's bank, and drops its lines to the channel between integrator_3 and integrator_2.
-- In the channel, sum and each node run between agnd shield tracks, and an agnd shield separates the trim lines and the integrators' bias currents from them. The conveyors' bias currents run under a 14 um metal 4 agnd trunk. avdd and avss are metal 5 straps over the channel's top, and no top-level metal crosses a bank.
-- The top-level wiring adds 149 fF to sum and 80, 102 and 106 fF to node1 to node3 (budgets 500 and 200 fF), and every agnd branch is within 9.3 ohm at 85 C (budget 10). The area is 28.5 % over the leaves' boxes against the plan's 15 %, because agnd's row of decoupling and the tallest conveyor leave room that the leaves do not fill; signoff/pending keeps it (macro_budgets).
+- In the channel, sum and each node run between agnd shield tracks, and agnd shields separate the trim lines, the integrators' bias currents and sum from each other. The conveyors' bias currents run under a 14 um metal 4 agnd trunk. avdd and avss are 6 um metal 5 straps over the channel's top, and no top-level metal crosses a bank.
+- The top-level wiring adds 156 fF to sum and 81, 104 and 108 fF to node1 to node3 (budgets 500 and 200 fF), and every agnd branch from agnd's buffer is within 8.9 ohm at 85 C (budget 10). The area is 29.4 % over the leaves' boxes against the plan's 15 %, because agnd's row of decoupling and the tallest conveyor leave room that the leaves do not fill; signoff/pending keeps it (macro_budgets).
 
 | Pin | Side | Layer | Position (um) |
 |---|---|---|---|
-| avdd | right (sensor) | met4 | y 322.0 to 325.6 |
-| avss | right (sensor) | met4 | y 316.8 to 320.4 |
-| iin | right (sensor) | met3 | y 315.3 |
+| avdd | right (sensor) | met4 | y 325.4 to 331.4 |
+| avss | right (sensor) | met4 | y 317.8 to 323.8 |
+| iin | right (sensor) | met3 | y 316.3 |
 | iout, iout_bp, iout_br, iout_hp | left (ADC) | met3 | y 294.3, 293.3, 292.3, 291.3 |
 | agnd | left (ADC) | met4 | y 275.6 to 289.6 |
-| trim4 to trim0 | right (sensor) | met3 | y 313.3 to 309.3, 1 um apart |
+| trim4 to trim0 | right (sensor) | met3 | y 314.3 to 310.3, 1 um apart |
 
-Positions are from the macro's lower left corner, and each pin reaches 1.3 um in from its edge.
+Positions are from the macro's lower left corner, and each pin reaches 1.3 um in from its edge. The LEF abstract obstructs every metal but the pins, and gives each pin's gate area (4.5 um2 on each trim bit).
 
 signoff/hammer_pole_macro.toml signs off the whole macro: DRC in KLayout and Magic, LVS against cells/hammer_pole.spice with its leaves, the LEF abstract, and the locked row macro_cutoff_trimmed on Magic's extraction of the whole macro reduced by layout/reduce.py (every wiring capacitor kept), with the project row macro_spare_codes beside it. In its run here on 2026-12-25 the trimmed cutoff was 1.05 % at typical, 0.06 % at slow_cold and 0.18 % at fast_hot from 50 kHz (limit 3 %), with 5 spare codes at worst. The planted fault macro_trim_bit, a trim bit of integrator_3 left unconnected in layout/hammer_pole.py, failed LVS. doc/notes/macro-layout.md gives the floor plan, the wiring and the agnd branches.
 
