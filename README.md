@@ -72,7 +72,7 @@ The areas are the sign-off's area figures from the configurations' runs. Every l
 
 ### The macro
 
-layout/hammer_pole.py places the nine leaves, draws the top-level passives (the quiet-level string and its 122 um MIM, the hold replica's MIM and the four res_50k) and runs every top-level wire on fixed tracks of one channel, with no router. `make layout` builds it into build/gds/hammer_pole.gds with its LEF abstract (CLASS BLOCK, pins, every metal obstructed) in build/lef/, and prints the area, each agnd branch's resistance and the supply straps'. The macro is 1483.7 x 825.9 um (1.2254 mm2, aspect 1.80).
+layout/hammer_pole.py places the nine leaves, draws the top-level passives (the quiet-level string and its 122 um MIM, the hold replica's MIM and the four res_50k) and runs every top-level wire on fixed tracks of one channel, with no router. `make layout` builds it into build/gds/hammer_pole.gds with its LEF abstract (CLASS BLOCK, every metal obstructed but the pins) in build/lef/, and prints the area, each agnd branch's resistance and the supply straps'. The macro is 1483.7 x 825.9 um (1.2254 mm2, aspect 1.80).
 
 ![The macro](doc/plots/hammer_pole_layout.png)
 
