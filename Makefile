@@ -4,7 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout extracted wiring plots test pytest signoff sim crossings tied offset-300 model-records datasheet clean
+.PHONY: all setup cells layout leaf-layout extracted leaf-extracted wiring plots test pytest signoff sim crossings tied offset-300 model-records datasheet clean
 
 all: test
 
@@ -27,7 +27,11 @@ cells/moccii_input.spice cells/moccii_feedback.spice cells/moccii_tap.spice cell
 LEAF_GDS := build/gds/integrator_1.gds build/gds/integrator_2.gds build/gds/integrator_3.gds build/gds/agnd.gds \
             build/gds/bias.gds build/gds/moccii.gds build/gds/moccii_input.gds build/gds/moccii_tap.gds build/gds/moccii_lowpass.gds
 
-layout: $(LEAF_GDS) build/gds/hammer_pole.gds
+layout: leaf-layout build/gds/hammer_pole.gds
+
+# The leaves alone, for the filter's configuration, whose planted faults redraw leaves that the
+# macro's fixed floor plan is not drawn for
+leaf-layout: $(LEAF_GDS)
 
 build/gds/integrator_1.gds: layout/integrator_1.py layout/integrator.py layout/bank.py layout/conveyor.py layout/devices.py \
                             cells/integrator_1.spice cells/moccii_feedback.spice cells/res_50k.spice
@@ -64,6 +68,7 @@ DRAWN := moccii moccii_input moccii_tap moccii_lowpass res_50k integrator_1 inte
 drawn_config = signoff/$(if $(filter moccii% res_50k,$(1)),conveyors,$(if $(filter hammer_pole,$(1)),hammer_pole_macro,$(1))).toml
 
 extracted: cells layout $(DRAWN:%=build/reduced/%.spice)
+leaf-extracted: cells leaf-layout $(filter-out build/reduced/hammer_pole.spice,$(DRAWN:%=build/reduced/%.spice))
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/gds/%.gds cells/%.spice
