@@ -76,6 +76,7 @@ GAP_LINES = {"avss": (565.0, 3.0), "avdd": (570.0, 3.0), "ib_agnd": (575.0, 0.5)
 # PINS AT THE BOUNDARY: the ADC's side on the left, the sensor's on the right
 PIN_DEPTH = 1.3
 PIN_CLEARANCE = 0.3              # free of obstruction on either side of a pin, along its edge
+LEAF_GAP = 2.0                   # least room between two placed leaves' shapes
 LEFT_PORTS = ["iout", "iout_bp", "iout_br", "iout_hp"]
 RIGHT_PORTS = ["iin", "trim4", "trim3", "trim2", "trim1", "trim0"]
 STRAP_START = 2.0
@@ -159,6 +160,29 @@ def load_leaf(layout, cell):
 
 def place(top, leaf, trans):
     top.insert(db.DCellInstArray(leaf.cell_index(), trans))
+
+
+def has_shapes(leaf, trans, area):
+    """Whether the placed leaf draws anything inside an area of the macro."""
+    layout = leaf.layout()
+    inside = db.DBox(area.x1, area.y1, area.x2, area.y2).transformed(trans.inverted())
+    for index in layout.layer_indexes():
+        if not leaf.begin_shapes_rec_overlapping(index, inside).at_end():
+            return True
+    return False
+
+
+def check_apart(placed, gap=LEAF_GAP):
+    """Stops where two placed leaves come within gap of each other: boxes may meet only where one of
+    them draws nothing (agnd's box reaches over integrator_3's, above its conveyor)."""
+    for index, (name, leaf, trans, box) in enumerate(placed):
+        for other_name, other, other_trans, other_box in placed[index + 1:]:
+            near = Rect(max(box.x1, other_box.x1) - gap, max(box.y1, other_box.y1) - gap,
+                        min(box.x2, other_box.x2) + gap, min(box.y2, other_box.y2) + gap)
+            if near.x1 >= near.x2 or near.y1 >= near.y2:
+                continue
+            if has_shapes(leaf, trans, near) and has_shapes(other, other_trans, near):
+                raise LayoutError(f"{name} and {other_name} come within {gap} um of each other in {near}")
 
 
 def moved(area, trans):
@@ -348,7 +372,7 @@ def draw_string(layout, top, x, y_top, segments, width, body, ends):
     for (low, high), end in zip(dummies, (first, last)):
         rect(cell, "m1", low.x1, low.y1, low.x2, high.y2)
         rect(cell, "m1", min(high.x1, end.x1), end.y1, max(high.x2, end.x2), end.y2)
-    place(top, cell, db.DTrans(x, y_top))
+    place(top, cell, db.DTrans(db.DVector(x, y_top)))
     return {ends[0]: first.moved(x, y_top), ends[1]: last.moved(x, y_top)}
 
 
@@ -441,15 +465,17 @@ def build():
     heights, shields, trunk, channel_bottom = track_heights()
     columns = []
     outline = []
+    placed = []                  # (instance, leaf cell, placement, box) of every leaf
     branches = []                # agnd lines drawn outside the channel: (owner, x, ohms up to the trunk)
 
     # ROW A: integrators, pins down at y = 0
     for name, left in ROW_A:
         cell, _ = instances[name]
         leaf, pins, box = leaves[cell]
-        trans = db.DTrans(left - box.x1, -box.y1)
+        trans = db.DTrans(db.DVector(left - box.x1, -box.y1))
         place(top, leaf, trans)
         outline.append(moved(box, trans))
+        placed.append((name, leaf, trans, outline[-1]))
         for port, net in nets_of(name).items():
             metal, area = pins[port]
             area = moved(area, trans)
@@ -464,6 +490,7 @@ def build():
         trans = db.DTrans(db.DTrans.M0, db.DVector(left - box.x1, channel_bottom + box.y1))
         place(top, leaf, trans)
         outline.append(moved(box, trans))
+        placed.append((name, leaf, trans, outline[-1]))
         for port, net in nets_of(name).items():
             metal, area = pins[port]
             area = moved(area, trans)
@@ -478,8 +505,9 @@ def build():
         if mirrored:
             trans = db.DTrans(db.DTrans.M90, db.DVector(left + res_box.x2, row_bottom + 2.0 - res_box.y1))
         else:
-            trans = db.DTrans(left - res_box.x1, row_bottom + 2.0 - res_box.y1)
+            trans = db.DTrans(db.DVector(left - res_box.x1, row_bottom + 2.0 - res_box.y1))
         place(top, res_leaf, trans)
+        placed.append((name, res_leaf, trans, moved(res_box, trans)))
         nets = nets_of(name)
         _, head = res_pins["a"]
         head = moved(head, trans)
@@ -531,9 +559,10 @@ def build():
 
     # AGND: above integrator_3's conveyor, integrator_2 and integrator_1, its lines across and down the gap
     leaf, pins, box = leaves["agnd"]
-    trans = db.DTrans(AGND_X - box.x1, AGND_Y - box.y1)
+    trans = db.DTrans(db.DVector(AGND_X - box.x1, AGND_Y - box.y1))
     place(top, leaf, trans)
     outline.append(moved(box, trans))
+    placed.append(("xagnd", leaf, trans, outline[-1]))
     agnd_nets = nets_of("xagnd")
     gap_top = max(y + w / 2 for y, w in MINI.values()) + 0.5
     agnd_pin = None
@@ -556,6 +585,7 @@ def build():
     rect(top, "m4", gx, trunk[0], gx + gw, gap_top)
 
     # CHANNEL
+    check_apart(placed)
     width = snap(max(area.x2 for area in outline) + MARGIN)
     tracks = draw_channel(top, columns, heights, shields, trunk, width)
 
@@ -593,7 +623,7 @@ def build():
     fill(top, "boundary", boundary)
 
     # the boundary's lower left corner becomes the origin, as the LEF abstract has it
-    shift = db.DTrans(-boundary.x1, -boundary.y1)
+    shift = db.DTrans(db.DVector(-boundary.x1, -boundary.y1))
     top.transform(shift)
     pin_areas = {net: (metal, moved(area, shift)) for net, (metal, area) in pin_areas.items()}
     boundary = moved(boundary, shift)

@@ -126,3 +126,34 @@ def test_columns_apart_or_on_one_net_pass():
     hammer_pole.check_columns([column("sum", 10.0, 0.0, -20.0), column("node1", 10.8, 0.0, -10.0)])
     hammer_pole.check_columns([column("sum", 10.0, 0.0, -20.0), column("sum", 10.2, 0.0, -10.0)])
     hammer_pole.check_columns([column("sum", 10.0, 0.0, -20.0), column("node1", 10.0, -30.0, -50.0)])
+
+
+# LEAVES KEPT APART
+def toy_leaf(layout, name, boxes):
+    cell = layout.create_cell(name)
+    for box in boxes:
+        cell.shapes(layout.layer(68, 20)).insert(db.DBox(*box))
+    return cell
+
+
+def test_leaves_that_meet_are_found_in_either_order():
+    layout = db.Layout()
+    one = toy_leaf(layout, "one", [(0, 0, 10, 10)])
+    other = toy_leaf(layout, "other", [(0, 0, 10, 10)])
+    first = ("one", one, db.DTrans(), Rect(0, 0, 10, 10))
+    second = ("other", other, db.DTrans(db.DVector(11, 0)), Rect(11, 0, 21, 10))
+    for placed in ([first, second], [second, first]):
+        with pytest.raises(hammer_pole.LayoutError, match="within 2"):
+            hammer_pole.check_apart(placed, gap=2.0)
+    hammer_pole.check_apart([first, ("other", other, db.DTrans(db.DVector(13, 0)), Rect(13, 0, 23, 10))], gap=2.0)
+
+
+def test_a_box_may_reach_over_a_leaf_where_that_leaf_draws_nothing():
+    layout = db.Layout()
+    tall = toy_leaf(layout, "tall", [(0, 0, 5, 30), (5, 0, 10, 10)])      # an L: nothing above x 5, y 10
+    flat = toy_leaf(layout, "flat", [(0, 0, 10, 5)])
+    placed = [("tall", tall, db.DTrans(), Rect(0, 0, 10, 30)), ("flat", flat, db.DTrans(db.DVector(8, 15)), Rect(8, 15, 18, 20))]
+    hammer_pole.check_apart(placed, gap=2.0)
+    placed[1] = ("flat", flat, db.DTrans(db.DVector(6, 15)), Rect(6, 15, 16, 20))
+    with pytest.raises(hammer_pole.LayoutError, match="tall and flat"):
+        hammer_pole.check_apart(placed, gap=2.0)
