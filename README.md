@@ -105,54 +105,66 @@ On the filter before the input buffer and the hold switches it read the cutoff w
 
 ## Results
 
-The figures below come from one run of the whole sign-off here on 2026-12-25 (`make signoff`, every configuration side by side, on the present design). Every whole-filter bench simulates all nine leaves from their reduced extractions (transistors as drawn, capacitance only), and the top level as a schematic with estimated wire loads. The sign-off's own table marks the filter's rows "met on the schematic", because the top-level res_50k resistors, and moccii_feedback in the model's block runs, are simulated from their netlists. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). doc/datasheet.md gives every row at every corner. The rows that moved by more than a tenth of their margin when every leaf was drawn, and why, are in doc/notes/filter-drawn-leaves.md.
+The figures below come from the clean-clone CI run here on 2026-12-25 (`time env HOME= CI=true bash .ci/run`, every configuration side by side on eight cores, on the present design). Every whole-filter bench simulates all nine leaves from their reduced extractions (transistors as drawn, capacitance only), and the top level as the schematic with the wire loads from the macro's extraction. The sign-off's own table marks the filter's rows "met on the schematic", because the top-level res_50k resistors, and moccii_feedback in the model's block runs, are simulated from their netlists. The worst value over the corners is given, and the code is picked at 27 C at each corner's process and supply. Corners are typical (tt, 3.3 V, 27 C), slow_cold (ss, 3.0 V, 0 C, resistors and capacitors high) and fast_hot (ff, 3.6 V, 85 C, low). doc/datasheet.md gives every row at every corner. The rows that moved by more than a tenth of their margin when every leaf was drawn, and why, are in doc/notes/filter-drawn-leaves.md.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| cutoff after trim, distance from 50 kHz | at most 3 % | 1.11 % | typical | filter, every leaf extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.27 % | typical | filter, every leaf extracted |
+| cutoff after trim, distance from 50 kHz | at most 3 % | 1.05 % | typical | filter, every leaf extracted |
+| the same on the whole extracted macro (signoff/hammer_pole_macro.toml) | at most 3 % | 1.05 % | typical | macro extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.30 % | typical | filter, every leaf extracted |
 | spare codes beyond the picked one | at least 2 | 5 | slow_cold | filter, every leaf extracted |
-| the same (project row spare_codes) | at least 4 | 5 | slow_cold and fast_hot | filter, every leaf extracted |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.15 % | slow_cold, 85 C | filter, every leaf extracted |
+| the same (project rows spare_codes and macro_spare_codes) | at least 4 | 5 | slow_cold and fast_hot | filter, every leaf extracted, and macro extracted |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.22 % | slow_cold, 85 C | filter, every leaf extracted |
 | attenuation at 150 kHz, code held | at least 26 dB | 28.0 dB | slow_cold | filter, every leaf extracted |
 | least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 27.9 dB | typical, 0 C | filter, every leaf extracted |
 | least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 42.0 dB | fast_hot | filter, every leaf extracted |
 | DC current gain | within 1 dB | -0.017 dB | fast_hot | filter, every leaf extracted |
-| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.28 dB | slow_cold | filter, every leaf extracted |
-| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.42 dB | typical | filter, every leaf extracted |
+| distance from a third-order Butterworth, 0.1 to 3 fc | at most 1 dB | 0.29 dB | slow_cold | filter, every leaf extracted |
+| the same, every one of 30 mismatch samples (project row) | at most 1 dB | 0.43 dB | typical | filter, every leaf extracted |
 | THD, 10 kHz, 2 uA peak | at most -40 dB | -68.4 dB | typical | filter, every leaf extracted |
 | output offset current, sigma of 30 mismatch samples | at most 0.3 uA | 0.119 uA | typical | filter, every leaf extracted |
 | power from avdd, full-scale tone | at most 2 mW | 1.27 mW | typical | filter, every leaf extracted |
 | reference settled after the supply ramp | at most 100 us | 10.1 us | slow_cold | filter, every leaf extracted |
-| agnd buffer phase margin in the whole filter | at least 60 deg | 90.9 deg | fast_hot | filter, every leaf extracted |
-| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 90.9 deg | fast_hot, 60 pF | filter, every leaf extracted |
+| agnd buffer phase margin in the whole filter | at least 60 deg | 90.7 deg | fast_hot | filter, every leaf extracted |
+| the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 90.7 deg | fast_hot, 60 pF | filter, every leaf extracted |
 | operating point at every one of the 32 codes (project row) | no failure | 0 failures | every corner | filter, every leaf extracted |
 | settling after a code write, 16 to 12, 0 to 31 and 15 to 16 (project row) | at most 50 us | 32.1 us | slow_cold, 0 to 31 | filter, every leaf extracted |
 | cutoff shift from 2 pF to 50 pF of source at mid-code (project row) | at most 1 % | 0.35 % | slow_cold | filter, every leaf extracted |
-| supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 52.4 dB | fast_hot | filter, every leaf extracted |
-| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 139.5 mV | slow_cold | filter, every leaf extracted |
+| supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 52.2 dB | fast_hot | filter, every leaf extracted |
+| capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 139.4 mV | slow_cold | filter, every leaf extracted |
 | distortion at that tone (project row) | at most -40 dB | -59.8 dB | slow_cold | filter, every leaf extracted |
 | X ports' distance from agnd at DC (project row) | at most 20 mV | 0.31 mV | fast_hot | filter, every leaf extracted |
-| band-pass centre at the picked code, from 50 kHz (project row) | at most 3 % | 2.06 % | typical | filter, every leaf extracted |
-| band-pass peak gain (project row) | within 1 dB | 0.15 dB | slow_cold | filter, every leaf extracted |
-| band-pass Q, from 1 (project row) | at most 10 % | 1.8 % | slow_cold | filter, every leaf extracted |
+| band-pass centre at the picked code, from 50 kHz (project row) | at most 3 % | 2.03 % | typical | filter, every leaf extracted |
+| band-pass peak gain (project row) | within 1 dB | 0.14 dB | slow_cold | filter, every leaf extracted |
+| band-pass Q, from 1 (project row) | at most 10 % | 1.9 % | slow_cold | filter, every leaf extracted |
 | notch at the picked code, from 50 kHz (project row) | at most 3 % | 1.05 % | fast_hot | filter, every leaf extracted |
-| notch depth (project row) | at least 30 dB | 53.9 dB | slow_cold | filter, every leaf extracted |
-| the same, every one of 30 mismatch samples (project row) | at least 25 dB | 37.1 dB | typical | filter, every leaf extracted |
-| band-reject gain at 100 Hz and at 500 kHz (project rows) | within 1 dB | -0.59 dB | slow_cold, 500 kHz | filter, every leaf extracted |
-| high-pass -3 dB frequency, from 50 kHz (project row) | at most 3 % | 0.70 % | typical | filter, every leaf extracted |
+| notch depth (project row) | at least 30 dB | 56.1 dB | slow_cold | filter, every leaf extracted |
+| the same, every one of 30 mismatch samples (project row) | at least 25 dB | 36.9 dB | typical | filter, every leaf extracted |
+| band-reject gain at 100 Hz and at 500 kHz (project rows) | within 1 dB | -0.60 dB | slow_cold, 500 kHz | filter, every leaf extracted |
+| high-pass -3 dB frequency, from 50 kHz (project row) | at most 3 % | 0.77 % | typical | filter, every leaf extracted |
 | high-pass gain at 500 kHz (project row) | within 1 dB | -0.68 dB | slow_cold | filter, every leaf extracted |
 | THD of iout_bp at 50 kHz and of iout_hp at 200 kHz, 2 uA peak (project rows) | at most -40 dB | -56.0 and -43.2 dB | slow_cold | filter, every leaf extracted |
 | offset of iout_bp, iout_br and iout_hp, sigma of 30 samples (project rows) | at most 0.3 uA | 0.050, 0.119 and 0.033 uA | typical | filter, every leaf extracted |
 | DC of iout_bp, iout_br and iout_hp with no input, no mismatch (project rows) | within 0.1 uA | -0.0035, -0.020 and -0.0014 uA | slow_cold, fast_hot, typical | filter, every leaf extracted |
 | bank linearity of each extracted integrator (signoff/integrator_N.toml) | at most 0.5 steps | 0.29 steps | fast_hot, integrator_2 | each integrator extracted, alone |
-| model against transistors: trimmed cutoff, band-pass centre, notch | at most 2 % | 0.55, 0.21 and 0.15 % | slow_cold | model from block runs, against the filter |
+| model against transistors: trimmed cutoff, band-pass centre, notch | at most 2 % | 0.53, 0.21 and 0.15 % | slow_cold | model from block runs, against the filter |
 | the model's own shape error at mid-code (project row) | at most 1 dB | 0.31 dB | slow_cold | model, from block runs |
 | dynamic range, model from .noise (stretch) | at least 60 dB | 60.12 dB | fast_hot (61.3 dB at typical) | model, from block .noise runs |
 
-All five planted faults were caught in that run but bank_branch, whose build stopped on a drawing limit of the bank script that the run found; the script is fixed (doc/notes/bank-top-plate-spine.md), and the fault is judged again in CI. The offset sigma over 300 mismatch samples at typical was 0.112 uA (`make offset-300`, every leaf extracted, 2026-12-25), and 0.058, 0.119 and 0.038 uA on iout_bp, iout_br and iout_hp; the conveyor output offsets read 35.8, 44.5 and 27.0 nA against 75, 100 and 56. `make tied` met every low-pass row (Pins, above). The crossings of the ranges (`make crossings`, 2026-12-25, every leaf extracted, no mismatch samples) met every row that their benches carry; the nearest were spare_codes 4 and stopband 40.5 dB at ss_low_passives, supply rejection 50.8 dB and the model's band-pass centre 1.79 % at sf (doc/crossings.md). The plan budgets still missed are listed in signoff/pending, which CI prints.
+All seven planted faults were caught in that run: five in the filter's configuration (bank_branch, feedback_mirror twice, tap_copy and no_startup), layout_unit in integrator_1's, and macro_trim_bit, which failed the macro's LVS. The offset sigma over 300 mismatch samples at typical was 0.112 uA (`make offset-300`, every leaf extracted, top-level wire loads from the macro's extraction, 2026-12-25), and 0.058, 0.119 and 0.038 uA on iout_bp, iout_br and iout_hp; the conveyor output offsets read 35.8, 44.5 and 27.0 nA against 75, 100 and 56. `make tied` met every low-pass row (Pins, above) and `make crossings` met every row that its benches carry (doc/crossings.md); both ran with the earlier estimated wire loads and were not run again. The plan budgets still missed are listed in signoff/pending, which CI prints.
 
-Each configuration's time in that run, all seven side by side on the eight cores (wall time, and the user plus sys CPU time of its processes): signoff/hammer_pole.toml 893 s and 90.6 CPU-minutes (765 s of rows, 127 s of planted faults); integrator_1.toml 114 s and 2.3; integrator_2.toml 107 s and 2.3; integrator_3.toml 113 s and 2.4; conveyors.toml 75 s and 1.7; bias.toml 66 s and 1.3; agnd.toml 29 s and 0.5. The whole `make signoff`, with the layouts and extractions, took 14 min 55 s and 101 CPU-minutes. CI on a clean clone (`time env HOME= CI=true bash .ci/run`, 2026-12-25, eight cores) took 10 min 58 s and 67.5 CPU-minutes (65.0 user, 2.5 sys), within the 25 minutes and 150 CPU-minutes that the project allows (a second clean-clone run, after a change to the generators' comments and helpers that left every netlist's devices and every GDS the same, took 13 min 58 s and 89.1 CPU-minutes with the same verdicts); it printed 429 pytest passed, SIGNOFF PASS for all seven configurations (hammer_pole 57 of 57 rows in 466 s and 5 of 5 planted faults in 146 s, bank_branch caught at 6.17 % on cutoff_trimmed) and the same figures as the run above. Its configuration times: hammer_pole 612 s and 59.1 CPU-minutes; integrator_1 79 s and 1.6; integrator_2 75 s and 1.6; integrator_3 77 s and 1.7; conveyors 46 s and 1.2; bias 40 s and 0.8; agnd 20 s and 0.3. Why the `make signoff` run above took longer was not traced; other runs may have shared its cores.
+CI took 12 min 0 s and 74.5 CPU-minutes (71.8 user, 2.7 sys), within the 25 minutes and 150 CPU-minutes that the project allows. It printed 538 pytest passed and SIGNOFF PASS for all eight configurations. Each configuration's time in that run, all eight side by side (wall time, and the user plus sys CPU time of its processes):
+
+| Configuration | Wall (s) | CPU (min) |
+|---|---|---|
+| signoff/hammer_pole.toml (57 rows in 515 s, 5 planted faults in 139 s) | 654 | 60.8 |
+| signoff/hammer_pole_macro.toml (DRC, LVS, LEF, 3 rows, 1 planted fault) | 147 | 3.2 |
+| signoff/integrator_1.toml | 117 | 2.0 |
+| signoff/integrator_2.toml | 107 | 1.9 |
+| signoff/integrator_3.toml | 111 | 2.1 |
+| signoff/conveyors.toml | 73 | 1.5 |
+| signoff/bias.toml | 59 | 1.0 |
+| signoff/agnd.toml | 26 | 0.4 |
 
 ## Set-up
 

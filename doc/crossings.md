@@ -16,7 +16,7 @@ fast_hot_low is the crossing of fast process, 85 C and the lowest supply, where 
 
 ## Results
 
-All figures are from one `make crossings CROSSING_JOBS=6` (2026-12-25, the nominal runs, `--samples 0`) on the present filter: every leaf (the three integrators, the six conveyors, bias and agnd) simulated from its reduced extraction, the top level as a schematic with estimated wire loads. It took 9 min 6 s and 52 CPU-minutes. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The mid-code cutoff is the ac bench's, at the crossing's temperature.
+All figures are from one `make crossings CROSSING_JOBS=6` (2026-12-25, the nominal runs, `--samples 0`) on the filter as it stood before the macro was drawn: every leaf (the three integrators, the six conveyors, bias and agnd) simulated from its reduced extraction, the top level as a schematic with estimated wire loads (0.3 pF on sum, 0.1 pF on each node). They were not run again with the wire loads from the macro's extraction. It took 9 min 6 s and 52 CPU-minutes. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The mid-code cutoff is the ac bench's, at the crossing's temperature.
 
 | Corner | window error (mV) | start-up (us) | shape error (dB) | stopband (dB) | mid-code cutoff (kHz) | agnd phase margin, 2 / 10 / 60 pF (deg) | code | trimmed error (%) | spare codes |
 |---|---|---|---|---|---|---|---|---|---|

@@ -9,7 +9,7 @@ The filter model (model/) solves the small-signal circuit of the whole filter no
 | integrator_1 (extracted), integrator_2, integrator_3 | each node's capacitance and series loss at 50 kHz at every code, and the X load (resistor and X capacitance) |
 | photodiode at the iin level | capacitance and shunt conductance at iin |
 
-The estimated wire loads of the top level (cwire_*) are read from benches/wire_loads.spice. No figure is carried over from an earlier run.
+The wire loads of the top level (cwire_*, from the macro's extraction) are read from benches/wire_loads.spice. No figure is carried over from an earlier run.
 
 We compare the cutoff of the transistors' whole-filter ac run with the model's, both read by the same measurement on the transistors' frequency points (50 a decade). The model's own cutoff, found exactly, lies 0.04 to 0.08 % above the one read on these points, so that interpolation is kept out of the comparison.
 
