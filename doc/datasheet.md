@@ -62,12 +62,49 @@ Every row below was simulated at the sign-off corners, which tie the resistors a
 
 The shortest bench of every block was also run once, outside CI, at the crossings of these ranges (fast process at 3.0 V and 85 C, passives against transistors, and others). The document Crossings of the ranges gives the results.
 
+## Layout
+
+The whole filter is drawn as one macro, hammer_pole, of 1483.68 × 825.915 um (1.225 mm2). The three integrators are placed in one row along the top, integrator_3 on the left, then integrator_2 and integrator_1. agnd sits above integrator_3's conveyor, integrator_2 and integrator_1, whose tops are lower than integrator_3's bank. Under the row runs the channel, the metal 2 tracks of the top-level nets with agnd shields between them and the agnd trunk on metal 4 in its lower part. The conveyors and bias hang below the channel, turned upside down so that their pins face it, with the 50 kohm resistors, the hold capacitor and the source buffer's quiet filter among them. The supplies come in on metal 5 straps over the channel.
+
+The outputs and agnd leave the macro on its left edge, which faces the ADC. iin, the code and the supplies enter on its right edge, which faces the sensor. The pins below are listed in the order of the schematic's subcircuit, with direction and use as the LEF abstract gives them. A position is the pin's extent along its edge, measured from the macro's lower left corner, which is the abstract's origin.
+
+| Pin | Direction | Use | Edge | Layer | Position (um) |
+|---|---|---|---|---|---|
+| avdd | inout | power | right | met4 | 325.40 to 331.40 |
+| avss | inout | ground | right | met4 | 317.80 to 323.80 |
+| iin | input | signal | right | met3 | 316.05 to 316.55 |
+| iout | output | signal | left | met3 | 294.05 to 294.55 |
+| iout_bp | output | signal | left | met3 | 293.05 to 293.55 |
+| iout_br | output | signal | left | met3 | 292.05 to 292.55 |
+| iout_hp | output | signal | left | met3 | 291.05 to 291.55 |
+| agnd | output | signal | left | met4 | 275.60 to 289.60 |
+| trim4 | input | signal | right | met3 | 314.05 to 314.55 |
+| trim3 | input | signal | right | met3 | 313.05 to 313.55 |
+| trim2 | input | signal | right | met3 | 312.05 to 312.55 |
+| trim1 | input | signal | right | met3 | 311.05 to 311.55 |
+| trim0 | input | signal | right | met3 | 310.05 to 310.55 |
+
+![Layout of hammer_pole](plots/hammer_pole_layout.png)
+
+The drawn macro as layout/hammer_pole.py writes it (make layout), plotted by layout/plot.py (make plots).
+
+### Trimmed cutoff of the macro
+
+The last run of the sign-off configuration hammer_pole_macro ran the trim bench on the whole macro as extracted, so the cutoff carries every leaf and the top-level wiring as drawn. The bench picks the code from the cutoff at code 16 by the tester's law of the section Trimming. It skips the filter model's block runs (benches/trim.py --no-model), and mismatch was not simulated. The trim bench printed these values at each corner (macro extracted):
+
+| Corner | f16 (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |
+|---|---|---|---|---|---|
+| typical | 46.9 | 13 | 50.52 | 1.05 | 13 |
+| slow_cold | 36.7 | 5 | 49.97 | 0.06 | 5 |
+| fast_hot | 62.2 | 26 | 50.09 | 0.18 | 5 |
+
 ## Results
 
 Every figure comes from the last whole run of the sign-off of each configuration. Min and max are taken over the corners and the conditions that the row names (temperatures, source capacitances). Typ is the value at the typical corner, the worst of its conditions where the row names several, and the mean where the row is taken over mismatch samples. Worst at names the corner, condition or sample nearest the limit.
 
 The source says what was simulated:
-- filter, every leaf extracted: the whole transistor filter with its photodiode and an ADC input on every output. Its nine leaves (bias, agnd, moccii for the input buffer and the hold replica, moccii_input, moccii_tap, moccii_lowpass and integrator_1 to integrator_3) are simulated as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py. The top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring) is still a schematic, with the top level's wire loads estimated, until the macro is drawn.
+- filter, every leaf extracted: the whole transistor filter with its photodiode and an ADC input on every output. Its nine leaves (bias, agnd, moccii for the input buffer and the hold replica, moccii_input, moccii_tap, moccii_lowpass and integrator_1 to integrator_3) are simulated as drawn: Magic's extraction (capacitance only) with its parallel fingers merged by layout/reduce.py. The top level (the four 50 kohm resistors, the source buffer's quiet filter, the hold MIM and the wiring) is still simulated from its schematic. Its wire loads are the capacitance that the drawn macro's extraction adds to each net beyond the leaves' own (benches/wire_loads.spice, from make wiring).
+- macro extracted: the whole drawn macro, every leaf and the top-level wiring, as Magic extracts it (capacitance only) with its parallel fingers merged (signoff/hammer_pole_macro.toml). Its own trimmed cutoff is given in the section Layout.
 - NAME extracted: a drawn block alone, with schematic loads (signoff/NAME.toml).
 - schematic: a block bench (the conveyor or the reference) on its schematic.
 - model: the filter model, from block runs at the same corner.
@@ -78,48 +115,49 @@ The sign-off's own table marks the filter's rows as met on the schematic, becaus
 
 | Row | Figure | Limit | Min | Typ | Max | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| `cutoff_trimmed` | cutoff after trim at 27 C, distance from 50 kHz (first integrator extracted) | at most 3 | 0.0184 | 1.11 | 1.11 | % | typical | filter, every leaf extracted | met |
+| `cutoff_trimmed` | cutoff after trim at 27 C, distance from 50 kHz (first integrator extracted) | at most 3 | 0.0586 | 1.05 | 1.05 | % | typical | filter, every leaf extracted | met |
 | `trim_range` | codes left beyond the chosen one, toward the nearer end of the 5-bit range | at least 2 | 5 | 13 | 13 |  | slow_cold | filter, every leaf extracted | met |
-| `model_agreement` | trimmed cutoff of the model against the transistors, same code | at most 2 | 0.352 | 0.407 | 0.545 | % | slow_cold | model | met |
-| `cutoff_held` | cutoff with the 27 C code held at 0 C and 85 C, distance from 50 kHz | at most 8 | 1.18 | 2.31 | 3.15 | % | slow_cold temp=85 | filter, every leaf extracted | met |
-| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.18 | 2.31 | 3.15 | % | slow_cold temp=85 | filter, every leaf extracted | met (stretch) |
+| `model_agreement` | trimmed cutoff of the model against the transistors, same code | at most 2 | 0.343 | 0.398 | 0.533 | % | slow_cold | model | met |
+| `cutoff_held` | cutoff with the 27 C code held at 0 C and 85 C, distance from 50 kHz | at most 8 | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met |
+| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met (stretch) |
 | `attenuation_150k` | attenuation at 150 kHz against DC, with the 27 C code held | at least 26 | 28 | 28.2 | 29.4 | dB | slow_cold | filter, every leaf extracted | met |
 | `dc_gain` | DC current gain | −1 to 1 | −0.0167 | −0.0156 | −0.0156 | dB | fast_hot | filter, every leaf extracted | met |
-| `butterworth_shape` | largest distance from a third-order Butterworth at the measured cutoff, 0.1 to 3 times the cutoff | at most 1 | 0.0706 | 0.181 | 0.283 | dB | slow_cold | filter, every leaf extracted | met |
+| `butterworth_shape` | largest distance from a third-order Butterworth at the measured cutoff, 0.1 to 3 times the cutoff | at most 1 | 0.0753 | 0.189 | 0.295 | dB | slow_cold | filter, every leaf extracted | met |
 | `thd` | THD of the output current, 10 kHz input of 2 uA peak, transient | at most −40 | −69.4 | −68.4 | −68.4 | dB | typical | filter, every leaf extracted | met |
 | `offset` | output DC offset current before any correction, sigma under mismatch | sigma at most 0.3 | 0.119 | 0.119 | 0.119 | uA | typical, sigma of 30 samples | filter, every leaf extracted | met |
 | `power` | power from avdd with a full-scale 10 kHz input | at most 2 | 1.27 | 1.27 | 1.27 | mW | typical | filter, every leaf extracted | met |
 | `function_typical` | gain at 10 kHz, whole circuit from a supply ramp, photodiode input | −1 to 1 | −0.0327 | −0.0327 | −0.0327 | dB | typical | filter, every leaf extracted | met |
 | `reference_startup` | beta-multiplier reference settled within 2 % after the supply ramp | at most 100 | 10 | 10.1 | 10.1 | us | slow_cold | bias extracted | met |
-| `agnd_stability` | phase margin of the analog-ground buffer loop with its filter load | at least 60 | 90.9 | 93 | 93.8 | deg | fast_hot | filter, every leaf extracted | met |
+| `agnd_stability` | phase margin of the analog-ground buffer loop with its filter load | at least 60 | 90.7 | 92.9 | 93.7 | deg | fast_hot | filter, every leaf extracted | met |
 | `dynamic_range` | 2 uA peak against output noise integrated to 100 kHz, model (stretch) | at least 60 (stretch) | 60.1 | 61.3 | 62.2 | dB | fast_hot | model | met (stretch) |
 | `bank_linearity` | largest distance of any code's capacitance on the integrator's input node from the line through codes 0 and 31, in steps of that line | at most 0.5 | 0.191 | 0.215 | 0.243 | steps | fast_hot | integrator_1 extracted | met |
 | `bank_linearity` | largest distance of any code's capacitance on the integrator's input node from the line through codes 0 and 31, in steps of that line | at most 0.5 | 0.231 | 0.26 | 0.294 | steps | fast_hot | integrator_2 extracted | met |
 | `bank_linearity` | largest distance of any code's capacitance on the integrator's input node from the line through codes 0 and 31, in steps of that line | at most 0.5 | 0.162 | 0.182 | 0.206 | steps | fast_hot | integrator_3 extracted | met |
 | `bias_startup` | time after the start of the supply ramp until the drawn reference's output current stays within 2 % of its operating-point value, with its mirror loads | at most 100 | 10 | 10.1 | 10.1 | us | slow_cold | bias extracted | met |
 | `agnd_block_stability` | phase margin of the drawn analog-ground buffer loop, with its bias and the filter's load on agnd | at least 60 | 92.7 | 95.5 | 96.5 | deg | fast_hot | bias, agnd extracted | met |
+| `macro_cutoff_trimmed` | cutoff after trim at 27 C, distance from 50 kHz, with every block and the top-level wiring extracted from the drawn macro | at most 3 | 0.0648 | 1.05 | 1.05 | % | typical | macro extracted | met |
 
 ### Project rows
 
-These rows hold what the specification's rows do not reach: the stopband to 100 MHz, the source capacitance, supply rejection, the swing of the capacitor nodes, code writes, mismatch of the main function and the conveyor block.
+These rows hold what the specification's rows do not reach: the stopband to 100 MHz, the source capacitance, supply rejection, the swing of the capacitor nodes, code writes, mismatch of the main function and the conveyor block. The row macro_spare_codes counts the spare codes on the whole extracted macro.
 
 | Row | Figure | Limit | Min | Typ | Max | Unit | Worst at | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|
 | `spare_codes` | codes left beyond the picked one, toward the nearer end of the 5-bit range, at every corner | at least 4 | 5 | 13 | 13 |  | slow_cold | filter, every leaf extracted | met |
-| `model_shape` | the model's own distance from a third-order Butterworth at mid-code, built from this corner's block runs | at most 1 | 0.106 | 0.205 | 0.306 | dB | slow_cold | model | met |
+| `model_shape` | the model's own distance from a third-order Butterworth at mid-code, built from this corner's block runs | at most 1 | 0.113 | 0.212 | 0.312 | dB | slow_cold | model | met |
 | `op_every_code` | trim codes out of 32 at which the whole filter's operating point is not found, with the photodiode and ADC stand-in of every filter bench | at most 0 | 0 | 0 | 0 |  | typical | filter, every leaf extracted | met |
 | `code_write_settling` | time after a code write (16 to 12, 0 to 31, 15 to 16; 10 kHz tone, 2 uA peak) until the output stays within 20 nA of its response at the new code | at most 50 | 5.22 | 24.7 | 32.1 | us | slow_cold change=31 | filter, every leaf extracted | met |
 | `x_ports_at_agnd` | every conveyor X port sits at agnd with no input, so the loop is negative and no node is latched | at most 20 | 0.23 | 0.23 | 0.307 | mV | fast_hot | filter, every leaf extracted | met |
-| `source_capacitance` | shift of the mid-code cutoff between 2 pF and 50 pF of source capacitance on iin | at most 1 | 0.276 | 0.298 | 0.348 | % | slow_cold | filter, every leaf extracted | met |
-| `stopband` | least attenuation from 300 kHz to 100 MHz at mid-code, where the returning input current could bring the response back up | at least 40 | 42 | 48.1 | 53.4 | dB | fast_hot | filter, every leaf extracted | met |
+| `source_capacitance` | shift of the mid-code cutoff between 2 pF and 50 pF of source capacitance on iin | at most 1 | 0.279 | 0.296 | 0.346 | % | slow_cold | filter, every leaf extracted | met |
+| `stopband` | least attenuation from 300 kHz to 100 MHz at mid-code, where the returning input current could bring the response back up | at least 40 | 42 | 48.1 | 53.5 | dB | fast_hot | filter, every leaf extracted | met |
 | `stopband_held` | least attenuation from 150 kHz to 100 MHz with the 27 C code held at 0 C and 85 C | at least 26 | 27.9 | 27.9 | 29.4 | dB | typical temp=0 | filter, every leaf extracted | met |
-| `agnd_stability_source` | agnd phase margin with 2 pF and 60 pF on iin (60 pF nominal holds at least 50 pF at the low-capacitance corner) | at least 60 | 90.9 | 93 | 93.8 | deg | fast_hot cpd=60p | filter, every leaf extracted | met |
-| `supply_rejection` | least rejection of avdd ripple from 10 Hz to 50 kHz at mid-code, 2 uA full scale against the output current that 10 mV of ripple gives | at least 50 | 52.4 | 54.1 | 55.3 | dB | fast_hot | filter, every leaf extracted | met |
+| `agnd_stability_source` | agnd phase margin with 2 pF and 60 pF on iin (60 pF nominal holds at least 50 pF at the low-capacitance corner) | at least 60 | 90.7 | 92.9 | 93.7 | deg | fast_hot cpd=60p | filter, every leaf extracted | met |
+| `supply_rejection` | least rejection of avdd ripple from 10 Hz to 50 kHz at mid-code, 2 uA full scale against the output current that 10 mV of ripple gives | at least 50 | 52.2 | 53.9 | 55.1 | dB | fast_hot | filter, every leaf extracted | met |
 | `node_swing` | largest capacitor-node swing for a 2 uA-peak tone at 45 kHz, near the peaking of the inner nodes | at most 150 | 108 | 126 | 139 | mV | slow_cold | filter, every leaf extracted | met |
 | `full_scale_45k` | distortion of the output for a 2 uA-peak tone at 45 kHz, where the inner nodes swing most (no clipping inside) | at most −40 | −62.7 | −60.6 | −59.8 | dB | slow_cold | filter, every leaf extracted | met |
 | `offset_reference` | core current of the reference in every offset sample, so that no sample is read from a dead or starting reference | 3 to 9 | 4.79 | 4.86 | 4.97 | uA | typical sample 6 | filter, every leaf extracted | met |
-| `cutoff_trimmed_mismatch` | cutoff after trim at 27 C in every mismatch sample, distance from 50 kHz | at most 3 | 0.0912 | 0.843 | 1.27 | % | typical sample 19 | filter, every leaf extracted | met |
-| `butterworth_shape_mismatch` | departure from the third-order Butterworth at mid-code in every mismatch sample | at most 1 | 0.0516 | 0.189 | 0.42 | dB | typical sample 17 | filter, every leaf extracted | met |
+| `cutoff_trimmed_mismatch` | cutoff after trim at 27 C in every mismatch sample, distance from 50 kHz | at most 3 | 0.0239 | 0.836 | 1.3 | % | typical sample 11 | filter, every leaf extracted | met |
+| `butterworth_shape_mismatch` | departure from the third-order Butterworth at mid-code in every mismatch sample | at most 1 | 0.0492 | 0.194 | 0.431 | dB | typical sample 17 | filter, every leaf extracted | met |
 | `dc_gain_mismatch` | current gain at DC in every mismatch sample | −1 to 1 | −0.194 | −0.0255 | 0.0926 | dB | typical sample 10 | filter, every leaf extracted | met |
 | `conveyor_offset_zp1` | offset of a unit Z+ output of the feedback conveyor, sigma under mismatch | sigma at most 75 | 30.8 | 30.8 | 30.8 | nA | typical, sigma of 30 samples | moccii_input extracted | met |
 | `conveyor_offset_feedback` | offset of the 4/3 feedback Z+ output, sigma under mismatch | sigma at most 100 | 54.7 | 54.7 | 54.7 | nA | typical, sigma of 30 samples | moccii_input extracted | met |
@@ -129,17 +167,17 @@ These rows hold what the specification's rows do not reach: the stopband to 100 
 | `conveyor_window_beta_high` | largest voltage gain from Y to X over the window | at most 1.01 | 0.997 | 0.999 | 1 |  | fast_hot | moccii extracted | met |
 | `conveyor_window_alpha` | largest current-gain error of a Z+ output over the window | at most 2 | 0.297 | 0.3 | 0.341 | % | fast_hot | moccii extracted | met |
 | `conveyor_window_input_current` | largest current into Y over the window | at most 1 | 0 | 0 | 0 | nA | typical | moccii extracted | met |
-| `bandpass_centre` | band-pass centre (geometric mean of its -3 dB points) at the picked code, distance from 50 kHz | at most 3 | 0.423 | 2.06 | 2.06 | % | typical | filter, every leaf extracted | met |
-| `bandpass_peak` | band-pass peak gain at the picked code | −1 to 1 | 0.102 | 0.122 | 0.145 | dB | slow_cold | filter, every leaf extracted | met |
-| `bandpass_q` | band-pass Q (centre over the -3 dB bandwidth) at the picked code, distance from 1 | at most 10 | 0.0624 | 1.01 | 1.79 | % | slow_cold | filter, every leaf extracted | met |
+| `bandpass_centre` | band-pass centre (geometric mean of its -3 dB points) at the picked code, distance from 50 kHz | at most 3 | 0.399 | 2.03 | 2.03 | % | typical | filter, every leaf extracted | met |
+| `bandpass_peak` | band-pass peak gain at the picked code | −1 to 1 | 0.098 | 0.117 | 0.14 | dB | slow_cold | filter, every leaf extracted | met |
+| `bandpass_q` | band-pass Q (centre over the -3 dB bandwidth) at the picked code, distance from 1 | at most 10 | 0.122 | 1.07 | 1.86 | % | slow_cold | filter, every leaf extracted | met |
 | `notch_frequency` | band-reject notch at the picked code, distance from 50 kHz | at most 3 | 0 | 0 | 1.05 | % | fast_hot | filter, every leaf extracted | met |
-| `notch_depth` | band-reject notch depth below its DC gain at the picked code | at least 30 | 53.9 | 58.3 | 72.4 | dB | slow_cold | filter, every leaf extracted | met |
-| `notch_depth_mismatch` | band-reject notch depth in every mismatch sample, at each sample's own pick | at least 25 | 37.1 | 48.8 | 66.5 | dB | typical sample 10 | filter, every leaf extracted | met |
+| `notch_depth` | band-reject notch depth below its DC gain at the picked code | at least 30 | 56.1 | 61.7 | 67.2 | dB | slow_cold | filter, every leaf extracted | met |
+| `notch_depth_mismatch` | band-reject notch depth in every mismatch sample, at each sample's own pick | at least 25 | 36.9 | 48.5 | 62.1 | dB | typical sample 10 | filter, every leaf extracted | met |
 | `bandreject_dc` | band-reject gain at 100 Hz | −1 to 1 | −0.0162 | −0.0147 | −0.0136 | dB | slow_cold | filter, every leaf extracted | met |
-| `bandreject_decade` | band-reject gain at 500 kHz, ten times the cutoff | −1 to 1 | −0.595 | −0.455 | −0.365 | dB | slow_cold | filter, every leaf extracted | met |
-| `highpass_corner` | high-pass -3 dB frequency at the picked code, distance from 50 kHz | at most 3 | 0.0989 | 0.702 | 0.702 | % | typical | filter, every leaf extracted | met |
-| `highpass_decade` | high-pass gain at 500 kHz, ten times the cutoff | −1 to 1 | −0.682 | −0.571 | −0.509 | dB | slow_cold | filter, every leaf extracted | met |
-| `model_bandpass_centre` | the model's band-pass centre against the transistors', same code | at most 2 | 0.123 | 0.177 | 0.211 | % | slow_cold | model | met |
+| `bandreject_decade` | band-reject gain at 500 kHz, ten times the cutoff | −1 to 1 | −0.596 | −0.457 | −0.367 | dB | slow_cold | filter, every leaf extracted | met |
+| `highpass_corner` | high-pass -3 dB frequency at the picked code, distance from 50 kHz | at most 3 | 0.0319 | 0.77 | 0.77 | % | typical | filter, every leaf extracted | met |
+| `highpass_decade` | high-pass gain at 500 kHz, ten times the cutoff | −1 to 1 | −0.684 | −0.574 | −0.512 | dB | slow_cold | filter, every leaf extracted | met |
+| `model_bandpass_centre` | the model's band-pass centre against the transistors', same code | at most 2 | 0.12 | 0.173 | 0.207 | % | slow_cold | model | met |
 | `model_notch` | the model's notch frequency against the transistors', same code | at most 2 | 0.101 | 0.15 | 0.151 | % | slow_cold | model | met |
 | `offset_bp` | DC offset current of the band-pass output, sigma under mismatch | sigma at most 0.3 | 0.0505 | 0.0505 | 0.0505 | uA | typical, sigma of 30 samples | filter, every leaf extracted | met |
 | `offset_br` | DC offset current of the band-reject output, sigma under mismatch | sigma at most 0.3 | 0.119 | 0.119 | 0.119 | uA | typical, sigma of 30 samples | filter, every leaf extracted | met |
@@ -154,6 +192,7 @@ These rows hold what the specification's rows do not reach: the stopband to 100 
 | `drawn_window_beta_high` | largest voltage gain from Y to X over the window | at most 1.01 | 0.997 | 0.999 | 1 |  | fast_hot | moccii extracted | met |
 | `drawn_window_alpha` | largest current-gain error of a Z+ output over the window | at most 2 | 0.297 | 0.3 | 0.341 | % | fast_hot | moccii extracted | met |
 | `drawn_window_input_current` | largest current into Y over the window | at most 1 | 0 | 0 | 0 | nA | typical | moccii extracted | met |
+| `macro_spare_codes` | codes left beyond the picked one, toward the nearer end of the 5-bit range, on the whole extracted macro at every corner | at least 4 | 5 | 13 | 13 |  | slow_cold | macro extracted | met |
 
 ## Trimming
 
@@ -168,41 +207,41 @@ The trim bench picks the code in the same way at each corner:
 
 | Corner | f16 (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |
 |---|---|---|---|---|---|
-| typical | 46.9 | 13 | 50.56 | 1.11 | 13 |
-| slow_cold | 36.7 | 5 | 50.01 | 0.02 | 5 |
-| fast_hot | 62.2 | 26 | 50.12 | 0.24 | 5 |
+| typical | 46.9 | 13 | 50.53 | 1.05 | 13 |
+| slow_cold | 36.7 | 5 | 49.97 | 0.06 | 5 |
+| fast_hot | 62.2 | 26 | 50.09 | 0.18 | 5 |
 
 ## Power-up and code writes
 
 These figures are for the designer of the ADC and the tester.
 
-- During the 20 us supply ramp iout swings to 15.6 uA at about 23.9 us. It is back within 0.5 uA of its settled value by 57.2 us and within 0.05 uA by 99 us, the last while the source's level settles (powerup bench at typical with 10 pF on iin, filter with every leaf extracted). The ADC should discard the output of the first 120 us, and longer in proportion with a larger source.
+- During the 20 us supply ramp iout swings to 15.6 uA at about 23.9 us. It is back within 0.5 uA of its settled value by 57.2 us and within 0.05 uA by 98.9 us, the last while the source's level settles (powerup bench at typical with 10 pF on iin, filter with every leaf extracted). The ADC should discard the output of the first 120 us, and longer in proportion with a larger source.
 - A code write switches branches of every bank. An off branch holds its plates at a replica of its node's level, so switching it on moves only the signal's share of charge. With a full-scale tone running, the writes 16 to 12, 0 to 31 (every branch switched on) and 15 to 16 settle within 20 nA of the response at the new code in at most 32.1 us (slow_cold change=31). Discard 50 us of output after every write.
 - The code pins are not latched inside the filter. Each pin drives its bit's switches in all three banks through two inverters in each integrator, so a pin must be held at avdd or avss and never left floating.
 
 ## Source capacitance
 
-The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another: from 2 pF to 50 pF the mid-code cutoff moves by at most 0.348 % (slow_cold), and from 2 pF to 100 pF by at most 1.32 %. The trim therefore holds for sources from 2 pF to 100 pF: the shift to 100 pF added to the trimmed cutoff's own error stays within the 3 % that the cutoff may miss by. The source bench printed these cutoffs at code 16 (filter, every leaf extracted):
+The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another: from 2 pF to 50 pF the mid-code cutoff moves by at most 0.346 % (slow_cold), and from 2 pF to 100 pF by at most 1.31 %. The trim therefore holds for sources from 2 pF to 100 pF: the shift to 100 pF added to the trimmed cutoff's own error stays within the 3 % that the cutoff may miss by. The source bench printed these cutoffs at code 16 (filter, every leaf extracted):
 
 | Corner | 2 pF (kHz) | 50 pF (kHz) | 100 pF (kHz) | Shift to 50 pF (%) | Shift to 100 pF (%) |
 |---|---|---|---|---|---|
-| typical | 46.9 | 46.8 | 46.4 | 0.298 | 1.19 |
-| slow_cold | 37.2 | 37 | 36.7 | 0.348 | 1.32 |
-| fast_hot | 60.3 | 60.2 | 59.7 | 0.276 | 1.08 |
+| typical | 46.9 | 46.8 | 46.4 | 0.296 | 1.19 |
+| slow_cold | 37.1 | 37 | 36.6 | 0.346 | 1.31 |
+| fast_hot | 60.3 | 60.1 | 59.6 | 0.279 | 1.08 |
 
-The agnd buffer keeps at least 90.9 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (the least at fast_hot cpd=60p). 60 pF is the model's nominal value, which holds at least 50 pF at the low-capacitance corner.
+The agnd buffer keeps at least 90.7 degrees of phase margin with 2 pF and with 60 pF on the photodiode model at every corner (the least at fast_hot cpd=60p). 60 pF is the model's nominal value, which holds at least 50 pF at the low-capacitance corner.
 
 ## Supply rejection
 
 The rejection is full scale (2 uA) against the output current that 10 mV of ripple on avdd gives, 20·log10 of (2 uA / 10 mV) over |iout / v(avdd)|. It was simulated at mid-code with the photodiode model on iin. The ADC input sits on its own supply, which carries no ripple.
 
-The least rejection from 10 Hz to 50 kHz is 52.4 dB (fast_hot). The psrr bench printed these values at each corner (filter, every leaf extracted):
+The least rejection from 10 Hz to 50 kHz is 52.2 dB (fast_hot). The psrr bench printed these values at each corner (filter, every leaf extracted):
 
 | Corner | 1 kHz (dB) | 10 kHz (dB) | Least to 50 kHz (dB) | Least at (kHz) | 100 kHz (dB) | 1 MHz (dB) | 10 MHz (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 72 | 57.8 | 54.1 | 38 | 61.7 | 39.5 | 42.8 |
-| slow_cold | 71.1 | 58 | 55.3 | 28.8 | 63.3 | 39.7 | 46 |
-| fast_hot | 72.9 | 57.4 | 52.4 | 47.9 | 58.3 | 39.1 | 39.6 |
+| typical | 72.1 | 57.8 | 53.9 | 38 | 61.4 | 39.4 | 42.9 |
+| slow_cold | 71.2 | 58 | 55.1 | 30.2 | 63.1 | 39.6 | 46.2 |
+| fast_hot | 73 | 57.4 | 52.2 | 50 | 58 | 39 | 39.7 |
 
 ## Plots
 
@@ -266,4 +305,4 @@ The sign-off lists these items as open. Rows among them are printed above as not
 |---|---|
 | `agnd_budgets` | agnd misses three plan budgets: noise 73 to 74 nV/rtHz at 1 kHz (50), impedance up to 0.63 to 1.13 kohm between 0.3 and 100 MHz (about 300; the stopband rows it stands for are met), supply 65 uA at fast_hot (50) |
 | `conveyor_budgets` | moccii misses two plan budgets: R_x 6.2 to 7.7 kohm (4 to 5) and moving 24 % between corners (20 %), since the quiescent current went to 4.25 uA for the dynamic range; smallest beta over the window 0.987 to 0.990 (within 1 %). Supply is 35 to 36 uA (moccii) and 37.2 uA (moccii_feedback, fast_hot), within 40. The bank's fixed units are centred on this R_x (doc/notes/filter-trim-centring.md) |
-| `hammer_pole_macro` | the whole filter is not drawn as one macro yet: signoff/hammer_pole_macro.limits.toml (macro_cutoff_trimmed on the extracted macro) has no configuration |
+| `macro_budgets` | the drawn macro misses its plan area budget: 1.2254 mm2 (1483.7 x 825.9 um), +29.4 % on the leaves' 0.9467 mm2 (15 %), because agnd's 1036 um row of decoupling and the conveyors' row below the channel leave room that the leaves do not fill (doc/notes/macro-layout.md). Aspect 1.80 (2), agnd branches 8.89 ohm at worst from agnd's buffer (10) and the wiring on sum and the nodes (0.5 and 0.2 pF) are met |
