@@ -16,7 +16,7 @@ fast_hot_low is the crossing of fast process, 85 C and the lowest supply, where 
 
 ## Results
 
-All figures are from one `make crossings CROSSING_JOBS=6` (2026-12-25, the nominal runs, `--samples 0`) on the filter as it stood before the macro was drawn: every leaf (the three integrators, the six conveyors, bias and agnd) simulated from its reduced extraction, the top level as a schematic with estimated wire loads (0.3 pF on sum, 0.1 pF on each node). They were not run again with the wire loads from the macro's extraction. It took 9 min 6 s and 52 CPU-minutes. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The mid-code cutoff is the ac bench's, at the crossing's temperature.
+All figures are from one `make crossings CROSSING_JOBS=6` (2026-12-25, the nominal runs, `--samples 0`) on the filter as it stood before the macro was drawn: every leaf (the three integrators, the six conveyors, bias and agnd) simulated from its reduced extraction, the top level as a schematic with estimated wire loads (0.3 pF on sum, 0.1 pF on each node). It took 9 min 6 s and 52 CPU-minutes. The tables below are from that run; the rerun with the macro's wire loads follows them. The trim bench picks its code at 27 C at each crossing's process and supply, so ss_hot repeats slow_cold's pick and fast_hot_low repeats ff_cold_low's. The mid-code cutoff is the ac bench's, at the crossing's temperature.
 
 | Corner | window error (mV) | start-up (us) | shape error (dB) | stopband (dB) | mid-code cutoff (kHz) | agnd phase margin, 2 / 10 / 60 pF (deg) | code | trimmed error (%) | spare codes |
 |---|---|---|---|---|---|---|---|---|---|
@@ -55,3 +55,21 @@ Every block works at every crossing, and every row that these benches carry is m
 The conveyor window bench uses its own stand-ins for the bias current and agnd (a fixed 5 uA and 0.545·avdd), so it checks the conveyor alone. The largest code-write time, 34.2 us for 0 to 31 at ff_high_passives, stays inside the 50 us of the row. The agnd margin hardly moves with the source, since the buffer isolates iin.
 
 Not run at the crossings: the mismatch rows (this run had no samples), and the offset, THD, power, held-code, 45 kHz swing and power-up benches.
+
+## Rerun with the drawn macro's wire loads
+
+`make crossings CROSSING_JOBS=6` was run again here on 2026-12-25 with the top level's wire loads set from the drawn macro's extraction (156 fF on sum, 81 to 108 fF on the nodes, 1.9 pF on agnd, in benches/wire_loads.spice). It took 9 min 0 s and 51 CPU-minutes. Every row that its benches carry was met at every crossing. The worst value of each row near its limit, from the run's own printout:
+
+| Row | Limit | Worst | At |
+|---|---|---|---|
+| spare_codes | at least 4 | 4 | ss_low_passives |
+| stopband | at least 40 dB | 40.48 dB | ss_low_passives |
+| supply_rejection | at least 50 dB | 50.70 dB | sf |
+| model_bandpass_centre | at most 2 % | 1.79 % | sf |
+| notch_frequency | at most 3 % | 1.95 % | ff_high_passives |
+| cutoff_trimmed | at most 3 % | 1.37 % | ff_high_passives |
+| notch_depth | at least 30 dB | 38.0 dB | fs |
+| code_write_settling | at most 50 us | 34.2 us | ff_high_passives, 0 to 31 |
+| op_every_code | no failure | 0 of 32 | every crossing |
+
+The other rows moved by less than their printed digits or a few hundredths. The trimmed macro itself (signoff/hammer_pole_macro.toml) was not run at the crossings.
