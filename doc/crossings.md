@@ -72,4 +72,4 @@ Not run at the crossings: the mismatch rows (this run had no samples), and the o
 | code_write_settling | at most 50 us | 34.2 us | ff_high_passives, 0 to 31 |
 | op_every_code | no failure | 0 of 32 | every crossing |
 
-The other rows moved by less than their printed digits or a few hundredths. The trimmed macro itself (signoff/hammer_pole_macro.toml) was not run at the crossings.
+Against the worst values of the earlier run, none moved by more than 0.07 % (the trimmed cutoff and the high-pass corner), 0.3 dB (the notch depth at fs) or 0.2 degrees (the agnd phase margin). The trimmed macro itself (signoff/hammer_pole_macro.toml) was not run at the crossings.
