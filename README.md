@@ -153,7 +153,7 @@ The figures below come from the clean-clone CI run here on 2026-12-25 (`time env
 
 All seven planted faults were caught in that run: five in the filter's configuration (bank_branch, feedback_mirror twice, tap_copy and no_startup), layout_unit in integrator_1's, and macro_trim_bit, which failed the macro's LVS. The offset sigma over 300 mismatch samples at typical was 0.112 uA (`make offset-300`, every leaf extracted, top-level wire loads from the macro's extraction, 2026-12-25), and 0.058, 0.119 and 0.038 uA on iout_bp, iout_br and iout_hp; the conveyor output offsets read 35.8, 44.5 and 27.0 nA against 75, 100 and 56. `make crossings` (2026-12-25, with the macro's wire loads, no mismatch samples) met every row that its benches carry; the nearest were spare_codes 4 and stopband 40.5 dB at ss_low_passives, supply rejection 50.7 dB and the model's band-pass centre 1.79 % at sf (doc/crossings.md). `make tied` met every low-pass row (Pins, above) with the earlier estimated wire loads and was not run again. The plan budgets still missed are listed in signoff/pending, which CI prints.
 
-CI took 12 min 0 s and 74.5 CPU-minutes (71.8 user, 2.7 sys), within the 25 minutes and 150 CPU-minutes that the project allows. It printed 538 pytest passed and SIGNOFF PASS for all eight configurations. Each configuration's time in that run, all eight side by side (wall time, and the user plus sys CPU time of its processes):
+CI took 12 min 0 s and 74.5 CPU-minutes (71.8 user, 2.7 sys), within the 25 minutes and 150 CPU-minutes that the project allows. It printed 538 pytest passed and SIGNOFF PASS for all eight configurations. A second clean-clone run, after changes to documents and plots only, took 12 min 50 s and 80.9 CPU-minutes with the same verdicts. Each configuration's time in that run, all eight side by side (wall time, and the user plus sys CPU time of its processes):
 
 | Configuration | Wall (s) | CPU (min) |
 |---|---|---|
