@@ -32,7 +32,7 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 | agnd | 0.55·avdd | analog ground, for monitoring and for the ADC input's reference |
 | trim4 to trim0 | avdd CMOS | cutoff code, static in use; a higher code gives more capacitance and a lower cutoff |
 
-The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input in every bench, and an output that a system does not use is tied to agnd. `make tied` runs the low-pass rows with the other outputs tied. In its one run on the present design (2026-12-25, every leaf extracted, ac, trim, held, thd, offset, power, psrr, source and swing at the three corners) every row was met: cutoff after trim 1.11 %, shape 0.27 dB, stopband 43.6 dB, supply rejection 52.2 dB, and power 1.40 mW against 1.27 mW with the outputs read. That rise was not traced; the tied outputs' signal currents return into agnd, whose class-AB buffer is the likely place. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
+The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input in every bench, and an output that a system does not use is tied to agnd. `make tied` runs the low-pass rows with the other outputs tied. In its run on the present design (2026-12-25, every leaf extracted, the top-level wire loads from the macro's extraction, ac, trim, held, thd, offset, power, psrr, source and swing at the three corners) every row was met: cutoff after trim 1.05 %, shape 0.28 dB, stopband 43.0 dB, supply rejection 52.0 dB, and power 1.40 mW against 1.27 mW with the outputs read. That rise was not traced; the tied outputs' signal currents return into agnd, whose class-AB buffer is the likely place. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
 The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.35 % and to 100 pF by at most 1.32 % (source bench and project row source_capacitance, sign-off run of 2026-12-25, every leaf extracted), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
@@ -151,7 +151,7 @@ The figures below come from the clean-clone CI run here on 2026-12-25 (`time env
 | the model's own shape error at mid-code (project row) | at most 1 dB | 0.31 dB | slow_cold | model, from block runs |
 | dynamic range, model from .noise (stretch) | at least 60 dB | 60.12 dB | fast_hot (61.3 dB at typical) | model, from block .noise runs |
 
-All seven planted faults were caught in that run: five in the filter's configuration (bank_branch, feedback_mirror twice, tap_copy and no_startup), layout_unit in integrator_1's, and macro_trim_bit, which failed the macro's LVS. The offset sigma over 300 mismatch samples at typical was 0.112 uA (`make offset-300`, every leaf extracted, top-level wire loads from the macro's extraction, 2026-12-25), and 0.058, 0.119 and 0.038 uA on iout_bp, iout_br and iout_hp; the conveyor output offsets read 35.8, 44.5 and 27.0 nA against 75, 100 and 56. `make crossings` (2026-12-25, with the macro's wire loads, no mismatch samples) met every row that its benches carry; the nearest were spare_codes 4 and stopband 40.5 dB at ss_low_passives, supply rejection 50.7 dB and the model's band-pass centre 1.79 % at sf (doc/crossings.md). `make tied` met every low-pass row (Pins, above) with the earlier estimated wire loads and was not run again. The plan budgets still missed are listed in signoff/pending, which CI prints.
+All seven planted faults were caught in that run: five in the filter's configuration (bank_branch, feedback_mirror twice, tap_copy and no_startup), layout_unit in integrator_1's, and macro_trim_bit, which failed the macro's LVS. The offset sigma over 300 mismatch samples at typical was 0.112 uA (`make offset-300`, every leaf extracted, top-level wire loads from the macro's extraction, 2026-12-25), and 0.058, 0.119 and 0.038 uA on iout_bp, iout_br and iout_hp; the conveyor output offsets read 35.8, 44.5 and 27.0 nA against 75, 100 and 56. `make crossings` (2026-12-25, with the macro's wire loads, no mismatch samples) met every row that its benches carry; the nearest were spare_codes 4 and stopband 40.5 dB at ss_low_passives, supply rejection 50.7 dB and the model's band-pass centre 1.79 % at sf (doc/crossings.md). `make tied` met every low-pass row with the macro's wire loads too (Pins, above). The plan budgets still missed are listed in signoff/pending, which CI prints.
 
 CI took 12 min 0 s and 74.5 CPU-minutes (71.8 user, 2.7 sys), within the 25 minutes and 150 CPU-minutes that the project allows. It printed 538 pytest passed and SIGNOFF PASS for all eight configurations. A second clean-clone run, after changes to documents and plots only, took 12 min 50 s and 80.9 CPU-minutes with the same verdicts. Each configuration's time in that run, all eight side by side (wall time, and the user plus sys CPU time of its processes):
 
