@@ -468,35 +468,25 @@ def build():
     placed = []                  # (instance, leaf cell, placement, box) of every leaf
     branches = []                # agnd lines drawn outside the channel: (owner, x, ohms up to the trunk)
 
-    # ROW A: integrators, pins down at y = 0
-    for name, left in ROW_A:
-        cell, _ = instances[name]
-        leaf, pins, box = leaves[cell]
-        trans = db.DTrans(db.DVector(left - box.x1, -box.y1))
-        place(top, leaf, trans)
-        outline.append(moved(box, trans))
-        placed.append((name, leaf, trans, outline[-1]))
-        for port, net in nets_of(name).items():
-            metal, area = pins[port]
-            area = moved(area, trans)
-            if abs(area.y1) > 1e-6:
-                raise LayoutError(f"{name}: pin {port} is not at the lower edge")
-            columns.append(Column(net, area.x1, area.x2, area.y1, name))
-
-    # ROW B: conveyors and bias upside down, pins up at the channel's floor
-    for name, left in ROW_B:
-        cell, _ = instances[name]
-        leaf, pins, box = leaves[cell]
-        trans = db.DTrans(db.DTrans.M0, db.DVector(left - box.x1, channel_bottom + box.y1))
-        place(top, leaf, trans)
-        outline.append(moved(box, trans))
-        placed.append((name, leaf, trans, outline[-1]))
-        for port, net in nets_of(name).items():
-            metal, area = pins[port]
-            area = moved(area, trans)
-            if abs(area.y2 - channel_bottom) > 1e-6:
-                raise LayoutError(f"{name}: pin {port} is not at the upper edge")
-            columns.append(Column(net, area.x1, area.x2, area.y2, name))
+    # ROWS: the integrators with their pins down at y = 0, then the conveyors and bias turned upside
+    # down with their pins up at the channel's floor
+    for row, edge, upside_down in ((ROW_A, 0.0, False), (ROW_B, channel_bottom, True)):
+        for name, left in row:
+            cell, _ = instances[name]
+            leaf, pins, box = leaves[cell]
+            if upside_down:
+                trans = db.DTrans(db.DTrans.M0, db.DVector(left - box.x1, edge + box.y1))
+            else:
+                trans = db.DTrans(db.DVector(left - box.x1, edge - box.y1))
+            place(top, leaf, trans)
+            outline.append(moved(box, trans))
+            placed.append((name, leaf, trans, outline[-1]))
+            for port, net in nets_of(name).items():
+                area = moved(pins[port][1], trans)
+                start = area.y2 if upside_down else area.y1
+                if abs(start - edge) > 1e-6:
+                    raise LayoutError(f"{name}: pin {port} is not at the edge that faces the channel")
+                columns.append(Column(net, area.x1, area.x2, start, name))
     row_bottom = min(area.y1 for area in outline)
 
     # X RESISTORS: at the floor of row B, a and b up the gap beside their conveyor

@@ -4,6 +4,10 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import reduce
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "sky130_fd_pr__"
 TOP = "hammer_pole"
@@ -30,20 +34,16 @@ class Netlist:
 # READING
 
 def logical_lines(path):
+    """Lines of a netlist with their continuations joined, comments left out."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise WiringError(f"cannot read {path}: {error.strerror}") from None
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.split(";")[0].strip()
-        if line.startswith("+"):
-            if not lines:
-                raise WiringError(f"{path}:{number}: continuation with no line to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-        elif line and not line.startswith("*"):
-            lines.append((number, line))
-    return lines
+    try:
+        lines = reduce.logical_lines(text)
+    except reduce.ReduceError as error:
+        raise WiringError(f"{path}: {error}") from None
+    return [(number, line) for number, line in lines if not line.startswith("*")]
 
 
 def capacitance_ff(text, where):

@@ -836,13 +836,18 @@ def macro_section(config, macro, rows, picks):
         "",
         f"The last run of the sign-off configuration {config.name} ran the trim bench on the whole macro as extracted, so the cutoff carries every leaf and the top-level wiring as drawn. The bench picks the code from the cutoff at code {MID_CODE} by the tester's law of the section Trimming. It skips the filter model's block runs (benches/trim.py --no-model), and mismatch was not simulated. The trim bench printed these values at each corner (macro extracted):",
         "",
-        f"| Corner | f{MID_CODE} (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |",
-        "|---|---|---|---|---|---|",
     ]
+    return "\n".join(lines + picks_table(picks))
+
+
+def picks_table(picks):
+    """The trim bench's pick at each corner, as the tester's law makes it."""
+    lines = [f"| Corner | f{MID_CODE} (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |",
+             "|---|---|---|---|---|---|"]
     for corner, figures in picks:
         lines.append(f"| {corner} | {figures['f_mid_khz']:.1f} | {figures['code']:g} | {figures['f_trimmed_khz']:.2f} "
                      f"| {figures['error_pct']:.2f} | {figures['spare_codes']:g} |")
-    return "\n".join(lines)
+    return lines
 
 
 def results_section(specification, project, config):
@@ -887,13 +892,8 @@ def trim_section(picks, parasitic_units):
         "",
         "The trim bench picks the code in the same way at each corner:",
         "",
-        f"| Corner | f{MID_CODE} (kHz) | Code | Trimmed cutoff (kHz) | Distance from 50 kHz (%) | Spare codes |",
-        "|---|---|---|---|---|---|",
     ]
-    for corner, figures in picks:
-        lines.append(f"| {corner} | {figures['f_mid_khz']:.1f} | {figures['code']:g} | {figures['f_trimmed_khz']:.2f} "
-                     f"| {figures['error_pct']:.2f} | {figures['spare_codes']:g} |")
-    return "\n".join(lines)
+    return "\n".join(lines + picks_table(picks))
 
 
 def corner_rows(spots, names):

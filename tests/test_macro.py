@@ -1,16 +1,14 @@
 import shutil
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "layout"))
-
 import hammer_pole
 import lef
 from devices import Rect, cut_array
+
+ROOT = Path(__file__).resolve().parent.parent
 
 KIT = ROOT / "tests" / "cases" / "kit_ngspice"
 

@@ -1,22 +1,13 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import reduce
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-def load_reduce():
-    spec = importlib.util.spec_from_file_location("reduce", ROOT / "layout" / "reduce.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-reduce = load_reduce()
 
 
 def run(source, target):

@@ -1,10 +1,11 @@
-import importlib.util
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+import wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -13,14 +14,6 @@ LEAVES = CASES / "wiring_leaves"
 SCHEMATIC = CASES / "wiring_schematic.spice"
 
 
-def load_wiring():
-    spec = importlib.util.spec_from_file_location("wiring", ROOT / "layout" / "wiring.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-wiring = load_wiring()
 
 
 def run(macro=MACRO, leaves=LEAVES, schematic=SCHEMATIC):
