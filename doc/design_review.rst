@@ -454,3 +454,8 @@ M2 and M4 of the review of the drawn-filter and macro plan belong to the drawn m
      - minor
      - The script sums the gate area behind each pin from the schematics and writes ANTENNAGATEAREA (diffusion areas are not written)
      - the known-answer test of the gate sum (tests/test_macro.py)
+   * - DOC1
+     - The stretch held-code row was called met over the ranges but fails at 85 C with typical transistors at 3.6 V. The source shift was given for cpd as if on iin
+     - minor
+     - Both restated
+     - README, datasheet, crossings

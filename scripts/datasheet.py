@@ -700,12 +700,29 @@ def limit(row):
     return text + (" (stretch)" if row.stretch else "")
 
 
+# rows met at the sign-off corners that fail elsewhere in the ranges
+FAILS_OFF_CORNER = {
+    "cutoff_held_stretch": "fails at 85 C with typical transistors at 3.6 V",
+}
+COUNTS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine")
+
+
+def count_word(count):
+    return COUNTS[count] if count < len(COUNTS) else str(count)
+
+
 def status(summary):
     if summary.met is None:
         return "not yet met (pending)"
     word = "met" if summary.met else "not met"
+    off_corner = FAILS_OFF_CORNER.get(summary.row.name) if summary.met else None
+    if off_corner:
+        corners = {value.where.split()[0] for value in summary.values}
+        word += f" at the {count_word(len(corners))} sign-off corners"
     if summary.row.stretch:
         word += " (stretch)"
+    if off_corner:
+        word += f", {off_corner}"
     if summary.pending:
         word += ", pending"
     return word
@@ -932,9 +949,9 @@ def behaviour_section(summaries, powerup, source_spots):
         "",
         "## Source capacitance",
         "",
-        f"The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another: from 2 pF to 50 pF the mid-code cutoff moves by at most {number(shift.value)} % ({shift.where}), and from 2 pF to 100 pF by at most {number(shift_100p)} %. The trim therefore holds for sources from 2 pF to 100 pF: the shift to 100 pF added to the trimmed cutoff's own error stays within the 3 % that the cutoff may miss by. The source bench printed these cutoffs at code {MID_CODE} (filter, every leaf extracted):",
+        f"The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another. The source bench sets the photodiode model's capacitance cpd to 2, 50 and 100 pF. cpd is the model's value at 1.5 V of reverse bias with typical passives. On iin the diode sits at a higher reverse bias, with the corner's passives, so the capacitance on iin differs from cpd, and at fast_hot it is lower. From cpd = 2 pF to 50 pF the mid-code cutoff moves by at most {number(shift.value)} % ({shift.where}), and from 2 pF to 100 pF by at most {number(shift_100p)} %. The trim therefore holds for the photodiode model from cpd = 2 pF to 100 pF: the shift to 100 pF added to the trimmed cutoff's own error stays within the 3 % that the cutoff may miss by. The source bench printed these cutoffs at code {MID_CODE} (filter, every leaf extracted):",
         "",
-        "| Corner | 2 pF (kHz) | 50 pF (kHz) | 100 pF (kHz) | Shift to 50 pF (%) | Shift to 100 pF (%) |",
+        "| Corner | cpd = 2 pF (kHz) | cpd = 50 pF (kHz) | cpd = 100 pF (kHz) | Shift to 50 pF (%) | Shift to 100 pF (%) |",
         "|---|---|---|---|---|---|",
     ]
     lines += corner_rows(source_spots, SOURCE_FIGURES)

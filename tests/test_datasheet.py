@@ -1,4 +1,5 @@
 import importlib.util
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -80,6 +81,15 @@ def test_source_names_every_leaf_at_once_only_when_all_are_drawn():
     assert datasheet.filter_source(every[1:]) == f"filter, {', '.join(every[1:])} extracted"
     assert datasheet.filter_source([]) == "filter, schematic"
     assert datasheet.filter_source(["hammer_pole"]) == "macro extracted"
+
+
+def test_row_that_fails_off_the_corners_says_so_only_when_met():
+    held = summaries()["held"]
+    stretch = replace(held, row=replace(held.row, name="cutoff_held_stretch", stretch=True))
+    assert datasheet.status(stretch) == ("met at the three sign-off corners (stretch), "
+                                         "fails at 85 C with typical transistors at 3.6 V")
+    assert datasheet.status(replace(stretch, met=False)) == "not met (stretch)"
+    assert datasheet.status(held) == "met"
 
 
 # PENDING ROWS

@@ -34,7 +34,7 @@ Every resistor, fixed capacitor unit and trim switch returns to agnd, an analog 
 
 The subcircuit's pin order is `avdd avss iin iout iout_bp iout_br iout_hp agnd trim4 trim3 trim2 trim1 trim0`. Each output is read by its own ADC input in every bench, and an output that a system does not use is tied to agnd. `make tied` runs the low-pass rows with the other outputs tied. In its run on the present design (2026-12-25, every leaf extracted, the top-level wire loads from the macro's extraction, ac, trim, held, thd, offset, power, psrr, source and swing at the three corners) every row was met: cutoff after trim 1.05 %, shape 0.28 dB, stopband 43.0 dB, supply rejection 52.0 dB, and power 1.40 mW against 1.27 mW with the outputs read. That rise was not traced; the tied outputs' signal currents return into agnd, whose class-AB buffer is the likely place. The conveyor's input stage puts X about 0.24 V above Y (0.07 to 0.40 V over process), so the input and output pins sit that far above agnd and the capacitor nodes that far below it.
 
-The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. From 2 pF to 50 pF the mid-code cutoff moves by at most 0.35 % and to 100 pF by at most 1.32 % (source bench and project row source_capacitance, sign-off run of 2026-12-25, every leaf extracted), so a part trimmed with a tester's probe keeps its cutoff with its sensor. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
+The source on iin may have 2 to 50 pF. It sits on the X port of the input buffer, whose Y senses agnd through a 5 kHz filter, so its capacitance meets only the buffer's X resistance, outside the loop. With the photodiode model's capacitance cpd set from 2 pF to 50 pF the mid-code cutoff moves by at most 0.35 %, and to 100 pF by at most 1.32 % (source bench and project row source_capacitance, sign-off run of 2026-12-25, every leaf extracted), so a part trimmed with a tester's probe keeps its cutoff with its sensor. cpd is the model's capacitance at 1.5 V of reverse bias with typical passives. On iin the diode sits at a higher reverse bias, so the capacitance there differs from cpd, and at fast_hot it is lower. agnd's reference is filtered at about 21 kHz, so that supply ripple reaches neither the source nor the node wiring (doc/notes/agnd-supply-ripple.md).
 
 Power-up and code writes, for the ADC's designer:
 - During the 20 us supply ramp iout swings to 15.6 uA at about 24 us. It is back within 0.5 uA of its settled value by 57 us and within 0.05 uA by 99 us, the last while the source's level settles behind its filter (powerup bench at typical, 10 pF source, every leaf extracted, sign-off run of 2026-12-25). The other outputs were not timed at power-up. Discard the first 120 us.
@@ -114,7 +114,8 @@ The figures below come from the clean-clone CI run here on 2026-12-25 (`time env
 | the same, every one of 30 mismatch samples (project row) | at most 3 % | 1.30 % | typical | filter, every leaf extracted |
 | spare codes beyond the picked one | at least 2 | 5 | slow_cold | filter, every leaf extracted |
 | the same (project rows spare_codes and macro_spare_codes) | at least 4 | 5 | slow_cold and fast_hot | filter, every leaf extracted, and macro extracted |
-| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % (stretch 4 %) | 3.22 % | slow_cold, 85 C | filter, every leaf extracted |
+| cutoff with the 27 C code held at 0 C and 85 C | at most 8 % | 3.22 % | slow_cold, 85 C | filter, every leaf extracted |
+| the same against the stretch, met at the three sign-off corners and failing at 85 C with typical transistors at 3.6 V | at most 4 % (stretch) | 3.22 % | slow_cold, 85 C | filter, every leaf extracted |
 | attenuation at 150 kHz, code held | at least 26 dB | 28.0 dB | slow_cold | filter, every leaf extracted |
 | least attenuation 150 kHz to 100 MHz, code held at 0 and 85 C (project row) | at least 26 dB | 27.9 dB | typical, 0 C | filter, every leaf extracted |
 | least attenuation 300 kHz to 100 MHz, mid-code (project row) | at least 40 dB | 42.0 dB | fast_hot | filter, every leaf extracted |
@@ -129,7 +130,7 @@ The figures below come from the clean-clone CI run here on 2026-12-25 (`time env
 | the same with 2 pF and 60 pF on iin (project row) | at least 60 deg | 90.7 deg | fast_hot, 60 pF | filter, every leaf extracted |
 | operating point at every one of the 32 codes (project row) | no failure | 0 failures | every corner | filter, every leaf extracted |
 | settling after a code write, 16 to 12, 0 to 31 and 15 to 16 (project row) | at most 50 us | 32.1 us | slow_cold, 0 to 31 | filter, every leaf extracted |
-| cutoff shift from 2 pF to 50 pF of source at mid-code (project row) | at most 1 % | 0.35 % | slow_cold | filter, every leaf extracted |
+| cutoff shift at mid-code from 2 pF to 50 pF of the photodiode model's cpd, its capacitance at 1.5 V of reverse bias, lower on iin at fast_hot (project row) | at most 1 % | 0.35 % | slow_cold | filter, every leaf extracted |
 | supply rejection, 10 Hz to 50 kHz (project row) | at least 50 dB | 52.2 dB | fast_hot | filter, every leaf extracted |
 | capacitor-node swing, 2 uA at 45 kHz (project row) | at most 150 mV | 139.4 mV | slow_cold | filter, every leaf extracted |
 | distortion at that tone (project row) | at most -40 dB | -59.8 dB | slow_cold | filter, every leaf extracted |

@@ -28,7 +28,7 @@ All figures are from one `make crossings CROSSING_JOBS=6` (2026-12-25, the nomin
 | ss_low_passives | 1.90 | 10.04 | 0.094 | 40.5 | 63.63 | 90.8 / 90.8 / 90.8 | 27 | 0.82 | 4 |
 | ff_high_passives | 1.57 | 10.10 | 0.265 | 54.8 | 35.15 | 94.9 / 94.9 / 94.9 | 5 | 1.30 | 5 |
 
-| Corner | source shift 2 to 50 pF (%) | to 100 pF (%) | code write 16 to 12 / 0 to 31 / 15 to 16 (us) | codes without an operating point | supply rejection (dB), at (kHz) | X ports from agnd (mV) |
+| Corner | source shift, cpd 2 to 50 pF (%) | cpd to 100 pF (%) | code write 16 to 12 / 0 to 31 / 15 to 16 (us) | codes without an operating point | supply rejection (dB), at (kHz) | X ports from agnd (mV) |
 |---|---|---|---|---|---|---|
 | ss_hot | 0.33 | 1.28 | 9.5 / 33.8 / 20.7 | 0 of 32 | 55.1 at 28.8 | 0.38 |
 | ff_cold_low | 0.31 | 1.19 | 5.0 / 17.9 / 6.1 | 0 of 32 | 51.7 at 50.0 | 0.13 |
@@ -54,7 +54,7 @@ Every block works at every crossing, and every row that these benches carry is m
 
 The conveyor window bench uses its own stand-ins for the bias current and agnd (a fixed 5 uA and 0.545·avdd), so it checks the conveyor alone. The largest code-write time, 34.2 us for 0 to 31 at ff_high_passives, stays inside the 50 us of the row. The agnd margin hardly moves with the source, since the buffer isolates iin.
 
-Not run at the crossings: the mismatch rows (this run had no samples), and the offset, THD, power, held-code, 45 kHz swing and power-up benches.
+Not run at the crossings: the mismatch rows (this run had no samples), and the offset, THD, power, held-code, 45 kHz swing and power-up benches. The stretch of the held-code row (within 4 %) fails at 85 C with the process, supply and passives of ff_high_passives or ss_low_passives, and with typical transistors at 3.6 V, which no corner here covers (the whole extracted macro, in a run outside the project's benches). Where the 27 C pick lands low by most of a code step, the cutoff's fall from 27 C to 85 C takes it past 4 %. The binding 8 % holds in those cases.
 
 ## Rerun with the drawn macro's wire loads
 

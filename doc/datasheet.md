@@ -119,7 +119,7 @@ The sign-off's own table marks the filter's rows as met on the schematic, becaus
 | `trim_range` | codes left beyond the chosen one, toward the nearer end of the 5-bit range | at least 2 | 5 | 13 | 13 |  | slow_cold | filter, every leaf extracted | met |
 | `model_agreement` | trimmed cutoff of the model against the transistors, same code | at most 2 | 0.343 | 0.398 | 0.533 | % | slow_cold | model | met |
 | `cutoff_held` | cutoff with the 27 C code held at 0 C and 85 C, distance from 50 kHz | at most 8 | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met |
-| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met (stretch) |
+| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met at the three sign-off corners (stretch), fails at 85 C with typical transistors at 3.6 V |
 | `attenuation_150k` | attenuation at 150 kHz against DC, with the 27 C code held | at least 26 | 28 | 28.2 | 29.4 | dB | slow_cold | filter, every leaf extracted | met |
 | `dc_gain` | DC current gain | −1 to 1 | −0.0167 | −0.0156 | −0.0156 | dB | fast_hot | filter, every leaf extracted | met |
 | `butterworth_shape` | largest distance from a third-order Butterworth at the measured cutoff, 0.1 to 3 times the cutoff | at most 1 | 0.0753 | 0.189 | 0.295 | dB | slow_cold | filter, every leaf extracted | met |
@@ -148,7 +148,7 @@ These rows hold what the specification's rows do not reach: the stopband to 100 
 | `op_every_code` | trim codes out of 32 at which the whole filter's operating point is not found, with the photodiode and ADC stand-in of every filter bench | at most 0 | 0 | 0 | 0 |  | typical | filter, every leaf extracted | met |
 | `code_write_settling` | time after a code write (16 to 12, 0 to 31, 15 to 16; 10 kHz tone, 2 uA peak) until the output stays within 20 nA of its response at the new code | at most 50 | 5.22 | 24.7 | 32.1 | us | slow_cold change=31 | filter, every leaf extracted | met |
 | `x_ports_at_agnd` | every conveyor X port sits at agnd with no input, so the loop is negative and no node is latched | at most 20 | 0.23 | 0.23 | 0.307 | mV | fast_hot | filter, every leaf extracted | met |
-| `source_capacitance` | shift of the mid-code cutoff between 2 pF and 50 pF of source capacitance on iin | at most 1 | 0.279 | 0.296 | 0.346 | % | slow_cold | filter, every leaf extracted | met |
+| `source_capacitance` | shift of the mid-code cutoff between 2 pF and 50 pF of the photodiode model's capacitance cpd (its value at 1.5 V of reverse bias, lower on iin at fast_hot) | at most 1 | 0.279 | 0.296 | 0.346 | % | slow_cold | filter, every leaf extracted | met |
 | `stopband` | least attenuation from 300 kHz to 100 MHz at mid-code, where the returning input current could bring the response back up | at least 40 | 42 | 48.1 | 53.5 | dB | fast_hot | filter, every leaf extracted | met |
 | `stopband_held` | least attenuation from 150 kHz to 100 MHz with the 27 C code held at 0 C and 85 C | at least 26 | 27.9 | 27.9 | 29.4 | dB | typical temp=0 | filter, every leaf extracted | met |
 | `agnd_stability_source` | agnd phase margin with 2 pF and 60 pF on iin (60 pF nominal holds at least 50 pF at the low-capacitance corner) | at least 60 | 90.7 | 92.9 | 93.7 | deg | fast_hot cpd=60p | filter, every leaf extracted | met |
@@ -221,9 +221,9 @@ These figures are for the designer of the ADC and the tester.
 
 ## Source capacitance
 
-The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another: from 2 pF to 50 pF the mid-code cutoff moves by at most 0.346 % (slow_cold), and from 2 pF to 100 pF by at most 1.31 %. The trim therefore holds for sources from 2 pF to 100 pF: the shift to 100 pF added to the trimmed cutoff's own error stays within the 3 % that the cutoff may miss by. The source bench printed these cutoffs at code 16 (filter, every leaf extracted):
+The source sits on the X port of a buffer conveyor, whose copy of its current enters the loop, so the source's capacitance meets only the buffer's X resistance, outside the loop. A part trimmed with one source keeps its cutoff with another. The source bench sets the photodiode model's capacitance cpd to 2, 50 and 100 pF. cpd is the model's value at 1.5 V of reverse bias with typical passives. On iin the diode sits at a higher reverse bias, with the corner's passives, so the capacitance on iin differs from cpd, and at fast_hot it is lower. From cpd = 2 pF to 50 pF the mid-code cutoff moves by at most 0.346 % (slow_cold), and from 2 pF to 100 pF by at most 1.31 %. The trim therefore holds for the photodiode model from cpd = 2 pF to 100 pF: the shift to 100 pF added to the trimmed cutoff's own error stays within the 3 % that the cutoff may miss by. The source bench printed these cutoffs at code 16 (filter, every leaf extracted):
 
-| Corner | 2 pF (kHz) | 50 pF (kHz) | 100 pF (kHz) | Shift to 50 pF (%) | Shift to 100 pF (%) |
+| Corner | cpd = 2 pF (kHz) | cpd = 50 pF (kHz) | cpd = 100 pF (kHz) | Shift to 50 pF (%) | Shift to 100 pF (%) |
 |---|---|---|---|---|---|
 | typical | 46.9 | 46.8 | 46.4 | 0.296 | 1.19 |
 | slow_cold | 37.1 | 37 | 36.6 | 0.346 | 1.31 |
