@@ -715,14 +715,12 @@ def status(summary):
     if summary.met is None:
         return "not yet met (pending)"
     word = "met" if summary.met else "not met"
-    off_corner = FAILS_OFF_CORNER.get(summary.row.name) if summary.met else None
-    if off_corner:
-        corners = {value.where.split()[0] for value in summary.values}
-        word += f" at the {count_word(len(corners))} sign-off corners"
     if summary.row.stretch:
         word += " (stretch)"
-    if off_corner:
-        word += f", {off_corner}"
+    failure = FAILS_OFF_CORNER.get(summary.row.name)
+    if summary.met and failure:
+        corners = len({value.where.split()[0] for value in summary.values})
+        word += f" at the {count_word(corners)} sign-off corners, {failure}"
     if summary.pending:
         word += ", pending"
     return word

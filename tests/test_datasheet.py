@@ -86,7 +86,7 @@ def test_source_names_every_leaf_at_once_only_when_all_are_drawn():
 def test_row_that_fails_off_the_corners_says_so_only_when_met():
     held = summaries()["held"]
     stretch = replace(held, row=replace(held.row, name="cutoff_held_stretch", stretch=True))
-    assert datasheet.status(stretch) == ("met at the three sign-off corners (stretch), "
+    assert datasheet.status(stretch) == ("met (stretch) at the three sign-off corners, "
                                          "fails at 85 C with typical transistors at 3.6 V")
     assert datasheet.status(replace(stretch, met=False)) == "not met (stretch)"
     assert datasheet.status(held) == "met"

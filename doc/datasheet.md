@@ -119,7 +119,7 @@ The sign-off's own table marks the filter's rows as met on the schematic, becaus
 | `trim_range` | codes left beyond the chosen one, toward the nearer end of the 5-bit range | at least 2 | 5 | 13 | 13 |  | slow_cold | filter, every leaf extracted | met |
 | `model_agreement` | trimmed cutoff of the model against the transistors, same code | at most 2 | 0.343 | 0.398 | 0.533 | % | slow_cold | model | met |
 | `cutoff_held` | cutoff with the 27 C code held at 0 C and 85 C, distance from 50 kHz | at most 8 | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met |
-| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met at the three sign-off corners (stretch), fails at 85 C with typical transistors at 3.6 V |
+| `cutoff_held_stretch` | cutoff with the 27 C code held at 0 C and 85 C (stretch) | at most 4 (stretch) | 1.11 | 2.25 | 3.22 | % | slow_cold temp=85 | filter, every leaf extracted | met (stretch) at the three sign-off corners, fails at 85 C with typical transistors at 3.6 V |
 | `attenuation_150k` | attenuation at 150 kHz against DC, with the 27 C code held | at least 26 | 28 | 28.2 | 29.4 | dB | slow_cold | filter, every leaf extracted | met |
 | `dc_gain` | DC current gain | −1 to 1 | −0.0167 | −0.0156 | −0.0156 | dB | fast_hot | filter, every leaf extracted | met |
 | `butterworth_shape` | largest distance from a third-order Butterworth at the measured cutoff, 0.1 to 3 times the cutoff | at most 1 | 0.0753 | 0.189 | 0.295 | dB | slow_cold | filter, every leaf extracted | met |
